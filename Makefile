@@ -1,0 +1,65 @@
+# peakrange-pa build, simulation and sign-off
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := driver power_stage linearizer bias range_select
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+TOP := top/passives.spice top/peakrange_core.spice top/peakrange_pa.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 8
+RANGE ?= hi
+RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
+CORNERS := tt slow slow_cold fast fast_hot
+
+.PHONY: all venv netlists sim corners mc test pytest signoff clean
+
+all: netlists build/benches/rated.json
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder, and memory undo when several start at once
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
+	mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/cells $<
+	grep -q '^\.subckt $* ' $@
+
+# rated devices of the whole PA, and the .save lines that the sweep decks include
+build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done
+	mkdir -p build/benches
+	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,gnd' \
+		--json $@ --save build/benches/rated_save.spice $(TOP) $(NETLISTS)
+
+sim: all
+	for bench in sweep stability idle; do \
+		signoff sim signoff/peakrange.toml $$bench --corner tt --at range_hi=$(RANGE_HI) || exit 1; \
+	done
+
+corners: all
+	for corner in $(CORNERS); do for bench in sweep stability idle startup; do \
+		signoff sim signoff/peakrange.toml $$bench --corner $$corner --at range_hi=$(RANGE_HI) || exit 1; \
+	done; done
+
+mc: all
+	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,311 @@
+* power_stage: 2.4 GHz drive sweep with the linearizer, high and low range
+
+* corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd_pa=1.8
+
+* operating point
+.param range_hi=1 lin=1 amp=0
+.param vlin=0.7
+.param vcas={0.45*vdd_pa+0.7}
+.param freq=2.4e9
+
+* interstage choke, Q = 10, and output tuning, Q = 20
+.param lchoke=6.70n rchoke={6.2832*2.44e9*lchoke/10}
+.param ltune=4.88n ktune=0.9 rtune={6.2832*freq*ltune/20}
+.csparam ltune={ltune}
+
+.include power_stage.spice
+.include linearizer.spice
+
+* bias, vg_pa from the replica
+Iref 0 vg_pa 50u
+XMref vg_pa vg_pa 0 0 sg13_lv_nmos w=3.65u l=0.26u ng=1 m=1
+Vcas vcas 0 {vcas}
+Vcassw vcas_sw 0 {vcas*range_hi}
+Vlin vlin 0 {vlin}
+Vdd vdd 0 {vdd_pa}
+
+* drive, anti-phase
+Vsp sp 0 dc 1.2 sin(1.2 {amp} {freq} 0 0 0)
+Vsn sn 0 dc 1.2 sin(1.2 {amp} {freq} 0 0 180)
+Rsp sp in_p 400
+Rsn sn in_n 400
+Vchoke choke 0 1.2
+Lcp choke chp {lchoke}
+Rcp chp in_p {rchoke}
+Lcn choke chn {lchoke}
+Rcn chn in_n {rchoke}
+
+* centre-tapped tuning inductor and 80 ohm differential load
+Ltp vdd tp {ltune/(1+ktune)}
+Ltn tn vdd {ltune/(1+ktune)}
+Ktune Ltp Ltn {ktune}
+Rtp tp drain_p {rtune}
+Rtn tn drain_n {rtune}
+Cbp drain_p op 50p
+Cbn drain_n on 50p
+Rload op on 80
+Rop op 0 1meg
+Ron on 0 1meg
+
+* ac probes for the tanks
+Iinac in_n in_p dc 0 ac 0
+Idrac drain_n drain_p dc 0 ac 0
+
+xps in_p in_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw 0 power_stage
+.if (lin == 1)
+xlin gate_p gate_n vlin linearizer
+.endif
+
+.save v(sp) v(sn) v(in_p) v(in_n) v(gate_p) v(gate_n) v(drain_p) v(drain_n) v(vcas) v(vcas_sw) v(vlin) i(vdd)
+.save v(xps.xp1.mid) v(xps.xp2.mid) v(xps.xp3.mid) v(xps.xp4.mid)
+.save v(xps.xn1.mid) v(xps.xn2.mid) v(xps.xn3.mid) v(xps.xn4.mid)
+.save v(xps.xp1.cs_gate) v(xps.xp2.cs_gate) v(xps.xp3.cs_gate) v(xps.xp4.cs_gate)
+.save v(xps.xn1.cs_gate) v(xps.xn2.cs_gate) v(xps.xn3.cs_gate) v(xps.xn4.cs_gate)
+
+.control
+set num_threads=1
+* drive levels (source peak a side, V), settling time and measurement window of 24 cycles
+set levels = ( 0.02 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8 2.0 )
+set runs = ( 1 2 3 )
+set stress = 0
+let tstop = 100n
+let tstart = tstop - 24/2.4e9
+
+* tank resonances and node capacitances, load branches taken out
+alter iinac ac = 1
+ac lin 401 1.5e9 3.5e9
+let yin = 2/(v(in_p) - v(in_n)) - 1/400
+let bin = imag(yin)
+meas ac in_tank when bin=0 cross=1
+let in_tank_ghz = in_tank/1e9
+let wc = 2*pi*2.4e9
+let yin = 2/(v(in_p) - v(in_n)) - 1/(400) - 1/(@rcp[resistance] + j(wc)*@lcp[inductance])
+let in_node_pf = imag(yin)/wc*1e12
+echo "in_tank_ghz = $&in_tank_ghz"
+echo "in_node_pf = $&in_node_pf"
+alter iinac ac = 0
+alter idrac ac = 1
+ac lin 401 1.5e9 3.5e9
+let yd = 2/(v(drain_p) - v(drain_n)) - 1/(40 + 1/(j(2*pi*frequency)*25p))
+let bd = imag(yd)
+meas ac out_tank when bd=0 cross=1
+let out_tank_ghz = out_tank/1e9
+echo "out_tank_ghz = $&out_tank_ghz"
+ac lin 1 2.4e9 2.4e9
+let wc = 2*pi*2.4e9
+let yd = 2/(v(drain_p) - v(drain_n)) - 1/(@rtp[resistance] + j(wc)*ltune) - 1/(40 + 1/(j(wc)*25p))
+let drain_pf = imag(yd)/wc*1e12
+echo "drain_pf = $&drain_pf"
+alter idrac ac = 0
+
+* quiescent current
+alterparam amp = 0
+reset
+tran 10p 10n 0 20p
+meas tran iq avg i(vdd) from=5n to=10n
+let iq_ma = -iq*1e3
+echo "iq_hi_ma = $&iq_ma"
+alterparam range_hi = 0
+reset
+tran 10p 10n 0 20p
+meas tran iq avg i(vdd) from=5n to=10n
+let iq_ma = -iq*1e3
+echo "iq_lo_ma = $&iq_ma"
+
+foreach run $runs
+  if $run = 1
+    set name = hi
+    alterparam range_hi = 1
+    alterparam lin = 1
+  end
+  if $run = 2
+    set name = nolin
+    alterparam range_hi = 1
+    alterparam lin = 0
+  end
+  if $run = 3
+    set name = lo
+    alterparam range_hi = 0
+    alterparam lin = 1
+  end
+  set pouts = ( )
+  set gains = ( )
+  set phases = ( )
+  set first = 1
+
+* drive sweep
+  foreach a $levels
+    alterparam amp = $a
+    reset
+    tran 2p $&tstop 0 6p
+    let cw = cos(2*pi*2.4e9*time)
+    let sw = sin(2*pi*2.4e9*time)
+    let vo = v(drain_p) - v(drain_n)
+    let vs = v(sp) - v(sn)
+    let voc = vo*cw
+    let vos = vo*sw
+    let vsc = vs*cw
+    let vss = vs*sw
+    meas tran oc integ voc from=$&tstart to=$&tstop
+    meas tran os integ vos from=$&tstart to=$&tstop
+    meas tran sc integ vsc from=$&tstart to=$&tstop
+    meas tran ss integ vss from=$&tstart to=$&tstop
+    meas tran vopp pp vo from=$&tstart to=$&tstop
+    let ratio = (oc + j(os))/(sc + j(ss))
+    let vpk = 2/(tstop - tstart)*sqrt(oc^2 + os^2)
+    let pout = vpk^2/160
+    let pavail = $a^2/1600
+    let gain = 10*log10(pout/pavail)
+    if $first = 1
+      let rr0 = real(ratio)
+      let ri0 = imag(ratio)
+      set rr0 = "$&rr0"
+      set ri0 = "$&ri0"
+      set first = 0
+    end
+    let dph = 180/pi*ph(ratio/($rr0 + j($ri0)))
+    set pouts = ( $pouts "$&pout" )
+    set gains = ( $gains "$&gain" )
+    set phases = ( $phases "$&dph" )
+    let pmw = pout*1e3
+    echo "level $name $a pout_mw = $&pmw gain_db = $&gain phase_deg = $&dph"
+  end
+
+* 1 dB compression by interpolation in drive (dB)
+  compose av values $levels
+  compose gv values $gains
+  compose phv values $phases
+  let n = length(av)
+  let g0 = gv[0]
+  let k = 1
+  let found = 0
+  let a1db = av[n-1]
+  let ampm = 0
+  while k < n
+    if found = 0
+      let ampm = max(abs(phv[k]), ampm)
+      if gv[k] <= g0 - 1
+        let x = (g0 - 1 - gv[k-1])/(gv[k] - gv[k-1])
+        let a1db = 10^(((1 - x)*20*log10(av[k-1]) + x*20*log10(av[k]))/20)
+        let ph1db = phv[k-1] + x*(phv[k] - phv[k-1])
+        let ampm = max(abs(ph1db), max(abs(phv[k-1]), ampm - 0))
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "p1db_not_reached_$name = 1"
+  end
+  set a1db = "$&a1db"
+  set ampm = "$&ampm"
+  set g0 = "$&g0"
+  echo "gain_ss_db_$name = $g0"
+  echo "amp_1db_$name = $a1db"
+  echo "ampm_deg_$name = $ampm"
+  if $run = 1
+    set ampm_hi = $ampm
+  end
+  if $run = 2
+    set ampm_nolin = $ampm
+  end
+
+* at 1 dB compression
+  if $run <> 2
+    alterparam amp = $a1db
+    reset
+    tran 2p $&tstop 0 6p
+    let cw = cos(2*pi*2.4e9*time)
+    let sw = sin(2*pi*2.4e9*time)
+    let vo = v(drain_p) - v(drain_n)
+    let voc = vo*cw
+    let vos = vo*sw
+    meas tran oc integ voc from=$&tstart to=$&tstop
+    meas tran os integ vos from=$&tstart to=$&tstop
+    meas tran idd avg i(vdd) from=$&tstart to=$&tstop
+    let vpk = 2/(tstop - tstart)*sqrt(oc^2 + os^2)
+    let pout = vpk^2/160
+    let pout_mw = pout*1e3
+    let p1db_dbm = 10*log10(pout_mw)
+    let eff = 100*pout/(-idd*@vdd[dc])
+    let idd_ma = -idd*1e3
+    echo "p1db_mw_$name = $&pout_mw"
+    echo "p1db_dbm_$name = $&p1db_dbm"
+    let vpk_side = vpk/2
+    echo "drain_vpk_$name = $&vpk_side"
+    echo "idd_1db_ma_$name = $&idd_ma"
+    echo "drain_eff_pct_$name = $&eff"
+
+* device voltages over the window
+    let lv = 0
+    let hv = 0
+    let csds = 10
+    let csgd = 0
+    foreach seg 11 12 13 14 21 22 23 24
+      let segs = floor($seg/10)
+      let segn = $seg - 10*segs
+      set segs = "$&segs"
+      set segn = "$&segn"
+      set sname = p
+      if $segs = 2
+        set sname = n
+      end
+      let g = v(xps.x{$sname}{$segn}.cs_gate)
+      let m = v(xps.x{$sname}{$segn}.mid)
+      let c = v(vcas_sw)
+      set segon = 0
+      if $segn < 3
+        let c = v(vcas)
+        set segon = 1
+      end
+      let d = v(drain_p)
+      if $segs = 2
+        let d = v(drain_n)
+      end
+      let ag = abs(g)
+      let agd = abs(g - m)
+      let am = abs(m)
+      let acs = abs(c - m)
+      let acd = abs(c - d)
+      let acb = abs(c)
+      let ads = abs(d - m)
+      meas tran t1 max ag from=$&tstart to=$&tstop
+      meas tran t2 max agd from=$&tstart to=$&tstop
+      meas tran t3 max am from=$&tstart to=$&tstop
+      meas tran t4 max acs from=$&tstart to=$&tstop
+      meas tran t5 max acd from=$&tstart to=$&tstop
+      meas tran t6 max acb from=$&tstart to=$&tstop
+      meas tran t7 max ads from=$&tstart to=$&tstop
+      meas tran t8 min m from=$&tstart to=$&tstop
+      echo "seg $sname$segn cs_vgs $&t1 cs_vgd $&t2 cs_vds $&t3 cas_vgs $&t4 cas_vgd $&t5 cas_vgb $&t6 cas_vds $&t7 cs_vds_min $&t8"
+      let lv = max(lv, max(t1, max(t2, t3)))
+      let hv = max(hv, max(t4, max(t5, max(t6, t7))))
+      let csgd = max(csgd, t2)
+      if $run = 1 or $segon = 1
+        let csds = min(csds, t8)
+      end
+    end
+    let agl = abs(v(gate_p) - v(vlin))
+    meas tran t9 max agl from=$&tstart to=$&tstop
+    let agl = abs(v(gate_n) - v(vlin))
+    meas tran t10 max agl from=$&tstart to=$&tstop
+    let lin_vgb = max(t9, t10)
+    let lv = max(lv, lin_vgb)
+    echo "cs_vds_min_$name = $&csds"
+    echo "cs_vgd_max_$name = $&csgd"
+    echo "lin_vgb_max_$name = $&lin_vgb"
+    echo "peak_lv_v_$name = $&lv"
+    echo "peak_hv_v_$name = $&hv"
+  end
+end
+
+let ratio = $ampm_hi/$ampm_nolin
+echo "ampm_ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,39 @@
+* stack_dc: one side of the power stage at the drain trough, 43 mA
+
+* corner (slow_cold; tt is mos_tt, res_typ, cap_typ, 27 C, vdd_pa 1.8)
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
+.temp -20
+.param vdd_pa=1.62
+
+.param vcas={0.45*vdd_pa+0.7}
+.param vtrough={vdd_pa-0.85}
+.include ps_segment.spice
+
+* one side, four segments
+Vgate gate 0 0.6
+Vcas cas 0 {vcas}
+Vdrain drain 0 {vtrough}
+x1 gate drain cas 0 ps_segment
+x2 gate drain cas 0 ps_segment
+x3 gate drain cas 0 ps_segment
+x4 gate drain cas 0 ps_segment
+
+.control
+set num_threads=1
+dc vgate 0.3 1.32 2m
+let iside = -i(vdrain)
+let cas_gs = v(cas) - v(x1.mid)
+let cas_ds = v(drain) - v(x1.mid)
+meas dc gate_v find v(gate) when iside=43m
+meas dc cs_drain_v find v(x1.mid) when iside=43m
+meas dc cas_vgs find cas_gs when iside=43m
+meas dc cas_vds find cas_ds when iside=43m
+echo "gate_v = $&gate_v"
+echo "cs_drain_v = $&cs_drain_v"
+echo "cas_vgs = $&cas_vgs"
+echo "cas_vds = $&cas_vds"
+.endc
+.end

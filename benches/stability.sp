@@ -1,0 +1,54 @@
+* peakrange-pa two-port stability, 0.1 to 10 GHz, with the package
+.include $ROOT/top/passives.spice
+.include $ROOT/top/peakrange_core.spice
+.include $ROOT/benches/package.spice
+
+.param common=0
+
+* supplies, reference and range pin
+Vpa vdd_pa_board 0 {vdd}
+Vdrv vdd_driver_board 0 {vdd_driver}
+Iref vdd_driver_board iref_board 50u
+Vrange range_hi_board 0 {range_hi*vdd_driver}
+
+* the PA, built from its parts so the core's pins are reachable
+Xinput tx in_p in_n gnd input_balun
+Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd peakrange_core
+Xoutput drain_p drain_n vdd_pa ant gnd_pa output_balun
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa gnd
++ tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
+
+* differential ports, tx and ant on the board
+V1 tx_board 0 dc 0 ac 1 portnum 1 z0 50
+V2 ant_board 0 dc 0 ac 1 portnum 2 z0 50
+
+* common-mode ports on the core's input and drain pairs
+* Ideal mode splitters: the port sees the pair's mean voltage and its current
+* divides equally between the two pins. With common=0 they short the port and
+* inject nothing, which leaves the differential two-port as it is.
+V3 cm_in 0 dc 0 ac 1 portnum 3 z0 50
+Vsense3 cm_in cm_in_e 0
+E3p cm_in_e cm_in_m in_p 0 {0.5*common}
+E3n cm_in_m 0 in_n 0 {0.5*common}
+F3p 0 in_p Vsense3 {0.5*common}
+F3n 0 in_n Vsense3 {0.5*common}
+V4 cm_out 0 dc 0 ac 1 portnum 4 z0 50
+Vsense4 cm_out cm_out_e 0
+E4p cm_out_e cm_out_m drain_p 0 {0.5*common}
+E4n cm_out_m 0 drain_n 0 {0.5*common}
+F4p 0 drain_p Vsense4 {0.5*common}
+F4n 0 drain_n Vsense4 {0.5*common}
+
+.control
+set num_threads=1
+set filetype=binary
+sp lin 991 0.1G 10G
+write stability_dm.raw
+sp lin 85 2.4G 2.4835G
+write stability_band.raw
+alterparam common=1
+reset
+sp lin 991 0.1G 10G
+write stability_cm.raw
+.endc
+.end

@@ -1,0 +1,276 @@
+"""Figures of the peakrange-pa benches, from the raw files a deck wrote.
+
+Run as `python -m peakrange.post BENCH [FOLDER]`. FOLDER defaults to $SIGNOFF_DIR.
+Each figure is printed as `name = number`. A figure that can't be measured is not
+printed, and the reason is.
+"""
+
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import raw, rf, stress
+
+CARRIER = 2.4e9
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+WINDOW_CYCLES = 48
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build" / "benches" / "rated.json"
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def say(text):
+    print(f"note: {text}")
+
+
+def vector(vectors, name):
+    for key in (name, f"v({name})"):
+        if key in vectors:
+            return np.real(vectors[key])
+    raise rf.MeasurementError(f"vector {name} was not saved")
+
+
+def plateaus(time, envelope, shortest=50e-9):
+    """Spans over which the carrier envelope holds one nonzero level."""
+    scale = np.max(np.abs(envelope))
+    if scale <= 0:
+        raise rf.MeasurementError("the envelope is zero throughout")
+    flat = np.abs(np.diff(envelope)) <= 1e-9 * scale
+    spans = []
+    start = None
+    for index, is_flat in enumerate(flat):
+        if is_flat and start is None:
+            start = index
+        if (not is_flat or index == len(flat) - 1) and start is not None:
+            stop = index + 1 if is_flat else index
+            if time[stop] - time[start] >= shortest and envelope[start] > 1e-6 * scale:
+                spans.append((time[start], time[stop], envelope[start]))
+            start = None
+    if len(spans) < 3:
+        raise rf.MeasurementError(f"found {len(spans)} levels in the envelope, need at least 3")
+    levels = [span[2] for span in spans]
+    if not np.all(np.diff(levels) > 0):
+        raise rf.MeasurementError("envelope levels do not rise")
+    return spans
+
+
+def levels(vectors, suffix=""):
+    """Per-level powers, phase and harmonics of one PA in a stepped sweep."""
+    time = vector(vectors, "time")
+    source = vector(vectors, "source")
+    tx = vector(vectors, f"tx_board{suffix}")
+    ant = vector(vectors, f"ant_board{suffix}")
+    supplies = [(vector(vectors, f"{node}{suffix}"), -vector(vectors, f"i({branch}{suffix})"))
+                for node, branch in (("vdd_pa_board", "vpa"), ("vdd_driver_board", "vdrv"),
+                                     ("range_hi_board", "vrange"))]
+    spans = plateaus(time, vector(vectors, "envelope"))
+    table = {key: [] for key in ("available_w", "delivered_w", "output_w", "supply_w", "phase_deg", "hd2_dbc")}
+    for start, stop, _ in spans:
+        end = stop - 0.05e-9
+        window = WINDOW_CYCLES / CARRIER
+        try:
+            output = rf.settled_harmonic(time, ant, CARRIER, end, WINDOW_CYCLES)
+        except rf.NotSettled as error:
+            raise rf.NotSettled(f"level ending at {stop * 1e9:.0f} ns: {error}") from error
+        begin = end - window
+        driven = rf.harmonic(time, source, CARRIER, begin, WINDOW_CYCLES)
+        at_tx = rf.harmonic(time, tx, CARRIER, begin, WINDOW_CYCLES)
+        current = (driven - at_tx) / SOURCE_OHMS
+        second = rf.harmonic(time, ant, CARRIER, begin, WINDOW_CYCLES, order=2)
+        table["available_w"].append(abs(driven) ** 2 / (8 * SOURCE_OHMS))
+        table["delivered_w"].append(0.5 * np.real(at_tx * np.conj(current)))
+        table["output_w"].append(abs(output) ** 2 / (2 * LOAD_OHMS))
+        table["supply_w"].append(sum(rf.mean_over(time, volts * amps, begin, end) for volts, amps in supplies))
+        table["phase_deg"].append(np.degrees(np.angle(output) - np.angle(driven)))
+        table["hd2_dbc"].append(rf.dbc(second, output))
+    return spans, {key: np.array(value) for key, value in table.items()}
+
+
+def print_table(table):
+    print("note: level  Pavail dBm  Pout dBm  gain dB  Pdc mW  phase deg  HD2 dBc")
+    for index in range(len(table["output_w"])):
+        pin = rf.dbm(table["available_w"][index])
+        pout = rf.dbm(table["output_w"][index])
+        print(f"note: {index + 1:5d} {pin:11.2f} {pout:9.2f} {pout - pin:8.2f} "
+              f"{1e3 * table['supply_w'][index]:7.2f} {table['phase_deg'][index]:10.2f} {table['hd2_dbc'][index]:8.2f}")
+
+
+def compression(table):
+    return rf.p1db(rf.dbm(table["available_w"]), rf.dbm(table["output_w"]))
+
+
+def sweep(folder):
+    vectors = raw.read(folder / "sweep.raw")["Transient Analysis"]
+    devices = json.loads(DEVICES.read_text())
+    spans, table = levels(vectors)
+    print_table(table)
+    emit("gain_db", rf.dbm(table["output_w"][0]) - rf.dbm(table["available_w"][0]))
+    try:
+        value, index, fraction = compression(table)
+    except rf.NotBracketed as error:
+        say(f"no P1dB: {error}")
+        return 0
+    emit("p1db_dbm", value)
+    efficiency = [rf.pae(out, inp, [dc]) for out, inp, dc in
+                  zip(table["output_w"], table["delivered_w"], table["supply_w"])]
+    emit("pae_pct", rf.at_bracket(efficiency, index, fraction))
+    emit("pdc_p1db_mw", 1e3 * rf.at_bracket(table["supply_w"], index, fraction))
+    emit("ampm_deg", rf.ampm(table["phase_deg"], index, fraction))
+    start, stop, _ = spans[index]
+    peaks = stress.peaks(devices, vectors, start, stop)
+    for key, name in (("lv", "peak_lv_v"), ("hv", "peak_hv_v"), ("junction", "peak_junction_v")):
+        emit(name, peaks[key][0])
+        say(f"{name} at {peaks[key][1]}, level {index + 1}")
+    return 0
+
+
+def hd2(folder):
+    vectors = raw.read(folder / "hd2.raw")["Transient Analysis"]
+    _, table = levels(vectors)
+    print_table(table)
+    try:
+        value, index, fraction = compression(table)
+    except rf.NotBracketed as error:
+        say(f"no P1dB, so no HD2 at P1dB: {error}")
+        return 0
+    emit("p1db_dbm", value)
+    emit("hd2_dbc", rf.at_bracket(table["hd2_dbc"], index, fraction))
+    return 0
+
+
+def ampm(folder):
+    vectors = raw.read(folder / "ampm.raw")["Transient Analysis"]
+    results = {}
+    for suffix, name in (("", "linearizer"), ("_ref", "reference")):
+        _, table = levels(vectors, suffix)
+        say(f"{name} circuit")
+        print_table(table)
+        value, index, fraction = compression(table)
+        results[name] = rf.ampm(table["phase_deg"], index, fraction)
+        emit(f"p1db_{name}_dbm", value)
+    emit("ampm_deg", results["linearizer"])
+    emit("ampm_ref_deg", results["reference"])
+    if results["reference"] <= 0:
+        raise rf.MeasurementError("the reference shows no AM-PM, so the ratio is undefined")
+    emit("ampm_ratio", results["linearizer"] / results["reference"])
+    response = raw.read(folder / "tank.raw")["AC Analysis"]
+    frequency = np.real(response["frequency"])
+    for suffix, name in (("", "linearizer"), ("_ref", "reference")):
+        key = next((k for k in (f"gate_diff{suffix}", f"v(gate_diff{suffix})") if k in response), None)
+        if key is None:
+            raise rf.MeasurementError(f"tank.raw has no gate_diff{suffix}")
+        gain = np.abs(response[key])
+        peak = int(np.argmax(gain))
+        if peak in (0, len(gain) - 1):
+            raise rf.MeasurementError(f"the {name} tank peaks at the edge of the sweep")
+        emit(f"tank_{name}_ghz", frequency[peak] / 1e9)
+    return 0
+
+
+def two_port(plot, first, second):
+    s = np.empty((len(plot["frequency"]), 2, 2), dtype=complex)
+    for row, port_row in enumerate((first, second)):
+        for column, port_column in enumerate((first, second)):
+            s[:, row, column] = plot[f"s_{port_row}_{port_column}"]
+    return np.real(plot["frequency"]), s
+
+
+def stability(folder):
+    differential = raw.read(folder / "stability_dm.raw")["SP Analysis"]
+    common = raw.read(folder / "stability_cm.raw")["SP Analysis"]
+    worst_k, worst_delta = [], []
+    for name, plot, ports in (("differential", differential, (1, 2)), ("common-mode", common, (3, 4))):
+        frequency, s = two_port(plot, *ports)
+        k, delta = rf.rollett(s)
+        k_min = rf.worst_in_band(frequency, k, 0.1e9, 10e9, min)
+        delta_max = rf.worst_in_band(frequency, delta, 0.1e9, 10e9, max)
+        at = frequency[int(np.argmin(k))]
+        say(f"{name}: K min {k_min:.3f} at {at / 1e9:.2f} GHz, |delta| max {delta_max:.3f}")
+        emit(f"k_{'dm' if ports == (1, 2) else 'cm'}_min", k_min)
+        worst_k.append(k_min)
+        worst_delta.append(delta_max)
+    emit("k_min", min(worst_k))
+    emit("delta_max", max(worst_delta))
+    band = raw.read(folder / "stability_band.raw")["SP Analysis"]
+    frequency, s = two_port(band, 1, 2)
+    s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
+    emit("s11_max_db", rf.worst_in_band(frequency, s11_db, 2.400e9, 2.4835e9, max))
+    return 0
+
+
+def startup(folder, band=0.02):
+    operating = raw.read(folder / "startup_op.raw")
+    operating = next(iter(operating.values()))
+    record = raw.read(folder / "startup.raw")["Transient Analysis"]
+    time = vector(record, "time")
+    controls = {name: vector(record, name) for name in ("vdd_pa_board", "vdd_driver_board", "kick")}
+    nominal = {name: float(np.real(operating[f"v({name})"][0])) if f"v({name})" in operating
+               else float(np.real(operating[name][0])) for name in controls}
+    quiet = np.ones_like(time, dtype=bool)
+    for name, wave in controls.items():
+        quiet &= np.abs(wave - nominal[name]) <= 1e-4 + 1e-3 * abs(nominal[name])
+    events = [index for index in range(1, len(time)) if quiet[index] and not quiet[index - 1]]
+    if quiet[0] or not events:
+        raise rf.MeasurementError("the supplies never ramp from zero, so start-up is not shown")
+    ends = [next((j for j in range(start, len(time)) if not quiet[j]), len(time) - 1) for start in events]
+    worst = 0.0
+    for branch in ("vpa", "vdrv"):
+        target = -float(np.real(operating[f"i({branch})"][0]))
+        if target <= 0:
+            raise rf.MeasurementError(f"the operating point draws no current from {branch}")
+        current = -vector(record, f"i({branch})")
+        outside = np.abs(current - target) > band * target
+        for start, stop in zip(events, ends):
+            span = slice(start, stop + 1)
+            if outside[span][-1]:
+                say(f"{branch} not within {100 * band:.0f}% of its operating point by "
+                    f"{time[stop] * 1e6:.2f} us, after the event at {time[start] * 1e6:.2f} us")
+                return 0
+            late = np.nonzero(outside[span])[0]
+            settle = time[start + late[-1] + 1] - time[start] if late.size else 0.0
+            say(f"{branch}: {settle * 1e6:.3f} us after the event at {time[start] * 1e6:.2f} us")
+            worst = max(worst, settle)
+    emit("settle_us", worst * 1e6)
+    return 0
+
+
+def unbiased(folder):
+    """Peaks with vdd_pa alone (2 to 3 us), then with vdd_driver but no iref (5 to 6 us)."""
+    vectors = raw.read(folder / "unbiased.raw")["Transient Analysis"]
+    devices = json.loads(DEVICES.read_text())
+    for key, name in (("lv", "peak_lv_v"), ("hv", "peak_hv_v")):
+        worst = max((stress.peaks(devices, vectors, start, stop)[key] + (label,)
+                     for start, stop, label in ((2e-6, 3e-6, "vdd_pa alone"), (5e-6, 6e-6, "no iref"))),
+                    key=lambda item: item[0])
+        emit(name, worst[0])
+        say(f"{name} at {worst[1]}, {worst[2]}")
+    return 0
+
+
+BENCHES = {"sweep": sweep, "hd2": hd2, "ampm": ampm, "stability": stability, "startup": startup,
+           "unbiased": unbiased}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python -m peakrange.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        return BENCHES[argv[0]](folder)
+    except (rf.MeasurementError, raw.RawError, OSError, KeyError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        say(f"{argv[0]} gave no figure: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

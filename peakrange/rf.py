@@ -1,0 +1,168 @@
+"""RF figures from bench waveforms and S-parameters."""
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+
+class MeasurementError(ValueError):
+    """A figure that can't be given from the data at hand."""
+
+
+class TruncatedRecord(MeasurementError):
+    pass
+
+
+class NotSettled(MeasurementError):
+    pass
+
+
+class NotBracketed(MeasurementError):
+    pass
+
+
+def dbm(watts):
+    watts = np.asarray(watts, dtype=float)
+    if np.any(watts <= 0):
+        raise MeasurementError("power must be positive to be given in dBm")
+    return 10 * np.log10(watts * 1e3)
+
+
+def harmonic(time, signal, frequency, start, cycles, order=1, points_per_cycle=64):
+    """Complex peak amplitude of one harmonic over whole carrier cycles from start."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal must be vectors of one length")
+    if not np.all(np.isfinite(signal)) or not np.all(np.diff(time) >= 0):
+        raise MeasurementError("signal has non-finite values or time runs backwards")
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError("the window must hold a whole number of cycles")
+    stop = start + cycles / frequency
+    tolerance = 1e-3 / frequency
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
+        raise TruncatedRecord(
+            f"record covers {time[0]:.4g} to {time[-1]:.4g} s, window is {start:.4g} to {stop:.4g} s")
+    count = int(cycles * points_per_cycle)
+    grid = start + np.arange(count) / (points_per_cycle * frequency)
+    samples = np.interp(grid, time, signal)
+    phase = np.exp(-2j * np.pi * order * np.arange(count) / points_per_cycle)
+    return 2 * np.mean(samples * phase)
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a signal sampled on an uneven grid."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise TruncatedRecord(f"record covers {time[0]:.4g} to {time[-1]:.4g} s, window is {start:.4g} to {stop:.4g} s")
+    grid = np.linspace(start, stop, 4001)
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def settled_harmonic(time, signal, frequency, stop, cycles, tolerance=0.005):
+    """Fundamental over the last `cycles` before stop, checked against the window before it."""
+    window = cycles / frequency
+    last = harmonic(time, signal, frequency, stop - window, cycles)
+    before = harmonic(time, signal, frequency, stop - 2 * window, cycles)
+    if abs(last) == 0:
+        raise NotSettled("no signal at the carrier")
+    change = abs(abs(last) - abs(before)) / abs(last)
+    if change > tolerance:
+        raise NotSettled(f"amplitude moved {100 * change:.2f}% between the last two windows")
+    return last
+
+
+def p1db(input_dbm, output_dbm):
+    """Output P1dB, the index of the first level past it, and its place between the two.
+
+    Compression is taken from the gain of the lowest level. The input level of 1 dB
+    compression is found on a monotone cubic through the levels above the lowest, between
+    the two levels that bracket 1 dB, and the output P1dB is that input plus the gain less 1 dB.
+    """
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    output_dbm = np.asarray(output_dbm, dtype=float)
+    if input_dbm.shape != output_dbm.shape or input_dbm.ndim != 1 or input_dbm.size < 3:
+        raise MeasurementError("need at least three levels, input and output alike")
+    if not np.all(np.isfinite(input_dbm)) or not np.all(np.isfinite(output_dbm)):
+        raise MeasurementError("levels must be finite")
+    if not np.all(np.diff(input_dbm) > 0):
+        raise MeasurementError("input levels must rise strictly")
+    gain = output_dbm - input_dbm
+    compression = gain[0] - gain
+    for index in range(1, len(compression)):
+        if compression[index - 1] < 1.0 <= compression[index]:
+            break
+    else:
+        raise NotBracketed(
+            f"compression runs {compression.min():.2f} to {compression.max():.2f} dB, never crossing 1 dB")
+    low, high = input_dbm[index - 1], input_dbm[index]
+    if index >= 2:
+        curve = PchipInterpolator(input_dbm[1:], compression[1:])
+        input_1db = brentq(lambda level: float(curve(level)) - 1.0, low, high)
+    else:
+        input_1db = low + (1.0 - compression[0]) / (compression[1] - compression[0]) * (high - low)
+    fraction = float((input_1db - low) / (high - low))
+    return float(input_1db + gain[0] - 1.0), index, fraction
+
+
+def at_bracket(values, index, fraction):
+    values = np.asarray(values, dtype=float)
+    return float(values[index - 1] + fraction * (values[index] - values[index - 1]))
+
+
+def pae(output_w, input_w, supply_w):
+    """Power-added efficiency in percent, counting every supply given."""
+    supply = float(np.sum(supply_w))
+    if supply <= 0:
+        raise MeasurementError("supply power must be positive")
+    if output_w < 0 or input_w < 0:
+        raise MeasurementError("RF powers must not be negative")
+    return 100.0 * (output_w - input_w) / supply
+
+
+def ampm(phase_deg, index, fraction):
+    """Largest excursion of output phase from the lowest level up to the interpolated P1dB."""
+    phase = np.unwrap(np.radians(np.asarray(phase_deg, dtype=float)))
+    phase = np.degrees(phase)
+    end = at_bracket(phase, index, fraction)
+    span = np.append(phase[:index], end)
+    return float(span.max() - span.min())
+
+
+def rollett(s):
+    """Rollett K and |delta| for an array of 2x2 S-matrices (shape n x 2 x 2)."""
+    s = np.asarray(s, dtype=complex)
+    if s.ndim == 2:
+        s = s[np.newaxis]
+    if s.ndim != 3 or s.shape[1:] != (2, 2):
+        raise MeasurementError("S must be 2x2 matrices")
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError("S has non-finite entries")
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    product = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(product == 0):
+        raise MeasurementError("S12 S21 is zero, K is undefined")
+    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (2 * product)
+    return k, np.abs(delta)
+
+
+def worst_in_band(frequency, values, low, high, pick):
+    """Worst value of a swept figure within [low, high], pick is min or max."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasurementError(f"no point between {low:.4g} and {high:.4g} Hz")
+    if not np.all(np.isfinite(values[inside])):
+        raise MeasurementError("non-finite value in band")
+    if frequency[inside].min() > low * 1.001 or frequency[inside].max() < high * 0.999:
+        raise TruncatedRecord("the sweep does not reach both band edges")
+    return float(pick(values[inside]))
+
+
+def dbc(harmonic_amplitude, fundamental_amplitude):
+    if abs(fundamental_amplitude) == 0 or abs(harmonic_amplitude) == 0:
+        raise MeasurementError("zero amplitude, dBc undefined")
+    return float(20 * np.log10(abs(harmonic_amplitude) / abs(fundamental_amplitude)))

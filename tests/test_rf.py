@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+import generate
+from conftest import CASES
+from peakrange import raw, rf
+
+
+def load_curve():
+    data = np.loadtxt(CASES / "compressive_curve.csv", delimiter=",", skiprows=2)
+    return data[:, 0], data[:, 1]
+
+
+# P1dB of a known curve
+
+def test_p1db_of_rapp_curve():
+    pin, pout = load_curve()
+    value, index, fraction = rf.p1db(pin, pout)
+    exact = 14.0 + 20 * np.log10((10 ** 0.2 - 1) ** 0.25) - 1.0
+    assert value == pytest.approx(exact, abs=0.03)
+    assert pin[index - 1] < pin[index]
+    assert 0 <= fraction <= 1
+
+
+def test_p1db_moves_with_saturation():
+    pin = np.array([-30.0, -12, -10, -8, -6, -4])
+    low = rf.p1db(pin, generate.rapp_output_dbm(pin, saturation_dbm=11.0))[0]
+    high = rf.p1db(pin, generate.rapp_output_dbm(pin, saturation_dbm=14.0))[0]
+    assert high - low == pytest.approx(3.0, abs=0.1)
+
+
+def test_p1db_needs_bracket():
+    pin, pout = load_curve()
+    with pytest.raises(rf.NotBracketed):
+        rf.p1db(pin[:3], pout[:3])
+
+
+def test_p1db_refuses_unsorted_and_garbled():
+    pin, pout = load_curve()
+    with pytest.raises(rf.MeasurementError):
+        rf.p1db(pin[::-1], pout[::-1])
+    broken = pout.copy()
+    broken[2] = np.nan
+    with pytest.raises(rf.MeasurementError):
+        rf.p1db(pin, broken)
+    with pytest.raises(rf.MeasurementError):
+        rf.p1db(pin, pout[:-1])
+
+
+# PAE
+
+def test_pae_known_and_swapped():
+    assert rf.pae(10e-3, 1e-3, [30e-3, 10e-3]) == pytest.approx(22.5)
+    assert rf.pae(1e-3, 10e-3, [30e-3, 10e-3]) == pytest.approx(-22.5)
+
+
+def test_pae_counts_both_supplies():
+    assert rf.pae(10e-3, 1e-3, [40e-3]) == pytest.approx(rf.pae(10e-3, 1e-3, [20e-3, 20e-3]))
+    assert rf.pae(10e-3, 1e-3, [20e-3, 20e-3]) < rf.pae(10e-3, 1e-3, [20e-3])
+
+
+def test_pae_refuses_bad_supply():
+    with pytest.raises(rf.MeasurementError):
+        rf.pae(10e-3, 1e-3, [0.0])
+
+
+# Rollett K
+
+def test_rollett_textbook_transistor():
+    # GaAs FET at 4 GHz, Pozar, Microwave Engineering, stability example: K 0.607, |delta| 0.696
+    polar = lambda magnitude, degrees: magnitude * np.exp(1j * np.radians(degrees))
+    s = np.array([[polar(0.894, -60.6), polar(0.020, 62.4)],
+                  [polar(3.122, 123.6), polar(0.781, -27.6)]])
+    k, delta = rf.rollett(s)
+    assert k[0] == pytest.approx(0.607, abs=0.005)
+    assert delta[0] == pytest.approx(0.696, abs=0.005)
+
+
+def test_rollett_matched_attenuator():
+    s = np.array([[0, 0.5], [0.5, 0]])
+    k, delta = rf.rollett(s)
+    assert k[0] == pytest.approx(2.125)
+    assert delta[0] == pytest.approx(0.25)
+
+
+def test_rollett_refuses_garbled():
+    with pytest.raises(rf.MeasurementError):
+        rf.rollett(np.array([[0, 0], [0.5, 0]]))
+    with pytest.raises(rf.MeasurementError):
+        rf.rollett(np.zeros((3, 3)))
+    with pytest.raises(rf.MeasurementError):
+        rf.rollett(np.array([[np.nan, 0.5], [0.5, 0]]))
+
+
+def test_worst_in_band_both_orders():
+    frequency = np.array([2.40e9, 2.44e9, 2.4835e9])
+    values = np.array([-12.0, -9.0, -15.0])
+    assert rf.worst_in_band(frequency, values, 2.4e9, 2.4835e9, max) == -9.0
+    assert rf.worst_in_band(frequency[::-1], values[::-1], 2.4e9, 2.4835e9, max) == -9.0
+    assert rf.worst_in_band(frequency, values, 2.4e9, 2.4835e9, min) == -15.0
+    assert rf.worst_in_band(frequency[::-1], values[::-1], 2.4e9, 2.4835e9, min) == -15.0
+
+
+def test_worst_in_band_needs_both_edges():
+    with pytest.raises(rf.TruncatedRecord):
+        rf.worst_in_band(np.array([2.40e9, 2.44e9]), np.array([1.0, 2.0]), 2.4e9, 2.4835e9, max)
+
+
+# waveforms
+
+def test_harmonics_of_known_carrier(tmp_path):
+    generate.carrier_waveforms(tmp_path)
+    vectors = raw.read(tmp_path / "carrier.raw")["Transient Analysis"]
+    first = rf.harmonic(vectors["time"], vectors["v(out)"], 2.4e9, 20e-9, 48)
+    second = rf.harmonic(vectors["time"], vectors["v(out)"], 2.4e9, 20e-9, 48, order=2)
+    assert abs(first) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(first) == pytest.approx(0.3, abs=1e-3)
+    assert rf.dbc(second, first) == pytest.approx(-20.0, abs=0.02)
+
+
+def test_settled_carrier(tmp_path):
+    generate.carrier_waveforms(tmp_path)
+    vectors = raw.read(tmp_path / "carrier.raw")["Transient Analysis"]
+    value = rf.settled_harmonic(vectors["time"], vectors["v(out)"], 2.4e9, 50e-9, 48)
+    assert abs(value) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_growing_carrier_is_not_settled():
+    time = np.linspace(0, 50e-9, 12001)
+    signal = (1 + time / 50e-9) * np.cos(2 * np.pi * 2.4e9 * time)
+    with pytest.raises(rf.NotSettled):
+        rf.settled_harmonic(time, signal, 2.4e9, 50e-9, 48)
+
+
+def test_truncated_waveform_fails(tmp_path):
+    generate.carrier_waveforms(tmp_path)
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "carrier_truncated.raw")
+    short = raw.read(tmp_path / "carrier_short.raw")["Transient Analysis"]
+    with pytest.raises(rf.TruncatedRecord):
+        rf.harmonic(short["time"], short["v(out)"], 2.4e9, 20e-9, 48)
+
+
+def test_garbled_raw_fails():
+    with pytest.raises(raw.RawError):
+        raw.read(CASES / "garbled_raw.txt")
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        raw.read(tmp_path / "absent.raw")
+
+
+# AM-PM as an excursion
+
+def test_ampm_phase_that_bows_and_returns():
+    phase = [0.0, 5.0, 11.0, 8.0, 3.0]
+    assert rf.ampm(phase, 4, 1.0) == pytest.approx(11.0)
+
+
+def test_ampm_interpolates_at_p1db():
+    phase = [0.0, -2.0, -4.0, -10.0]
+    assert rf.ampm(phase, 3, 0.5) == pytest.approx(7.0)
+    assert rf.ampm([-p for p in phase], 3, 0.5) == pytest.approx(7.0)

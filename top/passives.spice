@@ -1,0 +1,53 @@
+* peakrange-pa lumped passives: interstage choke, input and output baluns
+*
+* The kit has no inductor model, so every winding is an inductor with a series
+* resistor that gives Q = 10 at 2.44 GHz. Tuning capacitors are the kit's MIMs.
+
+* centre-tapped interstage choke
+* Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially.
+.subckt interstage_choke out_p out_n tap lhalf=3.0n k=0.5
+Lp out_p wp {lhalf}
+Rp wp tap {2*3.14159265*2.44e9*lhalf/10}
+Ln tap wn {lhalf}
+Rn wn out_n {2*3.14159265*2.44e9*lhalf/10}
+Kpn Lp Ln {k}
+.ends interstage_choke
+
+* output balun, drains to ant
+* Primary halves La and Lb are in series aiding from drain_p to drain_n, with the
+* centre tap on vdd_pa. Primary to secondary coupling is 0.85 overall.
+.subckt output_balun drain_p drain_n vdd_pa ant gnd_pa lprimary=2.62n lsecondary=1.79n khalf=0.9 k=0.85
++ ctune_w=14.5u csec_w=33.7u
+La drain_p wa {lprimary/(2*(1+khalf))}
+Ra wa vdd_pa {2*3.14159265*2.44e9*lprimary/(2*(1+khalf))/10}
+Lb vdd_pa wb {lprimary/(2*(1+khalf))}
+Rb wb drain_n {2*3.14159265*2.44e9*lprimary/(2*(1+khalf))/10}
+Ls ant ws {lsecondary}
+Rs ws gnd_pa {2*3.14159265*2.44e9*lsecondary/10}
+Kab La Lb {khalf}
+Kas La Ls {k*sqrt(2*(1+khalf))/2}
+Kbs Lb Ls {k*sqrt(2*(1+khalf))/2}
+
+* primary and secondary tuning
+XCtune drain_p drain_n cap_cmim w={ctune_w} l={ctune_w}
+XCsec ant gnd_pa cap_cmim w={csec_w} l={csec_w}
+.ends output_balun
+
+* input balun and match, tx to the driver inputs
+* Secondary centre tap on gnd, since the driver inputs are AC-coupled inside the driver.
+.subckt input_balun tx in_p in_n gnd lprimary=2.0n lsecondary=4.0n khalf=0.9 k=0.85
++ cpri_w=20u csec_w=10u
+Lp tx wp {lprimary}
+Rp wp gnd {2*3.14159265*2.44e9*lprimary/10}
+La in_p wa {lsecondary/(2*(1+khalf))}
+Ra wa gnd {2*3.14159265*2.44e9*lsecondary/(2*(1+khalf))/10}
+Lb gnd wb {lsecondary/(2*(1+khalf))}
+Rb wb in_n {2*3.14159265*2.44e9*lsecondary/(2*(1+khalf))/10}
+Kab La Lb {khalf}
+Kpa Lp La {k*sqrt(2*(1+khalf))/2}
+Kpb Lp Lb {k*sqrt(2*(1+khalf))/2}
+
+* match
+XCpri tx gnd cap_cmim w={cpri_w} l={cpri_w}
+XCsec in_p in_n cap_cmim w={csec_w} l={csec_w}
+.ends input_balun
