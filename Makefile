@@ -30,9 +30,10 @@ netlists: $(NETLISTS)
 # xschem needs a user folder, and memory undo when several start at once
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 		-o $(CURDIR)/build/cells $<
 	grep -q '^\.subckt $* ' $@
+	! grep -q 'IS MISSING' $@
 
 # rated devices of the whole PA, and the .save lines that the sweep decks include
 build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done

@@ -5,7 +5,7 @@
 
 * centre-tapped interstage choke
 * Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially.
-.subckt interstage_choke out_p out_n tap lhalf=3.0n k=0.5
+.subckt interstage_choke out_p out_n tap lhalf=3.71n k=0.5
 Lp out_p wp {lhalf}
 Rp wp tap {2*3.14159265*2.44e9*lhalf/10}
 Ln tap wn {lhalf}
@@ -16,8 +16,8 @@ Kpn Lp Ln {k}
 * output balun, drains to ant
 * Primary halves La and Lb are in series aiding from drain_p to drain_n, with the
 * centre tap on vdd_pa. Primary to secondary coupling is 0.85 overall.
-.subckt output_balun drain_p drain_n vdd_pa ant gnd_pa lprimary=2.62n lsecondary=1.79n khalf=0.9 k=0.85
-+ ctune_w=14.5u csec_w=33.7u
+.subckt output_balun drain_p drain_n vdd_pa ant gnd_pa lprimary=2.625n lsecondary=2.01n khalf=0.9 k=0.85
++ ctune_w=11.2u csec_w=28.5u
 La drain_p wa {lprimary/(2*(1+khalf))}
 Ra wa vdd_pa {2*3.14159265*2.44e9*lprimary/(2*(1+khalf))/10}
 Lb vdd_pa wb {lprimary/(2*(1+khalf))}
@@ -35,8 +35,8 @@ XCsec ant gnd_pa cap_cmim w={csec_w} l={csec_w}
 
 * input balun and match, tx to the driver inputs
 * Secondary centre tap on gnd, since the driver inputs are AC-coupled inside the driver.
-.subckt input_balun tx in_p in_n gnd lprimary=2.0n lsecondary=4.0n khalf=0.9 k=0.85
-+ cpri_w=20u csec_w=10u
+.subckt input_balun tx in_p in_n gnd lprimary=1.92n lsecondary=16.1n khalf=0.9 k=0.85
++ cpri_w=28.7u csec_w=8.67u
 Lp tx wp {lprimary}
 Rp wp gnd {2*3.14159265*2.44e9*lprimary/10}
 La in_p wa {lsecondary/(2*(1+khalf))}

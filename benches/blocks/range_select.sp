@@ -1,0 +1,123 @@
+range_select block testbench: range switching, open pin and driver-off state
+
+* corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd_pa=1.8
+.param vdd_driver=1.2
+
+.include range_select.spice
+
+.param vcas_nominal={0.45*vdd_pa+0.7}
+.option method=gear reltol=1e-4
+
+* supplies, vdd_driver and the bias drop out at 11 us
+vpa vdd_pa 0 dc {vdd_pa}
+vdrv vdd_driver 0 dc {vdd_driver} pwl(0 {vdd_driver} 11u {vdd_driver} 11.1u 0)
+
+* bias divider, 10 k Thevenin with its decap
+vbias bias 0 dc {vcas_nominal} pwl(0 {vcas_nominal} 11u {vcas_nominal} 11.1u 0)
+rbias bias vcas 10k
+cbias vcas 0 10p
+
+* four cascode gates and the power-stage decap
+cgate vcas_sw 0 2p
+rdec vcas_sw dec 10
+cdec dec 0 10p
+
+* range_hi: low, high at 2 us, low at 5 us, released at 8 us, then the source goes high
+vrng src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd_driver} 5u {vdd_driver} 5.001u 0
++ 8.1u 0 8.101u {vdd_driver})
+rrng src rel 1k
+vopen ctl 0 dc 1 pwl(0 1 8u 1 8.001u 0)
+srng rel range_hi ctl 0 release
+.model release sw vt=0.5 vh=0 ron=1m roff=1G
+
+xdut range_hi vcas vcas_sw vdd_driver vdd_pa 0 range_select
+
+.save v(vcas) v(vcas_sw) v(range_hi) v(bias) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv)
+.save v(xdut.range_lo) v(xdut.switch_gate)
+
+.control
+set num_threads=1
+tran 2n 14u uic
+let sw = v(vcas_sw)
+let vc = v(vcas)
+let ipa = -i(vpa)
+let idrv = -i(vdrv)
+
+* settled values at the end of each state
+meas tran sw_low avg sw from=1.8u to=2u
+meas tran sw_high avg sw from=4.8u to=5u
+meas tran sw_low2 avg sw from=7.8u to=8u
+meas tran sw_open avg sw from=10.8u to=11u
+meas tran sw_off avg sw from=13.8u to=14u
+meas tran vc_low avg vc from=1.8u to=2u
+meas tran vc_high avg vc from=4.8u to=5u
+meas tran vc_source avg v(bias) from=4.8u to=5u
+meas tran rng_open avg v(range_hi) from=10.8u to=11u
+echo "vcas_sw_low_v = $&sw_low"
+echo "vcas_sw_high_v = $&sw_high"
+echo "vcas_sw_low_again_v = $&sw_low2"
+echo "vcas_sw_open_pin_v = $&sw_open"
+echo "vcas_sw_driver_off_v = $&sw_off"
+echo "range_hi_open_pin_v = $&rng_open"
+
+* switch drop and the load on the bias divider
+let drop_sw = vc_high - sw_high
+let drop_hi = vc_source - vc_high
+let drop_lo = vc_source - vc_low
+echo "vcas_minus_vcas_sw_high_v = $&drop_sw"
+echo "vcas_dc_drop_high_v = $&drop_hi"
+echo "vcas_dc_drop_low_v = $&drop_lo"
+
+* switching times to 1 %, from the range_hi edge
+let up = (time gt 2u) and (time lt 5u)
+let bad = up*(abs(sw - sw_high) gt 0.01*sw_high)
+let t_on = vecmax(bad*time) - 2u
+let bad = up*(abs(sw - vc) gt 0.01*vc)
+let t_track = vecmax(bad*time) - 2u
+let down = (time gt 5u) and (time lt 8u)
+let bad = down*(sw gt 0.01*sw_high)
+let t_off = vecmax(bad*time) - 5u
+echo "t_on_1pct_s = $&t_on"
+echo "t_on_track_vcas_1pct_s = $&t_track"
+echo "t_off_1pct_s = $&t_off"
+let dip_up = vc_low - vecmin(up*vc + (1-up)*10)
+let dip_down = vc_high - vecmin(down*vc + (1-down)*10)
+echo "vcas_dip_at_high_edge_v = $&dip_up"
+echo "vcas_dip_at_low_edge_v = $&dip_down"
+
+* supply currents per state
+meas tran ipa_low avg ipa from=1.8u to=2u
+meas tran ipa_high avg ipa from=4.8u to=5u
+meas tran ipa_open avg ipa from=10.8u to=11u
+meas tran ipa_off avg ipa from=13.8u to=14u
+meas tran idrv_low avg idrv from=1.8u to=2u
+meas tran idrv_high avg idrv from=4.8u to=5u
+meas tran idrv_open avg idrv from=10.8u to=11u
+echo "i_vdd_pa_low_a = $&ipa_low"
+echo "i_vdd_pa_high_a = $&ipa_high"
+echo "i_vdd_pa_open_pin_a = $&ipa_open"
+echo "i_vdd_pa_driver_off_a = $&ipa_off"
+echo "i_vdd_driver_low_a = $&idrv_low"
+echo "i_vdd_driver_high_a = $&idrv_high"
+echo "i_vdd_driver_open_pin_a = $&idrv_open"
+
+* device voltages; every hv node stays under vdd_pa, so only the lv inverter is checked pairwise
+let rng = v(range_hi)
+let inv = v(xdut.range_lo)
+let vd = v(vdd_driver)
+let lv = max(max(abs(rng - vd), abs(inv - vd)), max(abs(rng - inv), max(abs(rng), max(abs(inv), abs(vd)))))
+let lv_peak = vecmax(lv)
+let hv = max(max(abs(v(xdut.switch_gate)), abs(v(vdd_pa))), max(abs(vc), abs(sw)))
+let hv_peak = vecmax(hv)
+echo "peak_lv_v = $&lv_peak"
+echo "peak_hv_node_v = $&hv_peak"
+let gate_peak = vecmax(v(xdut.switch_gate))
+echo "peak_switch_gate_v = $&gate_peak"
+.endc
+.end
