@@ -38,7 +38,7 @@ C {lab_pin.sym} -230 220 0 1 {name=l13 lab=leg_b}
 C {lab_pin.sym} -270 250 0 0 {name=l14 lab=iref}
 C {lab_pin.sym} -230 280 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} -230 250 0 1 {name=l16 lab=gnd}
-T {high range step, 3.3 uA} -190 230 0 0 0.25 0.25 {}
+T {high range step, 3.6 uA} -190 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -250 150 0 0 {name=Mrs l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 120 0 1 {name=l17 lab=pd_gate}
 C {lab_pin.sym} -270 150 0 0 {name=l18 lab=range_hi}
@@ -88,15 +88,15 @@ T {weak inversion, low Vdsat} -190 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 400 0 0 {name=Mhs l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l47 lab=vdd_pa}
 C {lab_pin.sym} 80 400 0 0 {name=l48 lab=ph_gate}
-C {lab_pin.sym} 120 430 0 1 {name=l49 lab=vcas}
+C {lab_pin.sym} 120 430 0 1 {name=l49 lab=stack_top}
 C {lab_pin.sym} 120 400 0 1 {name=l50 lab=vdd_pa}
-T {hv replica feed, 15 uA} 160 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=Mls l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {stack feed, 15 uA} 160 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=Mls l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l51 lab=vdd_pa}
 C {lab_pin.sym} 380 400 0 0 {name=l52 lab=ph_gate}
 C {lab_pin.sym} 420 430 0 1 {name=l53 lab=vlin}
 C {lab_pin.sym} 420 400 0 1 {name=l54 lab=vdd_pa}
-T {vlin leg, 8 uA} 460 380 0 0 0.25 0.25 {}
+T {vlin leg, 16 uA} 460 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 750 0 0 {name=Men l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 720 0 1 {name=l55 lab=en_leg}
 C {lab_pin.sym} -620 750 0 0 {name=l56 lab=iref}
@@ -126,36 +126,37 @@ C {lab_pin.sym} 420 730 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 420 700 0 1 {name=l72 lab=gnd}
 T {vcas clamp when unbiased} 460 680 0 0 0.25 0.25 {}
 T {Without iref or vdd_driver, Rg lifts en_gate to vdd_pa. Msw then opens the divider and Mpull grounds vcas, which keeps the PS CS drains low.} -600 820 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -600 1000 0 0 {name=Rtop w=1u l=38.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 1000 0 0 {name=Rtop w=1u l=31.73u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 970 0 1 {name=l73 lab=div_top}
-C {lab_pin.sym} -600 1030 0 1 {name=l74 lab=tap}
-T {9.9 k} -580 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 1000 0 0 {name=Rbot w=1u l=31.15u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 970 0 1 {name=l75 lab=tap}
-C {lab_pin.sym} -400 1030 0 1 {name=l76 lab=gnd}
-T {8.1 k: tap at 0.45 vdd_pa} -380 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=Msink l=0.26u w=2.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 970 0 1 {name=l77 lab=tap}
-C {lab_pin.sym} -220 1000 0 0 {name=l78 lab=iref}
-C {lab_pin.sym} -180 1030 0 1 {name=l79 lab=gnd}
-C {lab_pin.sym} -180 1000 0 1 {name=l80 lab=gnd}
-T {pulls tap 0.14 V low} -140 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 1000 0 0 {name=Mcr l=0.45u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 970 0 1 {name=l81 lab=vcas}
-C {lab_pin.sym} 130 1000 0 0 {name=l82 lab=vcas}
-C {lab_pin.sym} 170 1030 0 1 {name=l83 lab=tap}
-C {lab_pin.sym} 170 1000 0 1 {name=l84 lab=gnd}
-T {cascode density, 1.7 uA/um} 210 980 0 0 0.25 0.25 {}
+C {lab_pin.sym} -600 1030 0 1 {name=l74 lab=vcas}
+T {8.25 k} -580 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -400 1000 0 0 {name=Rbot w=1u l=25.96u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 970 0 1 {name=l75 lab=vcas}
+C {lab_pin.sym} -400 1030 0 1 {name=l76 lab=stack_top}
+T {6.75 k: 0.45 of vdd_pa above the stack} -380 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 950 0 0 {name=Mx2 l=0.45u w=256u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 920 0 1 {name=l77 lab=stack_top}
+C {lab_pin.sym} -170 950 0 0 {name=l78 lab=stack_top}
+C {lab_pin.sym} -130 980 0 1 {name=l79 lab=stack_mid}
+C {lab_pin.sym} -130 950 0 1 {name=l80 lab=gnd}
+T {hv replica, upper} -90 930 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 1100 0 0 {name=Mx1 l=0.45u w=256u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -130 1070 0 1 {name=l81 lab=stack_mid}
+C {lab_pin.sym} -170 1100 0 0 {name=l82 lab=stack_mid}
+C {lab_pin.sym} -130 1130 0 1 {name=l83 lab=gnd}
+C {lab_pin.sym} -130 1100 0 1 {name=l84 lab=gnd}
+T {hv replica, lower} -90 1080 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 450 1000 0 0 {name=Ccas w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 450 970 0 1 {name=l85 lab=vcas}
 C {lab_pin.sym} 450 1030 0 1 {name=l86 lab=gnd}
 T {1.9 pF} 470 990 0 0 0.25 0.25 {}
-T {The replica Vgs is near 0.84 V with its source on tap. Msink takes the excess back out of the divider so that vcas sits at 0.45 vdd_pa + 0.7 V at tt.} -600 1080 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=50u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {vcas = 0.45 vdd_pa + 0.55 stack_top, so the two hv diodes (1.27 V at tt) give the 0.7 V offset and its full threshold tracking.} -600 1180 0 0 0.25 0.25 {}
+T {The divider drives vcas both ways. A replica on vcas itself could only pull it up with its feed current and took several us to charge the PS decap.} -600 1205 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=26.92u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 1270 0 1 {name=l87 lab=vlin}
 C {lab_pin.sym} -600 1330 0 1 {name=l88 lab=lin_mid}
-T {26 k sets the 0.22 V offset} -580 1290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mlr l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {14 k sets the 0.22 V offset} -580 1290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mlr l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1270 0 1 {name=l89 lab=lin_mid}
 C {lab_pin.sym} -420 1300 0 0 {name=l90 lab=lin_mid}
 C {lab_pin.sym} -380 1330 0 1 {name=l91 lab=gnd}
@@ -211,9 +212,12 @@ C {lab_pin.sym} 440 1580 0 1 {name=l122 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 520 1550 0 0 {name=Cw_div_top model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 520 1520 0 1 {name=l123 lab=div_top}
 C {lab_pin.sym} 520 1580 0 1 {name=l124 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 1550 0 0 {name=Cw_tap model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1520 0 1 {name=l125 lab=tap}
+C {sg13g2_pr/cap_cpara.sym} 600 1550 0 0 {name=Cw_stack_top model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1520 0 1 {name=l125 lab=stack_top}
 C {lab_pin.sym} 600 1580 0 1 {name=l126 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 680 1550 0 0 {name=Cw_lin_mid model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 680 1520 0 1 {name=l127 lab=lin_mid}
+C {sg13g2_pr/cap_cpara.sym} 680 1550 0 0 {name=Cw_stack_mid model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 680 1520 0 1 {name=l127 lab=stack_mid}
 C {lab_pin.sym} 680 1580 0 1 {name=l128 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 760 1550 0 0 {name=Cw_lin_mid model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 760 1520 0 1 {name=l129 lab=lin_mid}
+C {lab_pin.sym} 760 1580 0 1 {name=l130 lab=gnd}

@@ -28,13 +28,13 @@ T {minimum inverter} -260 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=Rgate w=0.5u l=100u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l11 lab=vdd_pa}
 C {lab_pin.sym} 100 -370 0 0 {name=l12 lab=switch_gate}
-T {300 k: gate pull-up, 8.8 uA max in high range} 120 -440 0 0 0.3 0.3 {}
+T {300 k: gate pull-up, 9 uA at fast in high range} 120 -440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 -250 0 0 {name=Mgate l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -280 0 0 {name=l13 lab=switch_gate}
 C {lab_pin.sym} 60 -250 2 0 {name=l14 lab=range_hi}
 C {lab_pin.sym} 100 -220 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} 100 -250 0 0 {name=l16 lab=gnd}
-T {2u: 20 mV against Rgate at ss, 1.08 V} 120 -230 0 0 0.3 0.3 {}
+T {2u: under 20 mV against Rgate at ss, 1.08 V} 120 -230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=Msw l=0.45u w=24u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -270 0 0 {name=l17 lab=vcas_sw}
 C {lab_pin.sym} 480 -300 2 0 {name=l18 lab=switch_gate}

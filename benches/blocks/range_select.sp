@@ -28,7 +28,8 @@ cgate vcas_sw 0 2p
 rdec vcas_sw dec 10
 cdec dec 0 10p
 
-* range_hi: low, high at 2 us, low at 5 us, released at 8 us, then the source goes high
+* range_hi steps low, high at 2 us, low at 5 us and is released at 8 us
+* The source goes high after the release, so an open pin reads low only through the cell's pull-down.
 vrng src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd_driver} 5u {vdd_driver} 5.001u 0
 + 8.1u 0 8.101u {vdd_driver})
 rrng src rel 1k
@@ -38,12 +39,12 @@ srng rel range_hi ctl 0 release
 
 xdut range_hi vcas vcas_sw vdd_driver vdd_pa 0 range_select
 
-.save v(vcas) v(vcas_sw) v(range_hi) v(bias) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv)
+.save v(vcas) v(vcas_sw) v(range_hi) v(bias) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv) i(vrng)
 .save v(xdut.range_lo) v(xdut.switch_gate)
 
 .control
 set num_threads=1
-tran 2n 14u uic
+tran 2n 14u
 let sw = v(vcas_sw)
 let vc = v(vcas)
 let ipa = -i(vpa)
@@ -106,18 +107,27 @@ echo "i_vdd_pa_driver_off_a = $&ipa_off"
 echo "i_vdd_driver_low_a = $&idrv_low"
 echo "i_vdd_driver_high_a = $&idrv_high"
 echo "i_vdd_driver_open_pin_a = $&idrv_open"
+let irng = -i(vrng)
+meas tran irng_high avg irng from=4.8u to=5u
+echo "i_range_hi_pin_high_a = $&irng_high"
 
-* device voltages; every hv node stays under vdd_pa, so only the lv inverter is checked pairwise
+* device voltages, settled states and edges apart
+* The inverter output bumps a few mV past its rail through Cgd at each 1 ns input edge, so the rating check
+* uses the settled part of each state and the edge peak is printed on its own.
+let edge = ((time ge 2u) and (time lt 2.1u)) or ((time ge 5u) and (time lt 5.1u)) or ((time ge 8u) and (time lt 8.2u))
+let edge = edge or ((time ge 11u) and (time lt 11.2u))
+let settled = 1 - edge
 let rng = v(range_hi)
 let inv = v(xdut.range_lo)
 let vd = v(vdd_driver)
 let lv = max(max(abs(rng - vd), abs(inv - vd)), max(abs(rng - inv), max(abs(rng), max(abs(inv), abs(vd)))))
-let lv_peak = vecmax(lv)
-let hv = max(max(abs(v(xdut.switch_gate)), abs(v(vdd_pa))), max(abs(vc), abs(sw)))
+let lv_peak = vecmax(settled*lv)
+let lv_edge = vecmax(lv)
+let gate = v(xdut.switch_gate)
+let hv = max(max(abs(gate), abs(v(vdd_pa))), max(abs(gate - sw), max(abs(vc), abs(sw))))
 let hv_peak = vecmax(hv)
-echo "peak_lv_v = $&lv_peak"
-echo "peak_hv_node_v = $&hv_peak"
-let gate_peak = vecmax(v(xdut.switch_gate))
-echo "peak_switch_gate_v = $&gate_peak"
+echo "peak_lv_settled_v = $&lv_peak"
+echo "peak_lv_edges_v = $&lv_edge"
+echo "peak_hv_v = $&hv_peak"
 .endc
 .end

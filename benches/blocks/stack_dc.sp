@@ -10,7 +10,7 @@
 
 .param vcas={0.45*vdd_pa+0.7}
 .param vtrough={vdd_pa-0.85}
-.include ps_segment.spice
+.include power_stage.spice
 
 * one side, four segments
 Vgate gate 0 0.6

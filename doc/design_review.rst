@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second set of cases
+came in later. Each finding that held is listed here with the run that covers
+it. Severity is *serious* where a limit of the specification could be missed
+unseen, *minor* where only a budget or a margin moved.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - 43 mA a side through 4 x 128 um of sg13_hv cascode needs about 1.6 V of
+       Vgs at slow, so the CS drain runs out of headroom and P1dB falls to
+       +2 to +8 dBm at slow and slow_cold.
+     - serious
+     - 512 um of cascode a segment and vcas near 0.45 vdd_pa + 0.7 V, offset
+       taken from an sg13_hv replica in the bias cell.
+     - ``benches/blocks/stack_dc.sp`` at slow_cold (one side, four segments,
+       43 mA, drain at its trough of vdd_pa - 0.85 V): CS drain 0.284 V,
+       cascode Vgs 1.145 V, cascode Vds 0.486 V, CS gate 1.026 V. Then the
+       sweep rows p1db_hi, p1db_lo and pae_hi at slow and slow_cold.
+   * - R2
+     - 1.32 V was applied to every terminal pair, so the driver's drain to
+       substrate failed at every corner, and a self-biased cascode gate at
+       vdd_driver plus swing put gate to bulk near 1.4 V.
+     - serious
+     - The rating is held on gate-source, gate-drain, gate-bulk and
+       drain-source. Junctions are reported against 12 V. The driver's
+       cascode gate is held at 0.91 vdd_driver by a 10 k / 104 k divider.
+     - peak_lv_hi and peak_lv_lo, the largest of the four rated pairs of every
+       sg13_lv device of the whole PA (``peakrange.devices`` lists them from
+       the netlists), at every corner.
+   * - R3
+     - A linearizer of 40% of the CS gate capacitance detuned the reference
+       circuit to 2.7 to 2.85 GHz, so the AM-PM ratio read 0.55 to 0.85.
+     - serious
+     - The reference is the same circuit with the linearizer's instances
+       removed. The PMOS is sized near 15% of the CS gate capacitance and the
+       choke is tuned with it in place.
+     - The ampm bench prints both interstage resonances beside ampm_hi and
+       ampm_ratio at tt.
+   * - R4
+     - The CS gate-to-drain worst case (off-side drain at vcas - Vth(hv), gate
+       at its minimum) lies at ff, 85 C and 1.98 V, which no listed corner had.
+     - serious
+     - The fast_hot corner was added, and vcas follows the hv threshold.
+     - peak_lv_hi and peak_lv_lo at fast_hot.
+   * - R5
+     - A two-port through the baluns sees only the differential mode. A supply
+       resonance behind the centre taps and the cascodes' common-mode gain go
+       unseen.
+     - serious
+     - k_min and delta_max are the worse of the differential two-port and a
+       common-mode two-port of ``peakrange_core`` through ideal mode
+       splitters in the bench. Each supply decap has a damping leg.
+     - The stability bench (both modes) and the startup bench (supply steps
+       and a drain kick), both ranges, every corner.
+   * - R6
+     - Three minutes a sweep was optimistic for about 85 OSDI devices.
+     - minor
+     - Six minutes a sweep is budgeted. The mismatch samples run the
+       three-level hd2 bench, and the ampm bench has its own time-out.
+     - The sweep's CPU time is recorded in the README.
+   * - R7
+     - The low-range driver was biased below the current its tank draws at
+       the low range's P1dB.
+     - minor
+     - The driver keeps 2.5 mA a side in the low range (3.0 mA high).
+     - p1db_lo at every corner, pq_lo at tt.
+   * - R8
+     - Passive losses were low. A transformer balun with Q = 10 windings loses
+       1.0 dB only with k near 0.85, and the input balun and match cost 1.5
+       to 2 dB.
+     - minor
+     - The baluns use k = 0.85. The gain budget carries 1.5 dB at the input.
+     - gain_hi at every corner.
+   * - R9
+     - The hv drain peaks near 3.1 to 3.2 V at the fast corners.
+     - minor
+     - None needed, the rated hv pairs stay near 2.8 V.
+     - peak_hv_hi at fast and fast_hot.
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 48
+
+   * - Case
+     - Failing case
+     - State
+     - Fix and covering run
+   * - 1
+     - vdd_pa at 1.98 V with iref or vdd_driver off leaves vcas near 1.59 V,
+       so the CS drains float to 1.3 to 1.4 V, over the sg13_lv rating, while
+       every row looks only at biased operation.
+     - fixed
+     - The vcas divider's top leg is an sg13_hv PMOS switch that is on only
+       while the iref mirror conducts and vdd_driver is up, and an sg13_hv
+       NMOS pulls vcas to gnd otherwise. range_select holds vcas_sw low in the
+       same state. The project's rows unbiased_lv and unbiased_hv (bench
+       ``unbiased``: vdd_pa alone, then vdd_driver and the range pin with
+       iref still off) hold every rated pair of the whole PA at every corner.
+   * - 2
+     - Rows without ``at = {range_hi = 1}`` ran with the deck's default, and
+       a default of 0 would report the low range as the high one.
+     - fixed
+     - No deck sets a default for ``range_hi``, so a row that omits it stops
+       with an undefined parameter. The ampm bench ties the range pin high
+       itself. The model bench is not built yet and is on the pending list
+       with the same rule.
+   * - 3
+     - An end-point AM-PM figure passes a phase that bows out and returns.
+     - fixed
+     - ``ampm_deg`` is the largest minus the smallest output phase over every
+       level up to the interpolated P1dB, for both circuits
+       (``peakrange.rf.ampm``). The test ``test_ampm_bowing_phase`` checks
+       it on a phase that rises to 11 degrees and returns to 3.
+   * - 4
+     - Settling measured from the last disturbance against the run's own
+       final value passes a late start and a driver that never starts.
+     - fixed
+     - The startup post script compares each supply current with its value
+       from the solved operating point at that corner and range, and takes
+       the worst settling time of the ramp and of each step and kick, each
+       in its own window.

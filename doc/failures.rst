@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry gives the symptom, the cause, the fix and the run that showed it.
+
+Power-stage segments missing from the netlist
+---------------------------------------------
+
+Symptom
+   ``build/cells/power_stage.spice`` held ``xp1 - ps_segment IS MISSING``
+   comments in place of the eight segments, and ngspice still ran.
+Cause
+   xschem looks up ``ps_segment.sym`` on its library path, which the kit's
+   ``xschemrc`` sets to the kit's own folders only.
+Fix
+   The Makefile appends ``cells/`` to ``XSCHEM_LIBRARY_PATH`` and fails the
+   netlist target when the word ``MISSING`` appears in the output.
+Run
+   ``make build/cells/power_stage.spice`` before the fix.
+
+Kit not found by plain ngspice
+------------------------------
+
+Symptom
+   ``Could not find library file cornerMOSlv.lib`` and an osdi load error
+   pointing into another kit's folder.
+Cause
+   The shell's ``PDK`` named another kit, and the kit's ``.spiceinit`` builds
+   its search path from ``$PDK``.
+Fix
+   The Makefile, ``.ci/run`` and every block run export
+   ``PDK=ihp-sg13g2``.
+Run
+   The first linearizer bias sweep of ``benches/blocks/power_stage.sp``.
+
+AM-PM gets worse as vlin rises
+------------------------------
+
+Symptom
+   In the power-stage block bench the phase excursion up to 1 dB of
+   compression was 16.6 degrees with vlin at 0.7 V, 18.8 degrees at 0.8 V
+   and 25.0 degrees at 0.9 V, against 23.1 degrees without the linearizer.
+Cause
+   With the PMOS gate near vg_pa, a higher vlin biases the PMOS deeper into
+   inversion, where its capacitance is flat, so it no longer falls while the
+   NMOS gate capacitance rises.
+Fix
+   vlin is set lower (see the bias cell). The ratio is still above 0.5 and
+   ampm_ratio stays on the pending list with its figure.
+Run
+   ``benches/blocks/power_stage.sp`` at tt with ``vlin`` = 0.7, 0.8 and
+   0.9 V, the high range only.
+
+Interstage and baluns off tune with the real transistors
+--------------------------------------------------------
+
+Symptom
+   The first whole-PA AC run peaked at 19.2 dB at 2.66 GHz, with 14.6 dB and
+   an S11 of -1.4 dB at 2.4 GHz.
+Cause
+   The lumped passives were sized from estimated capacitances. The driver's
+   input is about 416 - j197 ohm differential and the drains carry about
+   0.9 pF differential.
+Fix
+   The output balun was retuned for 80 ohm at the drains with that
+   capacitance absorbed, and the choke and input balun were retuned for
+   flat gain and S11 under -20 dB in band. Small-signal gain is now 23.9 dB
+   at 2.44 GHz.
+Run
+   A small-signal AC run of ``peakrange_pa`` at tt with the package.
