@@ -68,3 +68,21 @@ Fix
    at 2.44 GHz.
 Run
    A small-signal AC run of ``peakrange_pa`` at tt with the package.
+
+Peak-voltage figures lost on the node gnd
+-----------------------------------------
+
+Symptom
+   The sweep's post script stopped with ``node gnd was not saved`` after it
+   had printed P1dB, gain and PAE, so every peak row read as not measured.
+Cause
+   ngspice reads a node named ``gnd``, at any level of the hierarchy, as the
+   ground node 0, so the saved vector does not exist. The same rule means
+   the two bond wires of the ``gnd`` pin are shorted out in every bench,
+   and the driver, bias and input balun return to an ideal ground.
+Fix
+   The device walker maps ``gnd`` to node 0 at every level, with a test.
+   The ideal ``gnd`` return is still in the benches and stands on the
+   pending list until the cells' ground port is renamed.
+Run
+   ``signoff sim signoff/peakrange.toml sweep --corner tt --at range_hi=1``.

@@ -63,6 +63,11 @@ def parse(texts):
     return subcircuits
 
 
+def ground(node):
+    """ngspice reads a node named gnd, at any level, as the ground node 0."""
+    return "0" if node in ("0", "gnd") else node
+
+
 def flatten(subcircuits, top, instance, nodes):
     """Every rated device under one instance of top, with flattened node names."""
     if top not in subcircuits:
@@ -73,7 +78,8 @@ def flatten(subcircuits, top, instance, nodes):
         ports, instances = subcircuits[name]
         for device, connections, model in instances:
             full = f"{path}.{device}"
-            local = [mapping.get(node, node if node == "0" else f"{path}.{node}") for node in connections]
+            local = ["0" if ground(node) == "0" else ground(mapping.get(node, f"{path}.{node}"))
+                     for node in connections]
             if model in RATED:
                 if len(local) != 4:
                     raise NetlistError(f"{full}: {model} needs four terminals")
@@ -88,7 +94,7 @@ def flatten(subcircuits, top, instance, nodes):
     ports = subcircuits[top][0]
     if len(ports) != len(nodes):
         raise NetlistError(f"{instance}: {len(nodes)} nodes for {top}'s {len(ports)} ports")
-    walk(top, instance, dict(zip(ports, nodes)))
+    walk(top, instance, {port: ground(node) for port, node in zip(ports, nodes)})
     if not found:
         raise NetlistError(f"no rated device under {instance}")
     return found

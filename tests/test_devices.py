@@ -61,3 +61,9 @@ def test_peak_needs_every_node():
 def test_peak_needs_whole_window():
     with pytest.raises(rf.TruncatedRecord):
         stress.peaks(rated(), vectors_for(1.0, 1.0), 0, 2e-9)
+
+
+def test_gnd_is_ground_at_every_level():
+    found = devices.flatten(load(), "top", "xdut", ["a", "b", "board_gnd"])
+    assert {device["s"] for device in found if device["name"].endswith("xm1")} == {"0"}
+    assert all(device["b"] == "0" for device in found)
