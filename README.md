@@ -22,7 +22,35 @@ The range pin turns off half of the power-stage segments.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors from the xschem
+cells, lumped passives, package model), from the run `signoff run
+signoff/peakrange.toml -j 8` of this first cut (run 2 of 2026-12-22, 16 min 52 s
+wall, 88 min CPU). "worst" is the worst of the five corners. The result was
+SIGNOFF FAIL, and every row that missed is listed in `signoff/pending`.
+
+| Row | Limit | tt | worst corner | State |
+|---|---|---|---|---|
+| Output P1dB, high range | at least +10 dBm | +12.54 dBm | +7.50 dBm (slow) | met at tt only, pending |
+| Output P1dB, low range | at least +4 dBm | | +2.35 dBm (slow) | pending |
+| Small-signal gain, high range | at least 14 dB | 22.38 dB | 19.22 dB (slow) | met |
+| PAE at P1dB, high range | at least 15 % | 21.2 % | 12.4 % (slow) | pending |
+| sg13_lv peak rated-pair voltage, high / low | at most 1.32 V | 1.46 V | 1.85 / 1.67 V (fast) | pending |
+| sg13_hv peak rated-pair voltage, high / low | at most 3.3 V | 2.07 V | 2.67 / 3.07 V (fast) | met |
+| Rollett K, high / low range | above 1 | | 6.17 / 13.34 | met |
+| abs(delta), high / low range | below 1 | | 0.853 / 0.853 | met |
+| AM-PM, high range | at most 8 deg | 6.45 deg | | met |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.845 | | pending |
+| Quiescent power, high / low range | 25 / 15 mW | 19.04 / 12.26 mW | | met |
+| Start-up settling | at most 5 us | | 7 of 10 runs gave no value | pending |
+| rated pairs with vdd_pa up and no bias, lv / hv | 1.32 / 3.3 V | | 1.32 / 1.98 V | met |
+| S11, 2.400 to 2.4835 GHz (stretch) | at most -10 dB | -23.1 dB | -13.3 dB (slow) | met |
+| HD2 at P1dB, 8 mismatch samples (stretch) | at most -30 dBc | -37.9 dBc worst | | met |
+| Model P1dB error | within 0.5 dB | | | not built, pending |
+
+One sweep (six levels of 200 ns at tt, high range) took 4 min 31 s of CPU on
+one core in `signoff sim signoff/peakrange.toml sweep --corner tt --at
+range_hi=1`, against a budget of 6 minutes. The ampm bench, which runs both
+circuits, took 10 min 45 s.
 
 ## Set up and run
 
