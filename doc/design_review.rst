@@ -130,8 +130,9 @@ Second set of cases
    * - 4
      - Settling measured from the last disturbance against the run's own
        final value passes a late start and a driver that never starts.
-     - fixed
+     - still open (listed)
      - The startup post script compares each supply current with its value
        from the solved operating point at that corner and range, and takes
        the worst settling time of the ramp and of each step and kick, each
-       in its own window.
+       in its own window. In the first whole sign-off run 7 of 10 startup
+       runs gave no value, so the row stands on the pending list.
