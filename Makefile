@@ -38,7 +38,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 # rated devices of the whole PA, and the .save lines that the sweep decks include
 build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done
 	mkdir -p build/benches
-	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,gnd' \
+	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,vss,gnd_ant' \
 		--json $@ --save build/benches/rated_save.spice $(TOP) $(NETLISTS)
 
 sim: all

@@ -38,7 +38,7 @@ L 7 60 60 80 60 {}
 B 5 77.5 57.5 82.5 62.5 {name=vlin dir=out}
 T {vlin} 55 54 0 1 0.2 0.2 {}
 L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=gnd dir=inout}
-T {gnd} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+T {vss} -55 74 0 0 0.2 0.2 {}
 T {@symname} 0 -120 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 105 0 0 0.25 0.25 {hcenter=true}

@@ -26,8 +26,8 @@ T {vg_driver} -115 14 0 0 0.2 0.2 {}
 B 5 -42.5 117.5 -37.5 122.5 {name=vdd_driver dir=inout}
 L 4 -40 100 -40 120 {}
 T {vdd_driver} -60 80 0 0 0.2 0.2 {}
-B 5 37.5 117.5 42.5 122.5 {name=gnd dir=inout}
+B 5 37.5 117.5 42.5 122.5 {name=vss dir=inout}
 L 4 40 100 40 120 {}
-T {gnd} 20 80 0 0 0.2 0.2 {}
+T {vss} 20 80 0 0 0.2 0.2 {}
 T {@name} -120 -120 0 0 0.25 0.25 {}
 T {driver} -30 -10 0 0 0.3 0.3 {}

@@ -29,7 +29,7 @@ L 7 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd_pa dir=inout}
 T {vdd_pa} -55 14 0 0 0.2 0.2 {}
 L 7 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=gnd dir=inout}
-T {gnd} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
+T {vss} -55 34 0 0 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 65 0 0 0.25 0.25 {hcenter=true}

@@ -3,13 +3,13 @@
 * everything but the linearizer
 * The linearizer hangs on gate_p and gate_n, biased from vlin. Keeping it out of
 * this level gives the AM-PM reference circuit without a second copy of the wiring.
-.subckt peakrange_amp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd
+.subckt peakrange_amp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
 + gate_p gate_n vlin
-Xdriver in_p in_n out_p out_n vg_driver vdd_driver gnd driver
+Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss driver
 Xchoke out_p out_n vdd_driver interstage_choke lhalf=3.71n k=0.5
 Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
-Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin gnd bias
-Xrange range_hi vcas vcas_sw vdd_driver vdd_pa gnd range_select
+Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
+Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
 
 * supply decoupling
 * Each supply has a small direct decap for RF and a larger one behind a rsil leg of
@@ -17,31 +17,31 @@ Xrange range_hi vcas vcas_sw vdd_driver vdd_pa gnd range_select
 XCpa vdd_pa gnd_pa cap_cmim w=50u l=50u
 XCpa_bulk vdd_pa pa_damp cap_cmim w=115u l=115u
 XRpa_damp pa_damp gnd_pa gnd_pa rsil w=4u l=4u b=0 m=1
-XCdrv vdd_driver gnd cap_cmim w=40u l=40u
+XCdrv vdd_driver vss cap_cmim w=40u l=40u
 XCdrv_bulk vdd_driver drv_damp cap_cmim w=90u l=90u
-XRdrv_damp drv_damp gnd gnd rsil w=4u l=4u b=0 m=1
+XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
 
 * wire loads
-XWout_p out_p gnd cparasitic c=40f
-XWout_n out_n gnd cparasitic c=40f
+XWout_p out_p vss cparasitic c=40f
+XWout_n out_n vss cparasitic c=40f
 XWdrain_p drain_p gnd_pa cparasitic c=60f
 XWdrain_n drain_n gnd_pa cparasitic c=60f
-XWvg_driver vg_driver gnd cparasitic c=20f
-XWvg_pa vg_pa gnd cparasitic c=20f
-XWvcas vcas gnd cparasitic c=30f
-XWvcas_sw vcas_sw gnd cparasitic c=30f
-XWvlin vlin gnd cparasitic c=20f
-XWin_p in_p gnd cparasitic c=20f
-XWin_n in_n gnd cparasitic c=20f
+XWvg_driver vg_driver vss cparasitic c=20f
+XWvg_pa vg_pa vss cparasitic c=20f
+XWvcas vcas vss cparasitic c=30f
+XWvcas_sw vcas_sw vss cparasitic c=30f
+XWvlin vlin vss cparasitic c=20f
+XWin_p in_p vss cparasitic c=20f
+XWin_n in_n vss cparasitic c=20f
 .ends peakrange_amp
 
 * the core
-.subckt peakrange_core in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd
-Xamp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd gate_p gate_n vlin peakrange_amp
+.subckt peakrange_core in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
+Xamp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss gate_p gate_n vlin peakrange_amp
 Xlinearizer gate_p gate_n vlin linearizer
 .ends peakrange_core
 
 * the same circuit with the linearizer's instances removed, for the AM-PM reference
-.subckt peakrange_core_nolin in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd
-Xamp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd gate_p gate_n vlin peakrange_amp
+.subckt peakrange_core_nolin in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
+Xamp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss gate_p gate_n vlin peakrange_amp
 .ends peakrange_core_nolin

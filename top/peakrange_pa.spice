@@ -1,13 +1,17 @@
 * peakrange-pa: the core with its input and output baluns
+*
+* The output balun's secondary returns through a pad of its own, gnd_ant. Returned
+* on gnd_pa, its current bounced the power-stage ground, which reached the input
+* through vss and made the PA oscillate near 2.8 GHz.
 
-.subckt peakrange_pa tx ant vdd_pa vdd_driver iref range_hi gnd_pa gnd
-Xinput tx in_p in_n gnd input_balun
-Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd peakrange_core
-Xoutput drain_p drain_n vdd_pa ant gnd_pa output_balun
+.subckt peakrange_pa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xinput tx in_p in_n vss input_balun
+Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core
+Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
 .ends peakrange_pa
 
-.subckt peakrange_pa_nolin tx ant vdd_pa vdd_driver iref range_hi gnd_pa gnd
-Xinput tx in_p in_n gnd input_balun
-Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa gnd peakrange_core_nolin
-Xoutput drain_p drain_n vdd_pa ant gnd_pa output_balun
+.subckt peakrange_pa_nolin tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xinput tx in_p in_n vss input_balun
+Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core_nolin
+Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
 .ends peakrange_pa_nolin
