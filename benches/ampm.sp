@@ -6,17 +6,35 @@
 
 * The AM-PM rows are for the high range, so the range pin is tied high here
 * and not left to a default.
-.param level1=-25 level2=-14 level3=-11 level4=-8 level5=-5 level6=-2
 .func amplitude(dbm) {sqrt(8*50*1e-3*pwr(10, dbm/10))}
 .option method=gear reltol=1e-4
 
 * one stepped source drives both circuits through their own 50 ohm
-Venv envelope 0 pwl(0 0 2n {amplitude(level1)}
-+ 200n {amplitude(level1)} 202n {amplitude(level2)}
-+ 400n {amplitude(level2)} 402n {amplitude(level3)}
-+ 600n {amplitude(level3)} 602n {amplitude(level4)}
-+ 800n {amplitude(level4)} 802n {amplitude(level5)}
-+ 1000n {amplitude(level5)} 1002n {amplitude(level6)})
+* Small signal at -25 dBm for 200 ns, then 1 dB steps of 70 ns up to -3 dBm, past P1dB.
+* Steps this fine keep the phase's bow between two levels from going unseen.
+Venv envelope 0 pwl(0 0 2n {amplitude(-25)} 200n {amplitude(-25)}
++ 202n {amplitude(-24)} 270n {amplitude(-24)}
++ 272n {amplitude(-23)} 340n {amplitude(-23)}
++ 342n {amplitude(-22)} 410n {amplitude(-22)}
++ 412n {amplitude(-21)} 480n {amplitude(-21)}
++ 482n {amplitude(-20)} 550n {amplitude(-20)}
++ 552n {amplitude(-19)} 620n {amplitude(-19)}
++ 622n {amplitude(-18)} 690n {amplitude(-18)}
++ 692n {amplitude(-17)} 760n {amplitude(-17)}
++ 762n {amplitude(-16)} 830n {amplitude(-16)}
++ 832n {amplitude(-15)} 900n {amplitude(-15)}
++ 902n {amplitude(-14)} 970n {amplitude(-14)}
++ 972n {amplitude(-13)} 1040n {amplitude(-13)}
++ 1042n {amplitude(-12)} 1110n {amplitude(-12)}
++ 1112n {amplitude(-11)} 1180n {amplitude(-11)}
++ 1182n {amplitude(-10)} 1250n {amplitude(-10)}
++ 1252n {amplitude(-9)} 1320n {amplitude(-9)}
++ 1322n {amplitude(-8)} 1390n {amplitude(-8)}
++ 1392n {amplitude(-7)} 1460n {amplitude(-7)}
++ 1462n {amplitude(-6)} 1530n {amplitude(-6)}
++ 1532n {amplitude(-5)} 1600n {amplitude(-5)}
++ 1602n {amplitude(-4)} 1670n {amplitude(-4)}
++ 1672n {amplitude(-3)} 1740n {amplitude(-3)})
 Bsource source_tran 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Vac source source_tran dc 0 ac 1
 
@@ -47,6 +65,8 @@ Xpackage_ref tx_ref ant_ref vdd_pa_ref vdd_driver_ref iref_ref range_hi_ref gnd_
 .save v(tx_board_ref) v(ant_board_ref) v(vdd_pa_board_ref) v(vdd_driver_board_ref) v(range_hi_board_ref)
 .save i(vpa_ref) i(vdrv_ref) i(vrange_ref)
 .save v(xpa.xcore.gate_p) v(xpa.xcore.gate_n) v(xref.xcore.gate_p) v(xref.xcore.gate_n)
+.save v(xpa.xcore.xamp.out_p) v(xpa.xcore.xamp.out_n) v(xref.xcore.xamp.out_p) v(xref.xcore.xamp.out_n)
+.save v(xpa.drain_p) v(xpa.drain_n) v(xref.drain_p) v(xref.drain_n)
 
 .control
 set num_threads=1
@@ -55,7 +75,7 @@ ac lin 401 1G 5G
 let gate_diff = v(xpa.xcore.gate_p) - v(xpa.xcore.gate_n)
 let gate_diff_ref = v(xref.xcore.gate_p) - v(xref.xcore.gate_n)
 write tank.raw gate_diff gate_diff_ref
-tran 6.5p 1200n 0 6.5p
+tran 6.5p 1740n 0 6.5p
 write ampm.raw
 .endc
 .end

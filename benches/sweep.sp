@@ -5,7 +5,9 @@
 .include $ROOT/benches/package.spice
 .include $ROOT/build/benches/rated_save.spice
 
-.param level1=-25 level2=-14 level3=-11 level4=-8 level5=-5 level6=-2
+* Small signal, then five levels 2 dB apart over the span where compression falls
+* at every corner and in both ranges (input P1dB near -11 to -7 dBm).
+.param level1=-25 level2=-13 level3=-11 level4=-9 level5=-7 level6=-5
 .func amplitude(dbm) {sqrt(8*50*1e-3*pwr(10, dbm/10))}
 .option method=gear reltol=1e-4
 

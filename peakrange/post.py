@@ -12,12 +12,13 @@ import sys
 
 import numpy as np
 
-from . import raw, rf, stress
+from . import raw, rf, settle, stress
 
 CARRIER = 2.4e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 WINDOW_CYCLES = 48
+TRACE_CYCLES = 24
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "benches" / "rated.json"
 
@@ -61,7 +62,7 @@ def plateaus(time, envelope, shortest=50e-9):
     return spans
 
 
-def levels(vectors, suffix=""):
+def levels(vectors, suffix="", cycles=WINDOW_CYCLES):
     """Per-level powers, phase and harmonics of one PA in a stepped sweep."""
     time = vector(vectors, "time")
     source = vector(vectors, "source")
@@ -74,16 +75,16 @@ def levels(vectors, suffix=""):
     table = {key: [] for key in ("available_w", "delivered_w", "output_w", "supply_w", "phase_deg", "hd2_dbc")}
     for start, stop, _ in spans:
         end = stop - 0.05e-9
-        window = WINDOW_CYCLES / CARRIER
+        window = cycles / CARRIER
         try:
-            output = rf.settled_harmonic(time, ant, CARRIER, end, WINDOW_CYCLES)
+            output = rf.settled_harmonic(time, ant, CARRIER, end, cycles)
         except rf.NotSettled as error:
             raise rf.NotSettled(f"level ending at {stop * 1e9:.0f} ns: {error}") from error
         begin = end - window
-        driven = rf.harmonic(time, source, CARRIER, begin, WINDOW_CYCLES)
-        at_tx = rf.harmonic(time, tx, CARRIER, begin, WINDOW_CYCLES)
+        driven = rf.harmonic(time, source, CARRIER, begin, cycles)
+        at_tx = rf.harmonic(time, tx, CARRIER, begin, cycles)
         current = (driven - at_tx) / SOURCE_OHMS
-        second = rf.harmonic(time, ant, CARRIER, begin, WINDOW_CYCLES, order=2)
+        second = rf.harmonic(time, ant, CARRIER, begin, cycles, order=2)
         table["available_w"].append(abs(driven) ** 2 / (8 * SOURCE_OHMS))
         table["delivered_w"].append(0.5 * np.real(at_tx * np.conj(current)))
         table["output_w"].append(abs(output) ** 2 / (2 * LOAD_OHMS))
@@ -149,7 +150,7 @@ def ampm(folder):
     vectors = raw.read(folder / "ampm.raw")["Transient Analysis"]
     results = {}
     for suffix, name in (("", "linearizer"), ("_ref", "reference")):
-        _, table = levels(vectors, suffix)
+        _, table = levels(vectors, suffix, TRACE_CYCLES)
         say(f"{name} circuit")
         print_table(table)
         value, index, fraction = compression(table)
@@ -188,7 +189,7 @@ def stability(folder):
     worst_k, worst_delta = [], []
     for name, plot, ports in (("differential", differential, (1, 2)), ("common-mode", common, (3, 4))):
         frequency, s = two_port(plot, *ports)
-        k, delta = rf.rollett(s)
+        k, delta = rf.rollett(s, frequency)
         k_min = rf.worst_in_band(frequency, k, 0.1e9, 10e9, min)
         delta_max = rf.worst_in_band(frequency, delta, 0.1e9, 10e9, max)
         at = frequency[int(np.argmin(k))]
@@ -199,45 +200,27 @@ def stability(folder):
     emit("k_min", min(worst_k))
     emit("delta_max", max(worst_delta))
     band = raw.read(folder / "stability_band.raw")["SP Analysis"]
-    frequency, s = two_port(band, 1, 2)
-    s11_db = 20 * np.log10(np.abs(s[:, 0, 0]))
-    emit("s11_max_db", rf.worst_in_band(frequency, s11_db, 2.400e9, 2.4835e9, max))
+    network = rf.two_port(*two_port(band, 1, 2))
+    emit("s11_max_db", rf.worst_in_band(network.f, network.s_db[:, 0, 0], 2.400e9, 2.4835e9, max))
     return 0
 
 
 def startup(folder, band=0.02):
-    operating = raw.read(folder / "startup_op.raw")
-    operating = next(iter(operating.values()))
+    operating = next(iter(raw.read(folder / "startup_op.raw").values()))
     record = raw.read(folder / "startup.raw")["Transient Analysis"]
     time = vector(record, "time")
     controls = {name: vector(record, name) for name in ("vdd_pa_board", "vdd_driver_board", "kick")}
-    nominal = {name: float(np.real(operating[f"v({name})"][0])) if f"v({name})" in operating
-               else float(np.real(operating[name][0])) for name in controls}
-    quiet = np.ones_like(time, dtype=bool)
-    for name, wave in controls.items():
-        quiet &= np.abs(wave - nominal[name]) <= 1e-4 + 1e-3 * abs(nominal[name])
-    events = [index for index in range(1, len(time)) if quiet[index] and not quiet[index - 1]]
-    if quiet[0] or not events:
-        raise rf.MeasurementError("the supplies never ramp from zero, so start-up is not shown")
-    ends = [next((j for j in range(start, len(time)) if not quiet[j]), len(time) - 1) for start in events]
-    worst = 0.0
-    for branch in ("vpa", "vdrv"):
-        target = -float(np.real(operating[f"i({branch})"][0]))
-        if target <= 0:
-            raise rf.MeasurementError(f"the operating point draws no current from {branch}")
-        current = -vector(record, f"i({branch})")
-        outside = np.abs(current - target) > band * target
-        for start, stop in zip(events, ends):
-            span = slice(start, stop + 1)
-            if outside[span][-1]:
-                say(f"{branch} not within {100 * band:.0f}% of its operating point by "
-                    f"{time[stop] * 1e6:.2f} us, after the event at {time[start] * 1e6:.2f} us")
-                return 0
-            late = np.nonzero(outside[span])[0]
-            settle = time[start + late[-1] + 1] - time[start] if late.size else 0.0
-            say(f"{branch}: {settle * 1e6:.3f} us after the event at {time[start] * 1e6:.2f} us")
-            worst = max(worst, settle)
-    emit("settle_us", worst * 1e6)
+    nominal = {name: float(vector(operating, name)[0]) for name in controls}
+    windows = settle.quiet_windows(time, controls, nominal)
+    currents = {branch: (-vector(record, f"i({branch})"), -float(vector(operating, f"i({branch})")[0]))
+                for branch in ("vpa", "vdrv")}
+    try:
+        value, branch, start = settle.worst_settling(time, windows, currents, band)
+    except rf.NotSettled as error:
+        say(f"unsettled: {error}")
+        return 0
+    say(f"{len(windows)} quiet windows; slowest is {branch} after the event at {start * 1e6:.2f} us")
+    emit("settle_us", value * 1e6)
     return 0
 
 

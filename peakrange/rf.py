@@ -3,6 +3,7 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
+import skrf
 
 
 class MeasurementError(ValueError):
@@ -131,21 +132,31 @@ def ampm(phase_deg, index, fraction):
     return float(span.max() - span.min())
 
 
-def rollett(s):
-    """Rollett K and |delta| for an array of 2x2 S-matrices (shape n x 2 x 2)."""
+def two_port(frequency, s, z0=50.0):
+    """A scikit-rf network from swept 2x2 S-matrices (shape n x 2 x 2)."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     s = np.asarray(s, dtype=complex)
     if s.ndim == 2:
         s = s[np.newaxis]
     if s.ndim != 3 or s.shape[1:] != (2, 2):
         raise MeasurementError("S must be 2x2 matrices")
+    if s.shape[0] != frequency.size:
+        raise MeasurementError("one S-matrix is needed at each frequency")
     if not np.all(np.isfinite(s)):
         raise MeasurementError("S has non-finite entries")
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    product = np.abs(s[:, 0, 1] * s[:, 1, 0])
-    if np.any(product == 0):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0)
+
+
+def rollett(s, frequency=None):
+    """Rollett K and |delta| of 2x2 S-matrices, through a scikit-rf network."""
+    s = np.asarray(s, dtype=complex)
+    count = 1 if s.ndim == 2 else s.shape[0]
+    if frequency is None:
+        frequency = 1e9 * np.arange(1, count + 1)
+    network = two_port(frequency, s)
+    if np.any(np.abs(network.s[:, 0, 1] * network.s[:, 1, 0]) == 0):
         raise MeasurementError("S12 S21 is zero, K is undefined")
-    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (2 * product)
-    return k, np.abs(delta)
+    return np.real(network.stability), np.abs(np.linalg.det(network.s))
 
 
 def worst_in_band(frequency, values, low, high, pick):

@@ -162,3 +162,42 @@ def test_ampm_interpolates_at_p1db():
     phase = [0.0, -2.0, -4.0, -10.0]
     assert rf.ampm(phase, 3, 0.5) == pytest.approx(7.0)
     assert rf.ampm([-p for p in phase], 3, 0.5) == pytest.approx(7.0)
+
+
+def bowed_phase(level_dbm):
+    """Phase that rises 8 degrees to a peak at -19.5 dBm, falls back, then drops past compression."""
+    level_dbm = np.asarray(level_dbm, dtype=float)
+    return 8.0 * np.exp(-((level_dbm + 19.5) / 2.5) ** 2) - 6.0 * np.clip(level_dbm + 10.0, 0, None)
+
+
+def deck_levels(name):
+    import re
+    text = (CASES.parent.parent / "benches" / name).read_text()
+    found = sorted({float(value) for value in re.findall(r"amplitude\((-?\d+(?:\.\d+)?)\)", text)})
+    assert found, f"no levels in {name}"
+    return np.array(found)
+
+
+def test_ampm_trace_catches_bow_between_coarse_levels():
+    coarse = np.array([-25.0, -14, -11, -8, -5, -2])
+    fine = deck_levels("ampm.sp")
+    assert np.all(np.diff(fine) <= 1.0 + 1e-9)
+    assert fine[0] <= -25 and fine[-1] >= -5
+    p1db_input = -8.0
+    true_excursion = 8.0 + 12.0
+    for levels in (coarse, fine):
+        index = int(np.searchsorted(levels, p1db_input))
+        fraction = (p1db_input - levels[index - 1]) / (levels[index] - levels[index - 1])
+        value = rf.ampm(bowed_phase(levels), index, fraction)
+        if levels is coarse:
+            assert value < true_excursion - 6.0
+        else:
+            assert value == pytest.approx(true_excursion, abs=0.5)
+
+
+def test_two_port_refuses_mismatched_sweep():
+    s = np.array([[[0.1, 0.5], [0.5, 0.1]]] * 3)
+    with pytest.raises(rf.MeasurementError):
+        rf.two_port([1e9, 2e9], s)
+    network = rf.two_port([1e9, 2e9, 3e9], s * 0.5)
+    assert network.s_db[0, 1, 0] == pytest.approx(20 * np.log10(0.25))
