@@ -64,3 +64,5 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+include layout/layout.mk
