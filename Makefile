@@ -57,8 +57,9 @@ mc: all
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them did
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -86,3 +86,50 @@ Fix
    pending list until the cells' ground port is renamed.
 Run
    ``signoff sim signoff/peakrange.toml sweep --corner tt --at range_hi=1``.
+
+Oscillation near 2.8 GHz once vss had its bond wires
+-----------------------------------------------------
+
+Symptom
+   After the driver-side ground port was renamed from ``gnd`` to ``vss``,
+   so that it returns through its two bond wires instead of the ideal node
+   0, the stability bench at tt, high range, gave a differential K of
+   -0.625 at 2.83 GHz, abs(delta) 5.93 and an S11 of -11.1 dB, where the
+   ideal ground had given K 6.17 and S11 -23.1 dB. The sweep still ran
+   (gain 20.5 dB, P1dB +13.05 dBm) but its sg13_lv peak rose to 1.60 V.
+Cause
+   The output balun's secondary returned to ``gnd_pa``. Its current bounced
+   the power-stage ground, the capacitance between the two grounds (the bias
+   cell's vcas decap is one part of it) carried that into ``vss``, and the input balun, returned on ``vss``,
+   added it to the input. Runs of the same deck with one return made ideal
+   at a time located it: an ideal ``gnd_pa`` or an ideal input return each
+   gave K above 7, while an ideal driver, bias or driver decap did not.
+Fix
+   The output balun's secondary returns through a pad of its own,
+   ``gnd_ant``, beside ``ant``. ``gnd_pa`` keeps its three pads and ``vss``
+   its two. At tt, high range, K is then 7.69 differential and 1.67 common
+   mode (at 10 GHz), abs(delta) 0.849, S11 -20.5 dB, and the sweep gives
+   22.26 dB of gain, +12.87 dBm P1dB, 21.1 % PAE and an sg13_lv peak of
+   1.42 V (the driver cascode's drain to source).
+Run
+   ``signoff sim signoff/peakrange.toml stability --corner tt --at range_hi=1``
+   and the same for ``sweep``, before and after, and the located cases as
+   edited copies of that stability deck run by ngspice alone.
+
+Start-up windows ended on a disturbed sample
+--------------------------------------------
+
+Symptom
+   Seven of the ten startup runs of the first whole sign-off run printed no
+   ``settle_us``, although at tt in the low range i(vpa) was 3.2701 mA at
+   1 us against 3.2701 mA at the operating point.
+Cause
+   Each window ran up to the first sample of the next disturbance, where the
+   50 mV supply step's decap charging current is already flowing.
+Fix
+   ``peakrange.settle`` ends each window on its last quiet sample, with a
+   test whose record settles before a following step. All ten runs now
+   print, from 0.36 us (fast) to 0.48 us (slow_cold, high range).
+Run
+   ``signoff sim signoff/peakrange.toml startup --corner CORNER --at range_hi=R``
+   for the five corners and both ranges.

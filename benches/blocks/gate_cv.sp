@@ -1,0 +1,50 @@
+* gate_cv: small-signal capacitance of one power-stage gate node against its voltage, with and without the linearizer
+
+* corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd_pa=1.8
+.param vlin=0.68
+.param vcas={0.45*vdd_pa+0.7}
+
+.include power_stage.spice
+.include linearizer.spice
+
+* one side, four segments, drains held at the supply
+Vgate gate 0 dc 0.3 ac 1
+Vcas vcas 0 {vcas}
+Vdrain drain 0 {vdd_pa}
+Vlin vlin 0 {vlin}
+Vother other 0 {vlin}
+x1 gate drain vcas 0 ps_segment
+x2 gate drain vcas 0 ps_segment
+x3 gate drain vcas 0 ps_segment
+x4 gate drain vcas 0 ps_segment
+Vsense gate lin_gate 0
+xlin lin_gate other vlin linearizer
+
+.control
+set num_threads=1
+let start = -0.9
+let stop = 1.3
+let count = 45
+let volts = vector(count)
+let total_pf = vector(count)
+let pmos_pf = vector(count)
+let index = 0
+while index < count
+  let vg = start + (stop - start) * index / (count - 1)
+  alter vgate dc = vg
+  ac lin 1 2.4e9 2.4e9
+  let volts[index] = vg
+  let total_pf[index] = -imag(i(vgate)) / (2 * pi * 2.4e9) * 1e12
+  let pmos_pf[index] = imag(i(vsense)) / (2 * pi * 2.4e9) * 1e12
+  destroy
+  let index = index + 1
+end
+print volts total_pf pmos_pf > gate_cv.txt
+.endc
+.end
