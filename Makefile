@@ -13,7 +13,7 @@ RANGE ?= hi
 RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 CORNERS := tt slow slow_cold fast fast_hot
 
-.PHONY: all venv netlists sim corners mc test pytest signoff clean
+.PHONY: all venv netlists sim corners crossings mc test pytest signoff clean
 
 all: netlists build/benches/rated.json
 
@@ -50,6 +50,10 @@ corners: all
 	for corner in $(CORNERS); do for bench in sweep stability idle startup; do \
 		signoff sim signoff/peakrange.toml $$bench --corner $$corner --at range_hi=$(RANGE_HI) || exit 1; \
 	done; done
+
+# block benches at the crossings of the specification's ranges, run once outside CI
+crossings: netlists venv
+	PDK=ihp-sg13g2 $(PYTHON) benches/blocks/crossings.py
 
 mc: all
 	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8
