@@ -6,7 +6,7 @@
 .subckt peakrange_amp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
 + gate_p gate_n vlin
 Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss driver
-Xchoke out_p out_n vdd_driver interstage_choke lhalf=3.71n k=0.5
+Xchoke out_p out_n vdd_driver interstage_choke lhalf=3.28n k=0.5
 Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
 Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
 Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
