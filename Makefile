@@ -4,9 +4,9 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := driver power_stage linearizer bias range_select
+CELLS := driver ps_core linearizer bias range_select
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-TOP := top/passives.spice top/peakrange_core.spice top/peakrange_pa.spice
+TOP := top/passives.spice top/power_stage.spice top/peakrange_core.spice top/peakrange_pa.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 8
 RANGE ?= hi
@@ -15,7 +15,7 @@ CORNERS := tt slow slow_cold fast fast_hot
 
 .PHONY: all venv netlists sim corners crossings mc test pytest signoff clean
 
-all: netlists build/benches/rated.json
+all: netlists build/benches/rated.json build/layout/ps_core.gds
 
 venv: $(VENV)/.done
 

@@ -1,5 +1,6 @@
 * peakrange-pa AM-PM with the linearizer and with its instances removed
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice

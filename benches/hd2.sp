@@ -1,5 +1,6 @@
 * peakrange-pa second harmonic near P1dB, for the mismatch samples
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice

@@ -1,5 +1,6 @@
 * peakrange-pa quiescent power, both supplies, no drive
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice

@@ -1,5 +1,6 @@
 * peakrange-pa two-port stability, 0.1 to 10 GHz, with the package
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/benches/package.spice
 

@@ -1,5 +1,6 @@
 * peakrange-pa start-up: supplies ramp, each supply steps, a drain is kicked
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/benches/package.spice
 

@@ -1,5 +1,6 @@
 * peakrange-pa power sweep at 2.400 GHz
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice

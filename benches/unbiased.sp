@@ -1,5 +1,6 @@
 * peakrange-pa device voltages with vdd_pa up and the bias absent
 .include $ROOT/top/passives.spice
+.include $ROOT/top/power_stage.spice
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice
