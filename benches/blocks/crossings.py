@@ -56,7 +56,7 @@ def corner_deck(text, crossing):
 def spiceinit(pdk_root):
     kit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     return (kit.read_text()
-            + f"\nsetcs sourcepath = ( $sourcepath {ROOT / 'build/cells'} )\n"
+            + f"\nsetcs sourcepath = ( $sourcepath {ROOT / 'build/cells'} {ROOT / 'top'} )\n"
             + "set num_threads=1\n")
 
 
@@ -181,7 +181,7 @@ def main():
     arguments = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
-    for name in ["driver", "power_stage", "linearizer", "bias", "range_select"]:
+    for name in ["driver", "ps_core", "linearizer", "bias", "range_select"]:
         if not (ROOT / "build/cells" / f"{name}.spice").is_file():
             sys.exit(f"crossings: build/cells/{name}.spice is missing, run make netlists")
 

@@ -10,7 +10,7 @@
 .param vlin=0.68
 .param vcas={0.45*vdd_pa+0.7}
 
-.include power_stage.spice
+.include ps_core.spice
 .include linearizer.spice
 
 * one side, four segments, drains held at the supply
@@ -19,10 +19,8 @@ Vcas vcas 0 {vcas}
 Vdrain drain 0 {vdd_pa}
 Vlin vlin 0 {vlin}
 Vother other 0 {vlin}
-x1 gate drain vcas 0 ps_segment
-x2 gate drain vcas 0 ps_segment
-x3 gate drain vcas 0 ps_segment
-x4 gate drain vcas 0 ps_segment
+Vgate_off gate_off 0 0.3
+xcore gate gate_off drain drain vcas vcas 0 ps_core
 Vsense gate lin_gate 0
 xlin lin_gate other vlin linearizer
 

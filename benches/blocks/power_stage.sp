@@ -20,6 +20,7 @@
 .csparam ltune={ltune}
 
 .include power_stage.spice
+.include ps_core.spice
 .include linearizer.spice
 
 * bias, vg_pa from the replica
@@ -63,10 +64,10 @@ xlin gate_p gate_n vlin linearizer
 .endif
 
 .save v(sp) v(sn) v(in_p) v(in_n) v(gate_p) v(gate_n) v(drain_p) v(drain_n) v(vcas) v(vcas_sw) v(vlin) i(vdd)
-.save v(xps.xp1.mid) v(xps.xp2.mid) v(xps.xp3.mid) v(xps.xp4.mid)
-.save v(xps.xn1.mid) v(xps.xn2.mid) v(xps.xn3.mid) v(xps.xn4.mid)
-.save v(xps.xp1.cs_gate) v(xps.xp2.cs_gate) v(xps.xp3.cs_gate) v(xps.xp4.cs_gate)
-.save v(xps.xn1.cs_gate) v(xps.xn2.cs_gate) v(xps.xn3.cs_gate) v(xps.xn4.cs_gate)
+.save v(xps.xcore.mid_p1) v(xps.xcore.mid_p2) v(xps.xcore.mid_p3) v(xps.xcore.mid_p4)
+.save v(xps.xcore.mid_n1) v(xps.xcore.mid_n2) v(xps.xcore.mid_n3) v(xps.xcore.mid_n4)
+.save v(xps.xcore.cs_gate_p1) v(xps.xcore.cs_gate_p2) v(xps.xcore.cs_gate_p3) v(xps.xcore.cs_gate_p4)
+.save v(xps.xcore.cs_gate_n1) v(xps.xcore.cs_gate_n2) v(xps.xcore.cs_gate_n3) v(xps.xcore.cs_gate_n4)
 
 .control
 set num_threads=1
@@ -256,8 +257,8 @@ foreach run $runs
       if $segs = 2
         set sname = n
       end
-      let g = v(xps.x{$sname}{$segn}.cs_gate)
-      let m = v(xps.x{$sname}{$segn}.mid)
+      let g = v(xps.xcore.cs_gate_{$sname}{$segn})
+      let m = v(xps.xcore.mid_{$sname}{$segn})
       let c = v(vcas_sw)
       set segon = 0
       if $segn < 3

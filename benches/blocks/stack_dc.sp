@@ -10,25 +10,25 @@
 
 .param vcas={0.45*vdd_pa+0.7}
 .param vtrough={vdd_pa-0.85}
-.include power_stage.spice
+.include ps_core.spice
 
 * one side, four segments
 Vgate gate 0 0.6
 Vcas cas 0 {vcas}
 Vdrain drain 0 {vtrough}
-x1 gate drain cas 0 ps_segment
-x2 gate drain cas 0 ps_segment
-x3 gate drain cas 0 ps_segment
-x4 gate drain cas 0 ps_segment
+* the n side held off, its drain at the supply
+Vgate_off gate_off 0 0
+Vdrain_off drain_off 0 {vdd_pa}
+xcore gate gate_off drain drain_off cas cas 0 ps_core
 
 .control
 set num_threads=1
 dc vgate 0.3 1.32 2m
 let iside = -i(vdrain)
-let cas_gs = v(cas) - v(x1.mid)
-let cas_ds = v(drain) - v(x1.mid)
+let cas_gs = v(cas) - v(xcore.mid_p1)
+let cas_ds = v(drain) - v(xcore.mid_p1)
 meas dc gate_v find v(gate) when iside=43m
-meas dc cs_drain_v find v(x1.mid) when iside=43m
+meas dc cs_drain_v find v(xcore.mid_p1) when iside=43m
 meas dc cas_vgs find cas_gs when iside=43m
 meas dc cas_vds find cas_ds when iside=43m
 echo "gate_v = $&gate_v"
