@@ -32,6 +32,13 @@ proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
+# y range from near to far off a row centre, on the side given by sign
+proc span {y sign near far} {
+    set a [expr {$y + $sign * $near}]
+    set b [expr {$y + $sign * $far}]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
@@ -102,6 +109,24 @@ set cas_gate_y [expr {$cas_finger / 2 + 0.22}]
 set cs_bar [expr {$cs_finger / 2 - 0.25}]
 set cas_bar [expr {$cas_finger / 2 - 0.6}]
 
+# Cascode drain and mid are kept apart, because their coupling turns each cascode into a
+# Colpitts stage. The drain bar of a row covers only the inner (odd) columns, the mid bar
+# leaves the row sideways into strips outside the device, and no mid metal lies under the
+# drain's Metal4 to TopMetal1. Most of what is left is the Metal1 of neighbouring contact
+# columns, so we contact only the middle half of each cascode finger, which halves the length
+# over which drain and mid Metal1 run side by side. The Via1 run at the end of a column must
+# still reach into its contacts, which takes 25 % at half cover.
+set bar_gap 2.0
+set top_pad_gap 1.2
+set column_via 25
+set contact_cover 50
+set drain_half [expr {$cas_cols - $cas_pitch + 0.2}]
+set pad_half [expr {$drain_half - 0.4}]
+set side_in [expr {$cas_cols + 0.6}]
+set side_out [expr {$cas_cols + 1.7}]
+set drain_links {-3.5 3.5}
+set link_half 1.0
+
 # floorplan: x of each column, y of each row (CS centre at 0)
 set gap 2.3
 set pitch [expr {2 * $cas_half + $gap}]
@@ -126,11 +151,26 @@ set bias [list [expr {$cs_half_height + 2.55}] [expr {$cs_half_height + 3.75}]]
 set gate_upper [list [expr {$y_res - $res_half_height - 1.43}] [expr {$y_res - $res_half_height - 0.23}]]
 set gate_lower [list [expr {$y_res - $res_half_height - 3.23}] [expr {$y_res - $res_half_height - 2.03}]]
 set jog [expr {$cs_half_height + 0.15}]
-set plate_bottom [expr {$y_bottom_row - $cas_bar}]
-set plate_top [expr {$y_top_row + $cas_bar}]
-set strap_width [expr {($plate_top - $plate_bottom - 5.2) / 2}]
-set drain_rows [dict create p [list $plate_bottom [expr {$plate_bottom + $strap_width}]] \
-                            n [list [expr {$plate_top - $strap_width}] $plate_top]]
+set cas_bottom [expr {$y_bottom_row - $cas_bar}]
+set cas_top [expr {$y_top_row + $cas_bar}]
+set strap_width [expr {($cas_top - $cas_bottom - 5.2) / 2}]
+set drain_rows [dict create p [list $cas_bottom [expr {$cas_bottom + $strap_width}]] \
+                            n [list [expr {$cas_top - $strap_width}] $cas_top]]
+
+# The lower rows have their drain below the centre line and the upper rows above it, so that
+# each strap lies over the drain bars of two rows and the mid bars meet in the middle.
+set drain_signs {}
+set drain_bars {}
+set mid_bars {}
+for {set r 0} {$r < $cas_rows} {incr r} {
+    set y [lindex $y_rows $r]
+    set sign [expr {$r < $cas_rows / 2 ? -1 : 1}]
+    lappend drain_signs $sign
+    lappend drain_bars [span $y $sign $bar_gap $cas_bar]
+    lappend mid_bars [span $y [expr {-$sign}] $bar_gap $cas_bar]
+}
+set mid_low [tcl::mathfunc::min {*}[lmap bar $mid_bars {lindex $bar 0}]]
+set mid_high [tcl::mathfunc::max {*}[lmap bar $mid_bars {lindex $bar 1}]]
 set gnd_bottom [expr {[lindex $gate_lower 0] - 0.5}]
 set gnd_top 0.0
 
@@ -144,15 +184,18 @@ foreach name $order x $xs {
     place rsil r_$name $x $y_res w $res_w l $res_l guard 1 bar 0 viagr 100 \
         res_diff_spacing $res_ring_space end_spacing $res_ring_space
     place sg13_lv_nmos cs_$name $x 0 w $cs_finger l $cs_l nf $cs_ng guard 1 conn_gates 1 viagr 100
+    # The generator's drain columns are the outer (even) ones, which carry mid here. Each
+    # column gets its Via1 and Metal2 only at the end under its own bar ("+" bottom, "-" top).
     set r 0
-    foreach y $y_rows {
+    foreach y $y_rows sign $drain_signs {
+        if {$sign > 0} {lassign {- +} drain_end mid_end} else {lassign {+ -} drain_end mid_end}
         place sg13_hv_nmos cas_${name}_$r $x $y w $cas_finger l $cas_l nf $cas_nf guard 1 \
-            conn_gates 1 viagr 100 viasrc 90 viadrn 90
+            conn_gates 1 viagr 100 viasrc $drain_end$column_via viadrn $mid_end$column_via diffcov $contact_cover
         incr r
     }
 
-    # CS bars: drain (mid) above the centre, source below, source also onto the ring
-    rect m3 [expr {$x - $cs_cols - 0.18}] 0.25 [expr {$x + $cs_cols + 0.18}] $cs_bar
+    # CS bars: drain (mid) above the centre and out to the side strips, source below, source also onto the ring
+    rect m3 [expr {$x - $side_out}] 0.25 [expr {$x + $side_out}] $cs_bar
     rect m3 [expr {$x - $cs_cols - 0.18}] [expr {-$cs_bar}] [expr {$x + $cs_ring + 0.27}] -0.25
     for {set k 0} {$k <= $cs_ng} {incr k} {
         set column [expr {$x + ($k - $cs_ng / 2.0) * $cs_pitch}]
@@ -170,45 +213,59 @@ foreach name $order x $xs {
     via v4 [expr {$x - $cs_cols + 0.12}] [expr {-$cs_bar + 0.1}] [expr {$x + $cs_cols - 0.12}] -0.35
     via v5 [expr {$x - $cs_cols + 0.22}] [expr {-$cs_bar + 0.2}] [expr {$x + $cs_cols - 0.22}] -0.45
 
-    # cascode bars per row
-    foreach y $y_rows {
-        rect m3 [expr {$x - $cas_cols - 0.26}] [expr {$y + 0.3}] [expr {$x + $cas_cols + 0.26}] [expr {$y + $cas_bar}]
-        rect m3 [expr {$x - $cas_cols - 0.26}] [expr {$y - $cas_bar}] [expr {$x + $cas_cols + 0.26}] [expr {$y - 0.3}]
+    # cascode bars per row: drain on the odd columns, mid on the even ones and out to the side strips
+    foreach y $y_rows sign $drain_signs drain $drain_bars mid $mid_bars {
+        lassign $drain y1 y2
+        rect m3 [expr {$x - $drain_half}] $y1 [expr {$x + $drain_half}] $y2
+        lassign $mid y1 y2
+        rect m3 [expr {$x - $side_out}] $y1 [expr {$x + $side_out}] $y2
         for {set k 0} {$k <= $cas_nf} {incr k} {
             set column [expr {$x + ($k - $cas_nf / 2.0) * $cas_pitch}]
-            if {$k % 2 == 0} {
-                via v2 [expr {$column - 0.1}] [expr {$y + 0.4}] [expr {$column + 0.1}] [expr {$y + $cas_bar - 0.1}]
-            } else {
-                via v2 [expr {$column - 0.1}] [expr {$y - $cas_bar + 0.1}] [expr {$column + 0.1}] [expr {$y - 0.4}]
-            }
+            set end [expr {$k % 2 ? $sign : -$sign}]
+            lassign [span $y $end [expr {$bar_gap + 0.15}] [expr {$cas_bar - 0.1}]] y1 y2
+            via v2 [expr {$column - 0.1}] $y1 [expr {$column + 0.1}] $y2
         }
     }
 
-    # Metal4 strips: drain strips up into the Metal5 plate, mid strips down to the CS drain bar
-    set strips [expr {int(($cas_cols + 0.2) / 2.0)}]
-    for {set j -$strips} {$j <= $strips} {incr j} {
-        set sx [expr {$x + 2.0 * $j}]
-        if {($j + $strips) % 2 == 0} {
-            rect m4 [expr {$sx - 0.75}] [expr {$y_bottom_row + 0.3}] [expr {$sx + 0.75}] [expr {$y_top_row + $cas_bar}]
-            foreach y $y_rows {
-                via v3 [expr {$sx - 0.55}] [expr {$y + 0.4}] [expr {$sx + 0.55}] [expr {$y + $cas_bar - 0.1}]
-            }
-            via v4 [expr {$sx - 0.55}] [expr {$y_bottom_row + 0.4}] [expr {$sx + 0.55}] [expr {$y_top_row + $cas_bar - 0.1}]
-        } else {
-            rect m4 [expr {$sx - 0.75}] 0.25 [expr {$sx + 0.75}] [expr {$y_top_row - 0.3}]
-            via v3 [expr {$sx - 0.55}] 0.35 [expr {$sx + 0.55}] [expr {$cs_bar - 0.1}]
-            foreach y $y_rows {
-                via v3 [expr {$sx - 0.55}] [expr {$y - $cas_bar + 0.1}] [expr {$sx + 0.55}] [expr {$y - 0.4}]
-            }
-        }
+    # mid side strips: Metal3 beside the rows, Metal4 down across the bias straps to the CS drain bar
+    foreach sign {-1 1} {
+        lassign [lsort -real [list [expr {$x + $sign * $side_in}] [expr {$x + $sign * $side_out}]]] x1 x2
+        rect m3 $x1 $mid_low $x2 $mid_high
+        rect m4 $x1 0.25 $x2 $mid_high
+        via v3 [expr {$x1 + 0.15}] 0.35 [expr {$x2 - 0.15}] [expr {$cs_bar - 0.1}]
+        via v3 [expr {$x1 + 0.15}] [expr {$mid_low + 0.1}] [expr {$x2 - 0.15}] [expr {$mid_high - 0.1}]
     }
 
-    # drain plate and the riser to this side's strap
-    rect m5 [expr {$x - $cas_cols - 0.26}] $plate_bottom [expr {$x + $cas_cols + 0.26}] $plate_top
-    lassign [dict get $drain_rows $side] y1 y2
-    rect m6 [expr {$x - $cas_cols - 0.26}] $y1 [expr {$x + $cas_cols + 0.26}] $y2
-    via v5 [expr {$x - $cas_cols + 0.34}] [expr {$y1 + 0.6}] [expr {$x + $cas_cols - 0.34}] [expr {$y2 - 0.6}]
-    via v6 [expr {$x - $cas_cols + 0.54}] [expr {$y1 + 0.8}] [expr {$x + $cas_cols - 0.54}] [expr {$y2 - 0.8}]
+    # Drain pads on Metal4 and Metal5 over each drain bar. A row under this side's strap goes
+    # straight up to it through a TopMetal1 pad, widened outwards (away from the mid bar) to
+    # hold TopVia2. The other rows are linked to them by Metal5 across the mid bars.
+    lassign [dict get $drain_rows $side] strap_bottom strap_top
+    foreach y $y_rows sign $drain_signs drain $drain_bars {
+        lassign $drain y1 y2
+        rect m4 [expr {$x - $pad_half}] $y1 [expr {$x + $pad_half}] $y2
+        rect m5 [expr {$x - $pad_half}] $y1 [expr {$x + $pad_half}] $y2
+        foreach cut {v3 v4} {
+            via $cut [expr {$x - $pad_half + 0.15}] [expr {$y1 + 0.15}] [expr {$x + $pad_half - 0.15}] [expr {$y2 - 0.15}]
+        }
+        if {$y1 < $strap_bottom || $y2 > $strap_top} {
+            continue
+        }
+        lassign [span $y $sign $top_pad_gap [expr {$cas_bar + 0.5}]] top1 top2
+        rect m6 [expr {$x - $pad_half}] $top1 [expr {$x + $pad_half}] $top2
+        via v5 [expr {$x - $pad_half + 0.45}] [expr {max($y1, $top1 + 0.32) + 0.05}] \
+            [expr {$x + $pad_half - 0.45}] [expr {min($y2, $top2 - 0.32) - 0.05}]
+        via v6 [expr {$x - $pad_half + 0.15}] [expr {max($top1, $strap_bottom) + 0.1}] \
+            [expr {$x + $pad_half - 0.15}] [expr {min($top2, $strap_top) - 0.1}]
+    }
+
+    # Metal5 links from the row next to the middle across the other half
+    set half [expr {$cas_rows / 2}]
+    if {$side eq "p"} {set ends [list [expr {$half - 1}] end]} else {set ends [list 0 $half]}
+    set link_bottom [lindex $drain_bars [lindex $ends 0] 0]
+    set link_top [lindex $drain_bars [lindex $ends 1] 1]
+    foreach dx $drain_links {
+        rect m5 [expr {$x + $dx - $link_half}] $link_bottom [expr {$x + $dx + $link_half}] $link_top
+    }
 
     # cascode gates: every gate bar out past the ring to a Metal2 riser, down to vcas or vcas_sw
     set riser [expr {$x - $cas_half - 0.7}]
