@@ -130,9 +130,72 @@ Second set of cases
    * - 4
      - Settling measured from the last disturbance against the run's own
        final value passes a late start and a driver that never starts.
-     - still open (listed)
-     - The startup post script compares each supply current with its value
-       from the solved operating point at that corner and range, and takes
-       the worst settling time of the ramp and of each step and kick, each
-       in its own window. In the first whole sign-off run 7 of 10 startup
-       runs gave no value, so the row stands on the pending list.
+     - fixed
+     - ``peakrange.settle`` compares each supply current with its value from
+       the solved operating point at that corner and range, and takes the
+       worst settling time over the ramp and each step and kick, each in its
+       own window, which ends on its last quiet sample. Tests cover a late
+       start, a current that never starts and a record that settles before
+       the next step. All ten startup runs print (C3 below).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlisted and its first whole sign-off run was
+measured again from its raw files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - CS gate to drain reaches 1.46 V at tt and 1.85 V at fast at P1dB, and
+       1.57 to 1.62 V at tt over the levels past P1dB.
+     - serious
+     - See the corners record in ``doc/attempts/corners.rst``.
+     - peak_lv_hi and peak_lv_lo at every corner.
+   * - C2
+     - At slow the output saturates at +9.61 dBm, so P1dB and PAE miss at
+       85 C.
+     - serious
+     - See the corners record in ``doc/attempts/corners.rst``.
+     - p1db_hi, p1db_lo and pae_hi at slow.
+   * - C3
+     - Each start-up window ended on a disturbed sample, so 7 of 10 runs gave
+       no figure.
+     - serious
+     - Windows end on their last quiet sample (``peakrange.settle``).
+     - startup at every corner and range, and ``tests/test_settle.py``.
+   * - C4
+     - ``gnd`` is node 0 at every level, so the driver's and the bias's
+       returns were ideal.
+     - serious
+     - The port is ``vss``. With its two bond wires in place the PA
+       oscillated near 2.8 GHz, which the ideal return had hidden, so the
+       output balun's secondary now returns through its own pad ``gnd_ant``
+       (``doc/failures.rst``).
+     - Every bench. k_hi, delta_hi, k_lo and delta_lo at every corner.
+   * - C5
+     - AM-PM read at six levels can miss the top of the phase's bow.
+     - moderate
+     - The ampm bench steps the drive in 1 dB from -25 to -3 dBm.
+     - ampm_hi and ampm_ratio, and
+       ``test_ampm_trace_catches_bow_between_coarse_levels``, which reads the
+       deck's own levels.
+   * - C6
+     - P1dB depends on the interpolant by up to 0.22 dB between 3 dB steps.
+     - minor
+     - The sweep's five upper levels are 2 dB apart, -13 to -5 dBm.
+     - Every p1db row.
+   * - C7
+     - S-parameter figures were hand-written beside scikit-rf.
+     - minor
+     - K, abs(delta) and S11 come from scikit-rf networks
+       (``peakrange.rf.two_port``).
+     - ``tests/test_rf.py`` (the known S-matrix cases) and the stability
+       rows.

@@ -20,6 +20,33 @@ The range pin turns off half of the power-stage segments.
  iref ─► bias ─► vg_driver, vg_pa, vcas (tracks vdd_pa and the hv threshold), vlin
 ```
 
+The power-stage core (`ps_core`: the eight segments with their straps) is
+drawn in Magic and is simulated from its extraction in every whole-PA bench.
+The other cells stay schematics with estimated wire loads. The choke and both
+baluns are lumped models with Q = 10, and the benches put a bond wire and a
+pad on every pin.
+
+## Pins
+
+| Pin of `peakrange_pa` | Kind | Description |
+|---|---|---|
+| tx | RF in | Single-ended 50 ohm input, through the lumped input balun and match |
+| ant | RF out | Single-ended 50 ohm output, the output balun's secondary |
+| vdd_pa | supply | Power stage, 1.62 to 1.98 V, through the output balun's centre tap |
+| vdd_driver | supply | Driver, bias and range select, 1.08 to 1.32 V |
+| iref | bias | 50 uA reference current into the IP |
+| range_hi | control | At vdd_driver the high range, at 0 V the low range; an open pin is pulled low |
+| gnd_pa | ground | Power-stage sources, three pads |
+| gnd_ant | ground | Return of the output balun's secondary, one pad beside ant |
+| vss | ground | Driver, bias, range select and input balun, two pads |
+
+The driver-side ground is called `vss` because ngspice reads a node named
+`gnd` as its ground node at every level of the hierarchy, which would bypass
+the pads' bond wires. The output balun's secondary has its own ground pad
+because its current, returned on `gnd_pa`, reached the input through the
+ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
+
+
 ## Results
 
 Every figure below comes from the schematic (transistors from the xschem
@@ -62,8 +89,13 @@ make test          # pytest, then signoff run on every configuration in signoff/
 `make sim RANGE=hi` (or `lo`) runs the sweep, stability and idle benches at the
 typical corner and prints their figures. `make corners` runs the same benches
 with the startup bench over the five corners, and `make mc` runs the hd2 bench
-over eight fixed-seed mismatch samples. CI runs `.ci/run`, which calls
-`make test` on a clean build.
+over eight fixed-seed mismatch samples. `make layout` draws the power-stage
+core and runs its DRC (Magic's in the script, KLayout's and the LVS in
+`signoff`), `make pex` extracts it and runs its block bench on the
+extraction, and `make layout-plot` redraws `doc/ps_core_layout.png`.
+`make crossings` runs every block bench at the crossings of the operating
+ranges (`doc/crossings.rst`). CI runs `.ci/run`, which calls `make test` on a
+clean build.
 
 ## Tools
 
@@ -71,9 +103,11 @@ over eight fixed-seed mismatch samples. CI runs `.ci/run`, which calls
 |---|---|
 | xschem | leaf-cell schematics, netlisted in the build with the kit's `xschemrc` |
 | ngspice 45 | every bench, one thread a run |
-| signoff | the project's sign-off (`signoff run signoff/peakrange.toml`) |
+| Magic | the power-stage core's layout script, its DRC and its extraction |
+| KLayout, netgen | the kit's DRC deck and LVS, run by `signoff` |
+| signoff | the project's sign-off (`signoff run signoff/peakrange.toml`, `signoff run signoff/ps_core.toml`) |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | the `peakrange` measurement package and its tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models (PSP103 through OSDI), resistors and MIMs |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models (PSP103 through OSDI), resistors, MIMs and layout generators |
 
 `signoff` is the tool that decides. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
@@ -83,10 +117,11 @@ pending list in `signoff/pending`, which CI prints.
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: driver, power_stage (with ps_segment), linearizer, bias, range_select |
-| `top/` | hand-written SPICE levels `peakrange_core` and `peakrange_pa`, and the lumped choke and baluns |
-| `benches/` | ngspice decks for the specification's figures, the package model, and `blocks/` for one short bench a cell |
+| `cells/` | xschem leaf cells: driver, ps_core (the drawn power-stage core), linearizer, bias, range_select |
+| `top/` | hand-written SPICE levels `power_stage`, `peakrange_core` and `peakrange_pa`, and the lumped choke and baluns |
+| `layout/` | the Magic script that draws ps_core, its make targets and the plot script |
+| `benches/` | ngspice decks for the specification's figures, the package model, and `blocks/` for one short bench a cell and the crossings script |
 | `peakrange/` | measurement code read by the benches' post scripts |
-| `tests/` | pytest cases for that code, inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, attempts at missed limits |
+| `tests/` | pytest cases for that code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, crossings, attempts at missed limits, the layout plot |
