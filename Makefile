@@ -15,7 +15,7 @@ CORNERS := tt slow slow_cold fast fast_hot
 
 .PHONY: all venv netlists sim corners crossings mc test pytest signoff clean
 
-all: netlists build/benches/rated.json build/layout/ps_core.gds
+all: netlists build/benches/rated.json build/layout/ps_core.gds build/extracted/ps_core_merged.spice
 
 venv: $(VENV)/.done
 

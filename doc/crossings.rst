@@ -193,6 +193,23 @@ These stop a figure from being measured and are not faults of the blocks.
   ``idd_1db_*``, ``cs_*``, ``lin_*`` and ``peak_*`` figures are taken at the
   top drive level, not at compression.
 
+Second run
+----------
+
+The run was repeated with ``make crossings`` on commit 76783d8 with local
+changes (2026-12-22, 14 min 53 s of wall time), after the linearizer went to
+110 um a side, the choke to 3.28 nH a half, the power stage became a SPICE
+level around ``ps_core``, and the AM-PM phases in ``power_stage`` were stored
+360 degrees up so that ``compose`` reads them. Its table is written to
+``build/crossings/table.rst`` and is not copied here. The driver, bias,
+range select and stack figures are unchanged from the table below, since
+those cells did not change. The power-stage bench now prints its AM-PM
+(4.64 degrees at tt in the high range, 1.76 at slow_cold), but its stress
+section still fails at every column because it reads node names of the old
+segments, so its peak, ``cs_*`` and ``lin_*`` figures and ``ampm_ratio`` are
+still marked as failures. The misses listed above stand and are on the
+pending list.
+
 Table
 -----
 

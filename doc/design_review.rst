@@ -199,3 +199,51 @@ measured again from its raw files.
        (``peakrange.rf.two_port``).
      - ``tests/test_rf.py`` (the known S-matrix cases) and the stability
        rows.
+
+Review of the changed architecture
+----------------------------------
+
+Three changes were reviewed against the specification by a reviewer who had
+no part in them: the ground pins (``vss`` and the new ``gnd_ant``), the
+110 um linearizer with the choke retuned, and the power stage split into the
+drawn ``ps_core`` below a SPICE level. The reviewer simulated each case in
+copies of the decks with the schematic core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - The ``gnd_ant`` fix holds only while ``gnd_ant`` has no tie to
+       ``gnd_pa`` or ``vss`` on the chip, but substrate, seal ring and ESD
+       diodes will tie them. At tt, high range, a 20 ohm tie to ``gnd_pa``
+       gives a differential K of -0.37 at 2.98 GHz, a 1 pF tie -0.60, and
+       1 pF to ``vss`` -0.71 (common mode 0.19). ``gnd_ant`` bounces by
+       about 0.4 to 0.6 V peak near P1dB at the fast corners.
+     - serious
+     - Open. The loop itself (the input balun returning on ``vss`` and the
+       capacitance between ``vss`` and ``gnd_pa``) must be broken, and the
+       ties added as bench cases. Listed in ``signoff/pending``.
+     - Not yet covered; the stability rows see the isolated pad only.
+   * - A2
+     - The 110 um PMOS's capacitance step sits on the gate bias, so the
+       interstage tuning follows the corner: 2.29 GHz at fast_hot, 2.41 at
+       fast, 2.475 at tt and 2.50 at slow (schematic core). At fast_hot the
+       small-signal gain falls 1.1 dB against the 28 um PMOS, with the same
+       P1dB and PAE. At slow the larger PMOS helps (P1dB +8.14 against
+       +7.24 dBm).
+     - minor
+     - None yet. A vlin offset taken from a PMOS replica would make the step
+       follow the PMOS threshold.
+     - gain_hi, p1db_hi and pae_hi at every corner.
+
+The reviewer found no fault in the larger PMOS's ratings (gate to bulk 1.257 V
+at fast, the largest, against 1.32 V) or in the AM-PM reference, which is the
+circuit with the linearizer's instances removed, as the specification says.
+Being off tune makes the reference's phase less sensitive, so it makes the
+ratio harder to meet rather than easier.

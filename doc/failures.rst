@@ -133,3 +133,46 @@ Fix
 Run
    ``signoff sim signoff/peakrange.toml startup --corner CORNER --at range_hi=R``
    for the five corners and both ranges.
+
+Extracted core unstable from its drain-to-source wiring
+-------------------------------------------------------
+
+Symptom
+   With ``ps_core`` simulated from its first extraction, the stability bench
+   at tt, high range, gave a differential K of -43.2 at 4.0 GHz, and the
+   output reflection reached 1.195 at 2.88 GHz. The schematic core had given
+   K 1.61 and an S11 of -23.7 dB.
+Cause
+   The Metal5 drain plate over each cascode lay over the Metal4 strips of
+   the cascode's source (the mid node), with drain and mid strips 0.5 um
+   apart on Metal4. Each segment's drain coupled 127 fF to its own source,
+   which turns the cascode into a common-gate Colpitts stage with the balun
+   as its tank. Removing only those capacitors from the extracted netlist
+   gave K 29.9.
+Fix
+   The drawing was changed so that no mid metal lies under drain metal. Mid
+   leaves each row sideways on Metal3 and Metal4, drain and mid bars are 4 um
+   apart, and the cascodes are contacted over the middle half of each finger.
+   The coupling is now 24.1 to 24.3 fF a segment, and K is at least 10 in
+   the differential mode at every corner and range.
+Run
+   ``signoff sim signoff/peakrange.toml stability --corner tt --at range_hi=1``
+   with each extraction, and the same deck run by ngspice with the coupling
+   capacitors taken out.
+
+Stale power-stage netlist in the crossings run
+----------------------------------------------
+
+Symptom
+   After ``power_stage`` became a SPICE level, the crossings run of
+   ``benches/blocks/power_stage.sp`` printed hundreds of errors such as
+   ``RHS "v(xps.xcore.mid_p1)" invalid``.
+Cause
+   The old xschem netlist ``build/cells/power_stage.spice`` was still in the
+   build folder and came first on ngspice's source path, so the bench ran the
+   old segments.
+Fix
+   The file was removed. A clean build (``make clean``, as in CI) never has
+   it.
+Run
+   ``make crossings`` in the working tree.

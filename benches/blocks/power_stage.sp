@@ -173,7 +173,8 @@ foreach run $runs
     let dph = 180/pi*ph(ratio/($rr0 + j($ri0)))
     set pouts = ( $pouts "$&pout" )
     set gains = ( $gains "$&gain" )
-    set phases = ( $phases "$&dph" )
+    let dph_up = dph + 360
+    set phases = ( $phases "$&dph_up" )
     let pmw = pout*1e3
     echo "level $name $a pout_mw = $&pmw gain_db = $&gain phase_deg = $&dph"
   end
@@ -181,7 +182,10 @@ foreach run $runs
 * 1 dB compression by interpolation in drive (dB)
   compose av values $levels
   compose gv values $gains
-  compose phv values $phases
+* compose reads a negative entry as a subtraction from the one before it,
+* so the phases were stored 360 degrees up
+  compose phv_up values $phases
+  let phv = phv_up - 360
   let n = length(av)
   let g0 = gv[0]
   let k = 1
