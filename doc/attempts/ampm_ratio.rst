@@ -145,3 +145,11 @@ made the tank's phase rise again. The linearizer cell takes 110 um a side and
 the choke 3.28 nH a half. The reference then sits at 2.68 GHz, 11 % above
 the carrier, and its P1dB falls 1.0 dB, which the specification's definition of
 the reference allows.
+
+On the extracted core the same cells gave 8.95 degrees with the linearizer
+and 15.77 degrees for the reference, a ratio of 0.568, with the interstage at
+2.49 GHz and the reference at 2.77 GHz (``HOME=$(mktemp -d) bash .ci/run`` in
+a fresh clone of commit 8b378f3). With the drawn core in place of the
+schematic segments the interstage resonates at 2.49 GHz, 70 MHz above where
+the choke was tuned, so the choke has to be tuned again on the extraction
+before this attempt is judged complete. Both rows stay on the pending list.

@@ -66,8 +66,8 @@ missed is listed in `signoff/pending`.
 | sg13_hv peak rated-pair voltage, high range | at most 3.3 V | 2.22 V | 2.70 V (fast) | met |
 | Rollett K, both ranges | above 1 | 1.55 | 1.48 (slow) | met |
 | abs(delta), both ranges | below 1 | 0.849 | 0.854 (slow_cold) | met |
-| AM-PM, high range | at most 8 deg | AMPM_DEG | | AMPM_STATE |
-| AM-PM ratio to the circuit without linearizer | at most 0.5 | AMPM_RATIO | | RATIO_STATE |
+| AM-PM, high range | at most 8 deg | 8.95 deg | | pending |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.568 | | pending |
 | Quiescent power, high / low range | 25 / 15 mW | 19.12 / 12.29 mW | | met |
 | Start-up settling, both ranges | at most 5 us | 0.38 us | 0.50 us (slow_cold, low range) | met |
 | Rated pairs with vdd_pa up and no bias, lv / hv | 1.32 / 3.3 V | 1.20 / 1.80 V | 1.32 / 1.98 V (fast) | met |
