@@ -197,18 +197,58 @@ Second run
 ----------
 
 The run was repeated with ``make crossings`` on commit 76783d8 with local
-changes (2026-12-22, 14 min 53 s of wall time), after the linearizer went to
-110 um a side, the choke to 3.28 nH a half, the power stage became a SPICE
-level around ``ps_core``, and the AM-PM phases in ``power_stage`` were stored
-360 degrees up so that ``compose`` reads them. Its table is written to
-``build/crossings/table.rst`` and is not copied here. The driver, bias,
-range select and stack figures are unchanged from the table below, since
-those cells did not change. The power-stage bench now prints its AM-PM
-(4.64 degrees at tt in the high range, 1.76 at slow_cold), but its stress
-section still fails at every column because it reads node names of the old
-segments, so its peak, ``cs_*`` and ``lin_*`` figures and ``ampm_ratio`` are
-still marked as failures. The misses listed above stand and are on the
-pending list.
+changes (started 2026-12-22 22:09, 14.2 min of wall time), after the
+linearizer went to 110 um a side, the choke to 3.28 nH a half, the power
+stage became a SPICE level around ``ps_core``, and the AM-PM phases in
+``power_stage`` were stored 360 degrees up so that ``compose`` reads them.
+Its table is written to ``build/crossings/table.rst`` and is not copied here.
+The driver, bias, range select and stack figures are unchanged from the
+table below, since those cells did not change.
+
+The power-stage bench now runs without errors. It keeps its own choke
+(6.70 nH a side), which was not retuned for the larger linearizer, so its
+input tank sits at 2.05 to 2.31 GHz. At that tuning it gives, in the high
+range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - AM-PM with the linearizer (deg)
+     - 7.97
+     - 13.93
+     - 16.11
+     - 9.85
+     - 8.20
+   * - AM-PM without it (deg)
+     - 21.39
+     - 21.96
+     - 19.48
+     - 20.35
+     - 22.53
+   * - ratio
+     - 0.373
+     - 0.634
+     - 0.827
+     - 0.484
+     - 0.364
+   * - largest sg13_lv pair (V)
+     - 1.335
+     - 1.304
+     - 1.255
+     - 1.408
+     - 1.289
+
+In the low range the largest sg13_lv pair reaches 1.451 V at slow_cold and
+1.448 V at ss_bcs. The drive still stops at 2.0 V peak, so the low range never
+reaches 1 dB of compression, nor the high range at fast_hot_low and ff_wcs,
+and those figures are read at the top level. The misses listed above stand
+and are on the pending list.
 
 Table
 -----

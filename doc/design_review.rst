@@ -207,7 +207,9 @@ Three changes were reviewed against the specification by a reviewer who had
 no part in them: the ground pins (``vss`` and the new ``gnd_ant``), the
 110 um linearizer with the choke retuned, and the power stage split into the
 drawn ``ps_core`` below a SPICE level. The reviewer simulated each case in
-copies of the decks with the schematic core.
+copies of the decks with the schematic core. The split itself was read but
+not simulated on an extraction, because the redrawn core was not extracted
+yet, so no finding on it was possible.
 
 .. list-table::
    :header-rows: 1

@@ -176,3 +176,38 @@ Fix
    it.
 Run
    ``make crossings`` in the working tree.
+
+Sweeps timed out on the extracted core
+--------------------------------------
+
+Symptom
+   With ``ps_core`` simulated from Magic's extraction, every sweep run of a
+   whole ``.ci/run`` stopped at its 20 minute limit after the operating
+   point, so no sweep row had a figure.
+Cause
+   Magic writes every finger as a device of its own, 680 transistors in
+   place of 16, and each PSP instance costs time at every step.
+Fix
+   ``peakrange.fingers`` merges the parallel fingers of the extraction (same
+   terminals, model and parameters) into one device with the widths, areas
+   and perimeters added, keeping every extracted capacitor, and the core's
+   ``extracted`` key names that netlist. A sweep then took about 12 minutes
+   with eleven runs sharing eight cores.
+Run
+   ``HOME=$(mktemp -d) bash .ci/run`` in fresh clones of commits 76783d8
+   (the sweeps timed out and the run was stopped) and 8b378f3 (merged).
+
+AM-PM lost in the power-stage block bench
+-----------------------------------------
+
+Symptom
+   ``benches/blocks/power_stage.sp`` printed no AM-PM at any crossing, and
+   ``ampm_ratio`` stayed empty.
+Cause
+   ngspice's ``compose`` reads a list whose later entries are negative as
+   one subtraction, so the phase vector collapsed to a scalar.
+Fix
+   The phases are stored 360 degrees up and taken down after ``compose``.
+   The second crossings run printed every AM-PM figure with no error.
+Run
+   ``make crossings``, first and second runs (``doc/crossings.rst``).

@@ -52,7 +52,7 @@ def merge(text):
                 drain, source = source, drain
                 parameters["ad"], parameters["as"] = parameters.get("as", "0"), parameters.get("ad", "0")
                 parameters["pd"], parameters["ps"] = parameters.get("ps", "0"), parameters.get("pd", "0")
-            key = (drain, gate, source, bulk, model, value(parameters["l"]),
+            key = (drain, gate, source, bulk, model,
                    tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED)))
             if key not in groups:
                 groups[key] = {"name": words[0], "fingers": 0, **{k: 0.0 for k in SUMMED}}
@@ -70,7 +70,7 @@ def merge(text):
         if isinstance(item, str):
             result.append(item)
             continue
-        drain, gate, source, bulk, model, _, others = item
+        drain, gate, source, bulk, model, others = item
         group = groups[item]
         fields = [group["name"], drain, gate, source, bulk, model]
         fields += [f"{name}={group[name]:.6g}" for name in SUMMED]
