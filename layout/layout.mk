@@ -22,6 +22,3 @@ layout-plot: build/layout/ps_core.gds
 build/extracted/ps_core_merged.spice: build/layout/ps_core.gds build/cells/ps_core.spice $(VENV)/.done
 	signoff extract signoff/ps_core.toml ps_core
 	$(PYTHON) -m peakrange.fingers build/extracted/ps_core.spice $@
-
-# signoff/ps_core.toml judges the drawn core, so the sign-off target needs it built
-signoff: build/layout/ps_core.gds build/cells/ps_core.spice
