@@ -49,9 +49,10 @@ ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
 
 ## Results
 
-Every figure below comes from one run of `HOME=$(mktemp -d) bash .ci/run` in a
-fresh clone of commit 8b378f3 (2026-12-22), which runs `signoff run` on both
-configurations. The power-stage core is extracted (Magic, capacitance only,
+Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
+clone of commit 266df0d (2026-12-23, exit 0, SIGNOFF OPEN for both
+configurations), which runs `signoff run` on both configurations. A run on
+commit 8b378f3 with the same circuits gave the same figures. The power-stage core is extracted (Magic, capacitance only,
 fingers merged by `peakrange.fingers`); every other cell is its schematic with
 estimated wire loads. "worst" is the worst of the five corners. Every row that
 missed is listed in `signoff/pending`.
