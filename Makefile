@@ -13,7 +13,7 @@ RANGE ?= hi
 RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 CORNERS := tt slow slow_cold fast fast_hot
 
-.PHONY: all venv netlists sim corners crossings mc test pytest signoff clean
+.PHONY: all venv netlists sim corners crossings mc test pytest signoff datasheet clean
 
 all: netlists build/benches/rated.json build/layout/ps_core.gds build/extracted/ps_core_merged.spice
 
@@ -64,6 +64,15 @@ pytest: venv
 # every configuration runs, and the target fails if any of them did
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
+
+# datasheet from the last whole run, made first if there is none
+# signoff exits 0 on PASS and OPEN, and 1 on FAIL, which stops here.
+SIGNOFF_RUN := build/signoff/peakrange
+datasheet: venv
+	if [ ! -f $(SIGNOFF_RUN)/report.json ]; then \
+		$(MAKE) all && signoff run signoff/peakrange.toml -j $(SIGNOFF_JOBS) || exit 1; \
+	fi
+	$(PYTHON) -m peakrange.datasheet $(SIGNOFF_RUN) --out doc
 
 test: pytest signoff
 
