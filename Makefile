@@ -13,9 +13,10 @@ RANGE ?= hi
 RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 CORNERS := tt slow slow_cold fast fast_hot
 
-.PHONY: all venv netlists sim corners crossings mc test pytest signoff clean
+.PHONY: all venv netlists model sim corners crossings mc test pytest signoff clean
 
-all: netlists build/benches/rated.json build/layout/ps_core.gds build/extracted/ps_core_merged.spice
+all: netlists build/benches/rated.json build/layout/ps_core.gds build/extracted/ps_core_merged.spice \
+	build/model/peakrange_pa_model.osdi
 
 venv: $(VENV)/.done
 
@@ -34,6 +35,13 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 		-o $(CURDIR)/build/cells $<
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'IS MISSING' $@
+
+# behavioural model of the packaged PA, loaded by ngspice with pre_osdi
+model: build/model/peakrange_pa_model.osdi
+
+build/model/peakrange_pa_model.osdi: model/peakrange_pa_model.va
+	mkdir -p build/model
+	openvaf model/peakrange_pa_model.va -o build/model/peakrange_pa_model.osdi
 
 # rated devices of the whole PA, and the .save lines that the sweep decks include
 build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done
@@ -58,7 +66,7 @@ crossings: netlists venv
 mc: all
 	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8
 
-pytest: venv
+pytest: venv build/model/peakrange_pa_model.osdi
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if any of them did

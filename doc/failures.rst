@@ -211,3 +211,57 @@ Fix
    The second crossings run printed every AM-PM figure with no error.
 Run
    ``make crossings``, first and second runs (``doc/crossings.rst``).
+
+Behavioural model unknown to ngspice
+------------------------------------
+
+Symptom
+   ngspice printed ``Unknown model type peakrange_pa_model - ignored`` and
+   ``Unable to find definition of model pa``, and ran nothing.
+Cause
+   The ``osdi`` command in a ``.control`` block runs after the netlist has
+   been parsed, so the model card names a device type that is not loaded yet.
+Fix
+   The decks load the compiled model with ``pre_osdi`` in the ``.control``
+   block, which ngspice runs before it parses the netlist.
+Run
+   ``ngspice -b -n`` on a single-tone deck of the model with ``osdi`` in
+   place of ``pre_osdi``.
+
+Two-tone levels of the behavioural model read low
+-------------------------------------------------
+
+Symptom
+   In the model's two-tone sweep every source tone read about 0.03 dB below
+   its planned power (-29.027 dBm against -28.994 dBm).
+Cause
+   The record was resampled onto the FFT grid by linear interpolation, which
+   at 32 points a carrier cycle attenuates every tone.
+Fix
+   ``peakrange.model_sweep`` resamples each beat period with a cubic spline.
+   The tones then read within 0.001 dB of plan.
+Run
+   ``python -m peakrange.model_sweep`` on ``tests/cases/model_parameters.json``.
+
+Model two-tone sweep too slow, and IM3 set by the time step
+-----------------------------------------------------------
+
+Symptom
+   At 32 points a carrier cycle one parameter set took 58 s, most of it in
+   the two-tone transient, where ten sets must take under 10 minutes. At 16
+   points a cycle with the steps held (below) it took 26 s, but IM3 was up to
+   0.42 dB away from the equations.
+Cause
+   ngspice's truncation-error control added about a fifth more steps than
+   the 16 points a cycle asked for (2.40 million rows for 1.98 million). The
+   quadrature signal is a trapezoidal derivative, whose amplitude is high by
+   (omega h)^2 / 12, and IM3 near its null follows that error. Its gap to the
+   equations fell as h^2 (0.74, 0.41, 0.18, 0.10 and 0.03 dB at 12, 16, 24,
+   32 and 64 points a cycle, five levels around the null).
+Fix
+   The model decks set ``trtol=50``, which holds every step at the maximum
+   step, and the two-tone sweep runs at 24 points a cycle. One set then took
+   35 s and IM3 is within 0.18 dB of the equations.
+Run
+   ``python -m peakrange.model_sweep`` on ``tests/cases/model_parameters.json``,
+   and the same levels rerun at each step size.
