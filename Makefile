@@ -12,6 +12,7 @@ SIGNOFF_JOBS ?= 8
 RANGE ?= hi
 RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 CORNERS := tt slow slow_cold fast fast_hot
+comma := ,
 
 .PHONY: all venv netlists model model-sweep sim corners crossings mc test pytest signoff datasheet clean
 
@@ -65,6 +66,20 @@ crossings: netlists venv
 
 mc: all
 	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8
+
+# the model's fit at every corner and in both ranges, then its long sweeps (not run in CI)
+# A fit that fails is named in the document's run line, and the sweep goes on with the rest.
+MODEL_FITS := build/model_fit
+model-sweep: all
+	rm -rf $(MODEL_FITS)
+	signoff sim signoff/peakrange.toml model_fit --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
+		--at range_hi=0,1 -j $(SIGNOFF_JOBS) --out $(MODEL_FITS) > $(MODEL_FITS).log 2>&1 || true
+	missing=""; for corner in $(CORNERS); do for range in 0 1; do \
+		[ -f $(MODEL_FITS)/spec/model_fit/$${corner}_range_hi_$$range/model_params.json ] || missing="$$missing $${corner}/range_hi=$$range"; \
+	done; done; \
+	$(PYTHON) -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst \
+		--run "make model-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u +%Y-%m-%d); fits that failed:$${missing:- none}" \
+		$$(ls $(MODEL_FITS)/spec/model_fit/*/model_params.json)
 
 pytest: venv build/model/peakrange_pa_model.osdi
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,17 @@
 * peakrange-pa core: driver, interstage, power stage, linearizer, bias and range select
 
+* supply decoupling
+* Each supply has a small direct decap for RF and a larger one behind a rsil leg of
+* about sqrt(L/C), which damps the 1 nH bond wire resonance near 1 GHz.
+.subckt supply_decoupling vdd_pa vdd_driver gnd_pa vss
+XCpa vdd_pa gnd_pa cap_cmim w=50u l=50u
+XCpa_bulk vdd_pa pa_damp cap_cmim w=115u l=115u
+XRpa_damp pa_damp gnd_pa gnd_pa rsil w=4u l=4u b=0 m=1
+XCdrv vdd_driver vss cap_cmim w=40u l=40u
+XCdrv_bulk vdd_driver drv_damp cap_cmim w=90u l=90u
+XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
+.ends supply_decoupling
+
 * everything but the linearizer
 * The linearizer hangs on gate_p and gate_n, biased from vlin. Keeping it out of
 * this level gives the AM-PM reference circuit without a second copy of the wiring.
@@ -11,21 +23,11 @@ Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power
 Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
 Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
 
-* supply decoupling
-* Each supply has a small direct decap for RF and a larger one behind a rsil leg of
-* about sqrt(L/C), which damps the 1 nH bond wire resonance near 1 GHz.
-XCpa vdd_pa gnd_pa cap_cmim w=50u l=50u
-XCpa_bulk vdd_pa pa_damp cap_cmim w=115u l=115u
-XRpa_damp pa_damp gnd_pa gnd_pa rsil w=4u l=4u b=0 m=1
-XCdrv vdd_driver vss cap_cmim w=40u l=40u
-XCdrv_bulk vdd_driver drv_damp cap_cmim w=90u l=90u
-XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
+Xsupply vdd_pa vdd_driver gnd_pa vss supply_decoupling
 
 * wire loads
 XWout_p out_p vss cparasitic c=40f
 XWout_n out_n vss cparasitic c=40f
-XWdrain_p drain_p gnd_pa cparasitic c=60f
-XWdrain_n drain_n gnd_pa cparasitic c=60f
 XWvg_driver vg_driver vss cparasitic c=20f
 XWvg_pa vg_pa vss cparasitic c=20f
 XWvcas vcas vss cparasitic c=30f

@@ -25,6 +25,8 @@ XWin_p in_p gnd_pa cparasitic c=20f
 XWin_n in_n gnd_pa cparasitic c=20f
 XWgate_p gate_p gnd_pa cparasitic c=10f
 XWgate_n gate_n gnd_pa cparasitic c=10f
+XWdrain_p drain_p gnd_pa cparasitic c=60f
+XWdrain_n drain_n gnd_pa cparasitic c=60f
 XWvg_pa vg_pa gnd_pa cparasitic c=20f
 XWvcas_decap vcas_decap gnd_pa cparasitic c=5f
 XWvcas_sw_decap vcas_sw_decap gnd_pa cparasitic c=5f
