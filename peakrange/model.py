@@ -294,6 +294,7 @@ def bench(folder):
     model = model_sweep(folder, parameters)
     print("note: model")
     print_table(model)
+    print(f"gain_db = {rf.dbm(model['output_w'][0]) - rf.dbm(model['available_w'][0]):.6g}")
     transistors = transistor_sweep(folder)
     print("note: transistors")
     print_table(transistors)
@@ -304,11 +305,15 @@ def bench(folder):
         writer.writeheader()
         writer.writerows(curve_rows("model", model) + curve_rows("extracted", transistors))
 
-    model_p1db, _, _ = compression(model)
-    transistor_p1db, _, _ = compression(transistors)
-    print(f"model_p1db_dbm = {model_p1db:.6g}")
-    print(f"transistor_p1db_dbm = {transistor_p1db:.6g}")
-    print(f"p1db_error_db = {model_p1db - transistor_p1db:.6g}")
+    found = {}
+    for name, table in (("model", model), ("transistor", transistors)):
+        try:
+            found[name] = compression(table)[0]
+            print(f"{name}_p1db_dbm = {found[name]:.6g}")
+        except rf.NotBracketed as error:
+            print(f"note: no {name} P1dB: {error}")
+    if len(found) == 2:
+        print(f"p1db_error_db = {found['model'] - found['transistor']:.6g}")
     return 0
 
 

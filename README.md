@@ -26,6 +26,49 @@ The other cells stay schematics with estimated wire loads. The choke and both
 baluns are lumped models with Q = 10, and the benches put a bond wire and a
 pad on every pin.
 
+The specification has no logic (the range select is a pin), so there is no
+RTL, no OpenROAD flow and no logic fault in this project.
+
+## Behavioural model
+
+`model/peakrange_pa_model.va` is a Verilog-A model of the packaged PA seen at
+its board pins, from tx to ant, for the radio's own simulations and for records
+too long for transistors. OpenVAF compiles it (`make model`) and ngspice loads
+it with `pre_osdi`. One parameter set describes one corner and one range.
+
+The model reads the input envelope without a filter. With v the voltage at tx
+and q = (dv/dt)/(2 pi f0), the amplitude a = sqrt(v^2 + q^2) is exact for a
+carrier at f0 and follows a slow envelope, so the model stays continuous-time.
+Two stages follow, each a Rapp curve with a small-signal expansion term:
+
+    G(x) = g (1 + e u)/(1 + u) / (1 + (g x / vsat)^(2p))^(1/(2p)),   u = (x/knee)^2
+
+The first stage maps the tx amplitude to the power-stage gate amplitude (the
+input balun, the driver and the interstage), the second the gate amplitude to
+the output EMF behind rout (the power stage and the output balun). Each stage
+adds a phase c1 w + c2 w^2 with w = x^2/(x^2 + xp^2), so AM-PM follows the
+input amplitude. The input is rin to ground. The vdd_pa current is a quadratic
+in the gate amplitude and the vdd_driver current a quadratic in the tx
+amplitude, so PAE follows the drive. These currents are fitted at the corner's
+own supplies and do not follow the supply voltage.
+
+The parameters come from two block runs that the `model` bench makes at the
+same corner, through signoff's header and netlists, with the core extracted:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| driver | package, input balun and the whole core with its drains held at vdd_pa, so the driver drives the real power-stage gates | stage 1, rin, the vdd_driver current |
+| power stage | power stage, linearizer, bias, range select and decoupling, driven at the coupling capacitors from 25 ohm a side, with the output balun and package into 50 ohm | stage 2, rout (from an AC run), the vdd_pa current |
+
+`peakrange.behaviour` holds the same equations in numpy and fits them (gain in
+dB, then phase). The bench then runs the model and the whole PA's transistors
+through the same stepped sweep as the sweep bench, in the high range, and
+prints `model.p1db_error_db`, the model's P1dB less the transistors'. The
+plan's physical description of the model (a drain current with a knee and a
+voltage-dependent tank) was not built. A behavioural envelope model fitted
+from large-signal block runs was chosen, because it reproduces AM-AM and AM-PM
+directly and is fast enough for two-tone records.
+
 ## Pins
 
 | Pin of `peakrange_pa` | Kind | Description |
@@ -99,6 +142,11 @@ over eight fixed-seed mismatch samples. `make layout` draws the power-stage
 core and runs its DRC (Magic's in the script, KLayout's and the LVS in
 `signoff`), `make pex` extracts it and runs its block bench on the
 extraction, and `make layout-plot` redraws `doc/ps_core_layout.png`.
+`make model` compiles the behavioural model, `make model-sweep` fits it at
+every corner in both ranges and records its AM-AM, AM-PM and two-tone IM3 in
+`doc/model_sweep.rst` (not run in CI), and
+`make datasheet` writes `doc/datasheet.rst` and its plots from the last whole
+`signoff run` (making one first if there is none).
 `make crossings` runs every block bench at the crossings of the operating
 ranges (`doc/crossings.rst`). CI runs `.ci/run`, which calls `make test` on a
 clean build.
@@ -109,6 +157,7 @@ clean build.
 |---|---|
 | xschem | leaf-cell schematics, netlisted in the build with the kit's `xschemrc` |
 | ngspice 45 | every bench, one thread a run |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | Magic | the power-stage core's layout script, its DRC and its extraction |
 | KLayout, netgen | the kit's DRC deck and LVS, run by `signoff` |
 | signoff | the project's sign-off (`signoff run signoff/peakrange.toml`, `signoff run signoff/ps_core.toml`) |
@@ -125,9 +174,10 @@ pending list in `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | xschem leaf cells: driver, ps_core (the drawn power-stage core), linearizer, bias, range_select |
 | `top/` | hand-written SPICE levels `power_stage`, `peakrange_core` and `peakrange_pa`, and the lumped choke and baluns |
+| `model/` | the Verilog-A behavioural model |
 | `layout/` | the Magic script that draws ps_core, its make targets and the plot script |
-| `benches/` | ngspice decks for the specification's figures, the package model, and `blocks/` for one short bench a cell and the crossings script |
-| `peakrange/` | measurement code read by the benches' post scripts |
+| `benches/` | ngspice decks for the specification's figures, the package model, `model/` for the model bench's block runs and the model's sweep, and `blocks/` for one short bench a cell and the crossings script |
+| `peakrange/` | measurement code read by the benches' post scripts, the model bench, the model's equations and fits, the model sweep and the datasheet generator |
 | `tests/` | pytest cases for that code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossings, attempts at missed limits, the layout plot |
