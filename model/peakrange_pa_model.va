@@ -39,9 +39,11 @@ module peakrange_pa_model(tx, ant, vdd_pa, vdd_driver, ref);
     parameter real ipa0 = 0;
     parameter real ipa1 = 0;
     parameter real ipa2 = 0;
+    parameter real ipak = 1e-3 from (0:inf);
     parameter real idrv0 = 0;
     parameter real idrv1 = 0;
     parameter real idrv2 = 0;
+    parameter real idrvk = 1e-3 from (0:inf);
 
     // squared amplitude floor, 1 uV
     localparam real floor2 = 1e-12;
@@ -94,7 +96,8 @@ module peakrange_pa_model(tx, ant, vdd_pa, vdd_driver, ref);
         I(ant, ref) <+ (V(ant, ref) - emf) / rout;
 
         // Supply currents are DC figures at the corner's own supply and do not follow V(vdd_pa) or V(vdd_driver).
-        I(vdd_pa, ref) <+ ipa0 + ipa1 * ag + ipa2 * ag2;
-        I(vdd_driver, ref) <+ idrv0 + idrv1 * a + idrv2 * a2;
+        // The knee k makes a class-AB current that starts flat at idle and rises linearly once x >> k.
+        I(vdd_pa, ref) <+ ipa0 + ipa1 * ag2 / sqrt(ag2 + ipak * ipak) + ipa2 * ag2;
+        I(vdd_driver, ref) <+ idrv0 + idrv1 * a2 / sqrt(a2 + idrvk * idrvk) + idrv2 * a2;
     end
 endmodule

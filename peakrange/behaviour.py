@@ -18,8 +18,8 @@ PARAMETERS = [
     ("g2", 4.0), ("e2", 1.1), ("knee2", 0.2), ("vsat2", 3.0), ("p2", 2.0),
     ("theta0", 0.0), ("c1_1", 0.0), ("c2_1", 0.0), ("xp1", 0.1),
     ("c1_2", 0.0), ("c2_2", 0.0), ("xp2", 0.5),
-    ("ipa0", 0.0), ("ipa1", 0.0), ("ipa2", 0.0),
-    ("idrv0", 0.0), ("idrv1", 0.0), ("idrv2", 0.0),
+    ("ipa0", 0.0), ("ipa1", 0.0), ("ipa2", 0.0), ("ipak", 1e-3),
+    ("idrv0", 0.0), ("idrv1", 0.0), ("idrv2", 0.0), ("idrvk", 1e-3),
 ]
 DEFAULTS = dict(PARAMETERS)
 
@@ -66,12 +66,18 @@ def transfer(a, params):
     return gain1 * gain2, phase, envelope, gate
 
 
+def current(x, i0, i1, i2, k):
+    """Supply current at drive amplitude x: flat at idle below the knee k, then linear plus square."""
+    x2 = np.square(np.asarray(x, dtype=float))
+    return i0 + i1 * x2 / np.sqrt(x2 + k * k) + i2 * x2
+
+
 def cascade(a, params):
     """Output EMF amplitude, phase in degrees, gate amplitude, vdd_pa and vdd_driver currents at tx amplitude a."""
     p = complete(params)
     ratio, phase, envelope, gate = transfer(a, p)
-    i_pa = p["ipa0"] + p["ipa1"] * gate + p["ipa2"] * gate ** 2
-    i_driver = p["idrv0"] + p["idrv1"] * envelope + p["idrv2"] * envelope ** 2
+    i_pa = current(gate, p["ipa0"], p["ipa1"], p["ipa2"], p["ipak"])
+    i_driver = current(envelope, p["idrv0"], p["idrv1"], p["idrv2"], p["idrvk"])
     return np.asarray(a, dtype=float) * ratio, phase, gate, i_pa, i_driver
 
 
@@ -208,12 +214,23 @@ def _best(residual, starts, lower, upper):
 
 
 def fit_current(x, i):
-    """Supply current as i0 + i1 x + i2 x^2, from drive amplitude x."""
+    """Supply current i0 + i1 x^2/sqrt(x^2 + k^2) + i2 x^2 from drive amplitude x.
+
+    The three coefficients are linear, so each knee on a grid gets its own least
+    squares, and the best knee is kept.
+    """
     x, i = _checked((x, i), ("x", "i"), 4)
     if x[0] < 0:
         raise FitError("amplitudes must not be negative")
-    matrix = np.column_stack([np.ones_like(x), x, x * x])
-    scale = np.abs(matrix).max(axis=0)
-    coefficients = np.linalg.lstsq(matrix / scale, i, rcond=None)[0] / scale
-    rms = float(np.sqrt(np.mean((matrix @ coefficients - i) ** 2)))
-    return {"i0": float(coefficients[0]), "i1": float(coefficients[1]), "i2": float(coefficients[2]), "rms": rms}
+    smallest = x[x > 0].min() if np.any(x > 0) else 1.0
+    best = None
+    for k in np.concatenate([[1e-3 * smallest], np.geomspace(smallest / 30, x.max() * 3, 80)]):
+        matrix = np.column_stack([np.ones_like(x), x * x / np.sqrt(x * x + k * k), x * x])
+        scale = np.abs(matrix).max(axis=0)
+        coefficients = np.linalg.lstsq(matrix / scale, i, rcond=None)[0] / scale
+        rms = float(np.sqrt(np.mean((matrix @ coefficients - i) ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, k, coefficients)
+    rms, k, coefficients = best
+    return {"i0": float(coefficients[0]), "i1": float(coefficients[1]), "i2": float(coefficients[2]),
+            "k": float(k), "rms": rms}

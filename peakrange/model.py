@@ -203,6 +203,7 @@ def fit(driver, stage):
         fitted = behaviour.fit_current(x, i)
         for order in range(3):
             parameters[f"{prefix}{order}"] = fitted[f"i{order}"]
+        parameters[f"{prefix}k"] = fitted["k"]
 
     # absolute phase at the smallest level: the two stages' own phases add
     parameters["theta0"] = behaviour.phase_offset(

@@ -61,7 +61,12 @@ def test_fit_refuses_garbled_and_short():
 def test_fit_current():
     x = np.linspace(0, 1.2, 9)
     fit = behaviour.fit_current(x, 8e-3 + 2e-2 * x + 5e-3 * x * x)
-    assert (fit["i0"], fit["i1"], fit["i2"]) == pytest.approx((8e-3, 2e-2, 5e-3), rel=1e-6)
+    assert (fit["i0"], fit["i1"], fit["i2"]) == pytest.approx((8e-3, 2e-2, 5e-3), rel=1e-3)
+    knee = behaviour.current(x, 6e-3, 3e-2, -2e-3, 0.25)
+    fit = behaviour.fit_current(x, knee)
+    assert behaviour.current(x, fit["i0"], fit["i1"], fit["i2"], fit["k"]) == pytest.approx(knee, abs=2e-5)
+    assert fit["i0"] == pytest.approx(6e-3, abs=2e-4)
+    assert behaviour.fit_current(x, 2 * knee)["i1"] == pytest.approx(2 * fit["i1"], rel=1e-6)
     with pytest.raises(behaviour.FitError):
         behaviour.fit_current(x[:3], x[:3])
     with pytest.raises(behaviour.FitError):
