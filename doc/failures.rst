@@ -265,3 +265,24 @@ Fix
 Run
    ``python -m peakrange.model_sweep`` on ``tests/cases/model_parameters.json``,
    and the same levels rerun at each step size.
+
+Model supply current negative at zero drive
+-------------------------------------------
+
+Symptom
+   The first fit of the model's vdd_pa current at tt gave ipa0 = -2.2 mA,
+   so the model drew a negative current with no drive, and its small-signal
+   DC power was 29.8 mW against 25.0 mW for the transistors.
+Cause
+   The current was a quadratic in the gate amplitude. The class-AB stage
+   draws 6.45 mA idle, rises steeply to 10.2 mA at 0.36 V and then almost
+   linearly, which a quadratic through the driven levels can't follow
+   down to zero.
+Fix
+   The power-stage run reads the idle current from its operating point and
+   adds it as a level at zero drive, and the current became
+   i0 + i1 x^2/sqrt(x^2 + k^2) + i2 x^2, flat below the knee k. At tt the
+   model's small-signal DC power is then 24.9 mW against 25.0 mW.
+Run
+   ``signoff sim signoff/peakrange.toml model --corner tt,slow`` on commit
+   fb29b37, and the same fit refitted with the knee.
