@@ -75,7 +75,8 @@ model-sweep: all
 	signoff sim signoff/peakrange.toml model_fit --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
 		--at range_hi=0,1 -j $(SIGNOFF_JOBS) --out $(MODEL_FITS) > $(MODEL_FITS).log 2>&1 || true
 	missing=""; for corner in $(CORNERS); do for range in 0 1; do \
-		[ -f $(MODEL_FITS)/spec/model_fit/$${corner}_range_hi_$$range/model_params.json ] || missing="$$missing $${corner}/range_hi=$$range"; \
+		ls $(MODEL_FITS)/spec/model_fit/$${corner}_range_hi_$$range*/model_params.json > /dev/null 2>&1 \
+			|| missing="$$missing $${corner}/range_hi=$$range"; \
 	done; done; \
 	$(PYTHON) -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst \
 		--run "make model-sweep on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u +%Y-%m-%d); fits that failed:$${missing:- none}" \

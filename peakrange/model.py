@@ -320,10 +320,14 @@ def bench(folder):
 
 def fit_only(folder):
     """The fit alone, for make model-sweep, in the range that the run sets."""
-    setting = os.environ.get("SIGNOFF_RANGE_HI")
-    if setting not in ("0", "1"):
-        raise SimulationError("set the range with --at range_hi=0 or 1; there is no default")
-    fit_corner(folder, int(setting))
+    setting = os.environ.get("SIGNOFF_RANGE_HI", "")
+    try:
+        range_hi = float(setting)
+    except ValueError:
+        range_hi = None
+    if range_hi not in (0.0, 1.0):
+        raise SimulationError(f"range_hi is {setting!r}: set it with --at range_hi=0 or 1, there is no default")
+    fit_corner(folder, int(range_hi))
     return 0
 
 
