@@ -249,3 +249,93 @@ at fast, the largest, against 1.32 V) or in the AM-PM reference, which is the
 circuit with the linearizer's instances removed, as the specification says.
 Being off tune makes the reference's phase less sensitive, so it makes the
 ratio harder to meet rather than easier.
+
+Review of the behavioural model
+-------------------------------
+
+The model, its bench and its sweep were reviewed against the specification by
+a reviewer who had no part in them. The reviewer simulated whole-PA sweeps with
+the gates saved at tt and slow, the compiled model at f0, at the band edge and
+with an input harmonic, and the model's sweep on all ten fits of
+``make model-sweep``, and refitted the stored block runs in numpy. The first
+results of the model bench at the five corners (``signoff sim`` on commits
+fb29b37 and ffbdad8) were read, not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 10 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, and the run that covers it
+   * - M1
+     - Nothing held the fit below -25 dBm. At slow_cold the driver stage ended
+       with its knee at 2 mV and e1 on its bound, so the model's gain was
+       27.5 dB at -60 dBm against 22.35 dB at -25 dBm, and
+       ``make model-sweep``, whose levels follow the model's own P1dB, put
+       slow_cold's output P1dB at -20.75 dBm (transistors +12.80 dBm).
+     - serious
+     - Fixed. The knee and xp are bounded at or above the smallest level. On
+       the same block runs the gain at -60 dBm is now within 1 dB of the gain
+       at -25 dBm at every corner and range, and slow_cold's P1dB is 12.67 dBm
+       (``python -m peakrange.model refit`` on the stored runs,
+       ``doc/model_sweep.rst``).
+   * - M2
+     - The power-stage run drives the gates from an ideal 25 ohm source, which
+       holds their common-mode second harmonic at 0.013 to 0.031 V where the
+       interstage lets it reach 0.10 to 0.14 V. At the same gate swing the
+       output is 0.57 dB (tt) and 0.49 dB (slow) higher at -13 dBm, and the
+       stage's phase shift is 6.2 degrees against 11.3 in the whole PA. The
+       driver run errs the other way by 0.06 to 0.22 dB, so P1dB agrees partly
+       by cancellation, and the model's AM-PM is 10.98 degrees against
+       6.92 at tt.
+     - serious
+     - Open. The P1dB row holds at every corner (within 0.23 dB), and the
+       bench now prints ``model_ampm_deg`` beside ``transistor_ampm_deg``.
+       Driving the power-stage run through the centre-tapped choke from the
+       driver's output resistance would remove the cause. The README lists
+       the model's AM-PM error among its limits.
+   * - M3
+     - A fit that did not converge still gave a figure: at slow the kept
+       driver fit stopped on its evaluation limit (status 0), and parameters
+       sat on their bounds at slow_cold, fast and fast_hot. A stage with a
+       2 dB glitch at one level fitted to 0.52 dB rms without an error.
+     - serious
+     - Fixed. A fit that does not converge, stops on a bound of its form, or
+       misses by more than 0.05 dB or 1 degree rms raises an error, so the
+       bench prints no figure. All fifteen stored block runs (five bench
+       corners, ten model-sweep fits) fit within these limits
+       (``tests/test_behaviour.py``, refit of the stored runs).
+   * - M4
+     - The low range is never judged against the transistors. Its parameter
+       sets agree to +0.51 dB at slow and +0.55 dB at fast_hot (equations on
+       the refitted ``make model-sweep`` runs against the clean-clone run of
+       266df0d).
+     - serious
+     - Open and listed in ``signoff/pending``. The locked agreement row is
+       the high range's. A low-range row would run the model bench five more
+       times in CI.
+   * - M5
+     - The quadrature envelope is exact only for a tone at f0. At 2.4835 GHz
+       the gain is 0.22 dB high and the phase 1 degree off, and an input third
+       harmonic at -30 dBc comes out at -21.5 dBc.
+     - minor
+     - Documented as a limit of the model in the README.
+   * - M6
+     - The supply currents are extrapolated without a limit. At slow's top
+       model-sweep level (+7.33 dBm, 10 dB over the fitted span) the driver
+       current was 27 mA against 4.1 to 4.9 mA in the block runs.
+     - minor
+     - The M1 fix keeps the model sweep's levels nearer the fitted span. The
+       README states that currents above it read high.
+   * - M7
+     - The README still called the supply currents quadratics.
+     - minor
+     - Fixed.
+
+The reviewer found the fault ``choke_halves_opposed`` a plausible slip that
+fails ``model_gain_hi`` for the right reason (stage 1 falls from 26.1 to
+4.1 dB, stage 2 stays near 17.5 dB), found that the fit never sees the
+simulation it is judged against, and found that unsettled runs and sweeps that
+do not bracket compression print no figure.

@@ -9,6 +9,8 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 FLOOR2 = 1e-12
 MIN_LEVELS = 7
+GAIN_RMS_DB = 0.05
+PHASE_RMS_DEG = 1.0
 MODULE = "peakrange_pa_model"
 
 # names and defaults, as in the Verilog-A source
@@ -172,15 +174,17 @@ def fit_stage(x, y, phase_deg):
         g, e, knee, vsat, p = np.exp(theta[0]), theta[1], np.exp(theta[2]), np.exp(theta[3]), np.exp(theta[4])
         return 20 * np.log10(stage_gain(x, g, e, knee, vsat, p)) - gain_db
 
+    # The knee and xp stay at or above the smallest level: below it there is no data,
+    # and a knee there let the fit put gain or phase steps where nothing measured them.
     small = y[0] / x[0]
-    lower = [np.log(small / 10), 0.5, np.log(x[0] / 10), np.log(y.max() / 10), np.log(0.5)]
-    upper = [np.log(small * 10), 4.0, np.log(x[-1] * 10), np.log(y.max() * 100), np.log(10.0)]
+    lower = [np.log(small / 10), 0.25, np.log(x[0]), np.log(y.max() / 10), np.log(0.5)]
+    upper = [np.log(small * 10), 8.0, np.log(x[-1] * 10), np.log(y.max() * 100), np.log(10.0)]
     peak = 10 ** ((gain_db.max() - gain_db[0]) / 20)
     starts = [[np.log(small), e, np.log(knee), np.log(y.max()), np.log(p)]
               for p in (1.0, 2.0, 4.0)
-              for e in (1.0, min(max(peak, 1.0), 3.5) * 1.05)
+              for e in (0.6, 1.0, min(max(peak, 1.0), 3.5) * 1.05)
               for knee in np.geomspace(x[0], x[-1], 4)]
-    gain_fit = _best(gain_residual, starts, lower, upper)
+    gain_fit = _best(gain_residual, starts, lower, upper, edges=(2,))
     g, e, knee, vsat, p = (np.exp(gain_fit.x[0]), gain_fit.x[1], np.exp(gain_fit.x[2]),
                            np.exp(gain_fit.x[3]), np.exp(gain_fit.x[4]))
 
@@ -189,27 +193,45 @@ def fit_stage(x, y, phase_deg):
         c1, c2, xp = theta[0], theta[1], np.exp(theta[2])
         return stage_phase(x, c1, c2, xp) - stage_phase(x[0], c1, c2, xp) - phase
 
-    lower = [-360.0, -360.0, np.log(x[0] / 10)]
-    upper = [360.0, 360.0, np.log(x[-1] * 10)]
+    lower = [-720.0, -720.0, np.log(x[0])]
+    upper = [720.0, 720.0, np.log(x[-1] * 3)]
     starts = [[0.0, 0.0, np.log(xp)] for xp in np.geomspace(x[0], x[-1] * 3, 6)]
-    phase_fit = _best(phase_residual, starts, lower, upper)
+    phase_fit = _best(phase_residual, starts, lower, upper, edges=(2,))
+
+    gain_rms = float(np.sqrt(np.mean(gain_fit.fun ** 2)))
+    phase_rms = float(np.sqrt(np.mean(phase_fit.fun ** 2)))
+    if gain_rms > GAIN_RMS_DB or phase_rms > PHASE_RMS_DEG:
+        raise FitError(f"the stage fits to {gain_rms:.3f} dB and {phase_rms:.2f} deg rms, "
+                       f"over {GAIN_RMS_DB} dB or {PHASE_RMS_DEG} deg")
 
     return {"g": float(g), "e": float(e), "knee": float(knee), "vsat": float(vsat), "p": float(p),
             "c1": float(phase_fit.x[0]), "c2": float(phase_fit.x[1]), "xp": float(np.exp(phase_fit.x[2])),
-            "gain_rms_db": float(np.sqrt(np.mean(gain_fit.fun ** 2))),
-            "phase_rms_deg": float(np.sqrt(np.mean(phase_fit.fun ** 2)))}
+            "gain_rms_db": gain_rms, "phase_rms_deg": phase_rms}
 
 
-def _best(residual, starts, lower, upper):
+def _best(residual, starts, lower, upper, edges=()):
+    """Best converged fit over the starts; one that stops on a bound is refused.
+
+    edges lists the amplitude parameters (knee, xp), whose bounds are the data's span
+    rather than limits of the form, so resting there is a valid answer.
+    """
     best = None
     for start in starts:
         start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
         result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac",
-                               xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
-        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+                               xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
+        if result.status > 0 and np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
             best = result
     if best is None:
         raise FitError("no start of the fit converged")
+    span = np.subtract(upper, lower)
+    for index, value in enumerate(best.x):
+        if index in edges:
+            continue
+        low = value - lower[index] <= 1e-6 * span[index]
+        high = upper[index] - value <= 1e-6 * span[index]
+        if low or high:
+            raise FitError(f"fit parameter {index} stopped on its {'lower' if low else 'upper'} bound")
     return best
 
 

@@ -27,7 +27,7 @@ FIT_LEVELS_DBM = (-25, -15, -12, -9, -7, -5, -3)
 HOLD = 200e-9
 EDGE = 2e-9
 
-# the power-stage run's gate targets, as multiples of the driver run's gate amplitudes
+# the power-stage run's gate targets above the smallest, as multiples of the driver run's
 GATE_OVERDRIVE = 1.1
 
 
@@ -125,6 +125,10 @@ def driver_run(folder, range_hi):
     pwl, stop = envelope_source(amplitude(FIT_LEVELS_DBM))
     (folder / "drive.spice").write_text(pwl)
     ngspice(render(DECKS / "driver.sp", folder, "driver.sp", tokens(range_hi, stop)), folder)
+    return driver_measure(folder)
+
+
+def driver_measure(folder):
     vectors = raw.read(folder / "driver.raw")["Transient Analysis"]
     table = per_level(vectors,
                       {"source": node("source"), "tx": node("tx_board"),
@@ -155,6 +159,15 @@ def ac_value(path, name):
 def power_stage_run(folder, range_hi, gate_targets):
     (folder / "drive.spice").write_text("Venv envelope 0 dc 0\n")
     ngspice(render(DECKS / "power_stage.sp", folder, "power_stage_ac.sp", tokens(range_hi)), folder)
+    ratio = abs(ac_value(folder / "gate_gain.raw", "gate_gain"))
+    sources = np.asarray(gate_targets) / ratio
+    pwl, stop = envelope_source(sources)
+    (folder / "drive.spice").write_text(pwl)
+    ngspice(render(DECKS / "power_stage.sp", folder, "power_stage.sp", tokens(range_hi, stop)), folder)
+    return power_stage_measure(folder)
+
+
+def power_stage_measure(folder):
     idle = raw.read(folder / "idle.raw")
     idle = idle.get("Operating Point") or next(iter(idle.values()))
     idle_pa = -float(np.real(np.ravel(idle["i(vpa)"])[0]))
@@ -163,11 +176,6 @@ def power_stage_run(folder, range_hi, gate_targets):
     # ant_board sees Zout in parallel with the 50 ohm load
     zout = impedance * LOAD_OHMS / (LOAD_OHMS - impedance)
     rout = matched_resistance((zout - LOAD_OHMS) / (zout + LOAD_OHMS))
-
-    sources = np.asarray(gate_targets) / ratio
-    pwl, stop = envelope_source(sources)
-    (folder / "drive.spice").write_text(pwl)
-    ngspice(render(DECKS / "power_stage.sp", folder, "power_stage.sp", tokens(range_hi, stop)), folder)
     vectors = raw.read(folder / "power_stage.raw")["Transient Analysis"]
     table = per_level(vectors,
                       {"gate": difference("gate_p", "gate_n"), "ant": node("ant_board")},
@@ -270,11 +278,15 @@ def curve_rows(view, table):
     return rows
 
 
-def fit_corner(folder, range_hi):
+def fit_corner(folder, range_hi, simulate=True):
     """Block runs and the fit at this corner, written to model_params.json."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    driver = driver_run(folder, range_hi)
-    stage = power_stage_run(folder, range_hi, GATE_OVERDRIVE * np.sort(driver["gate"]))
+    if simulate:
+        driver = driver_run(folder, range_hi)
+        gates = np.sort(driver["gate"])
+        stage = power_stage_run(folder, range_hi, np.concatenate([gates[:1], GATE_OVERDRIVE * gates[1:]]))
+    else:
+        driver, stage = driver_measure(folder), power_stage_measure(folder)
     parameters, residuals = fit(driver, stage)
     print(f"note: rin {driver['rin']:.2f} ohm, rout {stage['rout']:.2f} ohm, gates {stage['gate_ratio']:.3f} V/V")
     for name in ("driver", "power_stage"):
@@ -309,8 +321,9 @@ def bench(folder):
     found = {}
     for name, table in (("model", model), ("transistor", transistors)):
         try:
-            found[name] = compression(table)[0]
+            found[name], index, fraction = compression(table)
             print(f"{name}_p1db_dbm = {found[name]:.6g}")
+            print(f"{name}_ampm_deg = {rf.ampm(table['phase_deg'], index, fraction):.6g}")
         except rf.NotBracketed as error:
             print(f"note: no {name} P1dB: {error}")
     if len(found) == 2:
@@ -331,17 +344,32 @@ def fit_only(folder):
     return 0
 
 
+def refit(folder):
+    """The fit again from the raw files that a model or model_fit run left in folder."""
+    header = (folder / "header.spice").read_text()
+    deck = (folder / "driver.sp").read_text()
+    os.environ.setdefault("SIGNOFF_CORNER", header.splitlines()[0].lstrip("* ").split()[0])
+    for line in header.splitlines():
+        for name in ("vdd", "vdd_driver"):
+            if line.startswith(f".param {name}="):
+                os.environ.setdefault(f"SIGNOFF_{name.upper()}", line.split("=", 1)[1].strip())
+    range_hi = next(int(float(line.split("=", 1)[1])) for line in deck.splitlines()
+                    if line.startswith(".param range_hi="))
+    fit_corner(folder, range_hi, simulate=False)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m peakrange.model")
-    parser.add_argument("action", choices=["bench", "fit"])
+    parser.add_argument("action", choices=["bench", "fit", "refit"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no folder and no SIGNOFF_DIR")
     try:
-        action = bench if arguments.action == "bench" else fit_only
+        action = {"bench": bench, "fit": fit_only, "refit": refit}[arguments.action]
         return action(pathlib.Path(arguments.folder))
-    except (SimulationError, rf.MeasurementError, raw.RawError, KeyError) as error:
+    except (SimulationError, rf.MeasurementError, raw.RawError, KeyError, OSError, StopIteration) as error:
         print(f"note: model bench failed: {error}")
         return 1
 

@@ -154,3 +154,16 @@ def test_ngspice_matches_equations(tmp_path):
         assert row["supply_mw"] == pytest.approx(supply_mw, rel=0.005)
     gains = [row["gain_db"] for row in rows]
     assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.05)
+
+
+def test_fit_stage_refuses_a_poor_fit():
+    x = np.geomspace(0.02, 0.3, 8)
+    y = x * behaviour.stage_gain(x, 20.0, 1.2, 0.05, 1.8, 1.7)
+    phase = np.zeros_like(x)
+    behaviour.fit_stage(x, y, phase)
+    glitch = y.copy()
+    glitch[4] *= 10 ** (2 / 20)
+    with pytest.raises(behaviour.FitError):
+        behaviour.fit_stage(x, glitch, phase)
+    with pytest.raises(behaviour.FitError):
+        behaviour.fit_stage(x, y, np.where(np.arange(len(x)) == 3, 5.0, 0.0))

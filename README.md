@@ -47,10 +47,11 @@ The first stage maps the tx amplitude to the power-stage gate amplitude (the
 input balun, the driver and the interstage), the second the gate amplitude to
 the output EMF behind rout (the power stage and the output balun). Each stage
 adds a phase c1 w + c2 w^2 with w = x^2/(x^2 + xp^2), so AM-PM follows the
-input amplitude. The input is rin to ground. The vdd_pa current is a quadratic
-in the gate amplitude and the vdd_driver current a quadratic in the tx
-amplitude, so PAE follows the drive. These currents are fitted at the corner's
-own supplies and do not follow the supply voltage.
+input amplitude. The input is rin to ground. Each supply current is
+i0 + i1 x^2/sqrt(x^2 + k^2) + i2 x^2, flat at idle below the knee k (x is the
+gate amplitude for vdd_pa and the tx amplitude for vdd_driver), so PAE follows
+the drive. These currents are fitted at the corner's own supplies and do not
+follow the supply voltage.
 
 The parameters come from two block runs that the `model` bench makes at the
 same corner, through signoff's header and netlists, with the core extracted:
@@ -63,11 +64,34 @@ same corner, through signoff's header and netlists, with the core extracted:
 `peakrange.behaviour` holds the same equations in numpy and fits them (gain in
 dB, then phase). The bench then runs the model and the whole PA's transistors
 through the same stepped sweep as the sweep bench, in the high range, and
-prints `model.p1db_error_db`, the model's P1dB less the transistors'. The
+prints `model.p1db_error_db`, the model's P1dB less the transistors'. A fit
+that does not converge, stops on a bound of its form, or misses its levels by
+more than 0.05 dB or 1 degree rms gives no figure. The
 plan's physical description of the model (a drain current with a knee and a
 voltage-dependent tank) was not built. A behavioural envelope model fitted
 from large-signal block runs was chosen, because it reproduces AM-AM and AM-PM
 directly and is fast enough for two-tone records.
+
+The model is fitted and checked within limits that a user must keep:
+
+- The carrier must be at f0 (set f0 to the record's carrier). At 2.4835 GHz
+  with f0 = 2.4 GHz the quadrature signal is 3.5 % large, which gives about
+  0.2 dB more gain and a degree of phase error.
+- The input must be a carrier with a slow envelope. Harmonics at tx are
+  treated as part of the envelope, so an input third harmonic comes out up to
+  8 dB too strong. Two tones 1 MHz apart are read correctly.
+- The fitted span is -25 to -3 dBm available. Below it the gain stays within
+  1 dB of its value at -25 dBm, and above it the supply currents are
+  extrapolated and read high.
+- Only the high range is judged against the transistors in CI. The low-range
+  parameter sets that `make model-sweep` fits agree with the transistors to
+  +0.51 dB at slow and +0.55 dB at fast_hot, over the 0.5 dB that the high
+  range meets (`signoff/pending`).
+- The power-stage run drives the gates from an ideal 25 ohm source, which holds
+  their common-mode second harmonic lower than the real interstage does. The
+  model's AM-PM therefore differs from the transistors' by 3 to 4.5 degrees,
+  and its output at -13 dBm reads up to 0.6 dB high, while its P1dB agrees
+  within 0.23 dB at every corner (`doc/design_review.rst`, M2).
 
 ## Pins
 
