@@ -302,9 +302,12 @@ fb29b37 and ffbdad8) were read, not rerun.
        sat on their bounds at slow_cold, fast and fast_hot. A stage with a
        2 dB glitch at one level fitted to 0.52 dB rms without an error.
      - serious
-     - Fixed. A fit that does not converge, stops on a bound of its form, or
-       misses by more than 0.05 dB or 1 degree rms raises an error, so the
-       bench prints no figure. All fifteen stored block runs (five bench
+     - Fixed. A fit that does not converge, or misses by more than 0.05 dB
+       or 1 degree rms, raises an error, so the bench prints no figure. So
+       does one that rests on a bound of its form, unless its levels can't
+       see that parameter (pinned a tenth of its range inside, the rest
+       refitted, the residual grows by under 0.005 dB or 0.1 degree), as for
+       vsat and p of a stage that does not compress within its span. All fifteen stored block runs (five bench
        corners, ten model-sweep fits) fit within these limits
        (``tests/test_behaviour.py``, refit of the stored runs).
    * - M4

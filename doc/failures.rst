@@ -286,3 +286,27 @@ Fix
 Run
    ``signoff sim signoff/peakrange.toml model --corner tt,slow`` on commit
    fb29b37, and the same fit refitted with the knee.
+
+Choke fault uncaught once the model's fits were made strict
+-----------------------------------------------------------
+
+Symptom
+   ``signoff run`` failed its faults check: under ``choke_halves_opposed``
+   the model bench gave the model's gain at three corners (0.35 to 3.53 dB,
+   against 14 dB) but no figure at tt and fast, because the power-stage fit
+   stopped on a bound (p at 0.5 at tt, e at 8 at fast), so no item of
+   ``model_gain_hi`` went from pass to fail.
+Cause
+   With the interstage tuned near 4.2 GHz the gates swing little, the power
+   stage does not compress within its span, and vsat and p are then free. The
+   bound check refused every fit that rested on a bound, whether the levels
+   could see that parameter or not.
+Fix
+   A parameter on a bound is refused only if pinning it a tenth of its range
+   inside, with the rest refitted, raises the rms residual by 0.005 dB or
+   0.1 degree or more. The stored block runs of the fault at tt, fast and
+   slow and all fifteen stored runs of the unpatched design then fit.
+Run
+   ``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone of d8bb01b (exit 2,
+   SIGNOFF FAIL on faults only), and ``python -m peakrange.model refit`` on
+   the stored runs.

@@ -43,8 +43,8 @@ interpolated at the input P1dB and 10 dB below it.
      - -6.45
      - 12.35
      - 19.80
-     - 11.34
-     - -26.1
+     - 10.85
+     - -26.4
      - -14.5
      - 0 of 51
    * - fast
@@ -67,39 +67,39 @@ interpolated at the input P1dB and 10 dB below it.
      - 0 of 51
    * - slow_cold
      - low
-     - -49.59
-     - -28.88
-     - 21.71
-     - 1.17
-     - -43.3
-     - -26.5
+     - -7.69
+     - 7.48
+     - 16.17
+     - 35.36
+     - -25.7
+     - -14.8
      - 0 of 51
    * - slow_cold
      - high
-     - -47.30
-     - -20.75
-     - 27.54
-     - 1.85
-     - -43.1
-     - -26.2
+     - -8.39
+     - 12.74
+     - 22.13
+     - 43.88
+     - -25.2
+     - -14.7
      - 0 of 51
    * - slow
      - low
-     - -10.30
-     - 2.87
-     - 14.17
-     - 6.36
-     - failed
-     - -19.1
+     - -8.07
+     - 3.79
+     - 12.85
+     - 22.12
+     - -28.9
+     - -15.8
      - 0 of 51
    * - slow
      - high
-     - -10.47
-     - 8.46
-     - 19.93
-     - 9.38
-     - failed
-     - -18.6
+     - -8.56
+     - 9.25
+     - 18.81
+     - 12.90
+     - -30.0
+     - -15.9
      - 0 of 51
    * - tt
      - low
@@ -150,7 +150,7 @@ transient itself adds (the quadrature signal is a numerical derivative).
      - 12.36
      - 0.009
      - 0.015
-     - 0.27
+     - 0.26
    * - fast
      - low
      - 10.73
@@ -165,26 +165,26 @@ transient itself adds (the quadrature signal is a numerical derivative).
      - 0.11
    * - slow_cold
      - low
-     - -28.87
-     - 0.004
-     - 0.016
-     - 0.56
+     - 7.49
+     - 0.008
+     - 0.128
+     - 0.07
    * - slow_cold
      - high
-     - -20.74
-     - 0.003
-     - 0.029
-     - 0.56
+     - 12.75
+     - 0.008
+     - 0.139
+     - 0.07
    * - slow
      - low
-     - 2.88
-     - 0.009
-     - 0.032
+     - 3.80
+     - 0.008
+     - 0.077
      - 0.08
    * - slow
      - high
-     - 8.47
-     - 0.009
+     - 9.26
+     - 0.008
      - 0.034
      - 0.05
    * - tt
@@ -211,52 +211,52 @@ Parameter sets
      - vdd_pa (V)
      - vdd_driver (V)
      - Source
-   * - ``build/model_fit/spec/model_fit/fast_hot_range_hi_0.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_0.0/model_params.json``
      - fast_hot_range0
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast_hot, range_hi=0
-   * - ``build/model_fit/spec/model_fit/fast_hot_range_hi_1.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_1.0/model_params.json``
      - fast_hot_range1
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast_hot, range_hi=1
-   * - ``build/model_fit/spec/model_fit/fast_range_hi_0.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_0.0/model_params.json``
      - fast_range0
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast, range_hi=0
-   * - ``build/model_fit/spec/model_fit/fast_range_hi_1.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_1.0/model_params.json``
      - fast_range1
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast, range_hi=1
-   * - ``build/model_fit/spec/model_fit/slow_cold_range_hi_0.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_0.0/model_params.json``
      - slow_cold_range0
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow_cold, range_hi=0
-   * - ``build/model_fit/spec/model_fit/slow_cold_range_hi_1.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_1.0/model_params.json``
      - slow_cold_range1
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow_cold, range_hi=1
-   * - ``build/model_fit/spec/model_fit/slow_range_hi_0.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_0.0/model_params.json``
      - slow_range0
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow, range_hi=0
-   * - ``build/model_fit/spec/model_fit/slow_range_hi_1.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_1.0/model_params.json``
      - slow_range1
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow, range_hi=1
-   * - ``build/model_fit/spec/model_fit/tt_range_hi_0.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_0.0/model_params.json``
      - tt_range0
      - 1.8
      - 1.2
      - driver and power-stage runs of the model bench at tt, range_hi=0
-   * - ``build/model_fit/spec/model_fit/tt_range_hi_1.0/model_params.json``
+   * - ``/tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_1.0/model_params.json``
      - tt_range1
      - 1.8
      - 1.2
@@ -267,8 +267,8 @@ The levels of each set are in ``build/model_sweep/<corner>_range<N>.csv``.
 Run
 ---
 
-make model-sweep on commit bc05caa with local changes, 2026-12-23; fits that failed: none
+block runs of make model-sweep on commit d04c693 (2026-12-23), refitted from their raw files by python -m peakrange.model refit and swept on commit d8bb01b; fits that failed: none
 
 ::
 
-   python -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst --run TEXT build/model_fit/spec/model_fit/fast_hot_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/fast_hot_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/fast_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/fast_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/slow_cold_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/slow_cold_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/slow_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/slow_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/tt_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/tt_range_hi_1.0/model_params.json
+   python -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst --run TEXT /tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_1.0/model_params.json

@@ -11,6 +11,8 @@ FLOOR2 = 1e-12
 MIN_LEVELS = 7
 GAIN_RMS_DB = 0.05
 PHASE_RMS_DEG = 1.0
+BOUND_RMS_DB = 0.005
+BOUND_RMS_DEG = 0.1
 MODULE = "peakrange_pa_model"
 
 # names and defaults, as in the Verilog-A source
@@ -184,7 +186,7 @@ def fit_stage(x, y, phase_deg):
               for p in (1.0, 2.0, 4.0)
               for e in (0.6, 1.0, min(max(peak, 1.0), 3.5) * 1.05)
               for knee in np.geomspace(x[0], x[-1], 4)]
-    gain_fit = _best(gain_residual, starts, lower, upper, edges=(2,))
+    gain_fit = _best(gain_residual, starts, lower, upper, edges=(2,), tolerance=BOUND_RMS_DB)
     g, e, knee, vsat, p = (np.exp(gain_fit.x[0]), gain_fit.x[1], np.exp(gain_fit.x[2]),
                            np.exp(gain_fit.x[3]), np.exp(gain_fit.x[4]))
 
@@ -196,7 +198,7 @@ def fit_stage(x, y, phase_deg):
     lower = [-720.0, -720.0, np.log(x[0])]
     upper = [720.0, 720.0, np.log(x[-1] * 3)]
     starts = [[0.0, 0.0, np.log(xp)] for xp in np.geomspace(x[0], x[-1] * 3, 6)]
-    phase_fit = _best(phase_residual, starts, lower, upper, edges=(2,))
+    phase_fit = _best(phase_residual, starts, lower, upper, edges=(2,), tolerance=BOUND_RMS_DEG)
 
     gain_rms = float(np.sqrt(np.mean(gain_fit.fun ** 2)))
     phase_rms = float(np.sqrt(np.mean(phase_fit.fun ** 2)))
@@ -209,30 +211,51 @@ def fit_stage(x, y, phase_deg):
             "gain_rms_db": gain_rms, "phase_rms_deg": phase_rms}
 
 
-def _best(residual, starts, lower, upper, edges=()):
-    """Best converged fit over the starts; one that stops on a bound is refused.
+def _best(residual, starts, lower, upper, edges=(), tolerance=0.0):
+    """Best converged fit over the starts; one that needs a bound of its form is refused.
 
     edges lists the amplitude parameters (knee, xp), whose bounds are the data's span
-    rather than limits of the form, so resting there is a valid answer.
+    rather than limits of the form, so resting there is a valid answer. A parameter
+    on any other bound is refused unless the levels can't see it: pinned a tenth of
+    its range inside the bound, the others refitted, the rms residual grows by less
+    than tolerance (a stage that does not compress within the span leaves vsat and p
+    free, for example).
     """
     best = None
     for start in starts:
-        start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
-        result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac",
-                               xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
+        result = _solve(residual, start, lower, upper)
         if result.status > 0 and np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
             best = result
     if best is None:
         raise FitError("no start of the fit converged")
     span = np.subtract(upper, lower)
+    rms = np.sqrt(np.mean(best.fun ** 2))
     for index, value in enumerate(best.x):
         if index in edges:
             continue
         low = value - lower[index] <= 1e-6 * span[index]
         high = upper[index] - value <= 1e-6 * span[index]
-        if low or high:
+        if not (low or high):
+            continue
+        pinned = value + (0.1 if low else -0.1) * span[index]
+        free = [other for other in range(len(best.x)) if other != index]
+
+        def partial(theta, index=index, pinned=pinned, free=free):
+            full = np.empty(len(best.x))
+            full[free] = theta
+            full[index] = pinned
+            return residual(full)
+
+        trial = _solve(partial, best.x[free], np.take(lower, free), np.take(upper, free))
+        if trial.status <= 0 or np.sqrt(np.mean(trial.fun ** 2)) - rms > tolerance:
             raise FitError(f"fit parameter {index} stopped on its {'lower' if low else 'upper'} bound")
     return best
+
+
+def _solve(residual, start, lower, upper):
+    start = np.clip(start, np.add(lower, 1e-9), np.subtract(upper, 1e-9))
+    return least_squares(residual, start, bounds=(lower, upper), x_scale="jac",
+                         xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=20000)
 
 
 def fit_current(x, i):

@@ -167,3 +167,11 @@ def test_fit_stage_refuses_a_poor_fit():
         behaviour.fit_stage(x, glitch, phase)
     with pytest.raises(behaviour.FitError):
         behaviour.fit_stage(x, y, np.where(np.arange(len(x)) == 3, 5.0, 0.0))
+
+
+def test_fit_stage_accepts_a_stage_that_does_not_compress():
+    x = np.geomspace(0.02, 0.3, 8)
+    y = x * behaviour.stage_gain(x, 3.0, 1.3, 0.1, 50.0, 2.0)
+    fit = behaviour.fit_stage(x, y, np.zeros_like(x))
+    assert behaviour.stage_gain(x, fit["g"], fit["e"], fit["knee"], fit["vsat"], fit["p"]) * x \
+        == pytest.approx(y, rel=2e-3)

@@ -132,6 +132,9 @@ PMOS mirror from vdd_pa, in place of the resistor divider.
 
 This meets p1db_hi and pae_hi at all five corners in the high range and
 holds the sg13_lv peak at tt and the slow corners, but the peak at fast and
-fast_hot is still 1.48 to 1.50 V. The low range, the stability rows and the
-ampm rows have not been run with these cells. The next step is a gate swing
+fast_hot is still 1.48 to 1.50 V. In the low range the same cells were run
+once, at slow only: P1dB +6.02 dBm (against +3.20 dBm for the cells in CI),
+11.8 % PAE, 14.67 dB of gain and an sg13_lv peak of 1.28 V. The other corners
+of the low range, the stability rows and the ampm rows have not been run with
+these cells. The next step is a gate swing
 that stops growing with the driver's supply at the fast corners.

@@ -65,8 +65,8 @@ same corner, through signoff's header and netlists, with the core extracted:
 dB, then phase). The bench then runs the model and the whole PA's transistors
 through the same stepped sweep as the sweep bench, in the high range, and
 prints `model.p1db_error_db`, the model's P1dB less the transistors'. A fit
-that does not converge, stops on a bound of its form, or misses its levels by
-more than 0.05 dB or 1 degree rms gives no figure. The
+that does not converge, needs a bound of its form that its levels can see, or
+misses its levels by more than 0.05 dB or 1 degree rms gives no figure. The
 plan's physical description of the model (a drain current with a knee and a
 voltage-dependent tank) was not built. A behavioural envelope model fitted
 from large-signal block runs was chosen, because it reproduces AM-AM and AM-PM
