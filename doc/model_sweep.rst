@@ -211,52 +211,52 @@ Parameter sets
      - vdd_pa (V)
      - vdd_driver (V)
      - Source
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_0.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/fast_hot_range_hi_0.0/model_params.json``
      - fast_hot_range0
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast_hot, range_hi=0
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_1.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/fast_hot_range_hi_1.0/model_params.json``
      - fast_hot_range1
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast_hot, range_hi=1
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_0.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/fast_range_hi_0.0/model_params.json``
      - fast_range0
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast, range_hi=0
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_1.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/fast_range_hi_1.0/model_params.json``
      - fast_range1
      - 1.98
      - 1.32
      - driver and power-stage runs of the model bench at fast, range_hi=1
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_0.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/slow_cold_range_hi_0.0/model_params.json``
      - slow_cold_range0
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow_cold, range_hi=0
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_1.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/slow_cold_range_hi_1.0/model_params.json``
      - slow_cold_range1
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow_cold, range_hi=1
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_0.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/slow_range_hi_0.0/model_params.json``
      - slow_range0
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow, range_hi=0
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_1.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/slow_range_hi_1.0/model_params.json``
      - slow_range1
      - 1.62
      - 1.08
      - driver and power-stage runs of the model bench at slow, range_hi=1
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_0.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/tt_range_hi_0.0/model_params.json``
      - tt_range0
      - 1.8
      - 1.2
      - driver and power-stage runs of the model bench at tt, range_hi=0
-   * - ``/tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_1.0/model_params.json``
+   * - ``build/model_fit/spec/model_fit/tt_range_hi_1.0/model_params.json``
      - tt_range1
      - 1.8
      - 1.2
@@ -271,4 +271,4 @@ block runs of make model-sweep on commit d04c693 (2026-12-23), refitted from the
 
 ::
 
-   python -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst --run TEXT /tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_hot_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_fast_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_cold_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_slow_range_hi_1.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_0.0/model_params.json /tmp/refit/build_model_fit_spec_model_fit_tt_range_hi_1.0/model_params.json
+   python -m peakrange.model_sweep --osdi build/model/peakrange_pa_model.osdi --out doc/model_sweep.rst --run TEXT build/model_fit/spec/model_fit/fast_hot_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/fast_hot_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/fast_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/fast_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/slow_cold_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/slow_cold_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/slow_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/slow_range_hi_1.0/model_params.json build/model_fit/spec/model_fit/tt_range_hi_0.0/model_params.json build/model_fit/spec/model_fit/tt_range_hi_1.0/model_params.json

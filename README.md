@@ -90,7 +90,8 @@ The model is fitted and checked within limits that a user must keep:
 - The power-stage run drives the gates from an ideal 25 ohm source, which holds
   their common-mode second harmonic lower than the real interstage does. The
   model's AM-PM therefore differs from the transistors' by 3 to 4.5 degrees,
-  and its output at -13 dBm reads up to 0.6 dB high, while its P1dB agrees
+  its output at -13 dBm reads up to 0.6 dB high and its DC power at P1dB 4 to
+  8 % low (so its PAE reads high), while its P1dB agrees
   within 0.23 dB at every corner (`doc/design_review.rst`, M2).
 
 ## Pins
@@ -117,12 +118,15 @@ ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 266df0d (2026-12-23, exit 0, SIGNOFF OPEN for both
-configurations), which runs `signoff run` on both configurations. A run on
-commit 8b378f3 with the same circuits gave the same figures. The power-stage core is extracted (Magic, capacitance only,
-fingers merged by `peakrange.fingers`); every other cell is its schematic with
-estimated wire loads. "worst" is the worst of the five corners. Every row that
-missed is listed in `signoff/pending`.
+clone of commit 010423b (2026-12-23, exit 0 after 62 minutes, pytest 70
+passed, SIGNOFF OPEN for both configurations), which runs `signoff run` on both
+configurations. The transistor figures are the same as in the clean-clone runs
+of 266df0d and d8bb01b, whose circuits are the same. The power-stage core is
+extracted (Magic, capacitance only, fingers merged by `peakrange.fingers`);
+every other cell is its schematic with estimated wire loads. The model rows
+come from the model bench (model, fitted from the extracted core's block
+runs). "worst" is the worst of the five corners. Every row that missed is
+listed in `signoff/pending`.
 
 | Row | Limit | tt | worst corner | State |
 |---|---|---|---|---|
@@ -131,26 +135,34 @@ missed is listed in `signoff/pending`.
 | Small-signal gain, high range | at least 14 dB | 22.14 dB | 19.00 dB (slow) | met |
 | PAE at P1dB, high range | at least 15 % | 22.6 % | 15.3 % (slow) | met |
 | sg13_lv peak rated-pair voltage, high range | at most 1.32 V | 1.40 V | 1.54 V (fast) | pending |
-| sg13_hv peak rated-pair voltage, high range | at most 3.3 V | 2.22 V | 2.70 V (fast) | met |
+| sg13_lv peak rated-pair voltage, low range | at most 1.32 V | 1.38 V | 1.51 V (fast) | pending |
+| sg13_hv peak rated-pair voltage, high / low range | at most 3.3 V | 2.22 / 2.53 V | 2.70 / 2.99 V (fast) | met |
 | Rollett K, both ranges | above 1 | 1.55 | 1.48 (slow) | met |
 | abs(delta), both ranges | below 1 | 0.849 | 0.854 (slow_cold) | met |
 | AM-PM, high range | at most 8 deg | 8.95 deg | | pending |
 | AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.568 | | pending |
 | Quiescent power, high / low range | 25 / 15 mW | 19.12 / 12.29 mW | | met |
-| Start-up settling, both ranges | at most 5 us | 0.38 us | 0.50 us (slow_cold, low range) | met |
+| Start-up settling, both ranges | at most 5 us | 0.42 us | 0.50 us (slow_cold, low range) | met |
 | Rated pairs with vdd_pa up and no bias, lv / hv | 1.32 / 3.3 V | 1.20 / 1.80 V | 1.32 / 1.98 V (fast) | met |
 | S11, 2.400 to 2.4835 GHz (stretch) | at most -10 dB | -21.1 dB | -8.9 dB (fast_hot, low range) | printed |
 | HD2 at P1dB, 8 mismatch samples (stretch) | at most -30 dBc | -39.97 dBc worst | | printed |
 | Drawn core: one side's current at the trough, gate at 1.2 V | at least 43 mA | 65.12 mA | 42.66 mA (slow) | pending |
-| Model P1dB error | within 0.5 dB | | | not built, pending |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | +0.11 dB | +0.22 dB (slow) | met |
+| Model small-signal gain, high range (own row) | at least 14 dB | 22.32 dB | 19.03 dB (slow) | met |
+
+The model's P1dB error is +0.11, +0.22, -0.13, -0.10 and +0.22 dB at tt,
+slow, slow_cold, fast and fast_hot. The same run plants three faults: the
+range switch reversed (caught by pq_lo), one half of the interstage choke
+wound the other way (the model's gain falls to 0.35 to 6.7 dB, caught by
+model_gain_hi) and a missing gate contact in the drawn core (caught by LVS).
+HD2 under mismatch at the other corners is in `doc/mismatch.rst`, the model's
+long sweeps in `doc/model_sweep.rst`, and the datasheet in
+`doc/datasheet.rst`.
 
 The drawn core passes Magic's DRC and the kit's KLayout deck, matches its
 schematic in netgen, and keeps its drain straps at 0.124 ohm at the high
 corner against a 0.2 ohm budget for one segment (`make layout`). Its layout is
-in `doc/ps_core_layout.png`. The range-switch fault
-(`tests/faults/range_switch_reversed.patch`) and the layout fault
-(`tests/faults/ps_core_gate_contact.patch`) are planted by the same run.
-The attempts at the rows still missed are in `doc/attempts/`.
+in `doc/ps_core_layout.png`. The attempts at the rows still missed are in `doc/attempts/`.
 
 ## Set up and run
 
