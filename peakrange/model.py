@@ -14,7 +14,8 @@ import sys
 import numpy as np
 
 from . import behaviour, raw, rf
-from .post import CARRIER, LOAD_OHMS, SOURCE_OHMS, WINDOW_CYCLES, compression, levels, plateaus, print_table
+from .post import (CARRIER, LOAD_OHMS, SOURCE_OHMS, WINDOW_CYCLES, compression, levels, plateaus,
+                   print_table, vector)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -83,7 +84,7 @@ def tokens(range_hi, stop_time=0.0):
 def per_level(vectors, signals, references):
     """Fundamental of each named signal at the end of every plateau, and supply means."""
     time = np.real(vectors["time"])
-    spans = plateaus(time, np.real(vectors["v(envelope)"] if "v(envelope)" in vectors else vectors["envelope"]))
+    spans = plateaus(time, vector(vectors, "envelope"))
     table = {name: [] for name in list(signals) + list(references)}
     window = WINDOW_CYCLES / CARRIER
     for _, stop, _ in spans:
@@ -96,12 +97,7 @@ def per_level(vectors, signals, references):
 
 
 def node(name):
-    def read(vectors):
-        for key in (name, f"v({name})", name.lower()):
-            if key in vectors:
-                return np.real(vectors[key])
-        raise rf.MeasurementError(f"vector {name} was not saved")
-    return read
+    return lambda vectors: vector(vectors, name)
 
 
 def difference(first, second):
