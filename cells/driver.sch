@@ -15,7 +15,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M2_p l=0.13u w=80u ng=40 m=1 
 C {lab_pin.sym} -180 -330 0 0 {name=l8 lab=out_p}
 C {lab_pin.sym} -220 -300 2 0 {name=l9 lab=c_p}
 C {lab_pin.sym} -180 -270 0 0 {name=l10 lab=s_p}
-C {lab_pin.sym} -180 -300 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -180 -300 0 0 {name=l11 lab=s_p}
 T {80u/40f: Vgs 0.7 V at 3 mA,
 keeps CS Vds near 0.4 V} -160 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M1_p l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,7 +76,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M2_n l=0.13u w=80u ng=40 m=1 
 C {lab_pin.sym} 1020 -330 0 0 {name=l65 lab=out_n}
 C {lab_pin.sym} 980 -300 2 0 {name=l66 lab=c_n}
 C {lab_pin.sym} 1020 -270 0 0 {name=l67 lab=s_n}
-C {lab_pin.sym} 1020 -300 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 1020 -300 0 0 {name=l68 lab=s_n}
 T {80u/40f: Vgs 0.7 V at 3 mA,
 keeps CS Vds near 0.4 V} 1040 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M1_n l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -154,3 +154,25 @@ C {lab_pin.sym} 180 -670 0 0 {name=l137 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 -700 0 0 {name=Cw_vdd_dec model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 260 -730 0 0 {name=l139 lab=vdd_dec}
 C {lab_pin.sym} 260 -670 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
+C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
+T {70 fF: with Cb the gate follows a third
+of the drain, which splits the swing evenly} 320 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/isolbox.sym} 200 -150 0 0 {name=D_p model=isolbox l=6u w=26u spiceprefix=X}
+C {lab_pin.sym} 200 -210 0 0 {name=ld1_p lab=s_p}
+C {lab_pin.sym} 200 -150 0 0 {name=ld2_p lab=vdd_driver}
+C {lab_pin.sym} 200 -90 0 0 {name=ld3_p lab=vss}
+T {cascode in an isolated p-well on its source,
+so its gate can follow the drain above vdd_driver} 220 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
+C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
+T {70 fF: with Cb the gate follows a third
+of the drain, which splits the swing evenly} 1520 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/isolbox.sym} 1400 -150 0 0 {name=D_n model=isolbox l=6u w=26u spiceprefix=X}
+C {lab_pin.sym} 1400 -210 0 0 {name=ld1_n lab=s_n}
+C {lab_pin.sym} 1400 -150 0 0 {name=ld2_n lab=vdd_driver}
+C {lab_pin.sym} 1400 -90 0 0 {name=ld3_n lab=vss}
+T {cascode in an isolated p-well on its source,
+so its gate can follow the drain above vdd_driver} 1420 -130 0 0 0.3 0.3 {}

@@ -14,17 +14,18 @@ C {sg13g2_pr/rhigh.sym} -600 -200 0 0 {name=Rpd w=0.5u l=250u model=rhigh body=v
 C {lab_pin.sym} -600 -230 0 0 {name=l1 lab=range_hi}
 C {lab_pin.sym} -600 -170 0 0 {name=l2 lab=vss}
 T {740 k: open pin reads low} -580 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=Minv_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=Minv_p l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -270 0 0 {name=l3 lab=range_lo}
 C {lab_pin.sym} -320 -300 2 0 {name=l4 lab=range_hi}
 C {lab_pin.sym} -280 -330 0 0 {name=l5 lab=vdd_driver}
 C {lab_pin.sym} -280 -300 0 0 {name=l6 lab=vdd_driver}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=Minv_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -150 0 0 {name=Minv_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 0 {name=l7 lab=range_lo}
 C {lab_pin.sym} -320 -150 2 0 {name=l8 lab=range_hi}
 C {lab_pin.sym} -280 -120 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -280 -150 0 0 {name=l10 lab=vss}
-T {minimum inverter} -260 -340 0 0 0.3 0.3 {}
+T {thick-oxide inverter: its pair spans
+vdd_driver and sees the supply's ripple} -260 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 100 -400 0 0 {name=Rgate w=0.5u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -430 0 0 {name=l11 lab=vdd_pa}
 C {lab_pin.sym} 100 -370 0 0 {name=l12 lab=switch_gate}

@@ -20,8 +20,15 @@ XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
 Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss driver
 Xchoke out_p out_n vdd_driver interstage_choke lhalf=3.28n k=0.5
 Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
-Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
-Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
+Xbias iref vdd_driver vdd_pa range_pin vg_driver vg_pa vcas vlin vss bias
+Xrange range_pin vcas vcas_sw vdd_driver vdd_pa vss range_select
+
+* range pin filter
+* The range pad sits on its bond wire while vss bounces by 0.1 V at full drive, so the
+* gates on it saw vdd_driver plus the bounce. 20 k and 0.5 pF to vss make them follow vss,
+* and with the 740 k pull-down they sit 3% under vdd_driver.
+XRrange range_hi range_pin vss rppd w=0.5u l=38.5u m=1 b=0
+XCrange range_pin vss cap_cmim w=18u l=18u m=1
 
 Xsupply vdd_pa vdd_driver gnd_pa vss supply_decoupling
 
