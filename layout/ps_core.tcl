@@ -1,7 +1,7 @@
 # ps_core layout: eight power-stage segments with their straps, from the kit's device generators
 
 # sizes (the reasons are in cells/ps_core.sch)
-set cs_w 64
+set cs_w 68
 set cs_l 0.26
 set cs_ng 16
 set cas_w 512
