@@ -44,11 +44,11 @@ T {0.6 pF: DC block only} -330 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=R1_p w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -480 0 0 {name=l36 lab=out_p}
 C {lab_pin.sym} 0 -420 0 0 {name=l37 lab=c_p}
-C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=R2_p w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=R2_p w=0.5u l=147u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -360 0 0 {name=l39 lab=c_p}
 C {lab_pin.sym} 0 -300 0 0 {name=l40 lab=vss}
-T {10 k / 104 k: gate DC at 0.91 vdd_driver,
-gate to bulk under 1.26 V at fast} 20 -480 0 0 0.3 0.3 {}
+T {10 k / 380 k: gate DC at 0.97 vdd_driver,
+for CS headroom now the bulk is on the source} 20 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -330 0 0 {name=Cb_p model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -360 0 0 {name=l43 lab=c_p}
 C {lab_pin.sym} 100 -300 0 0 {name=l44 lab=vss}
@@ -105,11 +105,11 @@ T {0.6 pF: DC block only} 870 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R1_n w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 0 {name=l93 lab=out_n}
 C {lab_pin.sym} 1200 -420 0 0 {name=l94 lab=c_n}
-C {sg13g2_pr/rppd.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=147u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -360 0 0 {name=l96 lab=c_n}
 C {lab_pin.sym} 1200 -300 0 0 {name=l97 lab=vss}
-T {10 k / 104 k: gate DC at 0.91 vdd_driver,
-gate to bulk under 1.26 V at fast} 1220 -480 0 0 0.3 0.3 {}
+T {10 k / 380 k: gate DC at 0.97 vdd_driver,
+for CS headroom now the bulk is on the source} 1220 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=Cb_n model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -360 0 0 {name=l100 lab=c_n}
 C {lab_pin.sym} 1300 -300 0 0 {name=l101 lab=vss}
@@ -154,22 +154,12 @@ C {lab_pin.sym} 180 -670 0 0 {name=l137 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 -700 0 0 {name=Cw_vdd_dec model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 260 -730 0 0 {name=l139 lab=vdd_dec}
 C {lab_pin.sym} 260 -670 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
-C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
-T {70 fF: with Cb the gate follows a third
-of the drain, which splits the swing evenly} 320 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 200 -150 0 0 {name=D_p model=isolbox l=6u w=26u spiceprefix=X}
 C {lab_pin.sym} 200 -210 0 0 {name=ld1_p lab=s_p}
 C {lab_pin.sym} 200 -150 0 0 {name=ld2_p lab=vdd_driver}
 C {lab_pin.sym} 200 -90 0 0 {name=ld3_p lab=vss}
 T {cascode in an isolated p-well on its source,
 so its gate can follow the drain above vdd_driver} 220 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
-C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
-T {70 fF: with Cb the gate follows a third
-of the drain, which splits the swing evenly} 1520 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 1400 -150 0 0 {name=D_n model=isolbox l=6u w=26u spiceprefix=X}
 C {lab_pin.sym} 1400 -210 0 0 {name=ld1_n lab=s_n}
 C {lab_pin.sym} 1400 -150 0 0 {name=ld2_n lab=vdd_driver}
