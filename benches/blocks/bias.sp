@@ -11,6 +11,7 @@ bias block testbench: outputs on their real loads, start-up, supply current and 
 .param range_hi=1
 
 .include bias.spice
+.include ps_core.spice
 
 .param pa_level={vdd_pa} driver_level={vdd_driver} iref_level=50u switch_load=1
 .option method=gear reltol=1e-4 noinit
@@ -57,6 +58,15 @@ xcas8 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
 xrdec_sw vcas_sw dec_sw 0 rppd w=20u l=0.5u b=0 m=1
 xcdec_sw dec_sw 0 cap_cmim w=82u l=82u m=1
 
+* one power-stage side at the drain trough, off during the transient
+* The dc sweep after it finds 43 mA with the bias's own vcas, for the CS drain and the vcas target.
+vstack_gate stack_gate 0 0
+vstack_cas stack_cas 0 1.4
+vstack_drain stack_drain 0 {vdd_pa-0.85}
+vstack_gate_off stack_gate_off 0 0
+vstack_drain_off stack_drain_off 0 {vdd_pa}
+xstack stack_gate stack_gate_off stack_drain stack_drain_off stack_cas stack_cas 0 ps_core
+
 .control
 set num_threads=1
 set names = ( high low unbiased_a unbiased_b )
@@ -101,7 +111,6 @@ foreach state 1 2 3 4
   let vdd_driver_ua = vdd_driver_a*1e6
   let power_uw = (vdd_pa_a*v(vdd_pa)[length(time)-1] + vdd_driver_a*v(vdd_driver)[length(time)-1])*1e6
   let vlin_offset_v = vlin_v - vg_pa_v
-  let vcas_target_v = 0.45*v(vdd_pa)[length(time)-1] + 0.7
 
   * settling to 2 percent, from the start of the ramp
   let early = time lt 1.9u
@@ -138,7 +147,7 @@ foreach state 1 2 3 4
   echo "state $names[$state]"
   echo "  vg_driver_v = $&vg_driver_v"
   echo "  vg_pa_v = $&vg_pa_v"
-  echo "  vcas_v = $&vcas_v (0.45 vdd_pa + 0.7 = $&vcas_target_v)"
+  echo "  vcas_v = $&vcas_v"
   echo "  vlin_v = $&vlin_v (offset $&vlin_offset_v)"
   echo "  driver_cs_ma = $&driver_cs_ma"
   echo "  ps_cs_ma = $&ps_cs_ma"
@@ -151,6 +160,19 @@ foreach state 1 2 3 4
   end
   echo "  peak_lv_v = $&peak_lv"
   echo "  peak_hv_v = $&peak_hv"
+
+  * CS drain at 43 mA a side with this vcas, and the target of cascode Vgs plus 0.33 V
+  if $state < 3
+    alter vstack_cas dc = $&vcas_v
+    dc vstack_gate 0.3 1.32 2m
+    let stack_side = -i(vstack_drain)
+    let stack_cas_gs = v(stack_cas) - v(xstack.mid_p1)
+    meas dc cs_drain_43ma_v find v(xstack.mid_p1) when stack_side=43m
+    meas dc cas_vgs_43ma_v find stack_cas_gs when stack_side=43m
+    let vcas_target_v = cas_vgs_43ma_v + 0.33
+    echo "  cs_drain_43ma_v = $&cs_drain_43ma_v"
+    echo "  vcas_target_v = $&vcas_target_v (cascode Vgs at 43 mA + 0.33)"
+  end
   destroy all
 end
 .endc
