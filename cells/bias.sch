@@ -27,36 +27,6 @@ C {sg13g2_pr/cap_cmim.sym} -250 -100 0 0 {name=Cpa w=36u l=36u model=cap_cmim m=
 C {lab_pin.sym} -250 -130 0 1 {name=l7 lab=vg_pa}
 C {lab_pin.sym} -250 -70 0 1 {name=l8 lab=vss}
 T {1.9 pF} -230 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 150 0 0 {name=Mda l=0.26u w=1.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 120 0 1 {name=l9 lab=pd_gate}
-C {lab_pin.sym} -620 150 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} -580 180 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} -580 150 0 1 {name=l12 lab=vss}
-T {low range, 15.6 uA} -540 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 250 0 0 {name=Mdb l=0.26u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -230 220 0 1 {name=l13 lab=leg_b}
-C {lab_pin.sym} -270 250 0 0 {name=l14 lab=iref}
-C {lab_pin.sym} -230 280 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} -230 250 0 1 {name=l16 lab=vss}
-T {high range step, 3.6 uA} -190 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 150 0 0 {name=Mrs l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -230 120 0 1 {name=l17 lab=pd_gate}
-C {lab_pin.sym} -270 150 0 0 {name=l18 lab=range_hi}
-C {lab_pin.sym} -230 180 0 1 {name=l19 lab=leg_b}
-C {lab_pin.sym} -230 150 0 1 {name=l20 lab=vss}
-T {range switch} -190 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=Mpd l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 70 0 1 {name=l21 lab=vdd_driver}
-C {lab_pin.sym} 80 100 0 0 {name=l22 lab=pd_gate}
-C {lab_pin.sym} 120 130 0 1 {name=l23 lab=pd_gate}
-C {lab_pin.sym} 120 100 0 1 {name=l24 lab=vdd_driver}
-T {mirror 1:4} 160 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mpo l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 70 0 1 {name=l25 lab=vdd_driver}
-C {lab_pin.sym} 380 100 0 0 {name=l26 lab=pd_gate}
-C {lab_pin.sym} 420 130 0 1 {name=l27 lab=vg_driver}
-C {lab_pin.sym} 420 100 0 1 {name=l28 lab=vdd_driver}
-T {wide for 0.3 V headroom at slow} 460 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrep l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l29 lab=vg_driver}
 C {lab_pin.sym} 680 100 0 0 {name=l30 lab=vg_driver}
@@ -85,12 +55,6 @@ C {lab_pin.sym} -270 400 0 0 {name=l44 lab=ph_gate}
 C {lab_pin.sym} -230 430 0 1 {name=l45 lab=ph_gate}
 C {lab_pin.sym} -230 400 0 1 {name=l46 lab=vdd_pa}
 T {weak inversion, low Vdsat} -190 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 400 0 0 {name=Mhs l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l47 lab=vdd_pa}
-C {lab_pin.sym} 80 400 0 0 {name=l48 lab=ph_gate}
-C {lab_pin.sym} 120 430 0 1 {name=l49 lab=stack_top}
-C {lab_pin.sym} 120 400 0 1 {name=l50 lab=vdd_pa}
-T {stack feed, 15 uA} 160 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=Mls l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l51 lab=vdd_pa}
 C {lab_pin.sym} 380 400 0 0 {name=l52 lab=ph_gate}
@@ -112,46 +76,17 @@ T {off without vdd_driver} -540 630 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -250 650 0 0 {name=Rg w=0.5u l=153.8u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -250 620 0 1 {name=l63 lab=vdd_pa}
 C {lab_pin.sym} -250 680 0 1 {name=l64 lab=en_gate}
-T {400 k: holds the switch off} -230 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 700 0 0 {name=Msw l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 670 0 1 {name=l65 lab=vdd_pa}
-C {lab_pin.sym} 80 700 0 0 {name=l66 lab=en_gate}
-C {lab_pin.sym} 120 730 0 1 {name=l67 lab=div_top}
-C {lab_pin.sym} 120 700 0 1 {name=l68 lab=vdd_pa}
-T {divider switch} 160 680 0 0 0.25 0.25 {}
+T {400 k: lifts en_gate when unbiased} -230 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=Mpull l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l69 lab=vcas}
 C {lab_pin.sym} 380 700 0 0 {name=l70 lab=en_gate}
 C {lab_pin.sym} 420 730 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l72 lab=vss}
 T {vcas clamp when unbiased} 460 680 0 0 0.25 0.25 {}
-T {Without iref or vdd_driver, Rg lifts en_gate to vdd_pa. Msw then opens the divider and Mpull grounds vcas, which keeps the PS CS drains low.} -600 820 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -600 1000 0 0 {name=Rtop w=1u l=31.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -600 970 0 1 {name=l73 lab=div_top}
-C {lab_pin.sym} -600 1030 0 1 {name=l74 lab=vcas}
-T {8.25 k} -580 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 1000 0 0 {name=Rbot w=1u l=25.96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 970 0 1 {name=l75 lab=vcas}
-C {lab_pin.sym} -400 1030 0 1 {name=l76 lab=stack_top}
-T {6.75 k: 0.45 of vdd_pa above the stack} -380 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 950 0 0 {name=Mx2 l=0.45u w=256u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 920 0 1 {name=l77 lab=stack_top}
-C {lab_pin.sym} -170 950 0 0 {name=l78 lab=stack_top}
-C {lab_pin.sym} -130 980 0 1 {name=l79 lab=stack_mid}
-C {lab_pin.sym} -130 950 0 1 {name=l80 lab=vss}
-T {hv replica, upper} -90 930 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 1100 0 0 {name=Mx1 l=0.45u w=256u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -130 1070 0 1 {name=l81 lab=stack_mid}
-C {lab_pin.sym} -170 1100 0 0 {name=l82 lab=stack_mid}
-C {lab_pin.sym} -130 1130 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} -130 1100 0 1 {name=l84 lab=vss}
-T {hv replica, lower} -90 1080 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 450 1000 0 0 {name=Ccas w=36u l=36u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 450 970 0 1 {name=l85 lab=vcas}
 C {lab_pin.sym} 450 1030 0 1 {name=l86 lab=vss}
 T {1.9 pF} 470 990 0 0 0.25 0.25 {}
-T {vcas = 0.45 vdd_pa + 0.55 stack_top, so the two hv diodes (1.27 V at tt) give the 0.7 V offset and its full threshold tracking.} -600 1180 0 0 0.25 0.25 {}
-T {The divider drives vcas both ways. A replica on vcas itself could only pull it up with its feed current and took several us to charge the PS decap.} -600 1205 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=26.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 1270 0 1 {name=l87 lab=vlin}
 C {lab_pin.sym} -600 1330 0 1 {name=l88 lab=lin_mid}
@@ -191,12 +126,6 @@ C {lab_pin.sym} -120 1580 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -40 1550 0 0 {name=Cw_vlin model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -40 1520 0 1 {name=l109 lab=vlin}
 C {lab_pin.sym} -40 1580 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 40 1550 0 0 {name=Cw_pd_gate model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 40 1520 0 1 {name=l111 lab=pd_gate}
-C {lab_pin.sym} 40 1580 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 1550 0 0 {name=Cw_leg_b model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 1520 0 1 {name=l113 lab=leg_b}
-C {lab_pin.sym} 120 1580 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 1550 0 0 {name=Cw_ph_gate model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 1520 0 1 {name=l115 lab=ph_gate}
 C {lab_pin.sym} 200 1580 0 1 {name=l116 lab=vss}
@@ -209,15 +138,131 @@ C {lab_pin.sym} 360 1580 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 440 1550 0 0 {name=Cw_en_leg model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 440 1520 0 1 {name=l121 lab=en_leg}
 C {lab_pin.sym} 440 1580 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1550 0 0 {name=Cw_div_top model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1520 0 1 {name=l123 lab=div_top}
-C {lab_pin.sym} 520 1580 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1550 0 0 {name=Cw_stack_top model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1520 0 1 {name=l125 lab=stack_top}
-C {lab_pin.sym} 600 1580 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 1550 0 0 {name=Cw_stack_mid model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 680 1520 0 1 {name=l127 lab=stack_mid}
-C {lab_pin.sym} 680 1580 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 760 1550 0 0 {name=Cw_lin_mid model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 760 1520 0 1 {name=l129 lab=lin_mid}
 C {lab_pin.sym} 760 1580 0 1 {name=l130 lab=vss}
+T {reference leg and cascode bias} 1300 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=Mpr l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 1 {name=l131 lab=vdd_pa}
+C {lab_pin.sym} 1380 -100 0 0 {name=l132 lab=pr_gate}
+C {lab_pin.sym} 1420 -70 0 1 {name=l133 lab=pr_gate}
+C {lab_pin.sym} 1420 -100 0 1 {name=l134 lab=vdd_pa}
+T {25 uA in 80u, L 1u: weak inversion, so Mvf keeps its current with 0.1 V left at slow} 1460 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 50 0 0 {name=Mcu l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 20 0 1 {name=l135 lab=pr_gate}
+C {lab_pin.sym} 1380 50 0 0 {name=l136 lab=cas_bias}
+C {lab_pin.sym} 1420 80 0 1 {name=l137 lab=ref_leg}
+C {lab_pin.sym} 1420 50 0 1 {name=l138 lab=vss}
+T {Mbh density: holds ref_leg at bias_mid} 1460 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=Mu l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l139 lab=ref_leg}
+C {lab_pin.sym} 1380 200 0 0 {name=l140 lab=iref}
+C {lab_pin.sym} 1420 230 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=l142 lab=vss}
+T {one Mref finger, 25 uA} 1460 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -100 0 0 {name=Mbs l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -130 0 1 {name=l143 lab=vdd_pa}
+C {lab_pin.sym} 1980 -100 0 0 {name=l144 lab=ph_gate}
+C {lab_pin.sym} 2020 -70 0 1 {name=l145 lab=cas_bias}
+C {lab_pin.sym} 2020 -100 0 1 {name=l146 lab=vdd_pa}
+T {start-up, 2 uA} 2060 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -100 0 0 {name=Mbp l=1u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l147 lab=vdd_pa}
+C {lab_pin.sym} 2380 -100 0 0 {name=l148 lab=pr_gate}
+C {lab_pin.sym} 2420 -70 0 1 {name=l149 lab=cas_bias}
+C {lab_pin.sym} 2420 -100 0 1 {name=l150 lab=vdd_pa}
+T {9 uA} 2460 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 50 0 0 {name=Mbh l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 20 0 1 {name=l151 lab=cas_bias}
+C {lab_pin.sym} 1980 50 0 0 {name=l152 lab=cas_bias}
+C {lab_pin.sym} 2020 80 0 1 {name=l153 lab=bias_mid}
+C {lab_pin.sym} 2020 50 0 1 {name=l154 lab=vss}
+T {Mcu replica} 2060 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=Mbb l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l155 lab=bias_mid}
+C {lab_pin.sym} 1980 200 0 0 {name=l156 lab=bias_mid}
+C {lab_pin.sym} 2020 230 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 2020 200 0 1 {name=l158 lab=vss}
+T {Mref density, so bias_mid sits at vg_pa} 2060 180 0 0 0.25 0.25 {}
+T {Mcu holds Mu at Mref's Vds, so every current taken from pr_gate is a ratio of iref to within 2 percent.} 1300 -205 0 0 0.25 0.25 {}
+T {driver feed and low range} 1300 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 450 0 0 {name=Mdf l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 420 0 1 {name=l159 lab=vdd_pa}
+C {lab_pin.sym} 1380 450 0 0 {name=l160 lab=pr_gate}
+C {lab_pin.sym} 1420 480 0 1 {name=l161 lab=vg_driver}
+C {lab_pin.sym} 1420 450 0 1 {name=l162 lab=vdd_pa}
+T {3 x Mpr, 75 uA into Mdrep} 1460 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 450 0 0 {name=Mbsw l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 420 0 1 {name=l163 lab=vg_driver}
+C {lab_pin.sym} 1980 450 0 0 {name=l164 lab=range_hi}
+C {lab_pin.sym} 2020 480 0 1 {name=l165 lab=bleed}
+C {lab_pin.sym} 2020 450 0 1 {name=l166 lab=vg_driver}
+T {on in the low range} 2060 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mbl l=0.26u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l167 lab=bleed}
+C {lab_pin.sym} 1980 600 0 0 {name=l168 lab=iref}
+C {lab_pin.sym} 2020 630 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l170 lab=vss}
+T {8 uA off Mdrep: 2.7 mA in the low range} 2060 580 0 0 0.25 0.25 {}
+T {vg_driver is fed from vdd_pa. At vdd_driver 1.08 V a PMOS diode leaves no room for the cascode under Mu.} 1300 365 0 0 0.25 0.25 {}
+T {vcas} 1300 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=Mrf l=1u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 820 0 1 {name=l171 lab=vdd_pa}
+C {lab_pin.sym} 1380 850 0 0 {name=l172 lab=pr_gate}
+C {lab_pin.sym} 1420 880 0 1 {name=l173 lab=rep}
+C {lab_pin.sym} 1420 850 0 1 {name=l174 lab=vdd_pa}
+T {41 uA} 1460 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=Mrep l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 1 {name=l175 lab=rep}
+C {lab_pin.sym} 1380 1000 0 0 {name=l176 lab=rep}
+C {lab_pin.sym} 1420 1030 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 1420 1000 0 1 {name=l178 lab=vss}
+T {cascode density at 43 mA a side, 21 uA/um} 1460 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 850 0 0 {name=Mfol l=0.5u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 1 {name=l179 lab=vdd_driver}
+C {lab_pin.sym} 1980 850 0 0 {name=l180 lab=rep}
+C {lab_pin.sym} 2020 880 0 1 {name=l181 lab=level}
+C {lab_pin.sym} 2020 850 0 1 {name=l182 lab=vss}
+T {1.1 uA/um, L 0.5u for low DIBL} 2060 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Msk l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l183 lab=level}
+C {lab_pin.sym} 1980 1000 0 0 {name=l184 lab=iref}
+C {lab_pin.sym} 2020 1030 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 2020 1000 0 1 {name=l186 lab=vss}
+T {one Mref finger, 28 uA} 2060 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 850 0 0 {name=Mvf l=1u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 820 0 1 {name=l187 lab=vdd_pa}
+C {lab_pin.sym} 2580 850 0 0 {name=l188 lab=pr_gate}
+C {lab_pin.sym} 2620 880 0 1 {name=l189 lab=vcas}
+C {lab_pin.sym} 2620 850 0 1 {name=l190 lab=vdd_pa}
+T {4 x Mpr, 100 uA: pull-up} 2660 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1000 0 0 {name=Mout l=0.45u w=64u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l191 lab=vcas}
+C {lab_pin.sym} 2580 1000 0 0 {name=l192 lab=level}
+C {lab_pin.sym} 2620 1030 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 2620 1000 0 1 {name=l194 lab=vcas}
+T {sinks the 100 uA: pull-down} 2660 980 0 0 0.25 0.25 {}
+T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is the 0.33 V CS drain.} 1300 1120 0 0 0.25 0.25 {}
+T {That difference stays within 10 mV over temperature and the tt, ss and ff corners, but it pits an hv PMOS against an lv NMOS and moves about 50 mV at mos_sf and mos_fs.} 1300 1145 0 0 0.25 0.25 {}
+T {Mvf charges the 20 pF of decaps in about 0.4 us. Without iref or vdd_driver, Rg lifts en_gate to vdd_pa, the feeds carry no current and Mpull grounds vcas.} 1300 1170 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 40 1550 0 0 {name=Cw_ref_leg model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 40 1520 0 1 {name=l195 lab=ref_leg}
+C {lab_pin.sym} 40 1580 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 120 1550 0 0 {name=Cw_pr_gate model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 120 1520 0 1 {name=l197 lab=pr_gate}
+C {lab_pin.sym} 120 1580 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1550 0 0 {name=Cw_cas_bias model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 1520 0 1 {name=l199 lab=cas_bias}
+C {lab_pin.sym} 520 1580 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1550 0 0 {name=Cw_bias_mid model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1520 0 1 {name=l201 lab=bias_mid}
+C {lab_pin.sym} 600 1580 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 680 1550 0 0 {name=Cw_bleed model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 680 1520 0 1 {name=l203 lab=bleed}
+C {lab_pin.sym} 680 1580 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 1550 0 0 {name=Cw_rep model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 1520 0 1 {name=l205 lab=rep}
+C {lab_pin.sym} 840 1580 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 920 1550 0 0 {name=Cw_level model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 920 1520 0 1 {name=l207 lab=level}
+C {lab_pin.sym} 920 1580 0 1 {name=l208 lab=vss}

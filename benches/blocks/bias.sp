@@ -124,26 +124,33 @@ foreach state 1 2 3 4
 
   * device voltages over the whole run
   let pk_mref = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(iref)))), max(vecmax(abs(v(iref))), vecmax(abs(v(iref)))))
-  let pk_mda = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.pd_gate)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.pd_gate)))))
-  let pk_mdb = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.leg_b)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.leg_b)))))
-  let pk_mrs = max(max(vecmax(abs(v(range_hi)-v(xdut.leg_b))), vecmax(abs(v(range_hi)-v(xdut.pd_gate)))), max(vecmax(abs(v(range_hi))), vecmax(abs(v(xdut.pd_gate)-v(xdut.leg_b)))))
-  let pk_mpd = max(max(vecmax(abs(v(xdut.pd_gate)-v(vdd_driver))), vecmax(abs(v(xdut.pd_gate)-v(xdut.pd_gate)))), max(vecmax(abs(v(xdut.pd_gate)-v(vdd_driver))), vecmax(abs(v(xdut.pd_gate)-v(vdd_driver)))))
-  let pk_mpo = max(max(vecmax(abs(v(xdut.pd_gate)-v(vdd_driver))), vecmax(abs(v(xdut.pd_gate)-v(vg_driver)))), max(vecmax(abs(v(xdut.pd_gate)-v(vdd_driver))), vecmax(abs(v(vg_driver)-v(vdd_driver)))))
   let pk_mdrep = max(max(vecmax(abs(v(vg_driver))), vecmax(abs(v(vg_driver)-v(vg_driver)))), max(vecmax(abs(v(vg_driver))), vecmax(abs(v(vg_driver)))))
   let pk_mpref = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.ph_leg)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.ph_leg)))))
   let pk_mphc = max(max(vecmax(abs(v(vdd_driver)-v(xdut.ph_leg))), vecmax(abs(v(vdd_driver)-v(xdut.ph_gate)))), max(vecmax(abs(v(vdd_driver))), vecmax(abs(v(xdut.ph_gate)-v(xdut.ph_leg)))))
   let pk_mph = max(max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.ph_gate)-v(xdut.ph_gate)))), max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.ph_gate)-v(vdd_pa)))))
-  let pk_mhs = max(max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.ph_gate)-v(xdut.stack_top)))), max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.stack_top)-v(vdd_pa)))))
   let pk_mls = max(max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.ph_gate)-v(vlin)))), max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(vlin)-v(vdd_pa)))))
   let pk_men = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.en_leg)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.en_leg)))))
   let pk_menc = max(max(vecmax(abs(v(vdd_driver)-v(xdut.en_leg))), vecmax(abs(v(vdd_driver)-v(xdut.en_gate)))), max(vecmax(abs(v(vdd_driver))), vecmax(abs(v(xdut.en_gate)-v(xdut.en_leg)))))
-  let pk_msw = max(max(vecmax(abs(v(xdut.en_gate)-v(vdd_pa))), vecmax(abs(v(xdut.en_gate)-v(xdut.div_top)))), max(vecmax(abs(v(xdut.en_gate)-v(vdd_pa))), vecmax(abs(v(xdut.div_top)-v(vdd_pa)))))
   let pk_mpull = max(max(vecmax(abs(v(xdut.en_gate))), vecmax(abs(v(xdut.en_gate)-v(vcas)))), max(vecmax(abs(v(xdut.en_gate))), vecmax(abs(v(vcas)))))
-  let pk_mx2 = max(max(vecmax(abs(v(xdut.stack_top)-v(xdut.stack_mid))), vecmax(abs(v(xdut.stack_top)-v(xdut.stack_top)))), max(vecmax(abs(v(xdut.stack_top))), vecmax(abs(v(xdut.stack_top)-v(xdut.stack_mid)))))
-  let pk_mx1 = max(max(vecmax(abs(v(xdut.stack_mid))), vecmax(abs(v(xdut.stack_mid)-v(xdut.stack_mid)))), max(vecmax(abs(v(xdut.stack_mid))), vecmax(abs(v(xdut.stack_mid)))))
   let pk_mlr = max(max(vecmax(abs(v(xdut.lin_mid))), vecmax(abs(v(xdut.lin_mid)-v(xdut.lin_mid)))), max(vecmax(abs(v(xdut.lin_mid))), vecmax(abs(v(xdut.lin_mid)))))
-  let peak_lv = max(max(max(max(pk_mref, pk_mda), max(pk_mdb, pk_mrs)), max(max(pk_mpd, pk_mpo), max(pk_mdrep, pk_mpref))), max(pk_men, pk_mlr))
-  let peak_hv = max(max(max(max(pk_mphc, pk_mph), max(pk_mhs, pk_mls)), max(max(pk_menc, pk_msw), max(pk_mpull, pk_mx2))), pk_mx1)
+  let pk_mpr = max(max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(xdut.pr_gate)))), max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(vdd_pa)))))
+  let pk_mcu = max(max(vecmax(abs(v(xdut.cas_bias)-v(xdut.ref_leg))), vecmax(abs(v(xdut.cas_bias)-v(xdut.pr_gate)))), max(vecmax(abs(v(xdut.cas_bias))), vecmax(abs(v(xdut.pr_gate)-v(xdut.ref_leg)))))
+  let pk_mu = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.ref_leg)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.ref_leg)))))
+  let pk_mbs = max(max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.ph_gate)-v(xdut.cas_bias)))), max(vecmax(abs(v(xdut.ph_gate)-v(vdd_pa))), vecmax(abs(v(xdut.cas_bias)-v(vdd_pa)))))
+  let pk_mbp = max(max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(xdut.cas_bias)))), max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.cas_bias)-v(vdd_pa)))))
+  let pk_mbh = max(max(vecmax(abs(v(xdut.cas_bias)-v(xdut.bias_mid))), vecmax(abs(v(xdut.cas_bias)-v(xdut.cas_bias)))), max(vecmax(abs(v(xdut.cas_bias))), vecmax(abs(v(xdut.cas_bias)-v(xdut.bias_mid)))))
+  let pk_mbb = max(max(vecmax(abs(v(xdut.bias_mid))), vecmax(abs(v(xdut.bias_mid)-v(xdut.bias_mid)))), max(vecmax(abs(v(xdut.bias_mid))), vecmax(abs(v(xdut.bias_mid)))))
+  let pk_mdf = max(max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(vg_driver)))), max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(vg_driver)-v(vdd_pa)))))
+  let pk_mbsw = max(max(vecmax(abs(v(range_hi)-v(vg_driver))), vecmax(abs(v(range_hi)-v(xdut.bleed)))), max(vecmax(abs(v(range_hi)-v(vg_driver))), vecmax(abs(v(xdut.bleed)-v(vg_driver)))))
+  let pk_mbl = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.bleed)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.bleed)))))
+  let pk_mrf = max(max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(xdut.rep)))), max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.rep)-v(vdd_pa)))))
+  let pk_mrep = max(max(vecmax(abs(v(xdut.rep))), vecmax(abs(v(xdut.rep)-v(xdut.rep)))), max(vecmax(abs(v(xdut.rep))), vecmax(abs(v(xdut.rep)))))
+  let pk_mfol = max(max(vecmax(abs(v(xdut.rep)-v(xdut.level))), vecmax(abs(v(xdut.rep)-v(vdd_driver)))), max(vecmax(abs(v(xdut.rep))), vecmax(abs(v(vdd_driver)-v(xdut.level)))))
+  let pk_msk = max(max(vecmax(abs(v(iref))), vecmax(abs(v(iref)-v(xdut.level)))), max(vecmax(abs(v(iref))), vecmax(abs(v(xdut.level)))))
+  let pk_mvf = max(max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(xdut.pr_gate)-v(vcas)))), max(vecmax(abs(v(xdut.pr_gate)-v(vdd_pa))), vecmax(abs(v(vcas)-v(vdd_pa)))))
+  let pk_mout = max(max(vecmax(abs(v(xdut.level)-v(vcas))), vecmax(abs(v(xdut.level)))), max(vecmax(abs(v(xdut.level)-v(vcas))), vecmax(abs(v(vcas)))))
+  let peak_lv = max(max(max(max(pk_mref, pk_mdrep), max(pk_mpref, pk_men)), max(max(pk_mlr, pk_mu), max(pk_mbb, pk_mbsw))), max(max(pk_mbl, pk_mfol), pk_msk))
+  let peak_hv = max(max(max(max(pk_mphc, pk_mph), max(pk_mls, pk_menc)), max(max(pk_mpull, pk_mpr), max(pk_mcu, pk_mbs))), max(max(max(pk_mbp, pk_mbh), max(pk_mdf, pk_mrf)), max(max(pk_mrep, pk_mvf), pk_mout)))
   echo "state $names[$state]"
   echo "  vg_driver_v = $&vg_driver_v"
   echo "  vg_pa_v = $&vg_pa_v"
