@@ -58,10 +58,10 @@ xcas8 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
 xrdec_sw vcas_sw dec_sw 0 rppd w=20u l=0.5u b=0 m=1
 xcdec_sw dec_sw 0 cap_cmim w=82u l=82u m=1
 
-* one power-stage side at the drain trough, off during the transient
-* The dc sweep after it finds 43 mA with the bias's own vcas, for the CS drain and the vcas target.
-vstack_gate stack_gate 0 0
-vstack_cas stack_cas 0 1.4
+* one power-stage side at the drain trough on a copy of vcas
+* Its gate ramps after the outputs have settled, to find the CS drain at 43 mA with the bias's own vcas.
+vstack_gate stack_gate 0 pwl(0 0 1.9u 0 2u 0.3 3u 1.32)
+estack_cas stack_cas 0 vcas 0 1
 vstack_drain stack_drain 0 {vdd_pa-0.85}
 vstack_gate_off stack_gate_off 0 0
 vstack_drain_off stack_drain_off 0 {vdd_pa}
@@ -90,7 +90,7 @@ foreach state 1 2 3 4
     alterparam range_hi = 1
   end
   reset
-  tran 1n 2u 0
+  tran 1n 3u 0
 
   * final values and load currents
   meas tran vg_driver_v avg v(vg_driver) from=1.9u to=2u
@@ -170,12 +170,10 @@ foreach state 1 2 3 4
 
   * CS drain at 43 mA a side with this vcas, and the target of cascode Vgs plus 0.33 V
   if $state < 3
-    alter vstack_cas dc = $&vcas_v
-    dc vstack_gate 0.3 1.32 2m
     let stack_side = -i(vstack_drain)
     let stack_cas_gs = v(stack_cas) - v(xstack.mid_p1)
-    meas dc cs_drain_43ma_v find v(xstack.mid_p1) when stack_side=43m
-    meas dc cas_vgs_43ma_v find stack_cas_gs when stack_side=43m
+    meas tran cs_drain_43ma_v find v(xstack.mid_p1) when stack_side=43m rise=1
+    meas tran cas_vgs_43ma_v find stack_cas_gs when stack_side=43m rise=1
     let vcas_target_v = cas_vgs_43ma_v + 0.33
     echo "  cs_drain_43ma_v = $&cs_drain_43ma_v"
     echo "  vcas_target_v = $&vcas_target_v (cascode Vgs at 43 mA + 0.33)"
