@@ -184,7 +184,7 @@ C {lab_pin.sym} 1980 200 0 0 {name=l156 lab=bias_mid}
 C {lab_pin.sym} 2020 230 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 2020 200 0 1 {name=l158 lab=vss}
 T {Mref density, so bias_mid sits at vg_pa} 2060 180 0 0 0.25 0.25 {}
-T {Mcu holds Mu at Mref's Vds, so every current taken from pr_gate is a ratio of iref to within 2 percent.} 1300 -205 0 0 0.25 0.25 {}
+T {Mcu holds Mu at Mref's Vds, so every current taken from pr_gate is a ratio of iref to within 3 percent.} 1300 -205 0 0 0.25 0.25 {}
 T {driver feed and low range} 1300 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 450 0 0 {name=Mdf l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 420 0 1 {name=l159 lab=vdd_pa}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 2620 1000 0 1 {name=l194 lab=vcas}
 T {sinks the 100 uA: pull-down} 2660 980 0 0 0.25 0.25 {}
 T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is the 0.33 V CS drain.} 1300 1120 0 0 0.25 0.25 {}
 T {That difference stays within 10 mV over temperature and the tt, ss and ff corners, but it pits an hv PMOS against an lv NMOS and moves about 50 mV at mos_sf and mos_fs.} 1300 1145 0 0 0.25 0.25 {}
-T {Mvf charges the 20 pF of decaps in about 0.4 us. Without iref or vdd_driver, Rg lifts en_gate to vdd_pa, the feeds carry no current and Mpull grounds vcas.} 1300 1170 0 0 0.25 0.25 {}
+T {Mvf's 100 uA settles vcas with its 20 pF of decaps within 0.6 us of the supply ramp. Without iref or vdd_driver, Rg lifts en_gate to vdd_pa, the feeds carry no current and Mpull grounds vcas.} 1300 1170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1550 0 0 {name=Cw_ref_leg model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 40 1520 0 1 {name=l195 lab=ref_leg}
 C {lab_pin.sym} 40 1580 0 1 {name=l196 lab=vss}
