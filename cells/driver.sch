@@ -52,8 +52,8 @@ for CS headroom now the bulk is on the source} 20 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -330 0 0 {name=Cb_p model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -360 0 0 {name=l43 lab=c_p}
 C {lab_pin.sym} 100 -300 0 0 {name=l44 lab=vss}
-T {0.22 pF: with Cgd the gate follows
-15% of the drain swing} 120 -300 0 0 0.3 0.3 {}
+T {0.22 pF: holds the gate against Cgd and Cc,
+so it follows only part of the drain swing} 120 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -500 300 0 0 {name=Cw_in_p model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -500 270 0 0 {name=l47 lab=in_p}
 C {lab_pin.sym} -500 330 0 0 {name=l48 lab=vss}
@@ -113,8 +113,8 @@ for CS headroom now the bulk is on the source} 1220 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=Cb_n model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -360 0 0 {name=l100 lab=c_n}
 C {lab_pin.sym} 1300 -300 0 0 {name=l101 lab=vss}
-T {0.22 pF: with Cgd the gate follows
-15% of the drain swing} 1320 -300 0 0 0.3 0.3 {}
+T {0.22 pF: holds the gate against Cgd and Cc,
+so it follows only part of the drain swing} 1320 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=Cw_in_n model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l104 lab=in_n}
 C {lab_pin.sym} 700 330 0 0 {name=l105 lab=vss}
@@ -166,3 +166,13 @@ C {lab_pin.sym} 1400 -150 0 0 {name=ld2_n lab=vdd_driver}
 C {lab_pin.sym} 1400 -90 0 0 {name=ld3_n lab=vss}
 T {cascode in an isolated p-well on its source,
 so its gate can follow the drain above vdd_driver} 1420 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
+C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
+T {14 fF: with Cgd the gate follows a fifth of the drain.
+More splits the stress better but clips the CS at slow} 320 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
+C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
+T {14 fF: with Cgd the gate follows a fifth of the drain.
+More splits the stress better but clips the CS at slow} 1520 -400 0 0 0.3 0.3 {}
