@@ -310,3 +310,81 @@ Run
    ``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone of d8bb01b (exit 2,
    SIGNOFF FAIL on faults only), and ``python -m peakrange.model refit`` on
    the stored runs.
+
+Range pin gates over their rating at full drive
+-----------------------------------------------
+
+Symptom
+   At P1dB the range inverter's pair and the bias's range switch reached
+   1.36 V at tt and 1.53 V at fast_hot, gate to source and gate to bulk,
+   against 1.32 V, with the range pin at vdd_driver.
+Cause
+   The range pad sits on its bond wire and holds the board's level at RF,
+   while vss bounces by about 0.1 V at full drive, so every gate on the pin
+   sees vdd_driver plus the bounce.
+Fix
+   A 20 k and 0.5 pF filter to vss on the range pin inside the core makes the
+   gates follow vss, and with the 740 k pull-down the pin sits 3 % under
+   vdd_driver. The range inverter, whose pair spans vdd_driver with the
+   supply's ripple on top, is on sg13_hv devices.
+Run
+   Sweep decks of commit 52c9740 run by ngspice at tt and fast_hot, high
+   range, then the same with the filter (scratch runs, 2026-12-23).
+
+Driver with an sg13_hv cascode
+------------------------------
+
+Symptom
+   Gain fell from 21.6 to 8.6 dB at tt and to -6.3 dB at slow.
+Cause
+   On the same gate divider (0.91 vdd_driver) an 80 um sg13_hv cascode needs
+   0.99 V of Vgs at 3 mA, so the driver CS was left 0.09 V of drain and ran in
+   triode.
+Fix
+   The sg13_lv cascode was kept, in an isolated p-well on its own source, so
+   its gate can sit at 0.97 vdd_driver and follow part of the drain.
+Run
+   Sweep decks of the cells of commit 5d31073 with the cascode as sg13_hv,
+   tt, slow and fast_hot, high range (scratch runs, 2026-12-23).
+
+Driver cascode gate that follows too much of the drain
+------------------------------------------------------
+
+Symptom
+   With 70 fF from drain to gate (a third of the swing), P1dB at slow fell
+   from 10.03 to 6.97 dBm in the high range and to 1.19 dBm in the low range.
+Cause
+   The gate falls with the drain at the current peak as well, and its source
+   pulls the driver CS into triode (0.07 V of drain at P1dB), so the driver
+   clips before the power stage.
+Fix
+   14 fF with the gate's DC at 0.97 vdd_driver. The peak of the cascode's
+   drain to source is then shared less evenly, which the peak_lv rows see at
+   fast_hot.
+Run
+   Sweep decks of the cells of commit 5d31073 with an ideal vcas at slow,
+   tt and fast_hot (scratch runs c1, c2, d1 to d3, 2026-12-23).
+
+Bias cell: cascode feed, bleed switch and the bench's stack sweep
+-----------------------------------------------------------------
+
+Symptom
+   Three faults of the first tries at the new vcas generator: the cascode
+   bias current fed from ph_gate alone moved from 23.0 to 25.8 uA over the
+   corners; at slow_cold the zero-supply operating point failed gmin and
+   source stepping and fell back to a transient one; and the bench's DC
+   sweep of the stack gave 338 gmin notes and 43 s a run.
+Cause
+   ph_gate's own current moves from 6 to 10 uA over the corners. The 1 um by
+   0.13 um bleed switch left a node with no DC path while unpowered. The DC
+   sweep solved the unpowered cell at every step.
+Fix
+   The stack is fed from pr_gate with a 2 uA start-up from ph_gate (24.2 to
+   25.0 uA), the bleed switch is 2 um by 0.26 um, and the bench ramps the
+   stack's gate in the transient. The new offset (an sg13_hv PMOS against an
+   sg13_lv NMOS) does not hold at the skewed MOS corners, which the sign-off
+   does not run: the CS drain at 43 mA is 0.291 and 0.388 V at mos_sf and
+   mos_fs against 0.407 and 0.410 V for the old divider.
+Run
+   ``benches/blocks/bias.sp`` at the five corners and the crossings, on the
+   commits recorded in ``doc/attempts/bias_vcas.rst``.

@@ -138,3 +138,130 @@ once, at slow only: P1dB +6.02 dBm (against +3.20 dBm for the cells in CI),
 of the low range, the stability rows and the ampm rows have not been run with
 these cells. The next step is a gate swing
 that stops growing with the driver's supply at the fast corners.
+
+Attempt 4: vcas at what the cascode needs, from an ideal source
+----------------------------------------------------------------
+
+The sweeps of the clean-clone cells (commit 52c9740, extracted core) showed
+three separate causes of the sg13_lv peak. The driver cascode's drain to
+source reaches 1.40 V at tt, because its source can rise only to its gate
+(0.91 vdd_driver) less a threshold while its drain swings to nearly twice
+vdd_driver. The range inverter's pair and the bias's range switch reach
+1.36 V at tt and 1.53 V at fast_hot, because the range pad sits on its bond
+wire while vss bounces by 0.1 V at full drive. Only at fast_hot is the CS
+gate to drain the largest, 1.53 V, with the CS drain floating to 0.93 V while
+the gate falls to -0.68 V. At slow the CS needs its gate at 1.21 V to carry
+43 mA with the 0.26 V of drain that vcas leaves it (stack_dc on the
+extracted core).
+
+So vcas should be the cascode's own Vgs at the 43 mA peak plus a fixed CS
+drain, and not a share of vdd_pa. An ideal source in place of the bias
+cell's divider held vcas at the stack_dc cascode Vgs plus 0.33 V: 1.427 V at
+tt, 1.494 V at slow, 1.475 V at slow_cold, 1.362 V at fast and 1.381 V at
+fast_hot (run set r1, cells otherwise as in CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Gain (dB)
+     - P1dB (dBm)
+     - PAE (%)
+     - sg13_lv peak (V), device
+   * - tt, high
+     - 21.59
+     - 12.51
+     - 21.4
+     - 1.50, driver cascode Vds
+   * - slow, high
+     - 18.86
+     - 10.03
+     - 18.1
+     - 1.33, driver cascode Vds
+   * - fast, high
+     - 22.87
+     - 14.03
+     - 22.1
+     - 1.64, driver cascode Vds
+   * - fast_hot, high
+     - 19.29
+     - 11.35
+     - 15.2
+     - 1.57, driver cascode Vds
+   * - slow, low
+     - 12.89
+     - 4.15
+     - 8.2
+     - 1.30, driver cascode Vds
+   * - fast, low
+     - 16.21
+     - 8.26
+     - 10.5
+     - 1.60, driver cascode Vds
+
+This meets P1dB at slow in both ranges. The CS drain now floats only to
+0.84 V at fast_hot, and its gate to drain falls from 1.53 to 1.40 V, but the
+driver swings harder into the sharper power stage and its cascode takes the
+peak everywhere.
+
+Attempt 5: the driver cascode and the range pin
+-----------------------------------------------
+
+With the ideal vcas of attempt 4, the driver cascode was changed in several
+ways, and the range pin was given a 20 k and 0.5 pF filter to vss inside the
+core with the range inverter on sg13_hv devices (run sets r2 to r5).
+
+- An sg13_hv cascode (80 um, L 0.45 um) on the same gate divider needs 0.99 V
+  of Vgs at 3 mA, so it leaves the driver CS 0.09 V of drain, and the gain
+  collapses to 8.6 dB at tt.
+- The sg13_lv cascode in an isolated p-well (the kit's isolbox) on its own
+  source removes its gate-to-bulk limit, so its gate can follow part of the
+  drain swing through a capacitor Cc beside the 0.22 pF to vss. The fraction
+  trades the cascode's drain to source against the CS's headroom at the
+  current peak, where the gate falls with the drain and pulls the CS into
+  triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Driver cascode gate
+     - slow high P1dB (dBm)
+     - tt high peak (V)
+     - fast_hot high peak (V), device
+     - fast_hot high PAE (%)
+   * - c1
+     - 70 fF, DC 0.91 vdd_driver
+     - 6.97
+     - 1.21
+     - 1.34, range inverter Vds
+     - 14.5
+   * - d1
+     - 70 fF, DC 0.97 vdd_driver
+     - 8.49
+     -
+     - 1.35, CS Vgd
+     - 14.9
+   * - d2
+     - 30 fF, DC 0.97 vdd_driver
+     - 9.70
+     - 1.29
+     - 1.39, CS Vgd
+     - 15.1
+   * - d3
+     - none, DC 0.97 vdd_driver
+     - 10.35
+     -
+     - 1.39, driver cascode Vds
+     - 15.2
+   * - e4
+     - 14 fF, DC 0.97 vdd_driver, 68 um CS
+     - 10.20
+     - 1.32
+     - 1.39, CS Vgd
+     - 15.6
+
+The range filter brings the range pair to 1.28 V at fast_hot, and with the
+inverter on sg13_hv devices the range select drops out of the list. Every
+gate fraction that holds P1dB at slow leaves the CS gate to drain or the
+driver cascode at 1.39 V at fast_hot, so e4 was kept as the best balance.
