@@ -218,12 +218,12 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l176 lab=rep}
 C {lab_pin.sym} 1420 1030 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l178 lab=vss}
 T {cascode density at 43 mA a side, 21 uA/um} 1460 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 850 0 0 {name=Mfol l=0.5u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 850 0 0 {name=Mfol l=0.5u w=100u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 820 0 1 {name=l179 lab=vdd_driver}
 C {lab_pin.sym} 1980 850 0 0 {name=l180 lab=rep}
 C {lab_pin.sym} 2020 880 0 1 {name=l181 lab=level}
 C {lab_pin.sym} 2020 850 0 1 {name=l182 lab=vss}
-T {1.1 uA/um, L 0.5u for low DIBL} 2060 830 0 0 0.25 0.25 {}
+T {0.28 uA/um, L 0.5u for low DIBL: deep weak inversion lifts vcas 45 mV} 2060 830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Msk l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l183 lab=level}
 C {lab_pin.sym} 1980 1000 0 0 {name=l184 lab=iref}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 2580 1000 0 0 {name=l192 lab=level}
 C {lab_pin.sym} 2620 1030 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 2620 1000 0 1 {name=l194 lab=vcas}
 T {sinks the 100 uA: pull-down} 2660 980 0 0 0.25 0.25 {}
-T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is the 0.33 V CS drain.} 1300 1120 0 0 0.25 0.25 {}
+T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is a 0.38 V CS drain, which holds P1dB at slow and PAE at fast_hot.} 1300 1120 0 0 0.25 0.25 {}
 T {That difference stays within 10 mV over temperature and the tt, ss and ff corners, but it pits an hv PMOS against an lv NMOS and moves about 50 mV at mos_sf and mos_fs.} 1300 1145 0 0 0.25 0.25 {}
 T {Mvf's 100 uA settles vcas with its 20 pF of decaps within 0.6 us of the supply ramp. Without iref or vdd_driver, Rg lifts en_gate to vdd_pa, the feeds carry no current and Mpull grounds vcas.} 1300 1170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1550 0 0 {name=Cw_ref_leg model=cparasitic C=5f spiceprefix=X}
