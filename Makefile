@@ -47,7 +47,7 @@ build/model/peakrange_pa_model.osdi: model/peakrange_pa_model.va
 # rated devices of the whole PA, and the .save lines that the sweep decks include
 build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done
 	mkdir -p build/benches
-	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,vss,gnd_ant' \
+	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,vss,gnd_ant,gnd_tx' \
 		--json $@ --save build/benches/rated_save.spice $(TOP) $(NETLISTS)
 
 sim: all

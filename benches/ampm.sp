@@ -46,8 +46,8 @@ Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {vdd_driver}
 Rsource source tx_board 50
 Rload ant_board 0 50
-Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant peakrange_pa
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx peakrange_pa
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 * reference, the linearizer's instances removed
@@ -57,8 +57,8 @@ Iref_ref vdd_driver_board_ref iref_board_ref 50u
 Vrange_ref range_hi_board_ref 0 {vdd_driver}
 Rsource_ref source tx_board_ref 50
 Rload_ref ant_board_ref 0 50
-Xref tx_ref ant_ref vdd_pa_ref vdd_driver_ref iref_ref range_hi_ref gnd_pa_ref gnd_ref gnd_ant_ref peakrange_pa_nolin
-Xpackage_ref tx_ref ant_ref vdd_pa_ref vdd_driver_ref iref_ref range_hi_ref gnd_pa_ref gnd_ref gnd_ant_ref
+Xref tx_ref ant_ref vdd_pa_ref vdd_driver_ref iref_ref range_hi_ref gnd_pa_ref gnd_ref gnd_ant_ref gnd_tx_ref peakrange_pa_nolin
+Xpackage_ref tx_ref ant_ref vdd_pa_ref vdd_driver_ref iref_ref range_hi_ref gnd_pa_ref gnd_ref gnd_ant_ref gnd_tx_ref
 + tx_board_ref ant_board_ref vdd_pa_board_ref vdd_driver_board_ref iref_board_ref range_hi_board_ref package
 
 .save v(envelope) v(source) v(tx_board) v(ant_board) v(vdd_pa_board) v(vdd_driver_board) v(range_hi_board)

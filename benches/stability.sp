@@ -13,10 +13,10 @@ Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
 * the PA, built from its parts so the core's pins are reachable
-Xinput tx in_p in_n vss input_balun
+Xinput tx in_p in_n vss gnd_tx input_balun
 Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 * differential ports, tx and ant on the board

@@ -23,10 +23,10 @@ Rsource tx_board 0 50
 Rload ant_board 0 50
 
 * the PA from its parts, so that a drain is reachable
-Xinput tx in_p in_n vss input_balun
+Xinput tx in_p in_n vss gnd_tx input_balun
 Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 .save v(vdd_pa_board) v(vdd_driver_board) v(kick) i(vpa) i(vdrv)

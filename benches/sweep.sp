@@ -30,8 +30,8 @@ Bsource source 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Rsource source tx_board 50
 Rload ant_board 0 50
 
-Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant peakrange_pa
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx peakrange_pa
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 .save v(envelope) v(source) v(tx_board) v(ant_board) v(vdd_pa_board) v(vdd_driver_board) v(range_hi_board)

@@ -15,8 +15,8 @@ Iref vdd_driver_board iref_board 0
 Rsource tx_board 0 50
 Rload ant_board 0 50
 
-Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant peakrange_pa
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpa tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx peakrange_pa
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 .save v(vdd_pa_board) v(vdd_driver_board)

@@ -35,10 +35,13 @@ XCsec ant gnd_pa cap_cmim w={csec_w} l={csec_w}
 
 * input balun and match, tx to the driver inputs
 * Secondary centre tap on vss, since the driver inputs are AC-coupled inside the driver.
-.subckt input_balun tx in_p in_n vss lprimary=1.92n lsecondary=16.1n khalf=0.9 k=0.85
+* The primary and its match capacitor return on gnd_tx, the pads beside tx. On vss they put
+* the vss bounce in series with the input, and with any tie from gnd_ant to vss or gnd_pa
+* the output current bounces vss enough to make the PA oscillate near 3 GHz.
+.subckt input_balun tx in_p in_n vss gnd_tx lprimary=1.92n lsecondary=16.1n khalf=0.9 k=0.85
 + cpri_w=28.7u csec_w=8.67u
 Lp tx wp {lprimary}
-Rp wp vss {2*3.14159265*2.44e9*lprimary/10}
+Rp wp gnd_tx {2*3.14159265*2.44e9*lprimary/10}
 La in_p wa {lsecondary/(2*(1+khalf))}
 Ra wa vss {2*3.14159265*2.44e9*lsecondary/(2*(1+khalf))/10}
 Lb vss wb {lsecondary/(2*(1+khalf))}
@@ -48,6 +51,6 @@ Kpa Lp La {k*sqrt(2*(1+khalf))/2}
 Kpb Lp Lb {k*sqrt(2*(1+khalf))/2}
 
 * match
-XCpri tx vss cap_cmim w={cpri_w} l={cpri_w}
+XCpri tx gnd_tx cap_cmim w={cpri_w} l={cpri_w}
 XCsec in_p in_n cap_cmim w={csec_w} l={csec_w}
 .ends input_balun

@@ -24,9 +24,9 @@ Bsource source 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Rsource source tx_board 50
 Rload ant_board 0 50
 
-Xinput tx in_p in_n vss input_balun
+Xinput tx in_p in_n vss gnd_tx input_balun
 Xcore in_p in_n vdd_pa vdd_pa vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 .save v(envelope) v(source) v(tx_board) v(xcore.gate_p) v(xcore.gate_n)

@@ -37,7 +37,7 @@ Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
 Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
 Xsupply vdd_pa vdd_driver gnd_pa vss supply_decoupling
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
-Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant
+Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
 
 .save v(envelope) v(source) v(gate_p) v(gate_n) v(ant_board)
