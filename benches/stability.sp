@@ -4,7 +4,7 @@
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/benches/package.spice
 
-.param common=0
+.param common=0 tie_pa=0 tie_vss=0
 
 * supplies, reference and range pin
 Vpa vdd_pa_board 0 {vdd}
@@ -18,6 +18,12 @@ Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakr
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
 Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
+
+* ground ties for the tie cases
+* Substrate, seal ring and ESD diodes will tie gnd_ant to the other grounds. 1 pF gave a
+* lower K than 20 ohm to either ground while the input balun's primary returned on vss.
+Ctie_pa gnd_ant gnd_pa {tie_pa}
+Ctie_vss gnd_ant vss {tie_vss}
 
 * differential ports, tx and ant on the board
 V1 tx_board 0 dc 0 ac 1 portnum 1 z0 50
@@ -51,5 +57,28 @@ alterparam common=1
 reset
 sp lin 991 0.1G 10G
 write stability_cm.raw
+
+* tie cases
+alterparam tie_pa=1p
+reset
+sp lin 991 0.1G 10G
+write stability_tie_pa_cm.raw
+alterparam common=0
+reset
+sp lin 991 0.1G 10G
+write stability_tie_pa_dm.raw
+sp lin 85 2.4G 2.4835G
+write stability_tie_pa_band.raw
+alterparam tie_pa=0
+alterparam tie_vss=1p
+reset
+sp lin 991 0.1G 10G
+write stability_tie_vss_dm.raw
+sp lin 85 2.4G 2.4835G
+write stability_tie_vss_band.raw
+alterparam common=1
+reset
+sp lin 991 0.1G 10G
+write stability_tie_vss_cm.raw
 .endc
 .end

@@ -183,25 +183,43 @@ def two_port(plot, first, second):
     return np.real(plot["frequency"]), s
 
 
-def stability(folder):
-    differential = raw.read(folder / "stability_dm.raw")["SP Analysis"]
-    common = raw.read(folder / "stability_cm.raw")["SP Analysis"]
+def worst_two_ports(folder, case, label):
+    """Least K and largest |delta| of a case's differential and common-mode two-ports."""
     worst_k, worst_delta = [], []
-    for name, plot, ports in (("differential", differential, (1, 2)), ("common-mode", common, (3, 4))):
+    for mode, ports in (("dm", (1, 2)), ("cm", (3, 4))):
+        plot = raw.read(folder / f"stability_{case}{mode}.raw")["SP Analysis"]
         frequency, s = two_port(plot, *ports)
         k, delta = rf.rollett(s, frequency)
         k_min = rf.worst_in_band(frequency, k, 0.1e9, 10e9, min)
         delta_max = rf.worst_in_band(frequency, delta, 0.1e9, 10e9, max)
         at = frequency[int(np.argmin(k))]
-        say(f"{name}: K min {k_min:.3f} at {at / 1e9:.2f} GHz, |delta| max {delta_max:.3f}")
-        emit(f"k_{'dm' if ports == (1, 2) else 'cm'}_min", k_min)
+        name = "differential" if mode == "dm" else "common-mode"
+        say(f"{label}{name}: K min {k_min:.3f} at {at / 1e9:.2f} GHz, |delta| max {delta_max:.3f}")
+        if not case:
+            emit(f"k_{mode}_min", k_min)
         worst_k.append(k_min)
         worst_delta.append(delta_max)
-    emit("k_min", min(worst_k))
-    emit("delta_max", max(worst_delta))
-    band = raw.read(folder / "stability_band.raw")["SP Analysis"]
+    return min(worst_k), max(worst_delta)
+
+
+def band_s11(folder, case):
+    band = raw.read(folder / f"stability_{case}band.raw")["SP Analysis"]
     network = rf.two_port(*two_port(band, 1, 2))
-    emit("s11_max_db", rf.worst_in_band(network.f, network.s_db[:, 0, 0], 2.400e9, 2.4835e9, max))
+    return rf.worst_in_band(network.f, network.s_db[:, 0, 0], 2.400e9, 2.4835e9, max)
+
+
+def stability(folder):
+    k_min, delta_max = worst_two_ports(folder, "", "")
+    emit("k_min", k_min)
+    emit("delta_max", delta_max)
+    emit("s11_max_db", band_s11(folder, ""))
+
+    # 1 pF from gnd_ant to gnd_pa, then to vss
+    ties = [worst_two_ports(folder, f"tie_{ground}_", f"tie to {ground}, ") + (band_s11(folder, f"tie_{ground}_"),)
+            for ground in ("pa", "vss")]
+    emit("k_min_tie", min(tie[0] for tie in ties))
+    emit("delta_max_tie", max(tie[1] for tie in ties))
+    emit("s11_max_db_tie", max(tie[2] for tie in ties))
     return 0
 
 
