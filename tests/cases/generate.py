@@ -50,6 +50,36 @@ def carrier_waveforms(folder):
     write_raw(folder / "carrier_short.raw", ["time", "v(out)"], [time[short], signal[short]])
 
 
+def write_sp_raw(path, frequency, ports, s):
+    """An S-parameter raw file, complex, with s_i_j for the two ports given and S constant."""
+    names = ["frequency"] + [f"s_{row}_{column}" for row in ports for column in ports]
+    header = (
+        "Title: test two-port\nDate: none\nPlotname: SP Analysis\nFlags: complex\n"
+        f"No. Variables: {len(names)}\nNo. Points: {len(frequency)}\nVariables:\n"
+        + "".join(f"\t{index}\t{name}\t{'frequency' if index == 0 else 'notype'}\n" for index, name in enumerate(names))
+        + "Binary:\n"
+    )
+    columns = [np.asarray(frequency, dtype=complex)] + [np.full(len(frequency), s[row][column], dtype=complex)
+                                                        for row in range(2) for column in range(2)]
+    values = np.column_stack(columns)
+    body = np.empty((len(frequency), 2 * len(names)))
+    body[:, 0::2] = values.real
+    body[:, 1::2] = values.imag
+    with open(path, "wb") as handle:
+        handle.write(header.encode("ascii") + body.astype("<f8").tobytes())
+
+
+def stability_raws(folder, s12=0.001, tie_s12=0.05):
+    """The raw files of the stability bench: an amplifier with S21 = 10 whose reverse gain the ties raise."""
+    wide = np.linspace(0.1e9, 10e9, 100)
+    band = np.linspace(2.4e9, 2.4835e9, 5)
+    for case, reverse in (("", s12), ("tie_pa_", tie_s12), ("tie_vss_", s12)):
+        s = [[0.1, reverse], [10.0, 0.5]]
+        write_sp_raw(folder / f"stability_{case}dm.raw", wide, (1, 2), s)
+        write_sp_raw(folder / f"stability_{case}cm.raw", wide, (3, 4), [[0.2, s12], [2.0, 0.3]])
+        write_sp_raw(folder / f"stability_{case}band.raw", band, (1, 2), s)
+
+
 if __name__ == "__main__":
     compressive_curve()
 
