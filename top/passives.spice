@@ -38,6 +38,8 @@ XCsec ant gnd_pa cap_cmim w={csec_w} l={csec_w}
 * The primary and its match capacitor return on gnd_tx, the pads beside tx. On vss they put
 * the vss bounce in series with the input, and with any tie from gnd_ant to vss or gnd_pa
 * the output current bounces vss enough to make the PA oscillate near 3 GHz.
+* Keep the centre tap on vss. On a quiet ground it lets the driver turn vss bounce into a
+* differential input.
 .subckt input_balun tx in_p in_n vss gnd_tx lprimary=1.92n lsecondary=16.1n khalf=0.9 k=0.85
 + cpri_w=28.7u csec_w=8.67u
 Lp tx wp {lprimary}

@@ -236,8 +236,25 @@ be95bcd) keeps its figures.
      - 1.40
      - 1.41
 
-The idle, unbiased and startup benches at tt, high range, give 19.12 mW,
-1.20 / 1.80 V and 0.38 us.
+The idle, unbiased and startup benches at tt, high range, at be95bcd give 19.12 mW,
+1.20 / 1.80 V and 0.38 us. The model bench
+(``signoff sim signoff/peakrange.toml model --corner tt --at range_hi=1`` at
+c1d1b6a) fits again from the new driver run and gives a model gain of
+22.40 dB and a P1dB error of +0.14 dB (22.32 dB and +0.11 dB in the README).
+The ampm bench (``signoff sim signoff/peakrange.toml ampm --corner tt`` at
+c1d1b6a) gives 8.29 degrees and a ratio of 0.505 against the reference's
+16.43 degrees, where ``signoff/pending`` lists 8.95 degrees and 0.568. Both
+rows are still missed.
+
+HD2 improved, which we did not expect. The hd2 bench at tt
+(``signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1`` at
+be95bcd) gives -58.77 dBc in its worst sample (sample 3) against -39.97 dBc
+in ``doc/mismatch.rst``. The run deck of sample 3 with the input balun's
+returns and the tx pad put back on vss gives -39.97 dBc again, with the same
+P1dB to 0.01 dB. HD2 stays near -40 dBc from -25 dBm up in that deck, as the
+common-mode second harmonic of a class-AB stage does, so we think the power
+stage's common-mode current at 4.8 GHz reached the input through the same
+vss return and came out differential.
 
 Other tries
 -----------
