@@ -242,7 +242,7 @@ C {lab_pin.sym} 2580 1000 0 0 {name=l192 lab=level}
 C {lab_pin.sym} 2620 1030 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 2620 1000 0 1 {name=l194 lab=vcas}
 T {sinks the 100 uA: pull-down} 2660 980 0 0 0.25 0.25 {}
-T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is a 0.38 V CS drain, which holds P1dB at slow and PAE at fast_hot.} 1300 1120 0 0 0.25 0.25 {}
+T {vcas = Vgs(Mrep) - Vgs(Mfol) + Vsg(Mout). Mrep gives the cascode's Vgs at the 43 mA peak, and Vsg(Mout) - Vgs(Mfol) is a CS drain of 0.35 to 0.38 V at the 43 mA peak (slow to fast_hot), which holds P1dB at slow and PAE at fast_hot.} 1300 1120 0 0 0.25 0.25 {}
 T {That difference stays within 10 mV over temperature and the tt, ss and ff corners, but it pits an hv PMOS against an lv NMOS and moves about 50 mV at mos_sf and mos_fs.} 1300 1145 0 0 0.25 0.25 {}
 T {Mvf's 100 uA settles vcas with its 20 pF of decaps within 0.6 us of the supply ramp. Without iref or vdd_driver, Rg lifts en_gate to vdd_pa, the feeds carry no current and Mpull grounds vcas.} 1300 1170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 40 1550 0 0 {name=Cw_ref_leg model=cparasitic C=5f spiceprefix=X}
