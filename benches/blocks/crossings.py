@@ -37,6 +37,7 @@ def corner_deck(text, crossing):
         (r"\.lib cornerMOShv\.lib \S+", f".lib cornerMOShv.lib mos_{mos}", False),
         (r"\.lib cornerRES\.lib \S+", f".lib cornerRES.lib res_{passives}", True),
         (r"\.lib cornerCAP\.lib \S+", f".lib cornerCAP.lib cap_{passives}", True),
+        (r"\.lib cornerDIO\.lib \S+", f".lib cornerDIO.lib dio_{mos}", False),
         (r"\.temp \S+", f".temp {temp}", True),
         (r"\.param vdd_pa=\S+", f".param vdd_pa={vdd_pa}", False),
         (r"\.param vdd_driver=\S+", f".param vdd_driver={vdd_driver}", False),
@@ -48,7 +49,7 @@ def corner_deck(text, crossing):
 
     # a corner line the rules do not know would keep its typical value unseen
     for library in re.findall(r"^\.lib\s+(\S+)", text, flags=re.M | re.I):
-        if library.lower() not in {"cornermoslv.lib", "cornermoshv.lib", "cornerres.lib", "cornercap.lib"}:
+        if library.lower() not in {"cornermoslv.lib", "cornermoshv.lib", "cornerres.lib", "cornercap.lib", "cornerdio.lib"}:
             raise ValueError(f"unhandled corner library {library}")
     return text
 

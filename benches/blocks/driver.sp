@@ -4,6 +4,7 @@ driver block testbench: gain, input impedance, compression, device voltages, sta
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd_driver=1.2
 .param range_hi=1
@@ -12,7 +13,7 @@ driver block testbench: gain, input impedance, compression, device voltages, sta
 
 .param lchoke=7.08n rchoke={2*3.14159265*2.44e9*lchoke/10}
 .param amp=0 ramp=0 fc=2.4e9
-.param ibias={range_hi > 0.5 ? 75u : 62.5u}
+.param ibias={range_hi > 0.5 ? 75u : 67u}
 .option method=gear reltol=1e-4
 
 * supply, ramped only in the start-up run
@@ -223,7 +224,7 @@ let ds = win*abs(v(xdut.s_n))
 let m1n = max(max(vecmax(gs), vecmax(gd)), vecmax(ds))
 let gs = win*abs(v(xdut.c_p) - v(xdut.s_p))
 let gd = win*abs(v(xdut.c_p) - v(out_p))
-let gb = win*abs(v(xdut.c_p))
+let gb = win*abs(v(xdut.c_p) - v(xdut.s_p))
 let ds = win*abs(v(out_p) - v(xdut.s_p))
 let m2p_gs = vecmax(gs)
 let m2p_gd = vecmax(gd)
@@ -232,7 +233,7 @@ let m2p_ds = vecmax(ds)
 let m2p = max(max(m2p_gs, m2p_gd), max(m2p_gb, m2p_ds))
 let gs = win*abs(v(xdut.c_n) - v(xdut.s_n))
 let gd = win*abs(v(xdut.c_n) - v(out_n))
-let gb = win*abs(v(xdut.c_n))
+let gb = win*abs(v(xdut.c_n) - v(xdut.s_n))
 let ds = win*abs(v(out_n) - v(xdut.s_n))
 let m2n = max(max(vecmax(gs), vecmax(gd)), max(vecmax(gb), vecmax(ds)))
 let mref = vecmax(win*abs(v(vg)))
