@@ -169,10 +169,10 @@ so its gate can follow the drain above vdd_driver} 1420 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
 C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
-T {14 fF: with Cgd the gate follows a fifth of the drain.
+T {14 fF: with Cgd the gate follows a sixth to a fifth of the drain.
 More splits the stress better but clips the CS at slow} 320 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
 C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
-T {14 fF: with Cgd the gate follows a fifth of the drain.
+T {14 fF: with Cgd the gate follows a sixth to a fifth of the drain.
 More splits the stress better but clips the CS at slow} 1520 -400 0 0 0.3 0.3 {}

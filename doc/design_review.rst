@@ -228,10 +228,19 @@ yet, so no finding on it was possible.
        1 pF to ``vss`` -0.71 (common mode 0.19). ``gnd_ant`` bounces by
        about 0.4 to 0.6 V peak near P1dB at the fast corners.
      - serious
-     - Open. The loop itself (the input balun returning on ``vss`` and the
-       capacitance between ``vss`` and ``gnd_pa``) must be broken, and the
-       ties added as bench cases. Listed in ``signoff/pending``.
-     - Not yet covered; the stability rows see the isolated pad only.
+     - Fixed. The input balun's primary, its match capacitor and a shield
+       under the tx pad return on ``gnd_tx``, two pads beside tx, because on
+       ``vss`` they put the vss bounce in series with the input (loop gain
+       1.63 at 2.94 GHz with 1 pF to ``vss``). The secondary's centre tap
+       stays on ``vss``. The stability bench runs 1 pF from ``gnd_ant`` to
+       ``gnd_pa`` and to ``vss`` as cases (``doc/attempts/ground_tie.rst``).
+       A tie on ``gnd_tx`` itself, together with one on ``gnd_ant``, brings
+       the oscillation back above 0.2 pF or under 300 ohm, so ``gnd_tx``
+       must stay off diffusion with small ESD diodes (the kit's
+       diodevss_2kv is about 33 fF). That limit is an integration
+       requirement in the README and is not a bench case.
+     - Rows ``k_tie`` and ``delta_tie`` of our configuration at every
+       corner and in both ranges.
    * - A2
      - The 110 um PMOS's capacitance step sits on the gate bias, so the
        interstage tuning follows the corner: 2.29 GHz at fast_hot, 2.41 at
@@ -342,3 +351,115 @@ fails ``model_gain_hi`` for the right reason (stage 1 falls from 26.1 to
 4.1 dB, stage 2 stays near 17.5 dB), found that the fit never sees the
 simulation it is judged against, and found that unsettled runs and sweeps that
 do not bracket compression print no figure.
+
+Review of the re-centring
+-------------------------
+
+The re-centred bias (vcas from a replica of the cascode at its peak density),
+the driver cascode in an isolated p-well with part of the drain on its gate,
+the hv range inverter, the range pin filter and the 68 um CS were reviewed
+against the specification by a reviewer who had no part in them. The reviewer
+read the change and the scratch sweeps of the cells, and ran the bias cell at
+14 columns, four power-up orders, the bias with ripple on vdd_pa, the
+driver's operating point and the driver block bench. Stability, start-up,
+idle, AM-PM and the layout were not checked by the reviewer. The sign-off run
+of the changed cells covers those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The cells with the real bias cell (sweep run set r6) missed P1dB at
+       slow (9.64 dBm), PAE at fast_hot (13.8 %) and the low range's
+       sg13_lv peak at fast_hot (1.326 V). Attempt 5 had kept its driver
+       on sweeps with an ideal vcas.
+     - serious
+     - The real-bias sweeps are attempt 6 of ``doc/attempts/corners.rst``.
+       The vcas follower was widened so that the CS drain at 43 mA is 0.35
+       to 0.38 V, and the cells were rerun in the whole sign-off.
+     - p1db_hi, pae_hi, peak_lv rows at every corner
+   * - R2
+     - The ideal vcas of attempts 4 and 5 was 40 to 48 mV too high at fast
+       and fast_hot, since stack_dc measured the cascode Vgs with its
+       source lifted by the old vcas (1.591 V).
+     - serious
+     - Recorded in attempt 6. The final cells are judged on the bias
+       cell's own vcas only.
+     - The sign-off sweeps
+   * - R3
+     - The driver block bench stopped with "unknown subckt isolbox", since
+       it loaded no diode corner, and ``make crossings`` refused a fifth
+       corner library.
+     - serious
+     - Fixed. The bench loads ``cornerDIO.lib`` and the crossings map it
+       to dio_ss and dio_ff. The driver bench runs at all five columns.
+     - ``make crossings``
+   * - R4
+     - The driver bench took the cascode's gate to bulk against ground and
+       drove the low range at 62.5 uA.
+     - moderate
+     - Fixed. Gate to bulk is read against the cascode's source, and the
+       low range takes 67 uA. The p-well's reverse bias is not printed.
+     - ``make crossings``
+   * - R5
+     - The bias bench loads the driver CS at 0.38 V and the power-stage CS
+       at 64 um, while the cells run the driver CS at 0.33 to 0.68 V and the
+       core at 68 um, so its driver current (2.95 to 3.13 mA) reads low at
+       fast.
+     - moderate
+     - Open. The whole-PA idle bench measures the real currents, and pq
+       is met.
+     - pq rows at tt
+   * - R6
+     - The first sweep level of r6 drew 26.5 mW at tt, so quiescent power
+       looked over its limit.
+     - serious, to confirm
+     - Not a fault. The idle bench gives 20.51 mW in the high range and
+       13.60 mW in the low range. The sweep's first level carries drive.
+     - pq_hi, pq_lo
+   * - R7
+     - vcas sags under drive, because the pull-up Mvf keeps only 0.12 to
+       0.13 V at the 1.62 V columns and vdd_pa carries 85 mV at P1dB.
+       At slow vcas falls from 1.497 V at idle to 1.487 V at P1dB.
+     - moderate
+     - Open. The sag is inside the whole-PA sweeps, whose figures include
+       it. A filtered feed for Mvf is the next step.
+     - The sweep rows at slow
+   * - R8
+     - Mbsw, an sg13_lv PMOS, holds the range level across its gate and
+       drain: 1.287 V in the PA at fast.
+     - minor
+     - Open. Within its rating in every sweep. An sg13_hv device is the
+       fix.
+     - peak_lv rows
+   * - R9
+     - ``ps_core.sp``, ``power_stage.sp``, ``gate_cv.sp``, ``range_select.sp``
+       and ``stack_dc.sp`` still set vcas to 0.45 vdd_pa + 0.7 V (1.429 V
+       at slow, 1.591 V at fast; the cell gives 1.534 V at slow and 1.395 V at fast_hot).
+       ``range_select.sp`` still reads its inverter against the sg13_lv
+       rating and drives the range pin without the filter.
+     - moderate
+     - Open. The iside row's condition is pessimistic at slow, where the
+       cell's vcas is higher. Listed under ``crossings`` in
+       ``signoff/pending``.
+     - ``make crossings``
+   * - R10
+     - The driver note said the gate follows a fifth of the drain; the
+       reviewer measured 0.16 at slow to 0.19 at fast.
+     - minor
+     - Fixed in the note.
+     -
+   * - R11
+     - vg_driver is now fed from vdd_pa, a new common-mode path to the
+       driver gates.
+     - minor
+     - Checked. The stability runs of the sign-off, common-mode two-port
+       included, give K of 1.17 or more.
+     - k and delta rows
+
