@@ -388,3 +388,37 @@ Fix
 Run
    ``benches/blocks/bias.sp`` at the five corners and the crossings, on the
    commits recorded in ``doc/attempts/bias_vcas.rst``.
+
+Oscillation with gnd_ant tied to the other grounds
+--------------------------------------------------
+
+Symptom
+   With a 1 pF or 20 ohm tie from gnd_ant to gnd_pa or vss, the differential
+   K fell to -0.80 at 2.85 GHz (tt, high range, extracted core), with S11 and
+   S22 above 0 dB near 3 GHz.
+Cause
+   The input balun's primary, its match capacitor and the tx pad's
+   capacitance returned on vss, which the tied output current bounced, so the
+   bounce sat in series with the input.
+Fix
+   Those three return on gnd_tx, two pads beside tx, and K stays above 1 with
+   every tie.
+Run
+   ``signoff sim signoff/peakrange.toml stability --corner tt --at range_hi=1``
+   on the commit that added gnd_tx, and the edited decks of
+   ``doc/attempts/ground_tie.rst``.
+
+Model fit refused at fast_hot after the re-centring
+---------------------------------------------------
+
+Symptom
+   The model bench gave no figure at fast_hot: the stage fit's phase residual
+   was 1.09 deg rms against its 1.0 deg limit, so model_p1db and
+   model_gain_hi had no value there and the choke fault could catch nothing.
+Cause
+   Not analysed yet. The re-centred power stage's AM-PM at fast_hot is not
+   followed by the model's phase form within its limit.
+Fix
+   Open.
+Run
+   ``signoff run signoff/peakrange.toml -j 8`` on branch a1 at 2cff021.

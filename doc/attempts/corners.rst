@@ -158,7 +158,7 @@ So vcas should be the cascode's own Vgs at the 43 mA peak plus a fixed CS
 drain, and not a share of vdd_pa. An ideal source in place of the bias
 cell's divider held vcas at the stack_dc cascode Vgs plus 0.33 V: 1.427 V at
 tt, 1.494 V at slow, 1.475 V at slow_cold, 1.362 V at fast and 1.381 V at
-fast_hot (run set r1, cells otherwise as in CI).
+fast_hot (run set r1, cells otherwise as in CI, power-stage core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ Attempt 5: the driver cascode and the range pin
 
 With the ideal vcas of attempt 4, the driver cascode was changed in several
 ways, and the range pin was given a 20 k and 0.5 pF filter to vss inside the
-core with the range inverter on sg13_hv devices (run sets r2 to r5).
+core with the range inverter on sg13_hv devices (run sets r2 to r5, power-stage core extracted).
 
 - An sg13_hv cascode (80 um, L 0.45 um) on the same gate divider needs 0.99 V
   of Vgs at 3 mA, so it leaves the driver CS 0.09 V of drain, and the gain
@@ -265,3 +265,61 @@ The range filter brings the range pair to 1.28 V at fast_hot, and with the
 inverter on sg13_hv devices the range select drops out of the list. Every
 gate fraction that holds P1dB at slow leaves the CS gate to drain or the
 driver cascode at 1.39 V at fast_hot, so e4 was kept as the best balance.
+
+Attempt 6: the bias cell's own vcas
+-----------------------------------
+
+The cells of attempt 5 (e4) were run with the bias cell's vcas in place of
+the ideal source (run set r6, power-stage core extracted, 68 um CS). The ideal
+vcas of attempts 4 and 5 had been 40 to 48 mV too high at fast and fast_hot,
+because stack_dc measured the cascode's Vgs with its source lifted by the old
+vcas. Then the follower of the vcas generator was widened (run sets r7 to r9,
+slow and fast_hot, high range unless marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - slow P1dB (dBm)
+     - fast_hot PAE (%)
+     - fast_hot sg13_lv peak (V)
+   * - r6
+     - bias cell as drawn, follower 25 um
+     - 9.64 (low range 4.06)
+     - 13.8
+     - 1.30 (low range 1.33)
+   * - v1
+     - follower 60 um
+     - 9.92
+     - 14.9
+     - 1.41
+   * - v3
+     - follower 60 um, no drain-to-gate capacitor in the driver
+     - 10.24
+     -
+     -
+   * - w2
+     - follower 60 um, 6 fF drain to gate
+     - 10.10
+     - 14.9
+     - 1.33
+   * - x1
+     - follower 60 um, driver feed 12 % lower
+     - 10.01 (low range 4.43)
+     - 15.0
+     - 1.40
+   * - w1
+     - follower 100 um (kept)
+     - 10.05
+     - 15.4
+     - 1.43 (low range 1.38)
+
+At fast_hot vcas trades PAE against the CS gate to drain. A lower vcas keeps
+the off-phase CS drain low but makes the stage compress earlier, so P1dB and
+PAE fall. No setting of vcas alone meets pae_hi and both peak_lv rows at
+fast_hot. w1 was kept, since it meets the P1dB rows and pae_hi. The whole
+sign-off run of the kept cells (branch a1 at 2cff021, one run with -j 8, not
+from a clean clone) gives peak_lv_hi 1.44 V and peak_lv_lo 1.38 V at
+fast_hot, both in the CS gate to drain. So the peak_lv rows have three
+recorded attempts of their own in each range: attempts 4 to 6 here.
