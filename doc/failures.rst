@@ -416,9 +416,16 @@ Symptom
    was 1.09 deg rms against its 1.0 deg limit, so model_p1db and
    model_gain_hi had no value there and the choke fault could catch nothing.
 Cause
-   Not analysed yet. The re-centred power stage's AM-PM at fast_hot is not
-   followed by the model's phase form within its limit.
+   The stage that failed was the driver, not the power stage. Relative to its
+   smallest level, the driver's phase over the seven levels at fast_hot reads
+   0, 3.19, 2.16, 1.58, 2.55, 4.14 and 5.87 deg: it rises, dips and rises
+   again. The form c1 w + c2 w^2 has one turning point in w, so it can't
+   follow that, and its best fit missed by 1.09 deg rms.
 Fix
-   Open.
+   A cubic term c3 w^3 in each stage's phase (parameters c3_1 and c3_2 in the
+   Verilog-A model and in ``peakrange.behaviour``). Refitted from the same raw
+   files, the driver fits to 0.040 deg rms and the power stage to 0.003 deg
+   rms. The fit's limits are unchanged. A test case fits a stage whose phase
+   rises, dips and rises again.
 Run
    ``signoff run signoff/peakrange.toml -j 8`` on branch a1 at 2cff021.

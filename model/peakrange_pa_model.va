@@ -30,9 +30,11 @@ module peakrange_pa_model(tx, ant, vdd_pa, vdd_driver, ref);
     parameter real theta0 = 0;
     parameter real c1_1 = 0;
     parameter real c2_1 = 0;
+    parameter real c3_1 = 0;
     parameter real xp1 = 0.1 from (0:inf);
     parameter real c1_2 = 0;
     parameter real c2_2 = 0;
+    parameter real c3_2 = 0;
     parameter real xp2 = 0.5 from (0:inf);
 
     // supply currents
@@ -61,13 +63,13 @@ module peakrange_pa_model(tx, ant, vdd_pa, vdd_driver, ref);
         end
     endfunction
 
-    // phase shift in degrees, from the squared input amplitude
+    // phase shift in degrees, from the squared input amplitude: a cubic in w
     analog function real stage_phase;
-        input x2, c1, c2, xp;
-        real x2, c1, c2, xp, w;
+        input x2, c1, c2, c3, xp;
+        real x2, c1, c2, c3, xp, w;
         begin
             w = x2 / (x2 + xp * xp);
-            stage_phase = c1 * w + c2 * w * w;
+            stage_phase = w * (c1 + w * (c2 + w * c3));
         end
     endfunction
 
@@ -89,7 +91,7 @@ module peakrange_pa_model(tx, ant, vdd_pa, vdd_driver, ref);
         gain2 = stage_gain(ag2, g2, e2, knee2, vsat2, p2);
 
         // phase
-        phi = (theta0 + stage_phase(a2, c1_1, c2_1, xp1) + stage_phase(ag2, c1_2, c2_2, xp2)) * `M_PI / 180;
+        phi = (theta0 + stage_phase(a2, c1_1, c2_1, c3_1, xp1) + stage_phase(ag2, c1_2, c2_2, c3_2, xp2)) * `M_PI / 180;
 
         // output, Thevenin source behind rout
         emf = gain1 * gain2 * (v * cos(phi) + q * sin(phi));

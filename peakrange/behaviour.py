@@ -20,8 +20,8 @@ PARAMETERS = [
     ("f0", 2.4e9), ("rin", 50.0), ("rout", 50.0),
     ("g1", 4.0), ("e1", 1.1), ("knee1", 0.05), ("vsat1", 1.5), ("p1", 2.0),
     ("g2", 4.0), ("e2", 1.1), ("knee2", 0.2), ("vsat2", 3.0), ("p2", 2.0),
-    ("theta0", 0.0), ("c1_1", 0.0), ("c2_1", 0.0), ("xp1", 0.1),
-    ("c1_2", 0.0), ("c2_2", 0.0), ("xp2", 0.5),
+    ("theta0", 0.0), ("c1_1", 0.0), ("c2_1", 0.0), ("c3_1", 0.0), ("xp1", 0.1),
+    ("c1_2", 0.0), ("c2_2", 0.0), ("c3_2", 0.0), ("xp2", 0.5),
     ("ipa0", 0.0), ("ipa1", 0.0), ("ipa2", 0.0), ("ipak", 1e-3),
     ("idrv0", 0.0), ("idrv1", 0.0), ("idrv2", 0.0), ("idrvk", 1e-3),
 ]
@@ -51,11 +51,11 @@ def stage_gain(x, g, e, knee, vsat, p):
     return g * (1 + e * u) / (1 + u) / (1 + (g * g * x2 / vsat ** 2) ** p) ** (1 / (2 * p))
 
 
-def stage_phase(x, c1, c2, xp):
-    """Phase shift of one stage in degrees at input amplitude x."""
+def stage_phase(x, c1, c2, c3, xp):
+    """Phase shift of one stage in degrees at input amplitude x: a cubic in w, which runs from 0 to 1."""
     x2 = np.square(np.asarray(x, dtype=float))
     w = x2 / (x2 + xp ** 2)
-    return c1 * w + c2 * w * w
+    return w * (c1 + w * (c2 + w * c3))
 
 
 def transfer(a, params):
@@ -65,8 +65,8 @@ def transfer(a, params):
     gain1 = stage_gain(envelope, p["g1"], p["e1"], p["knee1"], p["vsat1"], p["p1"])
     gate = envelope * gain1
     gain2 = stage_gain(gate, p["g2"], p["e2"], p["knee2"], p["vsat2"], p["p2"])
-    phase = (p["theta0"] + stage_phase(envelope, p["c1_1"], p["c2_1"], p["xp1"])
-             + stage_phase(gate, p["c1_2"], p["c2_2"], p["xp2"]))
+    phase = (p["theta0"] + stage_phase(envelope, p["c1_1"], p["c2_1"], p["c3_1"], p["xp1"])
+             + stage_phase(gate, p["c1_2"], p["c2_2"], p["c3_2"], p["xp2"]))
     return gain1 * gain2, phase, envelope, gate
 
 
@@ -190,15 +190,16 @@ def fit_stage(x, y, phase_deg):
     g, e, knee, vsat, p = (np.exp(gain_fit.x[0]), gain_fit.x[1], np.exp(gain_fit.x[2]),
                            np.exp(gain_fit.x[3]), np.exp(gain_fit.x[4]))
 
-    # phase: c1, c2, log xp
+    # phase: c1, c2, c3, log xp. The cubic term lets a stage's phase rise, dip and
+    # rise again over the levels (the driver's does at fast_hot).
     def phase_residual(theta):
-        c1, c2, xp = theta[0], theta[1], np.exp(theta[2])
-        return stage_phase(x, c1, c2, xp) - stage_phase(x[0], c1, c2, xp) - phase
+        c1, c2, c3, xp = theta[0], theta[1], theta[2], np.exp(theta[3])
+        return stage_phase(x, c1, c2, c3, xp) - stage_phase(x[0], c1, c2, c3, xp) - phase
 
-    lower = [-720.0, -720.0, np.log(x[0])]
-    upper = [720.0, 720.0, np.log(x[-1] * 3)]
-    starts = [[0.0, 0.0, np.log(xp)] for xp in np.geomspace(x[0], x[-1] * 3, 6)]
-    phase_fit = _best(phase_residual, starts, lower, upper, edges=(2,), tolerance=BOUND_RMS_DEG)
+    lower = [-720.0, -720.0, -720.0, np.log(x[0])]
+    upper = [720.0, 720.0, 720.0, np.log(x[-1] * 3)]
+    starts = [[0.0, 0.0, 0.0, np.log(xp)] for xp in np.geomspace(x[0], x[-1] * 3, 8)]
+    phase_fit = _best(phase_residual, starts, lower, upper, edges=(3,), tolerance=BOUND_RMS_DEG)
 
     gain_rms = float(np.sqrt(np.mean(gain_fit.fun ** 2)))
     phase_rms = float(np.sqrt(np.mean(phase_fit.fun ** 2)))
@@ -207,7 +208,8 @@ def fit_stage(x, y, phase_deg):
                        f"over {GAIN_RMS_DB} dB or {PHASE_RMS_DEG} deg")
 
     return {"g": float(g), "e": float(e), "knee": float(knee), "vsat": float(vsat), "p": float(p),
-            "c1": float(phase_fit.x[0]), "c2": float(phase_fit.x[1]), "xp": float(np.exp(phase_fit.x[2])),
+            "c1": float(phase_fit.x[0]), "c2": float(phase_fit.x[1]), "c3": float(phase_fit.x[2]),
+            "xp": float(np.exp(phase_fit.x[3])),
             "gain_rms_db": gain_rms, "phase_rms_deg": phase_rms}
 
 

@@ -196,7 +196,7 @@ def fit(driver, stage):
         fitted = behaviour.fit_stage(run["x"], run[output], run["phase_deg"])
         for key in ("g", "e", "knee", "vsat", "p"):
             parameters[f"{key}{index}"] = fitted[key]
-        for key in ("c1", "c2"):
+        for key in ("c1", "c2", "c3"):
             parameters[f"{key}_{index}"] = fitted[key]
         parameters[f"xp{index}"] = fitted["xp"]
         residuals[name] = f"gain {fitted['gain_rms_db']:.3f} dB rms, phase {fitted['phase_rms_deg']:.3f} deg rms"

@@ -9,8 +9,10 @@ from peakrange import behaviour, model_sweep, rf
 
 ROOT = CASES.parent.parent
 OSDI = ROOT / "build" / "model" / "peakrange_pa_model.osdi"
-STAGE_A = {"g": 5.0, "e": 1.2, "knee": 0.3, "vsat": 3.0, "p": 2.0, "c1": 8.0, "c2": -3.0, "xp": 0.8}
-STAGE_B = {"g": 3.0, "e": 1.05, "knee": 0.05, "vsat": 1.2, "p": 3.5, "c1": -4.0, "c2": 6.0, "xp": 0.2}
+STAGE_A = {"g": 5.0, "e": 1.2, "knee": 0.3, "vsat": 3.0, "p": 2.0, "c1": 8.0, "c2": -3.0, "c3": 0.0, "xp": 0.8}
+STAGE_B = {"g": 3.0, "e": 1.05, "knee": 0.05, "vsat": 1.2, "p": 3.5, "c1": -4.0, "c2": 6.0, "c3": 0.0, "xp": 0.2}
+# a driver-like phase that rises, dips and rises again over the levels
+STAGE_C = {"g": 11.0, "e": 1.1, "knee": 0.1, "vsat": 2.5, "p": 1.5, "c1": 40.0, "c2": -110.0, "c3": 80.0, "xp": 0.1}
 
 
 def case():
@@ -24,17 +26,17 @@ def stage_levels(truth, count=10):
     gain_db = 20 * np.log10(behaviour.stage_gain(probe, **gain))
     compressed = probe[np.argmax(gain_db < gain_db[0] - 1)]
     x = compressed * 10 ** (np.linspace(-20, 5, count) / 20)
-    return x, x * behaviour.stage_gain(x, **gain), behaviour.stage_phase(x, truth["c1"], truth["c2"], truth["xp"])
+    return x, x * behaviour.stage_gain(x, **gain), behaviour.stage_phase(x, truth["c1"], truth["c2"], truth["c3"], truth["xp"])
 
 
 # stage fit
 
-@pytest.mark.parametrize("truth", [STAGE_A, STAGE_B])
+@pytest.mark.parametrize("truth", [STAGE_A, STAGE_B, STAGE_C])
 def test_fit_recovers_stage(truth):
     x, y, phase = stage_levels(truth)
     fit = behaviour.fit_stage(x, y, phase + 25.0)
     for key, value in truth.items():
-        assert fit[key] == pytest.approx(value, rel=0.01), key
+        assert fit[key] == pytest.approx(value, rel=0.01, abs=0.01), key
     assert fit["gain_rms_db"] < 1e-3
     assert fit["phase_rms_deg"] < 1e-2
 

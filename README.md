@@ -17,8 +17,26 @@ The range pin turns off half of the power-stage segments.
                                                  ▲               ▲     ▲
                                             linearizer        vcas  vcas_sw ◄─ range_select ◄─ range_hi
                                             (PMOS caps)         ▲
- iref ─► bias ─► vg_driver, vg_pa, vcas (tracks vdd_pa and the hv threshold), vlin
+ iref ─► bias ─► vg_driver, vg_pa, vcas (hv cascode replica), vlin
 ```
+
+The bias cell sets vcas from a replica of one power-stage cascode at its
+43 mA peak density, less a follower's Vgs and plus an output device's Vsg.
+The CS drain under each cascode then sits near 0.35 V at slow and 0.38 V at
+fast_hot, which keeps the stack out of its knee at 85 C on 1.62 V without
+lifting the off-phase drain at 1.98 V. The driver's current comes from a
+cascoded finger of the reference mirror through an sg13_hv PMOS mirror on
+vdd_pa, about 3 mA a side in the high range, and a small PMOS switch adds an
+8 uA bleed in the low range. The driver's sg13_lv cascode sits in its own
+isolated p-well tied to its source, so that its drain-to-bulk swing stays
+within the rated pair. Its gate is held at 0.97 vdd_driver through a long
+rhigh resistor, with 14 fF from drain to gate. The range pin passes a 20 kohm
+and 0.5 pF filter to vss before the sg13_hv inverter, so a bond-wire bounce on
+the pin can't flip the range. The input balun's primary, its match
+capacitor and the tx pad's shield return on their own ground pins, gnd_tx.
+With the primary on vss, a tie between gnd_ant and the other grounds (the
+substrate, the seal ring, the ESD diodes) closed a loop from the output back
+to the input and made the PA oscillate (`doc/attempts/ground_tie.rst`).
 
 The power-stage core (`ps_core`: the eight segments with their straps) is
 drawn in Magic and is simulated from its extraction in every whole-PA bench.
@@ -46,7 +64,7 @@ Two stages follow, each a Rapp curve with a small-signal expansion term:
 The first stage maps the tx amplitude to the power-stage gate amplitude (the
 input balun, the driver and the interstage), the second the gate amplitude to
 the output EMF behind rout (the power stage and the output balun). Each stage
-adds a phase c1 w + c2 w^2 with w = x^2/(x^2 + xp^2), so AM-PM follows the
+adds a phase c1 w + c2 w^2 + c3 w^3 with w = x^2/(x^2 + xp^2), so AM-PM follows the
 input amplitude. The input is rin to ground. Each supply current is
 i0 + i1 x^2/sqrt(x^2 + k^2) + i2 x^2, flat at idle below the knee k (x is the
 gate amplitude for vdd_pa and the tx amplitude for vdd_driver), so PAE follows
@@ -106,13 +124,18 @@ The model is fitted and checked within limits that a user must keep:
 | range_hi | control | At vdd_driver the high range, at 0 V the low range; an open pin is pulled low |
 | gnd_pa | ground | Power-stage sources, three pads |
 | gnd_ant | ground | Return of the output balun's secondary, one pad beside ant |
-| vss | ground | Driver, bias, range select and input balun, two pads |
+| vss | ground | Driver, bias and range select, two pads |
+| gnd_tx | ground | Return of the input balun's primary and of the tx pad, two pads |
 
 The driver-side ground is called `vss` because ngspice reads a node named
 `gnd` as its ground node at every level of the hierarchy, which would bypass
 the pads' bond wires. The output balun's secondary has its own ground pad
 because its current, returned on `gnd_pa`, reached the input through the
 ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
+gnd_tx must stay apart from the other grounds on the chip. With gnd_ant
+tied to vss by 1 pF, K stays above 1 only while gnd_tx reaches vss through
+less than 0.2 pF or more than 300 ohm, so its ESD path should be a small diode
+pair and its pad shield metal over field oxide (`doc/attempts/ground_tie.rst`).
 
 
 ## Results
