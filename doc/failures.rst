@@ -426,6 +426,11 @@ Fix
    Verilog-A model and in ``peakrange.behaviour``). Refitted from the same raw
    files, the driver fits to 0.040 deg rms and the power stage to 0.003 deg
    rms. The fit's limits are unchanged. A test case fits a stage whose phase
-   rises, dips and rises again.
+   rises, dips and rises again. The model bench rerun alone at fast_hot then
+   gives a model P1dB of +11.73 dBm against the transistors' +11.67 dBm
+   (error +0.06 dB) and a model gain of 19.37 dB.
 Run
-   ``signoff run signoff/peakrange.toml -j 8`` on branch a1 at 2cff021.
+   ``signoff run signoff/peakrange.toml -j 8`` on branch a1 at 2cff021 showed
+   it. The fix was checked by ``python -m peakrange.model refit`` on that
+   run's fast_hot folder and by the model bench run at fast_hot on 0cb1582
+   with that run's header and netlists.
