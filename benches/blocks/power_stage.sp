@@ -7,11 +7,11 @@
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd_pa=1.8
+.param vdd_driver=1.2
 
 * operating point
 .param range_hi=1 lin=1 amp=0
 .param vlin=0.7
-.param vcas={0.45*vdd_pa+0.7}
 .param freq=2.4e9
 
 * interstage choke, Q = 10, and output tuning, Q = 20
@@ -22,12 +22,16 @@
 .include power_stage.spice
 .include ps_core.spice
 .include linearizer.spice
+.include bias.spice
+.include range_select.spice
 
-* bias, vg_pa from the replica
-Iref 0 vg_pa 50u
-XMref vg_pa vg_pa 0 0 sg13_lv_nmos w=3.65u l=0.26u ng=1 m=1
-Vcas vcas 0 {vcas}
-Vcassw vcas_sw 0 {vcas*range_hi}
+* bias cell and range switch, on their own supplies so that i(vdd) stays the stage's
+Vbias_pa bias_pa 0 {vdd_pa}
+Vbias_driver bias_driver 0 {vdd_driver}
+Vrange range_pin 0 {range_hi*vdd_driver}
+Iref bias_driver iref 50u
+xbias iref bias_driver bias_pa range_pin vg_driver vg_pa vcas bias_vlin 0 bias
+xrange range_pin vcas vcas_sw bias_driver bias_pa 0 range_select
 Vlin vlin 0 {vlin}
 Vdd vdd 0 {vdd_pa}
 
@@ -63,7 +67,7 @@ xps in_p in_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw 0 power_stage
 xlin gate_p gate_n vlin linearizer
 .endif
 
-.save v(sp) v(sn) v(in_p) v(in_n) v(gate_p) v(gate_n) v(drain_p) v(drain_n) v(vcas) v(vcas_sw) v(vlin) i(vdd)
+.save v(sp) v(sn) v(in_p) v(in_n) v(gate_p) v(gate_n) v(drain_p) v(drain_n) v(vcas) v(vcas_sw) v(vlin) v(vg_pa) i(vdd)
 .save v(xps.xcore.mid_p1) v(xps.xcore.mid_p2) v(xps.xcore.mid_p3) v(xps.xcore.mid_p4)
 .save v(xps.xcore.mid_n1) v(xps.xcore.mid_n2) v(xps.xcore.mid_n3) v(xps.xcore.mid_n4)
 .save v(xps.xcore.cs_gate_p1) v(xps.xcore.cs_gate_p2) v(xps.xcore.cs_gate_p3) v(xps.xcore.cs_gate_p4)
@@ -110,8 +114,12 @@ alterparam amp = 0
 reset
 tran 10p 10n 0 20p
 meas tran iq avg i(vdd) from=5n to=10n
+meas tran vcas_dc avg v(vcas) from=5n to=10n
+meas tran vg_pa_dc avg v(vg_pa) from=5n to=10n
 let iq_ma = -iq*1e3
 echo "iq_hi_ma = $&iq_ma"
+echo "vcas_v = $&vcas_dc"
+echo "vg_pa_v = $&vg_pa_dc"
 alterparam range_hi = 0
 reset
 tran 10p 10n 0 20p

@@ -10,20 +10,28 @@ range_select block testbench: range switching, open pin and driver-off state
 .param vdd_driver=1.2
 
 .include range_select.spice
+.include bias.spice
 
-.param vcas_nominal={0.45*vdd_pa+0.7}
 .option method=gear reltol=1e-4
 
 * supplies, vdd_driver and the bias drop out at 11 us
 vpa vdd_pa 0 dc {vdd_pa}
 vdrv vdd_driver 0 dc {vdd_driver} pwl(0 {vdd_driver} 11u {vdd_driver} 11.1u 0)
 
-* bias divider, 10 k Thevenin with its decap
-vbias bias 0 dc {vcas_nominal} pwl(0 {vcas_nominal} 11u {vcas_nominal} 11.1u 0)
-rbias bias vcas 10k
-cbias vcas 0 10p
+* vcas from the bias cell, on its own supplies so that the currents below stay the switch's
+* Its vdd_driver and reference drop out with the switch's at 11 us. Its range pin sits on its
+* vdd_driver, so the driver bleed does not follow the steps below.
+vbias_pa bias_pa 0 dc {vdd_pa}
+vbias_driver bias_driver 0 dc {vdd_driver} pwl(0 {vdd_driver} 11u {vdd_driver} 11.1u 0)
+iref bias_driver iref dc 50u pwl(0 50u 11u 50u 11.1u 0)
+xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 bias
 
-* four cascode gates and the power-stage decap
+* four cascode gates and the power-stage decap on vcas
+cgate_vcas vcas 0 2p
+rdec_vcas vcas dec_vcas 10
+cdec_vcas dec_vcas 0 10p
+
+* four cascode gates and the power-stage decap on vcas_sw
 cgate vcas_sw 0 2p
 rdec vcas_sw dec 10
 cdec dec 0 10p
@@ -39,7 +47,7 @@ srng rel range_hi ctl 0 release
 
 xdut range_hi vcas vcas_sw vdd_driver vdd_pa 0 range_select
 
-.save v(vcas) v(vcas_sw) v(range_hi) v(bias) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv) i(vrng)
+.save v(vcas) v(vcas_sw) v(range_hi) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv) i(vrng)
 .save v(xdut.range_lo) v(xdut.switch_gate)
 
 .control
@@ -58,7 +66,7 @@ meas tran sw_open avg sw from=10.8u to=11u
 meas tran sw_off avg sw from=13.8u to=14u
 meas tran vc_low avg vc from=1.8u to=2u
 meas tran vc_high avg vc from=4.8u to=5u
-meas tran vc_source avg v(bias) from=4.8u to=5u
+meas tran vc_off avg vc from=13.8u to=14u
 meas tran rng_open avg v(range_hi) from=10.8u to=11u
 echo "vcas_sw_low_v = $&sw_low"
 echo "vcas_sw_high_v = $&sw_high"
@@ -66,14 +74,14 @@ echo "vcas_sw_low_again_v = $&sw_low2"
 echo "vcas_sw_open_pin_v = $&sw_open"
 echo "vcas_sw_driver_off_v = $&sw_off"
 echo "range_hi_open_pin_v = $&rng_open"
+echo "vcas_high_v = $&vc_high"
+echo "vcas_driver_off_v = $&vc_off"
 
-* switch drop and the load on the bias divider
+* switch drop and the load on the bias cell
 let drop_sw = vc_high - sw_high
-let drop_hi = vc_source - vc_high
-let drop_lo = vc_source - vc_low
+let drop_hi = vc_low - vc_high
 echo "vcas_minus_vcas_sw_high_v = $&drop_sw"
-echo "vcas_dc_drop_high_v = $&drop_hi"
-echo "vcas_dc_drop_low_v = $&drop_lo"
+echo "vcas_drop_low_to_high_v = $&drop_hi"
 
 * switching times to 1 %, from the range_hi edge
 let up = (time gt 2u) and (time lt 5u)
