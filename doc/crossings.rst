@@ -78,137 +78,27 @@ A cell that did not give a clean number reads ``FAIL``, with the reason:
 The run row gives the state of ngspice, the count of error lines and the run
 time. Each run's log is ``ngspice.log`` beside its deck.
 
-Note that only the bias bench uses the bias cell. The other benches take
-their bias from ideal sources: ``power_stage`` sets vcas to
-0.45 vdd_pa + 0.7 V, vlin to 0.7 V and the choke's DC to 1.2 V whatever the
-column, ``stack_dc`` and ``range_select`` use the same vcas formula, and the
-driver bench mirrors its own 75 uA (62.5 uA in the low range) from a 1 um
-diode. A shift of the bias cell therefore reaches the other blocks only when
-the columns are read together, as done below.
+The bias reaches the blocks through the bias cell itself. ``power_stage``,
+``stack_dc`` and ``range_select`` instantiate ``bias`` from
+``build/cells/bias.spice`` with a 50 uA reference on supplies of its own, so
+vcas follows the column instead of 0.45 vdd_pa + 0.7 V. ``power_stage`` also
+takes vg_pa from the cell and carries vcas to vcas_sw through
+``range_select``, as the core does. Its vlin stays at an ideal 0.7 V and the
+choke's DC at 1.2 V whatever the column, and the driver bench still mirrors
+its own 75 uA (67 uA in the low range) from a 1 um diode. ``ps_core.sp`` and
+``gate_cv.sp`` take vcas from the bias cell in the same way but are not part
+of this run. ``ps_core.sp`` is the bench of ``signoff/ps_core.toml``.
 
 Results
 -------
 
 Every figure in this document comes from one run of ``make crossings`` on
-commit 596ee06, started 2026-12-22 19:41, which took 8 min 48 s of wall time
-(16 min 19 s of CPU) with two runs at once. Every run ended normally. The
-power-stage runs took about 3 minutes each and the others under 20 s.
+commit 88950ee, started 2026-12-23 15:33, which took 25.9 min of wall time
+(46 min of CPU) with two runs at once. Every run ended normally and without
+an error line. The power-stage runs took 7.9 to 9.3 minutes each and the others
+under 30 s.
 
-What holds at every column:
-
-- ``stack_dc``: at the drain trough and 43 mA a side the CS drain stays at
-  0.284 V or more (0.284 V at slow_cold, 0.389 V at fast_hot_low), above the
-  0.25 V that the headroom budget keeps. The cascode Vgs is 1.03 to 1.16 V
-  and its Vds 0.38 V or more.
-- ``range_select``: vcas_sw follows vcas to within 1 uV in the high range,
-  is clamped to within 17 nV of ground in the low range, with the range pin
-  left open (the pin reads 1.3 mV or less) and with vdd_driver off. It
-  switches on in 0.92 to 0.95 us and off in 0.12 to 0.15 us. Every sg13_lv
-  pair stays at its supply (1.204 V at the edges) and the sg13_hv pairs under
-  1.81 V.
-- ``bias``: every output settles within 0.77 us (slow_cold, high range), the
-  power-stage CS current stays at 0.86 to 0.89 mA a device, and both unbiased
-  states hold vcas under 43 uV with every rated pair at or under its rating.
-- ``driver``: the start-up settles in 0.20 us or less, the ring-down after
-  the 1 mA kick is under 0.6 uV after 80 ns, the output tank stays at 2.388
-  to 2.409 GHz with a loaded Q of 3.7 to 4.0, S12 is -27.8 dB or lower, and
-  the largest sg13_lv pair at 0.55 V a side is 1.254 V (ss_bcs).
-- ``power_stage``: the high range compresses at 14.16 dBm or more into the
-  80 ohm drain load where it compresses within the sweep, well above the
-  about 12.6 dBm that the drains deliver at the PA's P1dB target. The low
-  range gives 9.5 dBm or more at the top drive level. Quiescent current is
-  7.1 to 8.3 mA in the high range and half that in the low range.
-
-Where a block misses
---------------------
-
-Each case gives the figure, what the block must do and what the run gave.
-
-#. **Driver, slow_cold: compressed at the swing it must deliver.** At the
-   PA's P1dB the driver must swing 0.55 V peak a side into the power-stage
-   gates. Its own 1 dB point (``p1db_out_side_v``) is 0.457 V a side at
-   slow_cold (0.711 V at tt), and from the bench's level lines its gain at
-   1.1 V differential is down 1.47 dB (0.54 dB at tt). At fast_hot_low the
-   1 dB point is 0.553 V, so the swing is reached only at 0.99 dB of
-   compression. ss_bcs gives 0.79 dB and ff_wcs 0.39 dB. Small-signal gain
-   (``gain_pin_db``) falls from 17.8 dB to 15.68 dB at slow_cold.
-#. **Bias, slow_cold and ss_bcs: driver current under its range.** The
-   driver must keep 3.0 mA a side in the high range and no less than 2.5 mA
-   in the low range. ``high.driver_cs_ma`` is 2.344 mA at slow_cold and
-   2.682 mA at ss_bcs (3.015 mA at tt). ``low.driver_cs_ma`` is 2.046 mA at
-   slow_cold and 2.324 mA at ss_bcs (2.557 mA at tt). The driver bench's own
-   ideal mirror gives 2.67 mA at slow_cold, so with the bias cell the driver
-   of case 1 runs about 12% lower still. At the fast columns the high range
-   rises to 3.277 mA (fast_hot_low) and 3.408 mA (ff_wcs).
-#. **Bias, fast_hot_low: vcas too low.** vcas must sit near
-   0.45 vdd_pa + 0.7 V, which is 1.429 V at 1.62 V. ``high.vcas_v`` is
-   1.296 V, 133 mV low. The intended offset tracks the cascode threshold, but
-   ``stack_dc`` shows the cascode's Vgs at 43 mA falling only 57 mV from tt
-   (1.097 V to 1.040 V), so the bias overshoots by about 76 mV. With the
-   bias cell's vcas the CS drain at the 43 mA peak would be about
-   1.296 - 1.040 = 0.256 V instead of the 0.389 V that ``stack_dc`` gives with
-   the ideal vcas, which uses up the 0.25 V of the headroom budget. The other
-   columns track more closely: slow_cold +86 mV against +48 mV of cascode
-   Vgs, ss_bcs +70 mV against +65 mV, ff_wcs -82 mV against -65 mV. The
-   likely cause is that the replica stack of two sg13_hv diodes runs at a low
-   current density, where the threshold moves more with temperature than in
-   the cascode at 43 mA.
-#. **Power stage, every column: sg13_lv pairs over 1.32 V at compression.**
-   At the block's 1 dB point the CS gate to drain (``cs_vgd_max_hi``)
-   reaches 1.369 V at slow_cold, 1.651 V at fast_hot_low and 1.497 V at
-   ss_bcs. At tt and ff_wcs the high range did not compress within the sweep
-   and the figure at the top drive level is 1.647 V and 1.745 V. The
-   linearizer's gate to bulk (``lin_vgb_max_hi``) reaches 1.446 to 1.563 V
-   in every column but slow_cold (1.258 V). The low range, read at the top
-   drive level, gives 1.50 to 1.70 V. The tt column misses too, so this is
-   the open peak_lv rows seen in the block, not a new crossing case. Note
-   that the block's 1 dB point lies 1.5 dB or more above the drain power at
-   the PA's P1dB target, so the bench stresses the devices harder than the
-   whole PA does.
-#. **Power stage, ff_wcs and fast_hot_low: interstage off tune.** The choke
-   must resonate with the power-stage input at 2.4 GHz. ``in_tank_ghz`` is
-   2.306 GHz at ff_wcs and 2.332 GHz at fast_hot_low (2.390 GHz at tt,
-   2.440 GHz at ss_bcs). As an estimate for a single tank of loaded Q 4, not
-   a simulation, the ff_wcs shift costs about 0.4 dB at 2.400 GHz and about
-   1.0 dB at 2.4835 GHz against tt.
-
-Bench faults
-------------
-
-These stop a figure from being measured and are not faults of the blocks.
-
-- ``power_stage`` gives no AM-PM in any column, tt included. The bench
-  builds its phase vector with ``compose phv values $phases``, and ngspice
-  reads a list whose later entries are negative as one subtraction, so
-  ``phv`` is a scalar and every AM-PM step fails (121 to 133 error lines a
-  run). ``ampm_deg_hi``, ``ampm_deg_nolin`` and ``ampm_deg_lo`` keep their
-  starting value of 0 and ``ampm_ratio`` is empty. ``gain_ss_db_*`` and
-  ``amp_1db_*`` sit in the same marked window but do not use the phases, and
-  their numbers are right.
-- ``power_stage`` drives up to 2.0 V peak from the source, which does not
-  reach 1 dB of compression in the high range at tt and ff_wcs, nor in the
-  low range at any column. The gain first expands, by up to 1.85 dB in the
-  high range and 2.56 dB in the low range (ff_wcs), as a class-AB stage
-  does. In those runs ``amp_1db_*`` reads 2 and the ``p1db_*``, ``drain_*``,
-  ``idd_1db_*``, ``cs_*``, ``lin_*`` and ``peak_*`` figures are taken at the
-  top drive level, not at compression.
-
-Second run
-----------
-
-The run was repeated with ``make crossings`` on commit 76783d8 with local
-changes (started 2026-12-22 22:09, 14.2 min of wall time), after the
-linearizer went to 110 um a side, the choke to 3.28 nH a half, the power
-stage became a SPICE level around ``ps_core``, and the AM-PM phases in
-``power_stage`` were stored 360 degrees up so that ``compose`` reads them.
-Its table is written to ``build/crossings/table.rst`` and is not copied here.
-The driver, bias, range select and stack figures are unchanged from the
-table below, since those cells did not change.
-
-The power-stage bench now runs without errors. It keeps its own choke
-(6.70 nH a side), which was not retuned for the larger linearizer, so its
-input tank sits at 2.05 to 2.31 GHz. At that tuning it gives, in the high
-range:
+The bias cell gives the same vcas in every bench that uses it:
 
 .. list-table::
    :header-rows: 1
@@ -219,41 +109,114 @@ range:
      - fast_hot_low
      - ss_bcs
      - ff_wcs
-   * - AM-PM with the linearizer (deg)
-     - 7.97
-     - 13.93
-     - 16.11
-     - 9.85
-     - 8.20
-   * - AM-PM without it (deg)
-     - 21.39
-     - 21.96
-     - 19.48
-     - 20.35
-     - 22.53
-   * - ratio
-     - 0.373
-     - 0.634
-     - 0.827
-     - 0.484
-     - 0.364
-   * - largest sg13_lv pair (V)
-     - 1.335
-     - 1.304
-     - 1.255
-     - 1.408
-     - 1.289
+   * - vcas (V)
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378
+   * - 0.45 vdd_pa + 0.7 V, the old bench value (V)
+     - 1.510
+     - 1.429
+     - 1.429
+     - 1.510
+     - 1.510
+   * - CS drain at 43 mA, ``stack_dc`` (V)
+     - 0.381
+     - 0.362
+     - 0.353
+     - 0.389
+     - 0.371
 
-In the low range the largest sg13_lv pair reaches 1.451 V at slow_cold and
-1.448 V at ss_bcs. The drive still stops at 2.0 V peak, so the low range never
-reaches 1 dB of compression, nor the high range at fast_hot_low and ff_wcs,
-and those figures are read at the top level. The misses listed above stand
-and are on the pending list.
+The bias bench reads vcas 2 to 3 mV lower than the others, under the load
+of its 750 k leak.
+
+What holds at every column:
+
+- ``stack_dc``: at the drain trough and 43 mA a side the CS drain stays at
+  0.353 V or more, above the 0.25 V that the headroom budget keeps. The
+  cascode Vgs is 1.01 to 1.17 V and its Vds 0.41 V or more.
+- ``range_select``: vcas_sw follows the bias cell's vcas exactly in the high
+  range, and is clamped to within 12 nV of ground in the low range, with the
+  range pin left open (the pin reads 1.3 mV or less) and with vdd_driver and
+  the reference off. The bias cell then pulls vcas to 0.6 mV or less. The
+  switch settles to 1 percent in 0.23 to 0.26 us on and 0.12 to 0.16 us off.
+  Every sg13_lv pair stays at its supply once settled (1.262 V at the edges,
+  ss_bcs) and the sg13_hv pairs under 1.81 V.
+- ``bias``: the driver current is 2.945 to 3.088 mA in the high range and
+  2.638 to 2.731 mA in the low range, every output settles within 0.64 us,
+  the power is 590 uW at tt, and both unbiased states hold vcas under 44 uV
+  with every rated pair at or under its rating.
+- ``driver``: the start-up settles in 0.20 us or less, the ring-down after
+  the 1 mA kick is under 0.5 uV after 80 ns, the output tank sits at 2.358 to
+  2.387 GHz with a loaded Q of 3.5 to 3.8, S12 is -27.7 dB or lower, and the
+  largest sg13_lv pair is 1.127 V (slow_cold).
+- ``power_stage``: quiescent current is 6.6 to 6.9 mA in the high range and
+  half that in the low range. The output tank sits at 2.43 to 2.49 GHz and
+  the high range gives 12.5 dBm (fast_hot_low) to 14.9 dBm into the 80 ohm
+  drain load at the top drive level.
+
+Where a block misses
+--------------------
+
+Each case gives the figure, what the block must do and what the run gave.
+
+#. **Driver, slow_cold: compressed at the swing it must deliver.** At the
+   PA's P1dB the driver must swing 0.55 V peak a side into the power-stage
+   gates. Its own 1 dB point (``p1db_out_side_v``) is 0.496 V a side at
+   slow_cold (0.765 V at tt, 0.588 V at fast_hot_low). This is the miss
+   already on the pending list, and this bench takes no bias from the bias
+   cell, so the new vcas does not touch it.
+#. **Power stage, slow_cold and ss_bcs: sg13_lv pairs over 1.32 V at the top
+   drive level.** The largest sg13_lv pair (``peak_lv_v_hi``) is the CS gate
+   to source, 1.381 V at slow_cold and 1.384 V at ss_bcs in the high range,
+   and in the low range (``peak_lv_v_lo``) 1.395 V and 1.391 V, where the
+   gate to drain of the off segments 3 and 4 is about as large. The other
+   columns stay at 1.277 V or less. Both columns have the slow devices, whose
+   vg_pa from the bias cell is 0.51 to 0.53 V against 0.46 V at tt, so the
+   gate rides higher on the same drive. The figures are read at the top drive
+   level (2.0 V peak at the source), not at compression, so the bench
+   stresses the devices harder than the whole PA does.
+#. **Power stage, fast_hot_low and ff_wcs: interstage off tune and low
+   gain.** The choke must resonate with the power-stage input at 2.4 GHz.
+   ``in_tank_ghz`` is 2.006 GHz at fast_hot_low and 2.046 GHz at ff_wcs
+   (2.229 GHz at tt). The small-signal gain with the linearizer
+   (``gain_ss_db_hi``) falls to 6.75 dB at fast_hot_low and 9.10 dB at ff_wcs
+   against 11.0 dB at tt, and in the low range to 0.36 dB at fast_hot_low.
+   Without the linearizer the high range keeps 10.3 dB there. Two things in
+   the bench add to this. Its choke (6.70 nH a side) was not retuned for the
+   110 um linearizer, and its vlin stays at 0.7 V while vg_pa from the bias
+   cell falls to 0.381 V. The linearizer's gate then sits 0.32 V under its
+   source and bulk at fast_hot_low, where the bias cell's own vlin
+   (0.606 V) would keep the 0.22 V of tt. The AM-PM ratio there is 0.884
+   (0.184 at tt).
+
+No cell was changed for this run. For case 1 we would raise the driver's
+current or its width at slow_cold. Case 2 is to be read again at the drive
+the PA needs, and case 3 once the bench takes vlin from the bias cell and its
+choke is retuned.
+
+Bench faults
+------------
+
+These stop a figure from being measured and are not faults of the blocks.
+
+- ``power_stage`` drives up to 2.0 V peak from the source, which reaches
+  1 dB of compression in no column in the high range, nor in the low range,
+  and only at slow_cold without the linearizer. Those 14 cells read
+  ``FAIL (flag set)`` in the table. In those runs ``amp_1db_*`` reads 2 and
+  the ``p1db_*``, ``drain_*``, ``idd_1db_*``, ``cs_*``, ``lin_*`` and
+  ``peak_*`` figures are taken at the top drive level, not at compression.
+- ``power_stage`` prints ``in_node_pf`` as a whole vector over the ac sweep,
+  in quotes, so the script does not collect it and it is missing from the
+  table.
+- ``range_select`` still reads its range inverter against the sg13_lv rating
+  and drives the range pin without the core's 20 k and 0.5 pF filter.
 
 Table
 -----
 
-Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8 min wall with 2 runs at once.
+Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.9 min wall with 2 runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -267,431 +230,452 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - ff_wcs
    * - driver
      - ``run``
-     - ok, 17 s
-     - ok, 17 s
-     - ok, 16 s
-     - ok, 16 s
-     - ok, 17 s
+     - ok, 27 s
+     - ok, 26 s
+     - ok, 26 s
+     - ok, 24 s
+     - ok, 23 s
    * - driver
      - ``gain_pin_db``
-     - 17.8
-     - 15.68
-     - 16.21
-     - 16.79
-     - 18.7
+     - 18.05
+     - 17.16
+     - 16.62
+     - 17.23
+     - 18.78
    * - driver
      - ``gain_src_db``
-     - 16.22
-     - 14.46
-     - 14.72
-     - 15.21
-     - 17.11
+     - 16.42
+     - 15.76
+     - 15.05
+     - 15.57
+     - 17.17
    * - driver
      - ``gain_pin_deg``
-     - -184.1
-     - -186.9
-     - -182.3
-     - -181.8
-     - -186.2
+     - -192.2
+     - -194.1
+     - -190.9
+     - -188.9
+     - -195.4
    * - driver
      - ``gain_peak_hz``
-     - 2.425e+09
+     - 2.4e+09
+     - 2.39e+09
+     - 2.41e+09
      - 2.415e+09
-     - 2.435e+09
-     - 2.44e+09
-     - 2.415e+09
+     - 2.385e+09
    * - driver
      - ``zin_diff_re_ohm``
-     - 416.1
-     - 516.5
-     - 423.9
-     - 410.1
-     - 421.4
+     - 429.8
+     - 494.2
+     - 436.4
+     - 414.8
+     - 443.9
    * - driver
      - ``zin_diff_im_ohm``
-     - -196.7
-     - -286.4
-     - -228.2
+     - -158.8
      - -205.1
-     - -190.5
+     - -183.7
+     - -167.6
+     - -151.8
    * - driver
      - ``tank_f0_hz``
-     - 2.398e+09
-     - 2.388e+09
-     - 2.406e+09
-     - 2.409e+09
-     - 2.389e+09
+     - 2.372e+09
+     - 2.365e+09
+     - 2.378e+09
+     - 2.387e+09
+     - 2.358e+09
    * - driver
      - ``tank_peak_ohm``
-     - 409.7
-     - 405.2
-     - 387.6
-     - 396.5
-     - 421
+     - 392.1
+     - 398.2
+     - 370.8
+     - 382.6
+     - 400.4
    * - driver
      - ``tank_loaded_q``
-     - 3.875
-     - 3.829
-     - 3.662
-     - 3.745
-     - 3.988
+     - 3.751
+     - 3.803
+     - 3.548
+     - 3.649
+     - 3.844
    * - driver
      - ``c_out_node_f``
-     - 6.156e-13
-     - 6.208e-13
-     - 6.115e-13
-     - 6.102e-13
-     - 6.207e-13
+     - 6.295e-13
+     - 6.333e-13
+     - 6.262e-13
+     - 6.214e-13
+     - 6.373e-13
    * - driver
      - ``s12_db_2g40``
-     - -28.58
-     - -29.3
-     - -27.87
-     - -27.79
-     - -29.3
+     - -28.53
+     - -29.24
+     - -27.82
+     - -27.75
+     - -29.24
    * - driver
      - ``s12_db_worst_band``
-     - -28.55
-     - -29.28
-     - -27.85
-     - -27.77
-     - -29.28
+     - -28.51
+     - -29.22
+     - -27.79
+     - -27.73
+     - -29.22
    * - driver
      - ``p1db_out_diff_v``
-     - 1.421
-     - 0.9136
-     - 1.107
-     - 1.219
-     - 1.561
+     - 1.531
+     - 0.9919
+     - 1.177
+     - 1.38
+     - 1.589
    * - driver
      - ``p1db_out_side_v``
-     - 0.7107
-     - 0.4568
-     - 0.5533
-     - 0.6096
-     - 0.7806
+     - 0.7654
+     - 0.496
+     - 0.5884
+     - 0.6899
+     - 0.7943
    * - driver
      - ``swing_level_amp_v``
-     - 0.09
-     - 0.1215
-     - 0.1118
-     - 0.1034
-     - 0.08008
+     - 0.08678
+     - 0.1021
+     - 0.1061
+     - 0.09687
+     - 0.07912
    * - driver
      - ``out_p_above_vdd_v``
-     - 0.5191
-     - 0.524
-     - 0.5192
-     - 0.5192
-     - 0.5187
+     - 0.5166
+     - 0.5194
+     - 0.5162
+     - 0.5158
+     - 0.5156
    * - driver
      - ``out_p_below_vdd_v``
-     - 0.5848
-     - 0.5764
-     - 0.5827
-     - 0.5824
-     - 0.5869
+     - 0.5882
+     - 0.581
+     - 0.5852
+     - 0.5855
+     - 0.5893
    * - driver
      - ``peak_m1_p_v``
-     - 0.8394
-     - 0.942
-     - 0.7794
-     - 0.908
-     - 0.7714
+     - 0.8371
+     - 0.9241
+     - 0.7748
+     - 0.9027
+     - 0.7711
    * - driver
      - ``peak_m1_n_v``
-     - 0.8395
-     - 0.942
-     - 0.7794
-     - 0.908
-     - 0.7715
+     - 0.8371
+     - 0.9242
+     - 0.7748
+     - 0.9027
+     - 0.7712
    * - driver
      - ``peak_m2_p_v``
-     - 1.219
-     - 1.245
-     - 1.102
-     - 1.254
-     - 1.18
+     - 1.074
+     - 1.127
+     - 0.9755
+     - 1.12
+     - 1.027
    * - driver
      - ``peak_m2_n_v``
-     - 1.219
-     - 1.245
-     - 1.102
-     - 1.254
-     - 1.18
+     - 1.074
+     - 1.127
+     - 0.9755
+     - 1.12
+     - 1.027
    * - driver
      - ``peak_m2_p_gs_v``
-     - 0.743
-     - 0.7732
-     - 0.6628
-     - 0.7843
-     - 0.6985
+     - 0.728
+     - 0.7766
+     - 0.6529
+     - 0.7745
+     - 0.6795
    * - driver
      - ``peak_m2_p_gd_v``
-     - 0.5801
-     - 0.5749
-     - 0.5575
-     - 0.5738
-     - 0.5847
+     - 0.4679
+     - 0.4666
+     - 0.4615
+     - 0.4664
+     - 0.4698
    * - driver
      - ``peak_m2_p_gb_v``
-     - 1.14
-     - 1.03
-     - 1.043
-     - 1.147
-     - 1.134
+     - 0.728
+     - 0.7766
+     - 0.6529
+     - 0.7745
+     - 0.6795
    * - driver
      - ``peak_m2_p_ds_v``
-     - 1.219
-     - 1.245
-     - 1.102
-     - 1.254
-     - 1.18
+     - 1.074
+     - 1.127
+     - 0.9755
+     - 1.12
+     - 1.027
    * - driver
      - ``peak_mref_v``
      - 0.7675
      - 0.839
      - 0.6895
-     - 0.8257
+     - 0.8256
      - 0.7072
    * - driver
      - ``peak_lv_v``
-     - 1.219
-     - 1.245
-     - 1.102
-     - 1.254
-     - 1.18
+     - 1.074
+     - 1.127
+     - 0.9755
+     - 1.12
+     - 1.027
    * - driver
      - ``iq_side_p_a``
-     - 0.003042
-     - 0.00267
-     - 0.00303
-     - 0.002941
-     - 0.003174
+     - 0.003218
+     - 0.002902
+     - 0.003208
+     - 0.003108
+     - 0.003355
    * - driver
      - ``iq_side_n_a``
-     - 0.003042
-     - 0.00267
-     - 0.00303
-     - 0.002941
-     - 0.003174
+     - 0.003218
+     - 0.002902
+     - 0.003208
+     - 0.003108
+     - 0.003355
    * - driver
      - ``idd_total_a``
-     - 0.006159
-     - 0.005415
-     - 0.006134
-     - 0.005957
-     - 0.006424
+     - 0.006511
+     - 0.00588
+     - 0.006491
+     - 0.006292
+     - 0.006786
    * - driver
      - ``vcas_p_v``
-     - 1.06
-     - 0.9544
-     - 0.9508
-     - 1.061
-     - 1.058
+     - 1.14
+     - 1.031
+     - 1.015
+     - 1.137
+     - 1.142
    * - driver
      - ``settle_idd_s``
-     - 1.833e-07
-     - 1.91e-07
-     - 1.671e-07
-     - 1.705e-07
-     - 1.98e-07
+     - 1.839e-07
+     - 1.942e-07
+     - 1.678e-07
+     - 1.711e-07
+     - 1.986e-07
    * - driver
      - ``settle_vcas_s``
-     - 1.024e-07
-     - 1.027e-07
-     - 1.012e-07
-     - 1.012e-07
-     - 1.041e-07
+     - 1.03e-07
+     - 1.038e-07
+     - 1.015e-07
+     - 1.015e-07
+     - 1.05e-07
    * - driver
      - ``kick_dev_0n5_2n_v``
-     - 0.07138
-     - 0.07105
-     - 0.06804
-     - 0.06926
-     - 0.07308
+     - 0.06922
+     - 0.07015
+     - 0.06603
+     - 0.06765
+     - 0.07046
    * - driver
      - ``kick_dev_5n_7n_v``
-     - 1.359e-05
-     - 1.387e-05
-     - 7.828e-06
-     - 9.634e-06
-     - 1.966e-05
+     - 1.058e-05
+     - 1.294e-05
+     - 6.844e-06
+     - 7.738e-06
+     - 1.341e-05
    * - driver
      - ``kick_dev_20n_22n_v``
-     - 7.856e-07
-     - 1.3e-06
-     - 6.35e-07
-     - 7.142e-07
-     - 8.211e-07
+     - 8.234e-07
+     - 8.085e-07
+     - 1.327e-06
+     - 5.987e-07
+     - 1.153e-06
    * - driver
      - ``kick_dev_80n_100n_v``
-     - 1.632e-07
-     - 5.619e-07
-     - 2.007e-07
-     - 1.457e-07
-     - 1.797e-07
+     - 1.874e-07
+     - 1.04e-07
+     - 4.514e-07
+     - 3.271e-07
+     - 1.484e-07
    * - power_stage
      - ``run``
-     - ok, 128 errors, 181 s
-     - ok, 121 errors, 188 s
-     - ok, 133 errors, 174 s
-     - ok, 133 errors, 178 s
-     - ok, 128 errors, 173 s
+     - ok, 471 s
+     - ok, 480 s
+     - ok, 539 s
+     - ok, 521 s
+     - ok, 555 s
    * - power_stage
      - ``in_tank_ghz``
-     - 2.39
-     - 2.36
-     - 2.332
-     - 2.44
-     - 2.306
+     - 2.229
+     - 2.224
+     - 2.006
+     - 2.285
+     - 2.046
    * - power_stage
      - ``out_tank_ghz``
-     - 2.409
-     - 2.386
-     - 2.41
-     - 2.437
-     - 2.38
+     - 2.464
+     - 2.426
+     - 2.494
+     - 2.475
+     - 2.476
    * - power_stage
      - ``drain_pf``
-     - 0.8913
-     - 0.9106
-     - 0.8909
-     - 0.868
-     - 0.9154
+     - 0.853
+     - 0.8801
+     - 0.8345
+     - 0.8443
+     - 0.8471
    * - power_stage
      - ``iq_hi_ma``
-     - 7.862
-     - 7.117
-     - 8.141
-     - 7.461
-     - 8.271
+     - 6.769
+     - 6.573
+     - 6.892
+     - 6.699
+     - 6.832
+   * - power_stage
+     - ``vcas_v``
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378
+   * - power_stage
+     - ``vg_pa_v``
+     - 0.4585
+     - 0.5311
+     - 0.3811
+     - 0.5112
+     - 0.4072
    * - power_stage
      - ``iq_lo_ma``
-     - 3.931
-     - 3.559
-     - 4.07
-     - 3.731
-     - 4.136
+     - 3.385
+     - 3.286
+     - 3.446
+     - 3.349
+     - 3.416
    * - power_stage
      - ``p1db_not_reached_hi``
      - FAIL (flag set)
-     - no
-     - no
-     - no
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
      - FAIL (flag set)
    * - power_stage
      - ``gain_ss_db_hi``
-     - FAIL (after error, 12.68)
-     - FAIL (after error, 12.95)
-     - FAIL (after error, 11.32)
-     - FAIL (after error, 12.11)
-     - FAIL (after error, 13.02)
+     - 11
+     - 11.83
+     - 6.745
+     - 11.12
+     - 9.095
    * - power_stage
      - ``amp_1db_hi``
-     - FAIL (after error, 2)
-     - FAIL (after error, 1.632)
-     - FAIL (after error, 1.969)
-     - FAIL (after error, 1.965)
-     - FAIL (after error, 2)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
    * - power_stage
      - ``ampm_deg_hi``
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
+     - 4.336
+     - 14.79
+     - 19.19
+     - 10.33
+     - 12.56
    * - power_stage
      - ``p1db_mw_hi``
-     - 38.17
-     - 26.12
-     - 26.08
-     - 31.21
-     - 41.8
+     - 28.2
+     - 30.86
+     - 17.61
+     - 30.09
+     - 24.81
    * - power_stage
      - ``p1db_dbm_hi``
-     - 15.82
-     - 14.17
-     - 14.16
-     - 14.94
-     - 16.21
+     - 14.5
+     - 14.89
+     - 12.46
+     - 14.78
+     - 13.95
    * - power_stage
      - ``drain_vpk_hi``
-     - 1.236
-     - 1.022
-     - 1.021
-     - 1.117
-     - 1.293
+     - 1.062
+     - 1.111
+     - 0.8392
+     - 1.097
+     - 0.9962
    * - power_stage
      - ``idd_1db_ma_hi``
-     - 52.09
-     - 42.88
-     - 43.98
-     - 46.92
-     - 55.35
+     - 41.68
+     - 45.04
+     - 33.44
+     - 43.73
+     - 38.59
    * - power_stage
      - ``drain_eff_pct_hi``
-     - 40.71
-     - 37.6
-     - 36.6
-     - 36.96
-     - 41.96
+     - 37.58
+     - 42.29
+     - 32.49
+     - 38.22
+     - 35.71
    * - power_stage
      - ``cs_vds_min_hi``
-     - 0.2
-     - 0.1497
-     - 0.2324
-     - 0.1821
-     - 0.2305
+     - 0.1872
+     - 0.155
+     - 0.2205
+     - 0.1858
+     - 0.1923
    * - power_stage
      - ``cs_vgd_max_hi``
-     - 1.647
+     - 1.173
+     - 1.203
+     - 1.17
      - 1.217
-     - 1.651
-     - 1.497
-     - 1.745
+     - 1.114
    * - power_stage
      - ``lin_vgb_max_hi``
-     - 1.529
-     - 1.258
-     - 1.532
-     - 1.446
-     - 1.563
+     - 1.12
+     - 1.113
+     - 1.119
+     - 1.149
+     - 1.081
    * - power_stage
      - ``peak_lv_v_hi``
-     - 1.647
-     - 1.369
-     - 1.651
-     - 1.497
-     - 1.745
+     - 1.27
+     - 1.381
+     - 1.17
+     - 1.384
+     - 1.147
    * - power_stage
      - ``peak_hv_v_hi``
-     - 2.049
-     - 1.839
-     - 1.688
-     - 2.008
-     - 2.042
+     - 1.971
+     - 1.862
+     - 1.608
+     - 1.982
+     - 1.939
+   * - power_stage
+     - ``p1db_not_reached_nolin``
+     - FAIL (flag set)
+     - no
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
    * - power_stage
      - ``gain_ss_db_nolin``
-     - FAIL (after error, 12.66)
-     - FAIL (after error, 13.02)
-     - FAIL (after error, 11.41)
-     - FAIL (after error, 11.99)
-     - FAIL (after error, 13.28)
+     - 11.66
+     - 12.59
+     - 10.27
+     - 11.29
+     - 12.03
    * - power_stage
      - ``amp_1db_nolin``
-     - FAIL (after error, 1.975)
-     - FAIL (after error, 1.493)
-     - FAIL (after error, 1.812)
-     - FAIL (after error, 1.814)
-     - FAIL (after error, 1.954)
+     - 2
+     - 1.922
+     - 2
+     - 2
+     - 2
    * - power_stage
      - ``ampm_deg_nolin``
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
+     - 23.58
+     - 25.11
+     - 21.71
+     - 22.87
+     - 24.33
    * - power_stage
      - ``p1db_not_reached_lo``
      - FAIL (flag set)
@@ -701,116 +685,116 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - FAIL (flag set)
    * - power_stage
      - ``gain_ss_db_lo``
-     - FAIL (after error, 6.405)
-     - FAIL (after error, 6.675)
-     - FAIL (after error, 4.984)
-     - FAIL (after error, 5.962)
-     - FAIL (after error, 6.58)
+     - 4.571
+     - 5.41
+     - 0.3635
+     - 4.782
+     - 2.636
    * - power_stage
      - ``amp_1db_lo``
-     - FAIL (after error, 2)
-     - FAIL (after error, 2)
-     - FAIL (after error, 2)
-     - FAIL (after error, 2)
-     - FAIL (after error, 2)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
    * - power_stage
      - ``ampm_deg_lo``
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
-     - FAIL (after error, 0)
+     - 6.865
+     - 17.22
+     - 22.39
+     - 12.48
+     - 16.04
    * - power_stage
      - ``p1db_mw_lo``
-     - 13
-     - 9.934
-     - 8.873
-     - 9.886
-     - 15.76
+     - 8.735
+     - 10.71
+     - 5.208
+     - 9.457
+     - 7.464
    * - power_stage
      - ``p1db_dbm_lo``
-     - 11.14
-     - 9.971
-     - 9.48
-     - 9.95
-     - 11.98
+     - 9.412
+     - 10.3
+     - 7.166
+     - 9.758
+     - 8.729
    * - power_stage
      - ``drain_vpk_lo``
-     - 0.7212
-     - 0.6304
-     - 0.5957
-     - 0.6289
-     - 0.794
+     - 0.5911
+     - 0.6546
+     - 0.4564
+     - 0.615
+     - 0.5464
    * - power_stage
      - ``idd_1db_ma_lo``
-     - 28.51
-     - 25.52
-     - 23.94
-     - 25.29
-     - 30.98
+     - 22.3
+     - 24.96
+     - 17.49
+     - 23.49
+     - 20.45
    * - power_stage
      - ``drain_eff_pct_lo``
-     - 25.34
-     - 24.03
-     - 22.87
-     - 21.72
-     - 28.26
+     - 21.76
+     - 26.49
+     - 18.38
+     - 22.37
+     - 20.27
    * - power_stage
      - ``cs_vds_min_lo``
-     - 0.2354
-     - 0.159
-     - 0.2628
-     - 0.212
-     - 0.2663
+     - 0.2251
+     - 0.1911
+     - 0.2531
+     - 0.2232
+     - 0.2317
    * - power_stage
      - ``cs_vgd_max_lo``
-     - 1.592
-     - 1.547
-     - 1.623
-     - 1.496
-     - 1.696
+     - 1.273
+     - 1.391
+     - 1.135
+     - 1.387
+     - 1.146
    * - power_stage
      - ``lin_vgb_max_lo``
-     - 1.508
-     - 1.474
-     - 1.533
-     - 1.447
-     - 1.546
+     - 1.11
+     - 1.108
+     - 1.109
+     - 1.139
+     - 1.071
    * - power_stage
      - ``peak_lv_v_lo``
-     - 1.592
-     - 1.55
-     - 1.623
-     - 1.5
-     - 1.696
+     - 1.277
+     - 1.395
+     - 1.137
+     - 1.391
+     - 1.151
    * - power_stage
      - ``peak_hv_v_lo``
-     - 2.633
-     - 2.353
-     - 2.338
-     - 2.536
-     - 2.709
+     - 2.495
+     - 2.372
+     - 2.183
+     - 2.519
+     - 2.448
    * - power_stage
      - ``ampm_ratio``
-     - FAIL (no value)
-     - FAIL (no value)
-     - FAIL (no value)
-     - FAIL (no value)
-     - FAIL (no value)
+     - 0.1839
+     - 0.5892
+     - 0.8841
+     - 0.4518
+     - 0.5163
    * - bias
      - ``run``
-     - ok, 3 s
-     - ok, 4 s
-     - ok, 3 s
-     - ok, 4 s
-     - ok, 4 s
+     - ok, 15 s
+     - ok, 13 s
+     - ok, 13 s
+     - ok, 13 s
+     - ok, 11 s
    * - bias
      - ``high.vg_driver_v``
-     - 0.7652
-     - 0.8012
-     - 0.6986
-     - 0.8059
-     - 0.722
+     - 0.7655
+     - 0.834
+     - 0.6883
+     - 0.8228
+     - 0.7062
    * - bias
      - ``high.vg_pa_v``
      - 0.4585
@@ -820,11 +804,11 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.4072
    * - bias
      - ``high.vcas_v``
-     - 1.505
-     - 1.515
-     - 1.296
-     - 1.58
-     - 1.428
+     - 1.468
+     - 1.526
+     - 1.379
+     - 1.558
+     - 1.376
    * - bias
      - ``high.vlin_v``
      - 0.6788
@@ -834,11 +818,11 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.6926
    * - bias
      - ``high.driver_cs_ma``
-     - 3.015
-     - 2.344
-     - 3.277
-     - 2.682
-     - 3.408
+     - 3.023
+     - 2.945
+     - 3.087
+     - 2.988
+     - 3.088
    * - bias
      - ``high.ps_cs_ma``
      - 0.8766
@@ -848,32 +832,32 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.8922
    * - bias
      - ``high.vdd_pa_ua``
-     - 78.01
-     - 43.9
-     - 89.5
-     - 67.63
-     - 88.4
+     - 275.8
+     - 255.4
+     - 280.2
+     - 271.9
+     - 280.3
    * - bias
      - ``high.vdd_driver_ua``
-     - 142.8
-     - 123.2
-     - 149.5
-     - 133.3
-     - 153.4
+     - 78.23
+     - 76.6
+     - 79.85
+     - 77.66
+     - 78.75
    * - bias
      - ``high.power_uw``
-     - 311.7
-     - 204.2
-     - 306.5
-     - 281.6
-     - 343.1
+     - 590.3
+     - 496.4
+     - 540.1
+     - 582.7
+     - 599
    * - bias
      - ``high.settle_us``
-     - 0.5896
-     - 0.7695
-     - 0.4965
-     - 0.5415
-     - 0.6473
+     - 0.546
+     - 0.639
+     - 0.4901
+     - 0.539
+     - 0.5611
    * - bias
      - ``high.peak_lv_v``
      - 1.2
@@ -883,18 +867,32 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 1.2
    * - bias
      - ``high.peak_hv_v``
-     - 1.75
-     - 1.588
-     - 1.544
-     - 1.725
-     - 1.766
+     - 1.793
+     - 1.615
+     - 1.61
+     - 1.793
+     - 1.793
+   * - bias
+     - ``high.cs_drain_43ma_v``
+     - 0.3792
+     - 0.3604
+     - 0.351
+     - 0.3868
+     - 0.3692
+   * - bias
+     - ``high.vcas_target_v``
+     - 1.419
+     - 1.495
+     - 1.358
+     - 1.502
+     - 1.337
    * - bias
      - ``low.vg_driver_v``
-     - 0.7401
-     - 0.7833
-     - 0.6679
-     - 0.7848
-     - 0.6928
+     - 0.7475
+     - 0.8178
+     - 0.6678
+     - 0.8053
+     - 0.6875
    * - bias
      - ``low.vg_pa_v``
      - 0.4585
@@ -904,11 +902,11 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.4072
    * - bias
      - ``low.vcas_v``
-     - 1.505
-     - 1.515
-     - 1.296
-     - 1.58
-     - 1.428
+     - 1.468
+     - 1.526
+     - 1.379
+     - 1.558
+     - 1.376
    * - bias
      - ``low.vlin_v``
      - 0.6788
@@ -918,11 +916,11 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.6926
    * - bias
      - ``low.driver_cs_ma``
-     - 2.557
-     - 2.046
-     - 2.728
-     - 2.324
-     - 2.829
+     - 2.688
+     - 2.638
+     - 2.727
+     - 2.672
+     - 2.731
    * - bias
      - ``low.ps_cs_ma``
      - 0.8766
@@ -932,116 +930,130 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0.8922
    * - bias
      - ``low.vdd_pa_ua``
-     - 78.01
-     - 43.9
-     - 89.5
-     - 67.63
-     - 88.4
+     - 275.8
+     - 255.4
+     - 280.2
+     - 272
+     - 280.3
    * - bias
      - ``low.vdd_driver_ua``
-     - 128.4
-     - 113.8
-     - 132
-     - 122
-     - 135.1
+     - 78.23
+     - 76.6
+     - 79.85
+     - 77.66
+     - 78.75
    * - bias
      - ``low.power_uw``
-     - 294.4
-     - 194.1
-     - 287.6
-     - 268.2
-     - 321.3
+     - 590.4
+     - 496.4
+     - 540.2
+     - 582.7
+     - 599
    * - bias
      - ``low.settle_us``
-     - 0.5155
-     - 0.6405
-     - 0.4375
-     - 0.4771
-     - 0.5615
+     - 0.5144
+     - 0.6385
+     - 0.4363
+     - 0.4749
+     - 0.5608
    * - bias
      - ``low.peak_lv_v``
-     - 0.7409
-     - 0.7839
-     - 0.6688
-     - 0.7856
-     - 0.6935
+     - 0.9506
+     - 1.002
+     - 0.8952
+     - 1.026
+     - 0.8754
    * - bias
      - ``low.peak_hv_v``
-     - 1.75
-     - 1.588
-     - 1.544
-     - 1.725
-     - 1.766
+     - 1.788
+     - 1.61
+     - 1.604
+     - 1.787
+     - 1.788
+   * - bias
+     - ``low.cs_drain_43ma_v``
+     - 0.3792
+     - 0.3604
+     - 0.351
+     - 0.3868
+     - 0.3692
+   * - bias
+     - ``low.vcas_target_v``
+     - 1.419
+     - 1.495
+     - 1.358
+     - 1.502
+     - 1.337
    * - bias
      - ``unbiased_a.vg_driver_v``
-     - 0.001052
-     - 0.01315
-     - 0.0001308
-     - 0.001187
-     - 0.0009399
+     - 0.06878
+     - 0.1008
+     - 0.07908
+     - 0.07849
+     - 0.06147
    * - bias
      - ``unbiased_a.vg_pa_v``
-     - 0.002776
-     - 0.03383
-     - 0.0006812
-     - 0.005012
-     - 0.002223
+     - 0.002975
+     - 0.03408
+     - 0.0006584
+     - 0.005297
+     - 0.002302
    * - bias
      - ``unbiased_a.vcas_v``
-     - 5.312e-06
-     - 3.259e-06
-     - 8.334e-06
-     - 5.247e-06
-     - 5.133e-06
+     - 3.259e-07
+     - -1.34e-08
+     - 4.371e-05
+     - 8.329e-08
+     - 1.199e-06
    * - bias
      - ``unbiased_a.vlin_v``
-     - 0.005354
-     - 0.01197
-     - 0.008976
-     - 0.004279
-     - 0.006378
+     - 0.005361
+     - 0.01266
+     - 0.007889
+     - 0.00468
+     - 0.006008
    * - bias
      - ``unbiased_a.driver_cs_ma``
-     - 5.706e-07
-     - 1.479e-09
-     - 4.029e-05
-     - 2.769e-08
-     - 3.844e-06
+     - 3.525e-06
+     - 2.773e-08
+     - 0.0002389
+     - 2.693e-07
+     - 1.88e-05
    * - bias
      - ``unbiased_a.ps_cs_ma``
-     - 1.186e-05
-     - 1.928e-07
-     - 0.0005835
-     - 1.615e-06
-     - 5.876e-05
+     - 1.193e-05
+     - 1.947e-07
+     - 0.0005831
+     - 1.63e-06
+     - 5.89e-05
    * - bias
      - ``unbiased_a.vdd_pa_ua``
-     - 0.00484
-     - 0.003396
-     - 0.00647
-     - 0.004423
-     - 0.005066
+     - 0.002919
+     - 0.002091
+     - 0.04579
+     - 0.002544
+     - 0.004168
    * - bias
      - ``unbiased_a.vdd_driver_ua``
-     - -1.603e-05
-     - -1.002e-05
-     - -3.361e-05
-     - -1.35e-05
-     - -2.39e-05
+     - 8.561e-05
+     - -3.769e-06
+     - -0.002654
+     - 2.961e-05
+     - 0.0002126
    * - bias
      - ``unbiased_a.power_uw``
-     - 0.009583
-     - 0.006724
-     - 0.01281
-     - 0.008757
-     - 0.01003
+     - 0.00578
+     - 0.004141
+     - 0.09066
+     - 0.005038
+     - 0.008253
    * - bias
      - ``unbiased_a.peak_lv_v``
-     - 0.005375
-     - 0.03383
-     - 0.00897
-     - 0.005013
-     - 0.006396
+     - 0.3689
+     - 0.3791
+     - 0.3046
+     - 0.3973
+     - 0.3355
    * - bias
      - ``unbiased_a.peak_hv_v``
      - 1.98
@@ -1051,74 +1063,74 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 1.98
    * - bias
      - ``unbiased_b.vg_driver_v``
-     - 0.03869
-     - 0.03982
-     - 0.1087
-     - 0.03479
-     - 0.04457
+     - 0.07074
+     - 0.1025
+     - 0.08278
+     - 0.08057
+     - 0.06342
    * - bias
      - ``unbiased_b.vg_pa_v``
-     - 0.003892
-     - 0.03473
-     - 0.001711
-     - 0.006165
-     - 0.003275
+     - 0.003876
+     - 0.03484
+     - 0.001459
+     - 0.00626
+     - 0.003109
    * - bias
      - ``unbiased_b.vcas_v``
-     - 6.151e-06
-     - 4.323e-06
-     - 4.266e-05
-     - 6.179e-06
-     - 7.138e-06
+     - -2.598e-07
+     - -2.548e-07
+     - 4.182e-05
+     - -3.348e-07
+     - -1.131e-07
    * - bias
      - ``unbiased_b.vlin_v``
-     - 0.007125
-     - 0.01336
-     - 0.01476
-     - 0.005843
-     - 0.008429
+     - 0.007113
+     - 0.01412
+     - 0.01392
+     - 0.006265
+     - 0.008046
    * - bias
      - ``unbiased_b.driver_cs_ma``
-     - 1.53e-06
-     - -1.888e-08
-     - 0.0004679
-     - 4.262e-08
-     - 1.199e-05
+     - 3.717e-06
+     - 2.94e-08
+     - 0.0002597
+     - 2.864e-07
+     - 1.979e-05
    * - bias
      - ``unbiased_b.ps_cs_ma``
      - 1.226e-05
-     - 1.989e-07
-     - 0.0005988
-     - 1.674e-06
-     - 6.062e-05
+     - 2e-07
+     - 0.000595
+     - 1.679e-06
+     - 6.033e-05
    * - bias
      - ``unbiased_b.vdd_pa_ua``
-     - 0.005931
-     - 0.004679
-     - 0.04692
-     - 0.005406
-     - 0.008297
+     - 0.004349
+     - 0.003217
+     - 0.07689
+     - 0.003797
+     - 0.007183
    * - bias
      - ``unbiased_b.vdd_driver_ua``
-     - 0.004559
-     - 0.003024
-     - 0.08853
-     - 0.003532
-     - 0.009892
+     - 0.001215
+     - 0.0009621
+     - 0.01238
+     - 0.00111
+     - 0.001632
    * - bias
      - ``unbiased_b.power_uw``
-     - 0.01776
-     - 0.01326
-     - 0.2098
-     - 0.01537
-     - 0.02949
+     - 0.01021
+     - 0.007639
+     - 0.1686
+     - 0.008984
+     - 0.01638
    * - bias
      - ``unbiased_b.peak_lv_v``
+     - 1.249
+     - 1.218
      - 1.32
-     - 1.32
-     - 1.32
-     - 1.32
-     - 1.32
+     - 1.239
+     - 1.257
    * - bias
      - ``unbiased_b.peak_hv_v``
      - 1.98
@@ -1128,69 +1140,76 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 1.98
    * - range_select
      - ``run``
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
+     - ok, 3 s
+     - ok, 4 s
+     - ok, 5 s
+     - ok, 3 s
+     - ok, 4 s
    * - range_select
      - ``vcas_sw_low_v``
-     - 1.728e-11
-     - 1.686e-12
-     - 1.686e-08
-     - 1.174e-11
-     - 6.54e-10
+     - 1.591e-11
+     - 1.984e-12
+     - 1.118e-08
+     - 1.303e-11
+     - 5.787e-10
    * - range_select
      - ``vcas_sw_high_v``
-     - 1.51
-     - 1.429
-     - 1.429
-     - 1.51
-     - 1.51
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378
    * - range_select
      - ``vcas_sw_low_again_v``
-     - 1.728e-11
-     - 1.686e-12
-     - 1.686e-08
-     - 1.174e-11
-     - 6.54e-10
+     - 1.591e-11
+     - 1.984e-12
+     - 1.118e-08
+     - 1.303e-11
+     - 5.787e-10
    * - range_select
      - ``vcas_sw_open_pin_v``
-     - 1.728e-11
-     - 1.686e-12
-     - 1.686e-08
-     - 1.174e-11
-     - 6.54e-10
+     - 1.591e-11
+     - 1.984e-12
+     - 1.118e-08
+     - 1.303e-11
+     - 5.787e-10
    * - range_select
      - ``vcas_sw_driver_off_v``
-     - -2.918e-09
-     - -2.49e-09
-     - -9.392e-15
-     - -3.073e-09
-     - -1.374e-09
+     - -3.271e-09
+     - -2.773e-09
+     - -5.217e-09
+     - -3.608e-09
+     - -2.958e-09
    * - range_select
      - ``range_hi_open_pin_v``
-     - 0.0009842
-     - 0.001218
-     - 0.0005994
-     - 0.0007315
-     - 0.001267
+     - 0.000971
+     - 0.001215
+     - 0.0005729
+     - 0.0007285
+     - 0.001213
+   * - range_select
+     - ``vcas_high_v``
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378
+   * - range_select
+     - ``vcas_driver_off_v``
+     - 0.000364
+     - 0.000305
+     - 0.0005903
+     - 0.0003743
+     - 0.0003507
    * - range_select
      - ``vcas_minus_vcas_sw_high_v``
      - 0
      - 0
-     - 1e-06
+     - 0
      - 0
      - 0
    * - range_select
-     - ``vcas_dc_drop_high_v``
-     - 2e-06
-     - 2e-06
-     - 2e-06
-     - 2e-06
-     - 2e-06
-   * - range_select
-     - ``vcas_dc_drop_low_v``
+     - ``vcas_drop_low_to_high_v``
      - 0
      - 0
      - 0
@@ -1198,43 +1217,43 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 0
    * - range_select
      - ``t_on_1pct_s``
-     - 9.235e-07
-     - 9.498e-07
-     - 9.198e-07
-     - 9.359e-07
-     - 9.155e-07
+     - 2.436e-07
+     - 2.405e-07
+     - 2.412e-07
+     - 2.565e-07
+     - 2.311e-07
    * - range_select
      - ``t_on_track_vcas_1pct_s``
-     - 2.355e-07
-     - 2.918e-07
-     - 2.318e-07
-     - 2.679e-07
-     - 2.055e-07
+     - 1.716e-07
+     - 1.805e-07
+     - 1.652e-07
+     - 1.825e-07
+     - 1.591e-07
    * - range_select
      - ``t_off_1pct_s``
-     - 1.231e-07
-     - 1.513e-07
-     - 1.361e-07
-     - 1.263e-07
-     - 1.213e-07
+     - 1.207e-07
+     - 1.569e-07
+     - 1.349e-07
+     - 1.283e-07
+     - 1.172e-07
    * - range_select
      - ``vcas_dip_at_high_edge_v``
-     - 0.61
-     - 0.4831
-     - 0.6066
-     - 0.5587
-     - 0.6528
+     - 0.4511
+     - 0.4409
+     - 0.4346
+     - 0.472
+     - 0.4255
    * - range_select
      - ``vcas_dip_at_low_edge_v``
-     - 0.0001224
-     - 5.674e-06
-     - 5.355e-06
-     - 4.362e-06
-     - 0.003729
+     - 6.994e-06
+     - 2.996e-05
+     - 1.207e-05
+     - 2.739e-05
+     - 0.0006896
    * - range_select
      - ``i_vdd_pa_low_a``
      - 1.252e-13
-     - 2.054e-15
+     - 2.088e-15
      - 2.439e-11
      - 2.185e-14
      - 8.344e-13
@@ -1248,38 +1267,38 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
    * - range_select
      - ``i_vdd_pa_open_pin_a``
      - 1.282e-13
-     - 2.057e-15
-     - 2.469e-11
-     - 2.217e-14
-     - 8.615e-13
+     - 2.076e-15
+     - 2.467e-11
+     - 2.216e-14
+     - 8.603e-13
    * - range_select
      - ``i_vdd_pa_driver_off_a``
-     - 1.264e-13
-     - 6.975e-17
-     - 2.467e-11
-     - 2.097e-14
-     - 8.58e-13
+     - 6.563e-12
+     - 5.162e-12
+     - 3.473e-11
+     - 6.384e-12
+     - 7.32e-12
    * - range_select
      - ``i_vdd_driver_low_a``
-     - 2.66e-11
-     - 2.633e-12
-     - 8.024e-10
-     - 5.447e-12
-     - 1.299e-10
+     - 4.429e-14
+     - 1.223e-15
+     - 1.041e-11
+     - 7.892e-15
+     - 3.039e-13
    * - range_select
      - ``i_vdd_driver_high_a``
-     - 4.717e-11
-     - 1.087e-13
-     - 3.697e-09
-     - 2.935e-12
-     - 4.595e-10
+     - 1.041e-13
+     - 1.265e-15
+     - 2.258e-11
+     - 2.557e-14
+     - 4.652e-13
    * - range_select
      - ``i_vdd_driver_open_pin_a``
-     - 2.683e-11
-     - 2.623e-12
-     - 8.125e-10
-     - 5.446e-12
-     - 1.323e-10
+     - 4.532e-14
+     - 1.227e-15
+     - 1.052e-11
+     - 8.001e-15
+     - 3.132e-13
    * - range_select
      - ``i_range_hi_pin_high_a``
      - 1.48e-06
@@ -1296,50 +1315,57 @@ Block benches by make crossings on commit 596ee06, started 2026-12-22 19:41, 8.8
      - 1.2
    * - range_select
      - ``peak_lv_edges_v``
-     - 1.204
-     - 1.089
-     - 1.083
-     - 1.204
-     - 1.203
+     - 1.252
+     - 1.138
+     - 1.12
+     - 1.262
+     - 1.239
    * - range_select
      - ``peak_hv_v``
      - 1.808
-     - 1.629
-     - 1.626
+     - 1.627
+     - 1.625
      - 1.809
      - 1.806
    * - stack_dc
      - ``run``
-     - ok, 0 s
-     - ok, 0 s
-     - ok, 0 s
-     - ok, 0 s
-     - ok, 0 s
+     - ok, 1 s
+     - ok, 1 s
+     - ok, 1 s
+     - ok, 1 s
+     - ok, 1 s
    * - stack_dc
      - ``gate_v``
-     - 0.9395
-     - 1.026
-     - 0.9472
-     - 1.036
-     - 0.8613
+     - 0.9247
+     - 0.968
+     - 0.9383
+     - 0.9927
+     - 0.8668
    * - stack_dc
      - ``cs_drain_v``
-     - 0.4128
-     - 0.2836
-     - 0.3886
-     - 0.3479
-     - 0.4776
+     - 0.3811
+     - 0.3619
+     - 0.3528
+     - 0.3889
+     - 0.371
    * - stack_dc
      - ``cas_vgs``
-     - 1.097
-     - 1.145
-     - 1.04
-     - 1.162
-     - 1.032
+     - 1.09
+     - 1.166
+     - 1.029
+     - 1.172
+     - 1.007
    * - stack_dc
      - ``cas_vds``
-     - 0.5372
-     - 0.4864
-     - 0.3814
-     - 0.6021
-     - 0.4724
+     - 0.5689
+     - 0.4081
+     - 0.4172
+     - 0.5611
+     - 0.579
+   * - stack_dc
+     - ``vcas_v``
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378

@@ -445,10 +445,16 @@ of the changed cells covers those.
        ``range_select.sp`` still reads its inverter against the sg13_lv
        rating and drives the range pin without the filter.
      - moderate
-     - Open. The iside row's condition is pessimistic at slow, where the
-       cell's vcas is higher. Listed under ``crossings`` in
-       ``signoff/pending``.
-     - ``make crossings``
+     - vcas fixed, the range pin open. The five benches instantiate the bias
+       cell with a 50 uA reference and take vcas from it, and
+       ``power_stage.sp`` takes vg_pa too (commit 88950ee). The iside row
+       passes with the cell's vcas, 50.5 mA at slow (vcas 1.536 V) and
+       60.1 to 76.1 mA at the other corners. ``make crossings`` on 88950ee
+       gives vcas of 1.378 to 1.561 V over the columns and a CS drain at
+       43 mA of 0.353 V or more. Its misses are listed in
+       ``doc/crossings.rst``. ``gate_cv.sp`` was only checked to run at tt.
+     - ``signoff run signoff/ps_core.toml`` (PASS) and ``make crossings``,
+       both on 88950ee
    * - R10
      - The driver note said the gate follows a fifth of the drain; the
        reviewer measured 0.16 at slow to 0.19 at fast.
