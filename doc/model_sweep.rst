@@ -31,93 +31,93 @@ interpolated at the input P1dB and 10 dB below it.
      - Failed levels
    * - fast_hot
      - low
-     - -5.09
-     - 7.05
-     - 13.14
-     - 14.70
-     - -24.9
-     - -14.1
+     - -5.15
+     - 6.44
+     - 12.59
+     - 13.98
+     - -26.6
+     - -14.3
      - 0 of 51
    * - fast_hot
      - high
-     - -6.45
-     - 12.35
-     - 19.80
-     - 10.85
-     - -26.4
+     - -6.53
+     - 11.75
+     - 19.28
+     - 10.07
+     - -27.3
+     - -14.9
+     - 0 of 51
+   * - fast
+     - low
+     - -6.76
+     - 8.86
+     - 16.61
+     - 3.87
+     - -28.8
      - -14.5
      - 0 of 51
    * - fast
-     - low
-     - -5.64
-     - 10.72
-     - 17.37
-     - 2.42
-     - -27.5
-     - -13.8
-     - 0 of 51
-   * - fast
      - high
-     - -7.20
-     - 15.61
-     - 23.81
-     - 9.06
-     - -25.7
-     - -13.6
+     - -8.16
+     - 13.99
+     - 23.15
+     - 7.18
+     - -28.1
+     - -14.9
      - 0 of 51
    * - slow_cold
      - low
-     - -7.69
-     - 7.48
-     - 16.17
-     - 35.36
-     - -25.7
-     - -14.8
+     - -9.02
+     - 7.74
+     - 17.76
+     - 23.56
+     - -27.8
+     - -15.2
      - 0 of 51
    * - slow_cold
      - high
-     - -8.39
-     - 12.74
-     - 22.13
-     - 43.88
-     - -25.2
-     - -14.7
+     - -9.90
+     - 12.89
+     - 23.79
+     - 11.05
+     - -29.7
+     - -15.2
      - 0 of 51
    * - slow
      - low
-     - -8.07
-     - 3.79
-     - 12.85
-     - 22.12
-     - -28.9
-     - -15.8
+     - -8.66
+     - 4.87
+     - 14.53
+     - 4.41
+     - -31.6
+     - -16.2
      - 0 of 51
    * - slow
      - high
-     - -8.56
-     - 9.25
-     - 18.81
-     - 12.90
-     - -30.0
-     - -15.9
+     - -9.39
+     - 10.25
+     - 20.63
+     - 6.98
+     - -32.3
+     - -16.3
      - 0 of 51
    * - tt
      - low
-     - -6.80
-     - 7.96
-     - 15.76
-     - 6.08
-     - -27.4
-     - -14.4
+     - -7.60
+     - 7.70
+     - 16.30
+     - 4.99
+     - -28.8
+     - -15.0
      - 0 of 51
    * - tt
      - high
-     - -7.75
-     - 13.28
-     - 22.02
-     - 11.25
-     - -26.8
-     - -14.4
+     - -8.67
+     - 13.00
+     - 22.66
+     - 8.99
+     - -28.0
+     - -15.2
      - 0 of 51
 
 A level whose simulation or reading failed is written as failed in its CSV file and
@@ -141,64 +141,64 @@ transient itself adds (the quadrature signal is a numerical derivative).
      - IM3 gap (dB)
    * - fast_hot
      - low
-     - 7.06
+     - 6.45
      - 0.010
-     - 0.012
-     - 0.18
+     - 0.013
+     - 0.29
    * - fast_hot
      - high
-     - 12.36
-     - 0.009
-     - 0.015
-     - 0.26
+     - 11.76
+     - 0.010
+     - 0.016
+     - 0.50
    * - fast
      - low
-     - 10.73
+     - 8.87
      - 0.009
-     - 0.029
-     - 0.35
+     - 0.027
+     - 0.20
    * - fast
      - high
-     - 15.62
+     - 14.00
      - 0.009
-     - 0.038
+     - 0.031
      - 0.11
    * - slow_cold
      - low
-     - 7.49
-     - 0.008
-     - 0.128
-     - 0.07
+     - 7.75
+     - 0.009
+     - 0.106
+     - 0.36
    * - slow_cold
      - high
-     - 12.75
-     - 0.008
-     - 0.139
-     - 0.07
+     - 12.90
+     - 0.009
+     - 0.033
+     - 0.09
    * - slow
      - low
-     - 3.80
-     - 0.008
-     - 0.077
-     - 0.08
+     - 4.88
+     - 0.009
+     - 0.013
+     - 0.25
    * - slow
      - high
-     - 9.26
-     - 0.008
-     - 0.034
-     - 0.05
+     - 10.25
+     - 0.009
+     - 0.018
+     - 0.12
    * - tt
      - low
-     - 7.97
+     - 7.71
      - 0.009
-     - 0.031
+     - 0.024
      - 0.15
    * - tt
      - high
-     - 13.29
-     - 0.008
-     - 0.036
-     - 0.08
+     - 13.00
+     - 0.009
+     - 0.029
+     - 0.10
 
 Parameter sets
 --------------
@@ -267,7 +267,7 @@ The levels of each set are in ``build/model_sweep/<corner>_range<N>.csv``.
 Run
 ---
 
-block runs of make model-sweep on commit d04c693 (2026-12-23), refitted from their raw files by python -m peakrange.model refit and swept on commit d8bb01b; fits that failed: none
+make model-sweep on commit 0cb1582, 2026-12-23; fits that failed: none
 
 ::
 
