@@ -157,13 +157,19 @@ measured again from its raw files.
      - CS gate to drain reaches 1.46 V at tt and 1.85 V at fast at P1dB, and
        1.57 to 1.62 V at tt over the levels past P1dB.
      - serious
-     - See the corners record in ``doc/attempts/corners.rst``.
+     - Partly fixed by the re-centring (``doc/attempts/corners.rst``). In
+       the clean-clone run of 727e672 the peak is 1.17 to 1.31 V at four
+       corners, but 1.440 V (high range) and 1.383 V (low range) at
+       fast_hot and 1.327 V at fast in the low range. Open and listed in
+       ``signoff/pending``.
      - peak_lv_hi and peak_lv_lo at every corner.
    * - C2
      - At slow the output saturates at +9.61 dBm, so P1dB and PAE miss at
        85 C.
      - serious
-     - See the corners record in ``doc/attempts/corners.rst``.
+     - Fixed by the re-centring (``doc/attempts/corners.rst``). In the
+       clean-clone run of 727e672 slow gives +10.05 dBm (high range),
+       +4.44 dBm (low range) and 17.3 % PAE.
      - p1db_hi, p1db_lo and pae_hi at slow.
    * - C3
      - Each start-up window ended on a disturbed sample, so 7 of 10 runs gave
@@ -325,9 +331,12 @@ fb29b37 and ffbdad8) were read, not rerun.
        the refitted ``make model-sweep`` runs against the clean-clone run of
        266df0d).
      - serious
-     - Open and listed in ``signoff/pending``. The locked agreement row is
-       the high range's. A low-range row would run the model bench five more
-       times in CI.
+     - No longer missed, still not judged in CI. Since the re-centring the
+       low range's model P1dB is 0.17 to 0.43 dB above the transistors'
+       (``make model-sweep`` on 0cb1582 against the clean-clone run of
+       727e672), so the row left ``signoff/pending``. The locked agreement
+       row is the high range's, and a low-range row would run the model
+       bench five more times in CI.
    * - M5
      - The quadrature envelope is exact only for a tone at f0. At 2.4835 GHz
        the gain is 0.22 dB high and the phase 1 degree off, and an input third

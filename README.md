@@ -102,15 +102,16 @@ The model is fitted and checked within limits that a user must keep:
   1 dB of its value at -25 dBm, and above it the supply currents are
   extrapolated and read high.
 - Only the high range is judged against the transistors in CI. The low-range
-  parameter sets that `make model-sweep` fits agree with the transistors to
-  +0.51 dB at slow and +0.55 dB at fast_hot, over the 0.5 dB that the high
-  range meets (`signoff/pending`).
+  parameter sets that `make model-sweep` fits (commit 0cb1582) give an output
+  P1dB 0.17 to 0.43 dB above the transistors' of the clean-clone run below,
+  within the 0.5 dB that the high range is held to, but no CI row checks it.
 - The power-stage run drives the gates from an ideal 25 ohm source, which holds
-  their common-mode second harmonic lower than the real interstage does. The
-  model's AM-PM therefore differs from the transistors' by 3 to 4.5 degrees,
-  its output at -13 dBm reads up to 0.6 dB high and its DC power at P1dB 4 to
-  8 % low (so its PAE reads high), while its P1dB agrees
-  within 0.23 dB at every corner (`doc/design_review.rst`, M2).
+  their common-mode second harmonic lower than the real interstage does. In
+  the model bench of the clean-clone run below, the model's AM-PM is 2.1 to
+  3.8 degrees above the transistors' at four corners and 4.9 degrees below at
+  fast_hot, its output at -13 dBm reads up to 0.46 dB high and its DC power
+  near P1dB 4 to 8 % low (so its PAE reads high), while its P1dB agrees
+  within 0.28 dB at every corner (`doc/design_review.rst`, M2).
 
 ## Pins
 
@@ -141,46 +142,58 @@ pair and its pad shield metal over field oxide (`doc/attempts/ground_tie.rst`).
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 010423b (2026-12-23, exit 0 after 62 minutes, pytest 70
-passed, SIGNOFF OPEN for both configurations), which runs `signoff run` on both
-configurations. The transistor figures are the same as in the clean-clone runs
-of 266df0d and d8bb01b, whose circuits are the same. The power-stage core is
-extracted (Magic, capacitance only, fingers merged by `peakrange.fingers`);
-every other cell is its schematic with estimated wire loads. The model rows
-come from the model bench (model, fitted from the extracted core's block
-runs). "worst" is the worst of the five corners. Every row that missed is
-listed in `signoff/pending`.
+clone of commit 727e672 (2026-12-23, exit 0 after 81 minutes while other runs
+shared the machine, pytest 73 passed, SIGNOFF OPEN for peakrange and SIGNOFF
+PASS for ps_core). The power-stage core is extracted (Magic, capacitance
+only, fingers merged by `peakrange.fingers`) in every row. Every other cell is
+its schematic with estimated wire loads. The two model rows come from the
+model bench, which fits the model from the extracted core's block runs at the
+same corner. AM-PM, its ratio, quiescent power and HD2 are specified at tt
+alone. A row with two ranges or several samples gives its worst figure at
+each corner. Every row that missed is listed in `signoff/pending`.
 
-| Row | Limit | tt | worst corner | State |
-|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | +13.09 dBm | +8.92 dBm (slow) | met at tt only, pending |
-| Output P1dB, low range | at least +4 dBm | +7.49 dBm | +3.20 dBm (slow) | pending |
-| Small-signal gain, high range | at least 14 dB | 22.14 dB | 19.00 dB (slow) | met |
-| PAE at P1dB, high range | at least 15 % | 22.6 % | 15.3 % (slow) | met |
-| sg13_lv peak rated-pair voltage, high range | at most 1.32 V | 1.40 V | 1.54 V (fast) | pending |
-| sg13_lv peak rated-pair voltage, low range | at most 1.32 V | 1.38 V | 1.51 V (fast) | pending |
-| sg13_hv peak rated-pair voltage, high / low range | at most 3.3 V | 2.22 / 2.53 V | 2.70 / 2.99 V (fast) | met |
-| Rollett K, both ranges | above 1 | 1.55 | 1.48 (slow) | met |
-| abs(delta), both ranges | below 1 | 0.849 | 0.854 (slow_cold) | met |
-| AM-PM, high range | at most 8 deg | 8.95 deg | | pending |
-| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.568 | | pending |
-| Quiescent power, high / low range | 25 / 15 mW | 19.12 / 12.29 mW | | met |
-| Start-up settling, both ranges | at most 5 us | 0.42 us | 0.50 us (slow_cold, low range) | met |
-| Rated pairs with vdd_pa up and no bias, lv / hv | 1.32 / 3.3 V | 1.20 / 1.80 V | 1.32 / 1.98 V (fast) | met |
-| S11, 2.400 to 2.4835 GHz (stretch) | at most -10 dB | -21.1 dB | -8.9 dB (fast_hot, low range) | printed |
-| HD2 at P1dB, 8 mismatch samples (stretch) | at most -30 dBc | -39.97 dBc worst | | printed |
-| Drawn core: one side's current at the trough, gate at 1.2 V | at least 43 mA | 65.12 mA | 42.66 mA (slow) | pending |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | +0.11 dB | +0.22 dB (slow) | met |
-| Model small-signal gain, high range (own row) | at least 14 dB | 22.32 dB | 19.03 dB (slow) | met |
+| Row | Limit | tt | slow | slow_cold | fast | fast_hot | State |
+|---|---|---|---|---|---|---|---|
+| Output P1dB, high range | at least +10 dBm | +12.96 | +10.05 | +13.01 | +14.18 | +11.67 | met |
+| Output P1dB, low range | at least +4 dBm | +7.36 | +4.44 | +7.57 | +8.56 | +6.05 | met |
+| Small-signal gain, high range | at least 14 dB | 22.80 | 20.83 | 24.00 | 23.18 | 19.30 | met |
+| PAE at P1dB, high range | at least 15 % | 21.9 | 17.3 | 26.1 | 21.8 | 15.4 | met |
+| sg13_lv peak rated-pair voltage, high range | at most 1.32 V | 1.268 | 1.170 | 1.248 | 1.307 | 1.440 | pending (fast_hot) |
+| sg13_lv peak rated-pair voltage, low range | at most 1.32 V | 1.234 | 1.149 | 1.225 | 1.327 | 1.383 | pending (fast, fast_hot) |
+| sg13_hv peak rated-pair voltage, high range | at most 3.3 V | 2.27 | 1.72 | 2.06 | 2.67 | 2.31 | met |
+| sg13_hv peak rated-pair voltage, low range | at most 3.3 V | 2.54 | 2.14 | 2.32 | 2.85 | 2.65 | met |
+| Rollett K, high range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.190 | met |
+| Rollett K, low range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.188 | met |
+| abs(delta), high range | at most 1 | 0.874 | 0.915 | 0.915 | 0.849 | 0.849 | met |
+| abs(delta), low range | at most 1 | 0.868 | 0.911 | 0.912 | 0.849 | 0.849 | met |
+| Rollett K, ground ties, both ranges | at least 1 | 1.746 | 1.686 | 1.738 | 1.738 | 1.662 | met |
+| abs(delta), ground ties, both ranges | at most 1 | 0.849 | 0.849 | 0.849 | 0.849 | 0.849 | met |
+| AM-PM, high range | at most 8 deg | 6.94 |  |  |  |  | met |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.438 |  |  |  |  | met |
+| Quiescent power, high range | at most 25 mW | 20.51 |  |  |  |  | met |
+| Quiescent power, low range | at most 15 mW | 13.60 |  |  |  |  | met |
+| Start-up settling, worse range | at most 5 us | 0.456 | 0.530 | 0.544 | 0.368 | 0.390 | met |
+| sg13_lv rated pair, vdd_pa up, no bias | at most 1.32 V | 1.172 | 1.054 | 1.060 | 1.286 | 1.277 | met |
+| sg13_hv rated pair, vdd_pa up, no bias | at most 3.3 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 | met |
+| S11 in band, high range (stretch) | at most -10 dB | -19.4 | -19.2 | -25.9 | -12.5 | -8.4 | printed, missed at fast_hot |
+| S11 in band, low range (stretch) | at most -10 dB | -16.5 | -18.3 | -19.5 | -11.5 | -7.8 | printed, missed at fast_hot |
+| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -57.1 |  |  |  |  | printed, met |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.07 | +0.06 | -0.26 | -0.28 | +0.06 | met |
+| Model small-signal gain, high range | at least 14 dB | 22.96 | 20.86 | 24.16 | 23.44 | 19.37 | met |
+| Drawn core alone: one side's current at the trough, gate at 1.2 V | at least 43 mA | 65.43 | 50.55 | 64.82 | 76.09 | 60.10 | met |
 
-The model's P1dB error is +0.11, +0.22, -0.13, -0.10 and +0.22 dB at tt,
-slow, slow_cold, fast and fast_hot. The same run plants three faults: the
-range switch reversed (caught by pq_lo), one half of the interstage choke
-wound the other way (the model's gain falls to 0.35 to 6.7 dB, caught by
-model_gain_hi) and a missing gate contact in the drawn core (caught by LVS).
-HD2 under mismatch at the other corners is in `doc/mismatch.rst`, the model's
-long sweeps in `doc/model_sweep.rst`, and the datasheet in
-`doc/datasheet.rst`.
+The two sg13_lv rows miss at fast_hot (and the low range at fast, by 7 mV),
+where the CS gate swings below ground
+while the off-phase CS drain sits near its vcas-set level. At that corner a
+lower vcas trades PAE for a lower peak, and PAE is at 15.4 % against its 15 %
+limit (`doc/attempts/corners.rst`, attempts 1 to 6). The same run plants
+three faults, and each is caught. The range switch reversed raises pq_lo to
+19.65 mW. One half of the interstage choke wound the other way drops the
+model's gain to 3.0 to 6.9 dB at every corner, so model_gain_hi fails. A
+missing gate contact in the drawn core fails LVS. HD2 under mismatch at the
+worst corner (fast_hot, -54.19 dBc) is in `doc/mismatch.rst`, the model's
+long sweeps in `doc/model_sweep.rst`, the block benches at the crossings in
+`doc/crossings.rst`, and the datasheet in `doc/datasheet.rst`.
 
 The drawn core passes Magic's DRC and the kit's KLayout deck, matches its
 schematic in netgen, and keeps its drain straps at 0.124 ohm at the high
