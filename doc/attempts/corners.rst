@@ -323,3 +323,8 @@ sign-off run of the kept cells (branch a1 at 2cff021, one run with -j 8, not
 from a clean clone) gives peak_lv_hi 1.44 V and peak_lv_lo 1.38 V at
 fast_hot, both in the CS gate to drain. So the peak_lv rows have three
 recorded attempts of their own in each range: attempts 4 to 6 here.
+
+The clean-clone CI run of 727e672, with the same cells, gives the same
+figures: peak_lv_hi 1.440 V and peak_lv_lo 1.383 V at fast_hot, and
+peak_lv_lo 1.327 V at fast, 7 mV over the rating. Every other binding row is
+met at all five corners in that run.
