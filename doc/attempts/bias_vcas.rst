@@ -200,6 +200,17 @@ skewed corners. At 27 C, 1.8 V and typical passives the CS drain is 0.291 V
 at mos_sf and 0.388 V at mos_fs, against 0.407 V and 0.410 V for the old
 divider, whose offset was all NMOS. The sign-off does not run these corners.
 
+Later change
+------------
+
+The figures above are for the first sizes of the follower Mfol. In attempt 6
+of ``doc/attempts/corners.rst`` Mfol was widened to 100 um (8 fingers) so
+that the CS drain sits higher and the stack stays out of its knee at slow.
+The window of 0.29 to 0.37 V above no longer applies. In the crossings run
+on 88950ee, ``stack_dc`` gives a CS drain of 0.353 to 0.389 V at 43 mA over
+the five columns (``doc/crossings.rst``), and the whole-PA rows judge the
+result.
+
 Tries that failed
 -----------------
 
