@@ -36,7 +36,8 @@ def test_fit_recovers_stage(truth):
     x, y, phase = stage_levels(truth)
     fit = behaviour.fit_stage(x, y, phase + 25.0)
     for key, value in truth.items():
-        assert fit[key] == pytest.approx(value, rel=0.01, abs=0.01), key
+        expected = pytest.approx(value, rel=0.01) if value else pytest.approx(0.0, abs=0.01)
+        assert fit[key] == expected, key
     assert fit["gain_rms_db"] < 1e-3
     assert fit["phase_rms_deg"] < 1e-2
 
