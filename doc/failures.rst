@@ -434,3 +434,23 @@ Run
    it. The fix was checked by ``python -m peakrange.model refit`` on that
    run's fast_hot folder and by the model bench run at fast_hot on 0cb1582
    with that run's header and netlists.
+
+Block benches miss at the crossings after the re-centring
+---------------------------------------------------------
+
+Symptom
+   With vcas taken from the bias cell, ``make crossings`` gave three misses.
+   The driver bench's own 1 dB point is 0.496 V a side at slow_cold against
+   the 0.55 V it must swing. The power_stage bench's sg13_lv pairs reach 1.38
+   to 1.40 V at slow_cold and ss_bcs at its top drive level. Its input tank
+   sits at 2.0 GHz at fast_hot_low, where its gain falls to 6.75 dB.
+Cause
+   Not settled. The driver bench mirrors its own 75 uA rather than the bias
+   cell's feed. The power_stage bench holds vlin at an ideal 0.7 V and keeps a
+   choke that was not retuned for the linearizer, and it reads its peaks at
+   its top drive level rather than at compression.
+Fix
+   Open and listed under ``crossings`` in ``signoff/pending``. The whole-PA
+   rows, which use the real feeds, meet P1dB and gain at every corner.
+Run
+   ``make crossings`` on 88950ee (``doc/crossings.rst``).
