@@ -45,9 +45,13 @@ vopen ctl 0 dc 1 pwl(0 1 8u 1 8.001u 0)
 srng rel range_hi ctl 0 release
 .model release sw vt=0.5 vh=0 ron=1m roff=1G
 
-xdut range_hi vcas vcas_sw vdd_driver vdd_pa 0 range_select
+* range pin filter, as in peakrange_core
+xrrange range_hi range_pin 0 rppd w=0.5u l=38.5u m=1 b=0
+xcrange range_pin 0 cap_cmim w=18u l=18u m=1
 
-.save v(vcas) v(vcas_sw) v(range_hi) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv) i(vrng)
+xdut range_pin vcas vcas_sw vdd_driver vdd_pa 0 range_select
+
+.save v(vcas) v(vcas_sw) v(range_hi) v(range_pin) v(vdd_pa) v(vdd_driver) i(vpa) i(vdrv) i(vrng)
 .save v(xdut.range_lo) v(xdut.switch_gate)
 
 .control
@@ -78,8 +82,14 @@ echo "vcas_high_v = $&vc_high"
 echo "vcas_driver_off_v = $&vc_off"
 
 * switch drop and the load on the bias cell
-let drop_sw = vc_high - sw_high
-let drop_hi = vc_low - vc_high
+* meas keeps only seven digits, which reads a drop under a microvolt on vcas as exactly 0,
+* so the levels that are subtracted here and for the dips are means of the samples.
+let low_window = (time ge 1.8u) and (time le 2u)
+let high_window = (time ge 4.8u) and (time le 5u)
+let vc_low_mean = mean(low_window*vc)/mean(low_window)
+let vc_high_mean = mean(high_window*vc)/mean(high_window)
+let drop_sw = mean(high_window*(vc - sw))/mean(high_window)
+let drop_hi = vc_low_mean - vc_high_mean
 echo "vcas_minus_vcas_sw_high_v = $&drop_sw"
 echo "vcas_drop_low_to_high_v = $&drop_hi"
 
@@ -95,8 +105,18 @@ let t_off = vecmax(bad*time) - 5u
 echo "t_on_1pct_s = $&t_on"
 echo "t_on_track_vcas_1pct_s = $&t_track"
 echo "t_off_1pct_s = $&t_off"
-let dip_up = vc_low - vecmin(up*vc + (1-up)*10)
-let dip_down = vc_high - vecmin(down*vc + (1-down)*10)
+
+* delay of the pin filter alone, to 90 % of the swing
+let pin = v(range_pin)
+let vd = v(vdd_driver)
+let bad = up*(pin lt 0.9*vd)
+let t_pin_on = vecmax(bad*time) - 2u
+let bad = down*(pin gt 0.1*vd)
+let t_pin_off = vecmax(bad*time) - 5u
+echo "t_range_pin_on_90pct_s = $&t_pin_on"
+echo "t_range_pin_off_90pct_s = $&t_pin_off"
+let dip_up = vc_low_mean - vecmin(up*vc + (1-up)*10)
+let dip_down = vc_high_mean - vecmin(down*vc + (1-down)*10)
 echo "vcas_dip_at_high_edge_v = $&dip_up"
 echo "vcas_dip_at_low_edge_v = $&dip_down"
 
@@ -119,23 +139,67 @@ let irng = -i(vrng)
 meas tran irng_high avg irng from=4.8u to=5u
 echo "i_range_hi_pin_high_a = $&irng_high"
 
-* device voltages, settled states and edges apart
-* The inverter output bumps a few mV past its rail through Cgd at each 1 ns input edge, so the rating check
-* uses the settled part of each state and the edge peak is printed on its own.
-let edge = ((time ge 2u) and (time lt 2.1u)) or ((time ge 5u) and (time lt 5.1u)) or ((time ge 8u) and (time lt 8.2u))
-let edge = edge or ((time ge 11u) and (time lt 11.2u))
-let settled = 1 - edge
-let rng = v(range_hi)
-let inv = v(xdut.range_lo)
-let vd = v(vdd_driver)
-let lv = max(max(abs(rng - vd), abs(inv - vd)), max(abs(rng - inv), max(abs(rng), max(abs(inv), abs(vd)))))
-let lv_peak = vecmax(settled*lv)
-let lv_edge = vecmax(lv)
-let gate = v(xdut.switch_gate)
-let hv = max(max(abs(gate), abs(v(vdd_pa))), max(abs(gate - sw), max(abs(vc), abs(sw))))
-let hv_peak = vecmax(hv)
-echo "peak_lv_settled_v = $&lv_peak"
-echo "peak_lv_edges_v = $&lv_edge"
-echo "peak_hv_v = $&hv_peak"
+* rated pairs of every device, by its class in build/cells/range_select.spice
+* The whole run is read, edges included. Drain and source to bulk are junctions, rated far
+* above either class, so their peak is printed alone.
+let range_lo = v(xdut.range_lo)
+let switch_gate = v(xdut.switch_gate)
+let vss = 0*time
+set devices = ( minv_p minv_n mgate msw mclamp mlow )
+set classes = ( hv hv hv hv hv hv )
+set types = ( pmos nmos nmos pmos nmos nmos )
+set drains = ( range_lo range_lo switch_gate vcas_sw vcas_sw vcas_sw )
+set gates = ( range_pin range_pin range_pin switch_gate switch_gate range_lo )
+set sources = ( vdd_driver vss vss vcas vss vss )
+set bulks = ( vdd_driver vss vss vcas vss vss )
+let rating_lv = 1.32
+let rating_hv = 3.3
+
+* Each device's length is read through its kit instance, which is named after its class,
+* so a device listed in the wrong class stops the check with an error.
+let peak_lv = -1
+let peak_hv = -1
+let peak_junction = 0
+let index = 1
+foreach device $devices
+  set class = $classes[$&index]
+  let kit_length = @n.xdut.x{$device}.nsg13_{$class}_{$types[$&index]}[l]
+  let d = $drains[$&index]
+  let g = $gates[$&index]
+  let s = $sources[$&index]
+  let b = $bulks[$&index]
+  let gs = vecmax(abs(g - s))
+  let gd = vecmax(abs(g - d))
+  let gb = vecmax(abs(g - b))
+  let ds = vecmax(abs(d - s))
+  foreach pair gs gd gb ds
+    if $pair > peak_$class
+      let peak_$class = $pair
+      set worst_$class = "$device $pair"
+    end
+  end
+  let peak_junction = max(peak_junction, max(vecmax(abs(d - b)), vecmax(abs(s - b))))
+  let index = index + 1
+end
+
+* largest pair of each class against its rating
+foreach class lv hv
+  if peak_$class lt 0
+    echo "no sg13_$class device in range_select"
+  else
+    let peak = peak_$class
+    echo "peak_{$class}_v = $&peak"
+    if peak gt rating_$class
+      echo "peak_{$class}_not_within_rating = 1"
+    end
+  end
+end
+if peak_lv ge 0
+  echo "largest sg13_lv pair: $worst_lv"
+end
+if peak_hv ge 0
+  echo "largest sg13_hv pair: $worst_hv"
+end
+echo "peak_junction_v = $&peak_junction"
 .endc
 .end
