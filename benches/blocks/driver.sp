@@ -82,7 +82,7 @@ con pcp_n out_n 100p
 .control
 set num_threads=1
 let w = 2*pi*2.4e9
-set levels = ( 0.005 0.04 0.07 0.1 0.12 0.14 0.16 0.18 0.2 0.24 0.3 )
+set levels = ( 0.005 0.04 0.07 0.1 0.12 0.14 0.16 0.18 0.2 0.24 )
 set tstop = 60e-9
 
 * small signal, source driven
@@ -327,12 +327,12 @@ reset
 alter @itp[pulse] = [ 0 1e-3 1.5e-6 20e-12 20e-12 100e-12 1 ]
 tran 20p 1.6u 0
 let idd = -i(vdd)
-let vcas = v(xdut.c_p)
+let cas_gate = v(xdut.c_p)
 let vo = v(out_p)
 let ip = (v(vdd) - v(xchoke.wp))/@r.xchoke.rp[resistance]
 let in = (v(xchoke.wn) - v(out_n))/@r.xchoke.rn[resistance]
 meas tran idd_fin avg idd from=1.4e-6 to=1.5e-6
-meas tran vcas_fin avg vcas from=1.4e-6 to=1.5e-6
+meas tran vcas_fin avg cas_gate from=1.4e-6 to=1.5e-6
 meas tran ip_fin avg ip from=1.4e-6 to=1.5e-6
 meas tran in_fin avg in from=1.4e-6 to=1.5e-6
 meas tran vo_fin avg vo from=1.4e-6 to=1.5e-6
@@ -342,7 +342,7 @@ meas tran vcas_pa_fin avg v(vcas) from=1.4e-6 to=1.5e-6
 meas tran vlin_fin avg v(vlin) from=1.4e-6 to=1.5e-6
 let early = time lt 1.4e-6
 let bad_i = early*(abs(idd - idd_fin) gt 0.02*abs(idd_fin))
-let bad_v = early*(abs(vcas - vcas_fin) gt 0.02*abs(vcas_fin))
+let bad_v = early*(abs(cas_gate - vcas_fin) gt 0.02*abs(vcas_fin))
 let settle_i = vecmax(bad_i*time)
 let settle_v = vecmax(bad_v*time)
 echo "iq_side_p_a = $&ip_fin"
