@@ -38,7 +38,7 @@ def vector(vectors, name):
     raise rf.MeasurementError(f"vector {name} was not saved")
 
 
-def plateaus(time, envelope, shortest=50e-9):
+def plateaus(time, envelope, shortest=50e-9, least=3):
     """Spans over which the carrier envelope holds one nonzero level."""
     scale = np.max(np.abs(envelope))
     if scale <= 0:
@@ -54,8 +54,8 @@ def plateaus(time, envelope, shortest=50e-9):
             if time[stop] - time[start] >= shortest and envelope[start] > 1e-6 * scale:
                 spans.append((time[start], time[stop], envelope[start]))
             start = None
-    if len(spans) < 3:
-        raise rf.MeasurementError(f"found {len(spans)} levels in the envelope, need at least 3")
+    if len(spans) < least:
+        raise rf.MeasurementError(f"found {len(spans)} levels in the envelope, need at least {least}")
     levels = [span[2] for span in spans]
     if not np.all(np.diff(levels) > 0):
         raise rf.MeasurementError("envelope levels do not rise")
@@ -94,6 +94,12 @@ def levels(vectors, suffix="", cycles=WINDOW_CYCLES):
     return spans, {key: np.array(value) for key, value in table.items()}
 
 
+def settled_window(stop, cycles=WINDOW_CYCLES):
+    """The two measuring windows at the end of a level, whose agreement shows it settled."""
+    end = stop - 0.05e-9
+    return end - 2 * cycles / CARRIER, end
+
+
 def print_table(table):
     print("note: level  Pavail dBm  Pout dBm  gain dB  Pdc mW  phase deg  HD2 dBc")
     for index in range(len(table["output_w"])):
@@ -124,11 +130,16 @@ def sweep(folder):
     emit("pae_pct", rf.at_bracket(efficiency, index, fraction))
     emit("pdc_p1db_mw", 1e3 * rf.at_bracket(table["supply_w"], index, fraction))
     emit("ampm_deg", rf.ampm(table["phase_deg"], index, fraction))
-    start, stop, _ = spans[index]
-    peaks = stress.peaks(devices, vectors, start, stop)
-    for key, name in (("lv", "peak_lv_v"), ("hv", "peak_hv_v"), ("junction", "peak_junction_v")):
-        emit(name, peaks[key][0])
-        say(f"{name} at {peaks[key][1]}, level {index + 1}")
+
+    # device peaks over each level's settled windows, at P1dB and at the top level
+    windows = [settled_window(stop) for _, stop, _ in spans]
+    at_p1db = stress.at_bracket(devices, vectors, windows, index, fraction)
+    top = stress.peaks(devices, vectors, *windows[-1])
+    for key, name in (("lv", "peak_lv"), ("hv", "peak_hv"), ("junction", "peak_junction")):
+        emit(f"{name}_v", at_p1db[key][0])
+        say(f"{name}_v from {at_p1db[key][1]}")
+        emit(f"{name}_top_v", top[key][0])
+        say(f"{name}_top_v at {top[key][1]}, level {len(windows)}")
     return 0
 
 

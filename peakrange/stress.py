@@ -35,3 +35,22 @@ def peaks(devices, vectors, start, stop):
                 if key not in result or value > result[key][0]:
                     result[key] = (value, f"{device['name']} v{first}{second}")
     return result
+
+
+def at_bracket(devices, vectors, windows, index, fraction):
+    """Each class's peak at P1dB, taken between the peaks of the two levels that bracket it.
+
+    windows holds each level's settled window, index is the first level past P1dB and
+    fraction its place between the two, as peakrange.rf.p1db gives them.
+    """
+    if not 1 <= index < len(windows) or not 0 <= fraction <= 1:
+        raise MeasurementError(f"no bracket at level {index + 1} of {len(windows)}")
+    below = peaks(devices, vectors, *windows[index - 1])
+    above = peaks(devices, vectors, *windows[index])
+    if set(below) != set(above):
+        raise MeasurementError("the two levels do not rate the same classes")
+    result = {}
+    for key in below:
+        value = below[key][0] + fraction * (above[key][0] - below[key][0])
+        result[key] = (value, f"{below[key][1]} at level {index}, {above[key][1]} at level {index + 1}")
+    return result

@@ -67,3 +67,52 @@ def test_gnd_is_ground_at_every_level():
     found = devices.flatten(load(), "top", "xdut", ["a", "b", "board_gnd"])
     assert {device["s"] for device in found if device["name"].endswith("xm1")} == {"0"}
     assert all(device["b"] == "0" for device in found)
+
+
+# peaks at P1dB between two levels
+
+LEVEL_SECONDS = 10e-9
+
+
+def stepped(amplitudes, stop=None):
+    """m1's drain stepping through one sine amplitude a level; its rated pairs peak at each amplitude."""
+    time = np.linspace(0, len(amplitudes) * LEVEL_SECONDS, 4000 * len(amplitudes) + 1)
+    level = np.minimum((time / LEVEL_SECONDS).astype(int), len(amplitudes) - 1)
+    drain = np.asarray(amplitudes)[level] * np.sin(2 * np.pi * 2.4e9 * time)
+    if stop is not None:
+        keep = time <= stop
+        time, drain = time[keep], drain[keep]
+    return {"time": time, "v(a)": drain, "v(b)": 0 * drain, "v(c)": 0.1 * drain}
+
+
+def windows(count):
+    return [((index + 0.5) * LEVEL_SECONDS, (index + 1) * LEVEL_SECONDS - 0.1e-9) for index in range(count)]
+
+
+def test_peak_at_p1db_follows_the_curve_in_both_orders():
+    rising = [0.2, 0.5, 0.9, 1.2, 1.3]
+    result = stress.at_bracket(rated(), stepped(rising), windows(5), 3, 0.25)
+    assert result["lv"][0] == pytest.approx(0.9 + 0.25 * 0.3, rel=2e-3)
+    assert "level 3" in result["lv"][1] and "level 4" in result["lv"][1]
+
+    falling = rising[::-1]
+    result = stress.at_bracket(rated(), stepped(falling), windows(5), 2, 0.4)
+    assert result["lv"][0] == pytest.approx(1.2 - 0.4 * 0.3, rel=2e-3)
+
+    # the bracket's ends alone
+    assert stress.at_bracket(rated(), stepped(rising), windows(5), 1, 0.0)["lv"][0] == pytest.approx(0.2, rel=2e-3)
+    assert stress.at_bracket(rated(), stepped(rising), windows(5), 1, 1.0)["lv"][0] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_peak_at_p1db_needs_both_levels():
+    rising = [0.2, 0.5, 0.9, 1.2, 1.3]
+
+    # the level past P1dB is not among the windows
+    with pytest.raises(rf.MeasurementError):
+        stress.at_bracket(rated(), stepped(rising), windows(3), 3, 0.5)
+    with pytest.raises(rf.MeasurementError):
+        stress.at_bracket(rated(), stepped(rising), windows(5), 0, 0.5)
+
+    # the record stops inside the upper level
+    with pytest.raises(rf.TruncatedRecord):
+        stress.at_bracket(rated(), stepped(rising, stop=3.7 * LEVEL_SECONDS), windows(5), 3, 0.5)
