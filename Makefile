@@ -8,7 +8,7 @@ CELLS := driver ps_core linearizer bias range_select
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 TOP := top/passives.spice top/power_stage.spice top/peakrange_core.spice top/peakrange_pa.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS ?= 8
+SIGNOFF_JOBS ?= $(shell nproc)
 RANGE ?= hi
 RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE must be hi or lo)))
 CORNERS := tt slow slow_cold fast fast_hot
@@ -50,10 +50,14 @@ build/benches/rated.json: $(NETLISTS) $(TOP) $(VENV)/.done
 	$(PYTHON) -m peakrange.devices --top 'peakrange_pa:xpa:tx,ant,vdd_pa,vdd_driver,iref,range_hi,gnd_pa,vss,gnd_ant,gnd_tx' \
 		--json $@ --save build/benches/rated_save.spice $(TOP) $(NETLISTS)
 
+# signoff sim judges every row at the range that --at sets, so this range's rows are
+# judged again alone, and a row with no figure fails
+SIM_BENCHES := sweep stability idle
 sim: all
-	for bench in sweep stability idle; do \
-		signoff sim signoff/peakrange.toml $$bench --corner tt --at range_hi=$(RANGE_HI) || exit 1; \
-	done
+	signoff sim signoff/peakrange.toml $(SIM_BENCHES) --corner tt --at range_hi=$(RANGE_HI) -j 3 \
+		--out build/sim_$(RANGE) || true
+	$(PYTHON) -m peakrange.range_rows signoff/peakrange.toml build/sim_$(RANGE)/spec/values.csv \
+		--range-hi $(RANGE_HI) $(SIM_BENCHES:%=--bench %)
 
 corners: all
 	for corner in $(CORNERS); do for bench in sweep stability idle startup; do \

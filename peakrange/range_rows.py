@@ -1,0 +1,76 @@
+"""The rows of one range in a `signoff sim` run at the typical corner.
+
+`signoff sim --at range_hi=0` judges every row of its benches at the range it sets,
+high-range rows too, so `make sim RANGE=lo` takes the verdict of its own range's rows
+from here. A row of that range with no figure fails, as a bench that did not run.
+"""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+CORNER = "tt"
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        found += rows(pathlib.Path(include))
+    return found + data.get("spec", [])
+
+
+def of_range(row, benches, range_hi):
+    ranges = row.get("at", {}).get("range_hi", [0, 1])
+    ranges = ranges if isinstance(ranges, list) else [ranges]
+    return (row["figure"].split(".")[0] in benches and range_hi in ranges
+            and CORNER in row.get("corners", [CORNER]) and "samples" not in row)
+
+
+def judge(row, value):
+    if "min" in row and value < row["min"]:
+        return f"missed: {value:g} (at least {row['min']:g})"
+    if "max" in row and value > row["max"]:
+        return f"missed: {value:g} (at most {row['max']:g})"
+    return f"met: {value:g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m peakrange.range_rows")
+    parser.add_argument("config", type=pathlib.Path)
+    parser.add_argument("values", type=pathlib.Path, help="spec/values.csv of the signoff sim run")
+    parser.add_argument("--range-hi", type=int, choices=[0, 1], required=True)
+    parser.add_argument("--bench", action="append", required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        with open(arguments.values, newline="") as handle:
+            values = list(csv.DictReader(handle))
+    except OSError as error:
+        print(f"range rows: no values from the run: {error}")
+        return 1
+    failed = 0
+    for row in rows(arguments.config):
+        if not of_range(row, arguments.bench, arguments.range_hi):
+            continue
+        found = [float(entry["value"]) for entry in values
+                 if entry["row"] == row["name"] and entry["where"].split()[0] == CORNER
+                 and entry["value"] not in ("", "nan")]
+        if not found:
+            verdict = "no figure"
+        else:
+            worst = min(found) if "min" in row else max(found)
+            verdict = judge(row, worst)
+        stretch = row.get("stretch", False)
+        if not verdict.startswith("met") and not stretch:
+            failed += 1
+        print(f"range_hi={arguments.range_hi} {row['name']}{' (stretch)' if stretch else ''}, {verdict}")
+    print(f"range_hi={arguments.range_hi}: {failed} rows of this range missed or gave no figure")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
