@@ -11,31 +11,34 @@
 .option method=gear reltol=1e-4
 
 * one stepped source drives both circuits through their own 50 ohm
-* Small signal at -25 dBm for 200 ns, then 1 dB steps of 70 ns up to -3 dBm, past P1dB.
-* Steps this fine keep the phase's bow between two levels from going unseen.
-Venv envelope 0 pwl(0 0 2n {amplitude(-25)} 200n {amplitude(-25)}
-+ 202n {amplitude(-24)} 270n {amplitude(-24)}
-+ 272n {amplitude(-23)} 340n {amplitude(-23)}
-+ 342n {amplitude(-22)} 410n {amplitude(-22)}
-+ 412n {amplitude(-21)} 480n {amplitude(-21)}
-+ 482n {amplitude(-20)} 550n {amplitude(-20)}
-+ 552n {amplitude(-19)} 620n {amplitude(-19)}
-+ 622n {amplitude(-18)} 690n {amplitude(-18)}
-+ 692n {amplitude(-17)} 760n {amplitude(-17)}
-+ 762n {amplitude(-16)} 830n {amplitude(-16)}
-+ 832n {amplitude(-15)} 900n {amplitude(-15)}
-+ 902n {amplitude(-14)} 970n {amplitude(-14)}
-+ 972n {amplitude(-13)} 1040n {amplitude(-13)}
-+ 1042n {amplitude(-12)} 1110n {amplitude(-12)}
-+ 1112n {amplitude(-11)} 1180n {amplitude(-11)}
-+ 1182n {amplitude(-10)} 1250n {amplitude(-10)}
-+ 1252n {amplitude(-9)} 1320n {amplitude(-9)}
-+ 1322n {amplitude(-8)} 1390n {amplitude(-8)}
-+ 1392n {amplitude(-7)} 1460n {amplitude(-7)}
-+ 1462n {amplitude(-6)} 1530n {amplitude(-6)}
-+ 1532n {amplitude(-5)} 1600n {amplitude(-5)}
-+ 1602n {amplitude(-4)} 1670n {amplitude(-4)}
-+ 1672n {amplitude(-3)} 1740n {amplitude(-3)})
+* Small signal at -25 dBm, then 1 dB steps up to -3 dBm, past P1dB. Steps this fine
+* keep the phase's bow between two levels from going unseen. The first level waits for
+* vlin and the gate feeds, as in the sweep.
+.param first=120n hold=40n
+.csparam tstop={first+22*hold}
+Venv envelope 0 pwl(0 0 2n {amplitude(-25)} {first} {amplitude(-25)}
++ {first+0*hold+2n} {amplitude(-24)} {first+1*hold} {amplitude(-24)}
++ {first+1*hold+2n} {amplitude(-23)} {first+2*hold} {amplitude(-23)}
++ {first+2*hold+2n} {amplitude(-22)} {first+3*hold} {amplitude(-22)}
++ {first+3*hold+2n} {amplitude(-21)} {first+4*hold} {amplitude(-21)}
++ {first+4*hold+2n} {amplitude(-20)} {first+5*hold} {amplitude(-20)}
++ {first+5*hold+2n} {amplitude(-19)} {first+6*hold} {amplitude(-19)}
++ {first+6*hold+2n} {amplitude(-18)} {first+7*hold} {amplitude(-18)}
++ {first+7*hold+2n} {amplitude(-17)} {first+8*hold} {amplitude(-17)}
++ {first+8*hold+2n} {amplitude(-16)} {first+9*hold} {amplitude(-16)}
++ {first+9*hold+2n} {amplitude(-15)} {first+10*hold} {amplitude(-15)}
++ {first+10*hold+2n} {amplitude(-14)} {first+11*hold} {amplitude(-14)}
++ {first+11*hold+2n} {amplitude(-13)} {first+12*hold} {amplitude(-13)}
++ {first+12*hold+2n} {amplitude(-12)} {first+13*hold} {amplitude(-12)}
++ {first+13*hold+2n} {amplitude(-11)} {first+14*hold} {amplitude(-11)}
++ {first+14*hold+2n} {amplitude(-10)} {first+15*hold} {amplitude(-10)}
++ {first+15*hold+2n} {amplitude(-9)} {first+16*hold} {amplitude(-9)}
++ {first+16*hold+2n} {amplitude(-8)} {first+17*hold} {amplitude(-8)}
++ {first+17*hold+2n} {amplitude(-7)} {first+18*hold} {amplitude(-7)}
++ {first+18*hold+2n} {amplitude(-6)} {first+19*hold} {amplitude(-6)}
++ {first+19*hold+2n} {amplitude(-5)} {first+20*hold} {amplitude(-5)}
++ {first+20*hold+2n} {amplitude(-4)} {first+21*hold} {amplitude(-4)}
++ {first+21*hold+2n} {amplitude(-3)} {first+22*hold} {amplitude(-3)})
 Bsource source_tran 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Vac source source_tran dc 0 ac 1
 
@@ -76,7 +79,7 @@ ac lin 401 1G 5G
 let gate_diff = v(xpa.xcore.gate_p) - v(xpa.xcore.gate_n)
 let gate_diff_ref = v(xref.xcore.gate_p) - v(xref.xcore.gate_n)
 write tank.raw gate_diff gate_diff_ref
-tran 6.5p 1740n 0 6.5p
+tran 6.5p $&tstop 0 6.5p
 write ampm.raw
 .endc
 .end

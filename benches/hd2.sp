@@ -16,9 +16,12 @@ Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
 * small-signal level, then two levels around the typical P1dB
+* Level lengths as in the sweep: the small signal and the large step wait for vlin.
+.param first=120n second=100n hold=60n
+.csparam tstop={first+second+hold}
 Venv envelope 0 pwl(0 0 2n {amplitude(level1)}
-+ 200n {amplitude(level1)} 202n {amplitude(level2)}
-+ 400n {amplitude(level2)} 402n {amplitude(level3)})
++ {first} {amplitude(level1)} {first+2n} {amplitude(level2)}
++ {first+second} {amplitude(level2)} {first+second+2n} {amplitude(level3)})
 Bsource source 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Rsource source tx_board 50
 Rload ant_board 0 50
@@ -32,7 +35,7 @@ Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 
 .control
 set num_threads=1
-tran 6.5p 600n 0 6.5p
+tran 6.5p $&tstop 0 6.5p
 set filetype=binary
 write hd2.raw
 .endc

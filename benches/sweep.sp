@@ -19,13 +19,18 @@ Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
 * stepped carrier from a 50 ohm source
-* Levels of 200 ns. The envelope steps in 2 ns, so each level starts from the last one's bias.
+* The first level holds until vlin and the gate feeds have taken up the small signal (a
+* time constant near 65 ns at slow_cold), and so does the 12 dB step to the second. The
+* 2 dB steps after it settle to 0.01 dB within 25 ns. Edges of 2 ns, so each level starts
+* from the last one's bias.
+.param first=120n second=100n hold=60n
+.csparam tstop={first+second+4*hold}
 Venv envelope 0 pwl(0 0 2n {amplitude(level1)}
-+ 200n {amplitude(level1)} 202n {amplitude(level2)}
-+ 400n {amplitude(level2)} 402n {amplitude(level3)}
-+ 600n {amplitude(level3)} 602n {amplitude(level4)}
-+ 800n {amplitude(level4)} 802n {amplitude(level5)}
-+ 1000n {amplitude(level5)} 1002n {amplitude(level6)})
++ {first} {amplitude(level1)} {first+2n} {amplitude(level2)}
++ {first+second} {amplitude(level2)} {first+second+2n} {amplitude(level3)}
++ {first+second+hold} {amplitude(level3)} {first+second+hold+2n} {amplitude(level4)}
++ {first+second+2*hold} {amplitude(level4)} {first+second+2*hold+2n} {amplitude(level5)}
++ {first+second+3*hold} {amplitude(level5)} {first+second+3*hold+2n} {amplitude(level6)})
 Bsource source 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Rsource source tx_board 50
 Rload ant_board 0 50
@@ -39,7 +44,7 @@ Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 
 .control
 set num_threads=1
-tran 6.5p 1200n 0 6.5p
+tran 6.5p $&tstop 0 6.5p
 set filetype=binary
 write sweep.raw
 .endc

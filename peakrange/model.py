@@ -25,7 +25,9 @@ OSDI = ROOT / "build" / "model" / "peakrange_pa_model.osdi"
 # block-run drive levels, available power from 50 ohm
 # Denser than the sweep, and 2 dB past its top level, so the fit sees the whole knee.
 FIT_LEVELS_DBM = (-25, -15, -12, -9, -7, -5, -3)
-HOLD = 200e-9
+# Level lengths as in the sweep: the small signal and the large step after it wait for
+# vlin and the gate feeds, and the smaller steps settle within 25 ns.
+HOLDS = (120e-9, 100e-9, 60e-9)
 EDGE = 2e-9
 
 # the power-stage run's gate targets above the smallest, as multiples of the driver run's
@@ -40,15 +42,20 @@ def amplitude(dbm):
     return np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (np.asarray(dbm, dtype=float) / 10))
 
 
-def envelope_source(amplitudes):
-    """A stepped envelope, each level held for HOLD, as an ngspice PWL line."""
+def envelope_source(amplitudes, holds=HOLDS):
+    """A stepped envelope as an ngspice PWL line, and its length.
+
+    holds gives the first level's length, the second's, and that of each one after.
+    """
+    lengths = [holds[min(index, 2)] for index in range(len(amplitudes))]
     points = [(0.0, 0.0), (EDGE, amplitudes[0])]
+    start = 0.0
     for index, value in enumerate(amplitudes[1:], start=1):
-        start = index * HOLD
+        start += lengths[index - 1]
         points.append((start, amplitudes[index - 1]))
         points.append((start + EDGE, value))
     body = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
-    return f"Venv envelope 0 pwl({body})\n", len(amplitudes) * HOLD
+    return f"Venv envelope 0 pwl({body})\n", sum(lengths)
 
 
 def render(template, folder, name, tokens):
@@ -81,10 +88,10 @@ def tokens(range_hi, stop_time=0.0):
     }
 
 
-def per_level(vectors, signals, references):
+def per_level(vectors, signals, references, least=3):
     """Fundamental of each named signal at the end of every plateau, and supply means."""
     time = np.real(vectors["time"])
-    spans = plateaus(time, vector(vectors, "envelope"))
+    spans = plateaus(time, vector(vectors, "envelope"), least=least)
     table = {name: [] for name in list(signals) + list(references)}
     window = WINDOW_CYCLES / CARRIER
     for _, stop, _ in spans:
@@ -117,19 +124,19 @@ def matched_resistance(reflection):
 
 
 # driver run
-def driver_run(folder, range_hi):
-    pwl, stop = envelope_source(amplitude(FIT_LEVELS_DBM))
+def driver_run(folder, range_hi, levels_dbm=FIT_LEVELS_DBM):
+    pwl, stop = envelope_source(amplitude(levels_dbm))
     (folder / "drive.spice").write_text(pwl)
     ngspice(render(DECKS / "driver.sp", folder, "driver.sp", tokens(range_hi, stop)), folder)
-    return driver_measure(folder)
+    return driver_measure(folder, least=min(3, len(levels_dbm)))
 
 
-def driver_measure(folder):
+def driver_measure(folder, least=3):
     vectors = raw.read(folder / "driver.raw")["Transient Analysis"]
     table = per_level(vectors,
                       {"source": node("source"), "tx": node("tx_board"),
                        "gate": difference("xcore.gate_p", "xcore.gate_n")},
-                      {"i_driver": supply("vdrv"), "i_range": supply("vrange")})
+                      {"i_driver": supply("vdrv"), "i_range": supply("vrange")}, least)
     gamma = 2 * table["tx"][0] / table["source"][0] - 1
     rin = matched_resistance(gamma)
     at_pin = np.abs(table["source"]) * rin / (rin + SOURCE_OHMS)
@@ -160,10 +167,10 @@ def power_stage_run(folder, range_hi, gate_targets):
     pwl, stop = envelope_source(sources)
     (folder / "drive.spice").write_text(pwl)
     ngspice(render(DECKS / "power_stage.sp", folder, "power_stage.sp", tokens(range_hi, stop)), folder)
-    return power_stage_measure(folder)
+    return power_stage_measure(folder, least=min(3, len(sources)))
 
 
-def power_stage_measure(folder):
+def power_stage_measure(folder, least=3):
     idle = raw.read(folder / "idle.raw")
     idle = idle.get("Operating Point") or next(iter(idle.values()))
     idle_pa = -float(np.real(np.ravel(idle["i(vpa)"])[0]))
@@ -175,7 +182,7 @@ def power_stage_measure(folder):
     vectors = raw.read(folder / "power_stage.raw")["Transient Analysis"]
     table = per_level(vectors,
                       {"gate": difference("gate_p", "gate_n"), "ant": node("ant_board")},
-                      {"i_pa": supply("vpa")})
+                      {"i_pa": supply("vpa")}, least)
     return {
         "rout": rout,
         "zout": zout,
@@ -327,6 +334,37 @@ def bench(folder):
     return 0
 
 
+def small_signal(driver, stage):
+    """Parameters of the small-signal level alone: each stage's gain there, with no knee and no compression."""
+    return {"rin": driver["rin"], "rout": stage["rout"],
+            "g1": driver["gate"][0] / driver["x"][0], "e1": 1.0, "vsat1": 1e3,
+            "g2": stage["emf"][0] / stage["x"][0], "e2": 1.0, "vsat2": 1e3}
+
+
+def gain_bench(folder):
+    """The model's small-signal gain, high range, from one short small-signal level of each block run."""
+    level = FIT_LEVELS_DBM[:1]
+    driver = driver_run(folder, 1, level)
+    stage = power_stage_run(folder, 1, driver["gate"][:1])
+    parameters = small_signal(driver, stage)
+    print(f"note: rin {parameters['rin']:.2f} ohm, rout {parameters['rout']:.2f} ohm, "
+          f"g1 {parameters['g1']:.4f}, g2 {parameters['g2']:.4f} at {level[0]:g} dBm available")
+
+    pwl, stop = envelope_source(amplitude(level))
+    (folder / "drive.spice").write_text(pwl)
+    card = behaviour.model_card("peakrange_model", parameters)
+    deck = render(DECKS / "model.sp", folder, "model.sp",
+                  {"$MODEL_CARD": card, "$VDD_DRIVER": os.environ["SIGNOFF_VDD_DRIVER"],
+                   "$VDD": os.environ["SIGNOFF_VDD"], "$STOP_TIME": f"{stop:.6g}", "$OSDI": str(OSDI)})
+    ngspice(deck, folder)
+    table = per_level(raw.read(folder / "model.raw")["Transient Analysis"],
+                      {"source": node("source"), "ant": node("ant_board")}, {}, least=1)
+    available = abs(table["source"][0]) ** 2 / (8 * SOURCE_OHMS)
+    output = abs(table["ant"][0]) ** 2 / (2 * LOAD_OHMS)
+    print(f"gain_db = {rf.dbm(output) - rf.dbm(available):.6g}")
+    return 0
+
+
 def fit_only(folder):
     """The fit alone, for make model-sweep, in the range that the run sets."""
     setting = os.environ.get("SIGNOFF_RANGE_HI", "")
@@ -357,13 +395,13 @@ def refit(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m peakrange.model")
-    parser.add_argument("action", choices=["bench", "fit", "refit"])
+    parser.add_argument("action", choices=["bench", "gain", "fit", "refit"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no folder and no SIGNOFF_DIR")
     try:
-        action = {"bench": bench, "fit": fit_only, "refit": refit}[arguments.action]
+        action = {"bench": bench, "gain": gain_bench, "fit": fit_only, "refit": refit}[arguments.action]
         return action(pathlib.Path(arguments.folder))
     except (SimulationError, rf.MeasurementError, raw.RawError, KeyError, OSError, StopIteration) as error:
         print(f"note: model bench failed: {error}")

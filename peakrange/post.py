@@ -38,7 +38,7 @@ def vector(vectors, name):
     raise rf.MeasurementError(f"vector {name} was not saved")
 
 
-def plateaus(time, envelope, shortest=50e-9, least=3):
+def plateaus(time, envelope, shortest=30e-9, least=3):
     """Spans over which the carrier envelope holds one nonzero level."""
     scale = np.max(np.abs(envelope))
     if scale <= 0:
