@@ -59,10 +59,12 @@ sim: all
 	$(PYTHON) -m peakrange.range_rows signoff/peakrange.toml build/sim_$(RANGE)/spec/values.csv \
 		--range-hi $(RANGE_HI) $(SIM_BENCHES:%=--bench %)
 
+CORNER_BENCHES := sweep stability idle startup
 corners: all
-	for corner in $(CORNERS); do for bench in sweep stability idle startup; do \
-		signoff sim signoff/peakrange.toml $$bench --corner $$corner --at range_hi=$(RANGE_HI) || exit 1; \
-	done; done
+	signoff sim signoff/peakrange.toml $(CORNER_BENCHES) --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
+		--at range_hi=$(RANGE_HI) -j $(SIGNOFF_JOBS) --out build/corners_$(RANGE) || true
+	$(PYTHON) -m peakrange.range_rows signoff/peakrange.toml build/corners_$(RANGE)/spec/values.csv \
+		--range-hi $(RANGE_HI) $(CORNER_BENCHES:%=--bench %) $(CORNERS:%=--corner %)
 
 # block benches at the crossings of the specification's ranges, run once outside CI
 crossings: netlists venv

@@ -1,8 +1,9 @@
-"""The rows of one range in a `signoff sim` run at the typical corner.
+"""The rows of one range in a `signoff sim` run, at each corner that it ran.
 
 `signoff sim --at range_hi=0` judges every row of its benches at the range it sets,
-high-range rows too, so `make sim RANGE=lo` takes the verdict of its own range's rows
-from here. A row of that range with no figure fails, as a bench that did not run.
+high-range rows too, so `make sim RANGE=lo` and `make corners` take the verdict of their
+own range's rows from here. A row of that range with no figure fails, as a bench that
+did not run.
 """
 
 import argparse
@@ -10,9 +11,6 @@ import csv
 import pathlib
 import sys
 import tomllib
-
-CORNER = "tt"
-
 
 def rows(config):
     """Every [[spec]] row of a configuration and the files it includes."""
@@ -23,11 +21,11 @@ def rows(config):
     return found + data.get("spec", [])
 
 
-def of_range(row, benches, range_hi):
+def of_range(row, benches, range_hi, corner):
     ranges = row.get("at", {}).get("range_hi", [0, 1])
     ranges = ranges if isinstance(ranges, list) else [ranges]
     return (row["figure"].split(".")[0] in benches and range_hi in ranges
-            and CORNER in row.get("corners", [CORNER]) and "samples" not in row)
+            and corner in row.get("corners", [corner]) and "samples" not in row)
 
 
 def judge(row, value):
@@ -44,6 +42,7 @@ def main(argv=None):
     parser.add_argument("values", type=pathlib.Path, help="spec/values.csv of the signoff sim run")
     parser.add_argument("--range-hi", type=int, choices=[0, 1], required=True)
     parser.add_argument("--bench", action="append", required=True)
+    parser.add_argument("--corner", action="append", help="tt unless given")
     arguments = parser.parse_args(argv)
 
     try:
@@ -53,21 +52,22 @@ def main(argv=None):
         print(f"range rows: no values from the run: {error}")
         return 1
     failed = 0
-    for row in rows(arguments.config):
-        if not of_range(row, arguments.bench, arguments.range_hi):
-            continue
-        found = [float(entry["value"]) for entry in values
-                 if entry["row"] == row["name"] and entry["where"].split()[0] == CORNER
-                 and entry["value"] not in ("", "nan")]
-        if not found:
-            verdict = "no figure"
-        else:
-            worst = min(found) if "min" in row else max(found)
-            verdict = judge(row, worst)
-        stretch = row.get("stretch", False)
-        if not verdict.startswith("met") and not stretch:
-            failed += 1
-        print(f"range_hi={arguments.range_hi} {row['name']}{' (stretch)' if stretch else ''}, {verdict}")
+    for corner in arguments.corner or ["tt"]:
+        for row in rows(arguments.config):
+            if not of_range(row, arguments.bench, arguments.range_hi, corner):
+                continue
+            found = [float(entry["value"]) for entry in values
+                     if entry["row"] == row["name"] and entry["where"].split()[0] == corner
+                     and entry["value"] not in ("", "nan")]
+            if not found:
+                verdict = "no figure"
+            else:
+                worst = min(found) if "min" in row else max(found)
+                verdict = judge(row, worst)
+            stretch = row.get("stretch", False)
+            if not verdict.startswith("met") and not stretch:
+                failed += 1
+            print(f"{corner} range_hi={arguments.range_hi} {row['name']}{' (stretch)' if stretch else ''}, {verdict}")
     print(f"range_hi={arguments.range_hi}: {failed} rows of this range missed or gave no figure")
     return 1 if failed else 0
 

@@ -29,14 +29,14 @@ at = {range_hi = [0, 1]}
 """
 
 
-def run(tmp_path, values, range_hi=0):
+def run(tmp_path, values, range_hi=0, corner="tt", extra=()):
     (tmp_path / "limits.toml").write_text(LIMITS)
     config = tmp_path / "config.toml"
     config.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     table = tmp_path / "values.csv"
     table.write_text("row,where,value,unit,netlist\n" + "".join(
-        f"{name},tt range_hi={range_hi}.0,{value},x,configured\n" for name, value in values))
-    return range_rows.main([str(config), str(table), "--range-hi", str(range_hi), "--bench", "sweep"])
+        f"{name},{corner} range_hi={range_hi}.0,{value},x,configured\n" for name, value in values))
+    return range_rows.main([str(config), str(table), "--range-hi", str(range_hi), "--bench", "sweep", *extra])
 
 
 def test_rows_of_the_other_range_are_not_judged(tmp_path, capsys):
@@ -61,3 +61,13 @@ def test_missing_values_fail(tmp_path):
     (tmp_path / "config.toml").write_text("")
     assert range_rows.main([str(tmp_path / "config.toml"), str(tmp_path / "absent.csv"),
                             "--range-hi", "1", "--bench", "sweep"]) == 1
+
+
+def test_each_corner_asked_for_is_judged(tmp_path, capsys):
+    values = [("p1db_lo", 7.4), ("peak_lv_lo", 1.2)]
+    assert run(tmp_path, values, corner="slow", extra=("--corner", "slow")) == 0
+    assert "slow range_hi=0 p1db_lo, met" in capsys.readouterr().out
+
+    # a corner that the run did not reach gives no figure
+    assert run(tmp_path, values, corner="slow", extra=("--corner", "slow", "--corner", "fast")) == 1
+    assert "fast range_hi=0 p1db_lo, no figure" in capsys.readouterr().out

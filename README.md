@@ -208,9 +208,13 @@ make test          # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sim RANGE=hi` (or `lo`) runs the sweep, stability and idle benches at the
-typical corner and prints their figures. `make corners` runs the same benches
-with the startup bench over the five corners, and `make mc` runs the hd2 bench
-over eight fixed-seed mismatch samples. `make layout` draws the power-stage
+typical corner in that range and prints their figures. `make corners` runs the
+same benches with the startup bench over the five corners, and `make mc` runs
+the hd2 bench over eight fixed-seed mismatch samples. `signoff sim --at
+range_hi=0` judges every row of its benches at the range it sets, the
+high-range rows too, so these two targets judge only their own range's rows
+with `peakrange.range_rows` and fail where such a row misses or has no figure
+(a `tool:` row in `signoff/pending`). `make layout` draws the power-stage
 core and runs its DRC (Magic's in the script, KLayout's and the LVS in
 `signoff`), `make pex` extracts it and runs its block bench on the
 extraction, and `make layout-plot` redraws `doc/ps_core_layout.png`.
