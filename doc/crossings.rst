@@ -79,24 +79,31 @@ The run row gives the state of ngspice, the count of error lines and the run
 time. Each run's log is ``ngspice.log`` beside its deck.
 
 The bias reaches the blocks through the bias cell itself. ``power_stage``,
-``stack_dc`` and ``range_select`` instantiate ``bias`` from
+``driver``, ``stack_dc`` and ``range_select`` instantiate ``bias`` from
 ``build/cells/bias.spice`` with a 50 uA reference on supplies of its own, so
-vcas follows the column instead of 0.45 vdd_pa + 0.7 V. ``power_stage`` also
-takes vg_pa from the cell and carries vcas to vcas_sw through
-``range_select``, as the core does. Its vlin stays at an ideal 0.7 V and the
-choke's DC at 1.2 V whatever the column, and the driver bench still mirrors
-its own 75 uA (67 uA in the low range) from a 1 um diode. ``ps_core.sp`` and
-``gate_cv.sp`` take vcas from the bias cell in the same way but are not part
-of this run. ``ps_core.sp`` is the bench of ``signoff/ps_core.toml``.
+vg_driver, vg_pa, vcas and vlin follow the column. ``power_stage`` carries
+vcas to vcas_sw through ``range_select`` and takes vlin from the cell. Its
+choke is the PA's ``interstage_choke`` with halves of 3.90 nH, tapped on the
+driver supply, which tunes the stage's input with the linearizer in place to
+2.40 GHz at tt against the bench's 400 ohm source (the PA's 3.28 nH also sees
+the driver's output). It drives up to 3.4 V peak a side, so every run reaches
+its own 1 dB point, and it prints its device peaks there and at the top level.
+``driver`` drives the PA's choke and the real ``power_stage`` with the
+linearizer into the same 80 ohm load. ``range_select`` drives the range pin
+through the core's 20 k and 0.5 pF filter and reads each device against its
+own class's rating. ``ps_core.sp`` and ``gate_cv.sp`` take vcas from the bias
+cell too but are not part of this run. ``ps_core.sp`` is the bench of
+``signoff/ps_core.toml``.
 
 Results
 -------
 
 Every figure in this document comes from one run of ``make crossings`` on
-commit 88950ee, started 2026-12-23 15:33, which took 25.9 min of wall time
-(46 min of CPU) with two runs at once. Every run ended normally and without
-an error line. The power-stage runs took 7.9 to 9.3 minutes each and the others
-under 30 s.
+commit b1f1f3d, started 2026-12-24 01:08, which took 37.2 min of wall time
+with two runs at once while a whole sign-off run shared the machine. Every
+run ended normally and without an error line, and no cell of the table
+failed. The power-stage runs took 9 to 12 minutes each, the driver runs 3 to
+4 minutes and the others under 15 s.
 
 The bias cell gives the same vcas in every bench that uses it:
 
@@ -136,87 +143,78 @@ What holds at every column:
 - ``stack_dc``: at the drain trough and 43 mA a side the CS drain stays at
   0.353 V or more, above the 0.25 V that the headroom budget keeps. The
   cascode Vgs is 1.01 to 1.17 V and its Vds 0.41 V or more.
-- ``range_select``: vcas_sw follows the bias cell's vcas exactly in the high
-  range, and is clamped to within 12 nV of ground in the low range, with the
-  range pin left open (the pin reads 1.3 mV or less) and with vdd_driver and
-  the reference off. The bias cell then pulls vcas to 0.6 mV or less. The
-  switch settles to 1 percent in 0.23 to 0.26 us on and 0.12 to 0.16 us off.
-  Every sg13_lv pair stays at its supply once settled (1.262 V at the edges,
-  ss_bcs) and the sg13_hv pairs under 1.81 V.
+- ``range_select``: vcas_sw follows the bias cell's vcas to within 18 nV in
+  the high range, and is clamped to within 11 nV of ground in the low range,
+  with the range pin left open and with vdd_driver and the reference off. The
+  pin filter delays the switch by 19 to 32 ns, and the switch settles to 1
+  percent in 0.24 to 0.27 us on and 0.12 to 0.16 us off. Every device is
+  sg13_hv, and the largest rated pair is 1.81 V (Mgate, drain to source).
 - ``bias``: the driver current is 2.945 to 3.088 mA in the high range and
   2.638 to 2.731 mA in the low range, every output settles within 0.64 us,
   the power is 590 uW at tt, and both unbiased states hold vcas under 44 uV
   with every rated pair at or under its rating.
-- ``driver``: the start-up settles in 0.20 us or less, the ring-down after
-  the 1 mA kick is under 0.5 uV after 80 ns, the output tank sits at 2.358 to
-  2.387 GHz with a loaded Q of 3.5 to 3.8, S12 is -27.7 dB or lower, and the
-  largest sg13_lv pair is 1.127 V (slow_cold).
-- ``power_stage``: quiescent current is 6.6 to 6.9 mA in the high range and
-  half that in the low range. The output tank sits at 2.43 to 2.49 GHz and
-  the high range gives 12.5 dBm (fast_hot_low) to 14.9 dBm into the 80 ohm
-  drain load at the top drive level.
+- ``driver``: on its real load the driver's output tank sits at 2.255 to
+  2.493 GHz with a loaded Q of 4.8 to 5.4, its gain from the pins is 16.0 to
+  17.5 dB, S12 is -27.8 dB or lower, and its largest sg13_lv pair at 0.55 V
+  a side is 1.074 V (slow_cold).
+- ``power_stage``: its small-signal gain with the linearizer is 10.4 to
+  13.0 dB into the 80 ohm drain load, and it reaches its own 1 dB point at
+  13.8 to 15.8 dBm in the high range and 9.8 to 12.0 dBm in the low range.
+  The sg13_hv pairs stay at or under 2.76 V, top level included.
 
 Where a block misses
 --------------------
 
 Each case gives the figure, what the block must do and what the run gave.
+No cell was changed for this run.
 
-#. **Driver, slow_cold: compressed at the swing it must deliver.** At the
-   PA's P1dB the driver must swing 0.55 V peak a side into the power-stage
-   gates. Its own 1 dB point (``p1db_out_side_v``) is 0.496 V a side at
-   slow_cold (0.765 V at tt, 0.588 V at fast_hot_low). This is the miss
-   already on the pending list, and this bench takes no bias from the bias
-   cell, so the new vcas does not touch it.
-#. **Power stage, slow_cold and ss_bcs: sg13_lv pairs over 1.32 V at the top
-   drive level.** The largest sg13_lv pair (``peak_lv_v_hi``) is the CS gate
-   to source, 1.381 V at slow_cold and 1.384 V at ss_bcs in the high range,
-   and in the low range (``peak_lv_v_lo``) 1.395 V and 1.391 V, where the
-   gate to drain of the off segments 3 and 4 is about as large. The other
-   columns stay at 1.277 V or less. Both columns have the slow devices, whose
-   vg_pa from the bias cell is 0.51 to 0.53 V against 0.46 V at tt, so the
-   gate rides higher on the same drive. The figures are read at the top drive
-   level (2.0 V peak at the source), not at compression, so the bench
-   stresses the devices harder than the whole PA does.
-#. **Power stage, fast_hot_low and ff_wcs: interstage off tune and low
-   gain.** The choke must resonate with the power-stage input at 2.4 GHz.
-   ``in_tank_ghz`` is 2.006 GHz at fast_hot_low and 2.046 GHz at ff_wcs
-   (2.229 GHz at tt). The small-signal gain with the linearizer
-   (``gain_ss_db_hi``) falls to 6.75 dB at fast_hot_low and 9.10 dB at ff_wcs
-   against 11.0 dB at tt, and in the low range to 0.36 dB at fast_hot_low.
-   Without the linearizer the high range keeps 10.3 dB there. Two things in
-   the bench add to this. Its choke (6.70 nH a side) was not retuned for the
-   110 um linearizer, and its vlin stays at 0.7 V while vg_pa from the bias
-   cell falls to 0.381 V. The linearizer's gate then sits 0.32 V under its
-   source and bulk at fast_hot_low, where the bias cell's own vlin
-   (0.606 V) would keep the 0.22 V of tt. The AM-PM ratio there is 0.884
-   (0.184 at tt).
+#. **Driver, every column: compressed before the power stage.** The bench
+   reads the gate swing a side at the 1 dB point of the whole chain from the
+   driver's inputs to the drains (``pa_p1db_gate_side_v``, 0.612 to
+   0.762 V) and the driver's own 1 dB point at the gates
+   (``p1db_gate_side_v``, 0.487 to 0.695 V). The driver falls short by
+   0.80 dB (ss_bcs) to 2.19 dB (slow_cold), because the power stage still
+   expands at that drive. The driver, not the power stage, sets the PA's
+   P1dB, and the whole-PA P1dB rows hold at every corner. At its drains the
+   driver now reaches the 0.55 V a side of the old budget at every column
+   (0.562 V at slow_cold).
+#. **Power stage driven alone, every column: sg13_lv pairs over 1.32 V at
+   its own 1 dB point.** The ideal 400 ohm source drives the gates to about
+   1.1 V peak a side before the stage compresses, about twice the swing the
+   driver delivers in the PA. The largest sg13_lv pair (``peak_lv_v_hi``) is
+   the CS gate to drain, 1.35 to 1.62 V in the high range and 1.72 to 1.84 V
+   in the low range, whose class-AB gain expansion of 2 to 2.7 dB puts its
+   1 dB point at 2.6 to 3.1 V of drive. The linearizer's gate to bulk is over
+   1.32 V too except at slow_cold and fast_hot_low in the high range. In the
+   whole PA the same pairs read 1.16 to 1.36 V at P1dB.
+#. **Power stage, fast_hot_low and ff_wcs: input tank off tune.**
+   ``in_tank_ghz`` is 2.311 GHz at fast_hot_low and 2.215 GHz at ff_wcs
+   against 2.39 to 2.45 GHz at the other columns. Both have the fast MOS,
+   whose gate capacitance (``in_node_pf``, 0.81 and 0.88 pF against 0.75 pF
+   at tt) pulls the tank down.
+#. **Power stage, every column: AM-PM ratio over 0.5.** In this bench the
+   linearizer raises AM-PM (``ampm_ratio`` 0.81 to 1.67). At tt the gate's
+   phase against the source rises about 25 degrees with the linearizer, and
+   about 2.5 degrees without it. The whole PA, whose gates are driven by the
+   driver through the choke, gives 0.438 in the ampm bench at tt.
 
-No cell was changed for this run. For case 1 we would raise the driver's
-current or its width at slow_cold. Case 2 is to be read again at the drive
-the PA needs, and case 3 once the bench takes vlin from the bias cell and its
-choke is retuned.
+Bench notes
+-----------
 
-Bench faults
-------------
-
-These stop a figure from being measured and are not faults of the blocks.
-
-- ``power_stage`` drives up to 2.0 V peak from the source, which reaches
-  1 dB of compression in no column in the high range, nor in the low range,
-  and only at slow_cold without the linearizer. Those 14 cells read
-  ``FAIL (flag set)`` in the table. In those runs ``amp_1db_*`` reads 2 and
-  the ``p1db_*``, ``drain_*``, ``idd_1db_*``, ``cs_*``, ``lin_*`` and
-  ``peak_*`` figures are taken at the top drive level, not at compression.
-- ``power_stage`` prints ``in_node_pf`` as a whole vector over the ac sweep,
-  in quotes, so the script does not collect it and it is missing from the
-  table.
-- ``range_select`` still reads its range inverter against the sg13_lv rating
-  and drives the range pin without the core's 20 k and 0.5 pF filter.
+- The range_select bench releases the range pin while it is already low, so
+  its open-pin state shows that the pull-down holds a low pin, not that it
+  pulls a high one down.
+- ``power_stage`` at slow_cold in the low range finds its operating point
+  only through ngspice's transient fallback, after gmin and source stepping
+  fail. vlin and vg_pa there agree with the bias bench.
+- ``driver`` at slow_cold prints "singular matrix: check node gate_p"
+  before gmin stepping converges. vg_pa and vcas then agree with the
+  power_stage bench.
 
 Table
 -----
 
-Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.9 min wall with 2 runs at once.
+Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.2 min wall with 2 runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -230,303 +228,380 @@ Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.
      - ff_wcs
    * - driver
      - ``run``
-     - ok, 27 s
-     - ok, 26 s
-     - ok, 26 s
-     - ok, 24 s
-     - ok, 23 s
+     - ok, 228 s
+     - ok, 253 s
+     - ok, 191 s
+     - ok, 218 s
+     - ok, 197 s
    * - driver
      - ``gain_pin_db``
-     - 18.05
-     - 17.16
-     - 16.62
-     - 17.23
-     - 18.78
+     - 17.49
+     - 16.99
+     - 16
+     - 16.08
+     - 16.23
    * - driver
      - ``gain_src_db``
-     - 16.42
-     - 15.76
-     - 15.05
-     - 15.57
-     - 17.17
+     - 15.95
+     - 15.6
+     - 14.53
+     - 14.67
+     - 15.12
    * - driver
      - ``gain_pin_deg``
-     - -192.2
-     - -194.1
-     - -190.9
-     - -188.9
-     - -195.4
+     - -178
+     - -184.5
+     - -196.7
+     - -163.5
+     - -225
    * - driver
      - ``gain_peak_hz``
-     - 2.4e+09
-     - 2.39e+09
-     - 2.41e+09
+     - 2.44e+09
      - 2.415e+09
-     - 2.385e+09
+     - 2.37e+09
+     - 2.5e+09
+     - 2.265e+09
    * - driver
      - ``zin_diff_re_ohm``
-     - 429.8
-     - 494.2
-     - 436.4
-     - 414.8
-     - 443.9
+     - 385.4
+     - 450
+     - 482.7
+     - 337.6
+     - 725.6
    * - driver
      - ``zin_diff_im_ohm``
-     - -158.8
-     - -205.1
-     - -183.7
-     - -167.6
-     - -151.8
+     - -235.9
+     - -253.4
+     - -173.4
+     - -296.8
+     - -41.96
    * - driver
      - ``tank_f0_hz``
-     - 2.372e+09
-     - 2.365e+09
-     - 2.378e+09
-     - 2.387e+09
-     - 2.358e+09
+     - 2.431e+09
+     - 2.409e+09
+     - 2.362e+09
+     - 2.493e+09
+     - 2.255e+09
    * - driver
      - ``tank_peak_ohm``
-     - 392.1
-     - 398.2
-     - 370.8
-     - 382.6
-     - 400.4
+     - 374.9
+     - 388.6
+     - 348
+     - 370.3
+     - 372.6
    * - driver
      - ``tank_loaded_q``
-     - 3.751
-     - 3.803
-     - 3.548
-     - 3.649
-     - 3.844
+     - 5.067
+     - 5.288
+     - 4.839
+     - 4.888
+     - 5.415
    * - driver
      - ``c_out_node_f``
-     - 6.295e-13
-     - 6.333e-13
-     - 6.262e-13
-     - 6.214e-13
-     - 6.373e-13
+     - 8.67e-13
+     - 8.833e-13
+     - 9.19e-13
+     - 8.234e-13
+     - 1.009e-12
    * - driver
      - ``s12_db_2g40``
-     - -28.53
-     - -29.24
-     - -27.82
-     - -27.75
-     - -29.24
+     - -28.58
+     - -29.27
+     - -27.89
+     - -27.8
+     - -29.33
    * - driver
      - ``s12_db_worst_band``
-     - -28.51
-     - -29.22
-     - -27.79
-     - -27.73
-     - -29.22
+     - -28.57
+     - -29.26
+     - -27.88
+     - -27.78
+     - -29.33
    * - driver
      - ``p1db_out_diff_v``
-     - 1.531
-     - 0.9919
-     - 1.177
-     - 1.38
-     - 1.589
+     - 1.567
+     - 1.123
+     - 1.253
+     - 1.661
+     - 1.583
    * - driver
      - ``p1db_out_side_v``
-     - 0.7654
-     - 0.496
-     - 0.5884
-     - 0.6899
-     - 0.7943
+     - 0.7834
+     - 0.5617
+     - 0.6267
+     - 0.8307
+     - 0.7915
+   * - driver
+     - ``p1db_gate_side_v``
+     - 0.6594
+     - 0.487
+     - 0.5151
+     - 0.6947
+     - 0.6677
+   * - driver
+     - ``pa_p1db_gate_side_v``
+     - 0.7432
+     - 0.6263
+     - 0.6117
+     - 0.7616
+     - 0.7528
+   * - driver
+     - ``pa_p1db_out_side_v``
+     - 0.8848
+     - 0.7262
+     - 0.7459
+     - 0.9128
+     - 0.8934
+   * - driver
+     - ``pa_p1db_drain_dbm``
+     - 13.77
+     - 13.09
+     - 10.95
+     - 13.77
+     - 13.82
+   * - driver
+     - ``pa_p1db_driver_drop_db``
+     - 2.168
+     - 2.392
+     - 2.232
+     - 2.156
+     - 1.99
+   * - driver
+     - ``gate_swing_margin_db``
+     - -1.038
+     - -2.186
+     - -1.494
+     - -0.7987
+     - -1.042
    * - driver
      - ``swing_level_amp_v``
-     - 0.08678
-     - 0.1021
-     - 0.1061
-     - 0.09687
-     - 0.07912
+     - 0.08679
+     - 0.1006
+     - 0.1098
+     - 0.102
+     - 0.09663
    * - driver
      - ``out_p_above_vdd_v``
-     - 0.5166
-     - 0.5194
-     - 0.5162
-     - 0.5158
-     - 0.5156
+     - 0.489
+     - 0.4742
+     - 0.5019
+     - 0.4764
+     - 0.5011
    * - driver
      - ``out_p_below_vdd_v``
-     - 0.5882
-     - 0.581
-     - 0.5852
-     - 0.5855
-     - 0.5893
+     - 0.6157
+     - 0.6364
+     - 0.6008
+     - 0.6362
+     - 0.6022
    * - driver
      - ``peak_m1_p_v``
-     - 0.8371
-     - 0.9241
-     - 0.7748
-     - 0.9027
-     - 0.7711
+     - 0.834
+     - 0.9143
+     - 0.7783
+     - 0.8986
+     - 0.7914
    * - driver
      - ``peak_m1_n_v``
-     - 0.8371
-     - 0.9242
-     - 0.7748
-     - 0.9027
-     - 0.7712
+     - 0.8341
+     - 0.9144
+     - 0.7783
+     - 0.8986
+     - 0.7915
    * - driver
      - ``peak_m2_p_v``
+     - 1.038
      - 1.074
-     - 1.127
-     - 0.9755
-     - 1.12
-     - 1.027
+     - 0.9523
+     - 1.065
+     - 1.008
    * - driver
      - ``peak_m2_n_v``
+     - 1.038
      - 1.074
-     - 1.127
-     - 0.9755
-     - 1.12
-     - 1.027
+     - 0.9523
+     - 1.065
+     - 1.008
    * - driver
      - ``peak_m2_p_gs_v``
-     - 0.728
+     - 0.7303
+     - 0.7767
+     - 0.6583
      - 0.7766
-     - 0.6529
-     - 0.7745
-     - 0.6795
+     - 0.6879
    * - driver
      - ``peak_m2_p_gd_v``
-     - 0.4679
-     - 0.4666
-     - 0.4615
-     - 0.4664
-     - 0.4698
+     - 0.4548
+     - 0.4919
+     - 0.4347
+     - 0.4637
+     - 0.4485
    * - driver
      - ``peak_m2_p_gb_v``
-     - 0.728
+     - 0.7303
+     - 0.7767
+     - 0.6583
      - 0.7766
-     - 0.6529
-     - 0.7745
-     - 0.6795
+     - 0.6879
    * - driver
      - ``peak_m2_p_ds_v``
+     - 1.038
      - 1.074
-     - 1.127
-     - 0.9755
-     - 1.12
-     - 1.027
+     - 0.9523
+     - 1.065
+     - 1.008
    * - driver
      - ``peak_mref_v``
-     - 0.7675
-     - 0.839
-     - 0.6895
-     - 0.8256
-     - 0.7072
+     - 0.7649
+     - 0.833
+     - 0.6882
+     - 0.8215
+     - 0.7061
    * - driver
      - ``peak_lv_v``
+     - 1.038
      - 1.074
-     - 1.127
-     - 0.9755
-     - 1.12
-     - 1.027
+     - 0.9523
+     - 1.065
+     - 1.008
    * - driver
      - ``iq_side_p_a``
-     - 0.003218
-     - 0.002902
-     - 0.003208
-     - 0.003108
-     - 0.003355
+     - 0.003207
+     - 0.002848
+     - 0.003216
+     - 0.003084
+     - 0.003361
    * - driver
      - ``iq_side_n_a``
-     - 0.003218
-     - 0.002902
-     - 0.003208
-     - 0.003108
-     - 0.003355
+     - 0.003207
+     - 0.002848
+     - 0.003216
+     - 0.003084
+     - 0.003361
    * - driver
      - ``idd_total_a``
-     - 0.006511
-     - 0.00588
-     - 0.006491
-     - 0.006292
-     - 0.006786
+     - 0.006415
+     - 0.005696
+     - 0.006432
+     - 0.006167
+     - 0.006722
    * - driver
      - ``vcas_p_v``
-     - 1.14
-     - 1.031
-     - 1.015
-     - 1.137
-     - 1.142
+     - 1.159
+     - 1.048
+     - 1.033
+     - 1.155
+     - 1.161
    * - driver
      - ``settle_idd_s``
-     - 1.839e-07
-     - 1.942e-07
-     - 1.678e-07
-     - 1.711e-07
-     - 1.986e-07
+     - 4.931e-07
+     - 5.265e-07
+     - 4.438e-07
+     - 4.502e-07
+     - 5.446e-07
    * - driver
      - ``settle_vcas_s``
-     - 1.03e-07
-     - 1.038e-07
-     - 1.015e-07
-     - 1.015e-07
-     - 1.05e-07
+     - 9.912e-08
+     - 9.953e-08
+     - 9.876e-08
+     - 9.865e-08
+     - 9.991e-08
+   * - driver
+     - ``vg_driver_v``
+     - 0.7655
+     - 0.834
+     - 0.6883
+     - 0.8228
+     - 0.7062
+   * - driver
+     - ``vg_pa_v``
+     - 0.4585
+     - 0.5311
+     - 0.3811
+     - 0.5112
+     - 0.4072
+   * - driver
+     - ``vcas_pa_v``
+     - 1.471
+     - 1.528
+     - 1.382
+     - 1.561
+     - 1.378
+   * - driver
+     - ``vlin_v``
+     - 0.6788
+     - 0.697
+     - 0.6055
+     - 0.6746
+     - 0.6926
    * - driver
      - ``kick_dev_0n5_2n_v``
-     - 0.06922
-     - 0.07015
-     - 0.06603
-     - 0.06765
-     - 0.07046
+     - 0.03012
+     - 0.03109
+     - 0.02847
+     - 0.03046
+     - 0.02852
    * - driver
      - ``kick_dev_5n_7n_v``
-     - 1.058e-05
-     - 1.294e-05
-     - 6.844e-06
-     - 7.738e-06
-     - 1.341e-05
+     - 3.298e-05
+     - 4.674e-05
+     - 3.107e-05
+     - 2.637e-05
+     - 8.632e-05
    * - driver
      - ``kick_dev_20n_22n_v``
-     - 8.234e-07
-     - 8.085e-07
-     - 1.327e-06
-     - 5.987e-07
-     - 1.153e-06
+     - 2.356e-07
+     - 5.733e-07
+     - 9.186e-08
+     - 3.771e-07
+     - 2.214e-07
    * - driver
      - ``kick_dev_80n_100n_v``
-     - 1.874e-07
-     - 1.04e-07
-     - 4.514e-07
-     - 3.271e-07
-     - 1.484e-07
+     - 2.319e-07
+     - 5.423e-07
+     - 1.17e-08
+     - 4.075e-07
+     - 2.107e-07
    * - power_stage
      - ``run``
-     - ok, 471 s
-     - ok, 480 s
-     - ok, 539 s
-     - ok, 521 s
-     - ok, 555 s
+     - ok, 709 s
+     - ok, 682 s
+     - ok, 625 s
+     - ok, 657 s
+     - ok, 542 s
    * - power_stage
      - ``in_tank_ghz``
-     - 2.229
-     - 2.224
-     - 2.006
-     - 2.285
-     - 2.046
+     - 2.401
+     - 2.388
+     - 2.311
+     - 2.454
+     - 2.215
+   * - power_stage
+     - ``in_node_pf``
+     - 0.7474
+     - 0.7557
+     - 0.8067
+     - 0.7159
+     - 0.8781
    * - power_stage
      - ``out_tank_ghz``
-     - 2.464
-     - 2.426
-     - 2.494
-     - 2.475
-     - 2.476
+     - 2.455
+     - 2.42
+     - 2.461
+     - 2.471
+     - 2.455
    * - power_stage
      - ``drain_pf``
-     - 0.853
-     - 0.8801
-     - 0.8345
-     - 0.8443
-     - 0.8471
+     - 0.8547
+     - 0.8823
+     - 0.8548
+     - 0.841
+     - 0.8609
    * - power_stage
      - ``iq_hi_ma``
      - 6.769
      - 6.573
-     - 6.892
+     - 6.891
      - 6.699
      - 6.832
    * - power_stage
@@ -546,248 +621,311 @@ Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.
    * - power_stage
      - ``iq_lo_ma``
      - 3.385
-     - 3.286
+     - 3.289
      - 3.446
      - 3.349
      - 3.416
    * - power_stage
-     - ``p1db_not_reached_hi``
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-   * - power_stage
      - ``gain_ss_db_hi``
-     - 11
-     - 11.83
-     - 6.745
-     - 11.12
-     - 9.095
+     - 12.13
+     - 13.01
+     - 10.42
+     - 11.84
+     - 11.21
    * - power_stage
      - ``amp_1db_hi``
-     - 2
-     - 2
-     - 2
-     - 2
-     - 2
+     - 2.086
+     - 1.861
+     - 2.089
+     - 2.236
+     - 2.292
    * - power_stage
      - ``ampm_deg_hi``
-     - 4.336
-     - 14.79
-     - 19.19
-     - 10.33
-     - 12.56
+     - 14.04
+     - 9.571
+     - 6.843
+     - 13.06
+     - 10.88
+   * - power_stage
+     - ``comp_top_db_hi``
+     - 4.404
+     - 5.39
+     - 4.276
+     - 3.993
+     - 3.747
+   * - power_stage
+     - ``cs_vds_min_top_hi``
+     - 0.1502
+     - 0.1372
+     - 0.1739
+     - 0.1534
+     - 0.1495
+   * - power_stage
+     - ``cs_vgd_max_top_hi``
+     - 1.986
+     - 1.97
+     - 1.979
+     - 2.061
+     - 1.9
+   * - power_stage
+     - ``lin_vgb_max_top_hi``
+     - 1.838
+     - 1.87
+     - 1.757
+     - 1.891
+     - 1.786
+   * - power_stage
+     - ``peak_lv_top_v_hi``
+     - 1.986
+     - 1.97
+     - 1.979
+     - 2.061
+     - 1.9
+   * - power_stage
+     - ``peak_hv_top_v_hi``
+     - 2.128
+     - 1.999
+     - 1.775
+     - 2.14
+     - 2.115
    * - power_stage
      - ``p1db_mw_hi``
-     - 28.2
-     - 30.86
-     - 17.61
-     - 30.09
-     - 24.81
+     - 35.38
+     - 34.42
+     - 23.9
+     - 37.92
+     - 34.45
    * - power_stage
      - ``p1db_dbm_hi``
-     - 14.5
-     - 14.89
-     - 12.46
-     - 14.78
-     - 13.95
+     - 15.49
+     - 15.37
+     - 13.78
+     - 15.79
+     - 15.37
    * - power_stage
      - ``drain_vpk_hi``
-     - 1.062
-     - 1.111
-     - 0.8392
-     - 1.097
-     - 0.9962
+     - 1.19
+     - 1.173
+     - 0.9778
+     - 1.232
+     - 1.174
    * - power_stage
      - ``idd_1db_ma_hi``
-     - 41.68
-     - 45.04
-     - 33.44
-     - 43.73
-     - 38.59
+     - 49.07
+     - 50.01
+     - 41.02
+     - 52.25
+     - 47.78
    * - power_stage
      - ``drain_eff_pct_hi``
-     - 37.58
-     - 42.29
-     - 32.49
-     - 38.22
-     - 35.71
+     - 40.05
+     - 42.49
+     - 35.97
+     - 40.32
+     - 40.06
    * - power_stage
      - ``cs_vds_min_hi``
-     - 0.1872
-     - 0.155
-     - 0.2205
-     - 0.1858
-     - 0.1923
+     - 0.1751
+     - 0.1625
+     - 0.204
+     - 0.1766
+     - 0.1685
    * - power_stage
      - ``cs_vgd_max_hi``
-     - 1.173
-     - 1.203
-     - 1.17
-     - 1.217
-     - 1.114
+     - 1.5
+     - 1.35
+     - 1.512
+     - 1.617
+     - 1.517
    * - power_stage
      - ``lin_vgb_max_hi``
-     - 1.12
-     - 1.113
-     - 1.119
-     - 1.149
-     - 1.081
+     - 1.365
+     - 1.269
+     - 1.303
+     - 1.453
+     - 1.413
    * - power_stage
      - ``peak_lv_v_hi``
-     - 1.27
-     - 1.381
-     - 1.17
-     - 1.384
-     - 1.147
+     - 1.5
+     - 1.432
+     - 1.512
+     - 1.617
+     - 1.517
    * - power_stage
      - ``peak_hv_v_hi``
-     - 1.971
-     - 1.862
-     - 1.608
-     - 1.982
-     - 1.939
-   * - power_stage
-     - ``p1db_not_reached_nolin``
-     - FAIL (flag set)
-     - no
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
+     - 2.041
+     - 1.886
+     - 1.689
+     - 2.052
+     - 2.046
    * - power_stage
      - ``gain_ss_db_nolin``
-     - 11.66
-     - 12.59
-     - 10.27
-     - 11.29
-     - 12.03
+     - 10.98
+     - 12.01
+     - 9.53
+     - 10.44
+     - 11.57
    * - power_stage
      - ``amp_1db_nolin``
-     - 2
-     - 1.922
-     - 2
-     - 2
-     - 2
+     - 2.014
+     - 1.716
+     - 1.967
+     - 2.225
+     - 1.757
    * - power_stage
      - ``ampm_deg_nolin``
-     - 23.58
-     - 25.11
-     - 21.71
-     - 22.87
-     - 24.33
-   * - power_stage
-     - ``p1db_not_reached_lo``
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
+     - 9.554
+     - 8.86
+     - 8.491
+     - 7.829
+     - 8.73
    * - power_stage
      - ``gain_ss_db_lo``
-     - 4.571
-     - 5.41
-     - 0.3635
-     - 4.782
-     - 2.636
+     - 5.875
+     - 6.729
+     - 4.049
+     - 5.71
+     - 4.701
    * - power_stage
      - ``amp_1db_lo``
-     - 2
-     - 2
-     - 2
-     - 2
-     - 2
+     - 2.721
+     - 2.602
+     - 2.742
+     - 2.866
+     - 3.059
    * - power_stage
      - ``ampm_deg_lo``
-     - 6.865
-     - 17.22
-     - 22.39
-     - 12.48
-     - 16.04
+     - 10.18
+     - 13.96
+     - 11.61
+     - 11.06
+     - 15.6
+   * - power_stage
+     - ``comp_top_db_lo``
+     - 2.455
+     - 2.814
+     - 2.37
+     - 2.134
+     - 1.695
+   * - power_stage
+     - ``cs_vds_min_top_lo``
+     - 0.1732
+     - 0.1498
+     - 0.1959
+     - 0.1749
+     - 0.176
+   * - power_stage
+     - ``cs_vgd_max_top_lo``
+     - 1.948
+     - 1.97
+     - 1.941
+     - 2.023
+     - 1.863
+   * - power_stage
+     - ``lin_vgb_max_top_lo``
+     - 1.831
+     - 1.868
+     - 1.75
+     - 1.883
+     - 1.779
+   * - power_stage
+     - ``peak_lv_top_v_lo``
+     - 1.948
+     - 1.972
+     - 1.941
+     - 2.023
+     - 1.863
+   * - power_stage
+     - ``peak_hv_top_v_lo``
+     - 2.75
+     - 2.606
+     - 2.428
+     - 2.761
+     - 2.713
    * - power_stage
      - ``p1db_mw_lo``
-     - 8.735
-     - 10.71
-     - 5.208
-     - 9.457
-     - 7.464
+     - 14.23
+     - 15.85
+     - 9.492
+     - 15.21
+     - 13.72
    * - power_stage
      - ``p1db_dbm_lo``
-     - 9.412
-     - 10.3
-     - 7.166
-     - 9.758
-     - 8.729
+     - 11.53
+     - 12
+     - 9.774
+     - 11.82
+     - 11.37
    * - power_stage
      - ``drain_vpk_lo``
-     - 0.5911
-     - 0.6546
-     - 0.4564
-     - 0.615
-     - 0.5464
+     - 0.7546
+     - 0.7962
+     - 0.6162
+     - 0.7799
+     - 0.7408
    * - power_stage
      - ``idd_1db_ma_lo``
-     - 22.3
-     - 24.96
-     - 17.49
-     - 23.49
-     - 20.45
+     - 29.87
+     - 31.96
+     - 24.71
+     - 31.51
+     - 29.03
    * - power_stage
      - ``drain_eff_pct_lo``
-     - 21.76
-     - 26.49
-     - 18.38
-     - 22.37
-     - 20.27
+     - 26.48
+     - 30.61
+     - 23.71
+     - 26.81
+     - 26.25
    * - power_stage
      - ``cs_vds_min_lo``
-     - 0.2251
-     - 0.1911
-     - 0.2531
-     - 0.2232
-     - 0.2317
+     - 0.186
+     - 0.1631
+     - 0.2094
+     - 0.1849
+     - 0.1816
    * - power_stage
      - ``cs_vgd_max_lo``
-     - 1.273
-     - 1.391
-     - 1.135
-     - 1.387
-     - 1.146
+     - 1.722
+     - 1.721
+     - 1.728
+     - 1.835
+     - 1.758
    * - power_stage
      - ``lin_vgb_max_lo``
-     - 1.11
-     - 1.108
-     - 1.109
-     - 1.139
-     - 1.071
+     - 1.609
+     - 1.595
+     - 1.54
+     - 1.698
+     - 1.676
    * - power_stage
      - ``peak_lv_v_lo``
-     - 1.277
-     - 1.395
-     - 1.137
-     - 1.391
-     - 1.151
+     - 1.722
+     - 1.723
+     - 1.728
+     - 1.835
+     - 1.758
    * - power_stage
      - ``peak_hv_v_lo``
-     - 2.495
-     - 2.372
-     - 2.183
-     - 2.519
-     - 2.448
+     - 2.69
+     - 2.538
+     - 2.379
+     - 2.716
+     - 2.686
    * - power_stage
      - ``ampm_ratio``
-     - 0.1839
-     - 0.5892
-     - 0.8841
-     - 0.4518
-     - 0.5163
+     - 1.47
+     - 1.08
+     - 0.8059
+     - 1.669
+     - 1.246
    * - bias
      - ``run``
-     - ok, 15 s
-     - ok, 13 s
-     - ok, 13 s
-     - ok, 13 s
-     - ok, 11 s
+     - ok, 12 s
+     - ok, 10 s
+     - ok, 12 s
+     - ok, 10 s
+     - ok, 10 s
    * - bias
      - ``high.vg_driver_v``
      - 0.7655
@@ -1142,9 +1280,9 @@ Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.
      - ``run``
      - ok, 3 s
      - ok, 4 s
-     - ok, 5 s
-     - ok, 3 s
      - ok, 4 s
+     - ok, 3 s
+     - ok, 3 s
    * - range_select
      - ``vcas_sw_low_v``
      - 1.591e-11
@@ -1168,25 +1306,25 @@ Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.
      - 5.787e-10
    * - range_select
      - ``vcas_sw_open_pin_v``
-     - 1.591e-11
-     - 1.984e-12
+     - 1.59e-11
+     - 1.89e-12
      - 1.118e-08
      - 1.303e-11
-     - 5.787e-10
+     - 5.786e-10
    * - range_select
      - ``vcas_sw_driver_off_v``
-     - -3.271e-09
-     - -2.773e-09
-     - -5.217e-09
-     - -3.608e-09
-     - -2.958e-09
+     - -3.231e-09
+     - -2.739e-09
+     - -5.184e-09
+     - -3.579e-09
+     - -2.913e-09
    * - range_select
      - ``range_hi_open_pin_v``
-     - 0.000971
-     - 0.001215
-     - 0.0005729
-     - 0.0007285
-     - 0.001213
+     - 0.0009933
+     - 0.001223
+     - 0.0005922
+     - 0.0007497
+     - 0.00123
    * - range_select
      - ``vcas_high_v``
      - 1.471
@@ -1203,130 +1341,137 @@ Block benches by make crossings on commit 88950ee, started 2026-12-23 15:33, 25.
      - 0.0003507
    * - range_select
      - ``vcas_minus_vcas_sw_high_v``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 7.001e-11
+     - 1.691e-12
+     - 1.783e-08
+     - 1.674e-11
+     - 3.74e-10
    * - range_select
      - ``vcas_drop_low_to_high_v``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1.679e-10
+     - 2.569e-12
+     - 3.67e-08
+     - 3.085e-11
+     - 3.515e-10
    * - range_select
      - ``t_on_1pct_s``
-     - 2.436e-07
-     - 2.405e-07
-     - 2.412e-07
-     - 2.565e-07
-     - 2.311e-07
+     - 2.568e-07
+     - 2.634e-07
+     - 2.537e-07
+     - 2.681e-07
+     - 2.445e-07
    * - range_select
      - ``t_on_track_vcas_1pct_s``
-     - 1.716e-07
-     - 1.805e-07
-     - 1.652e-07
-     - 1.825e-07
-     - 1.591e-07
+     - 1.848e-07
+     - 2.014e-07
+     - 1.777e-07
+     - 1.961e-07
+     - 1.745e-07
    * - range_select
      - ``t_off_1pct_s``
-     - 1.207e-07
-     - 1.569e-07
-     - 1.349e-07
-     - 1.283e-07
-     - 1.172e-07
+     - 1.263e-07
+     - 1.614e-07
+     - 1.397e-07
+     - 1.322e-07
+     - 1.244e-07
+   * - range_select
+     - ``t_range_pin_on_90pct_s``
+     - 2.683e-08
+     - 3.155e-08
+     - 2.173e-08
+     - 2.229e-08
+     - 3.247e-08
+   * - range_select
+     - ``t_range_pin_off_90pct_s``
+     - 2.357e-08
+     - 2.747e-08
+     - 1.941e-08
+     - 1.872e-08
+     - 2.911e-08
    * - range_select
      - ``vcas_dip_at_high_edge_v``
-     - 0.4511
-     - 0.4409
-     - 0.4346
-     - 0.472
-     - 0.4255
+     - 0.45
+     - 0.4396
+     - 0.4329
+     - 0.4705
+     - 0.4245
    * - range_select
      - ``vcas_dip_at_low_edge_v``
-     - 6.994e-06
-     - 2.996e-05
-     - 1.207e-05
-     - 2.739e-05
-     - 0.0006896
+     - 8.33e-08
+     - 2.85e-05
+     - 8.953e-06
+     - 2.305e-05
+     - 9.351e-05
    * - range_select
      - ``i_vdd_pa_low_a``
      - 1.252e-13
-     - 2.088e-15
+     - 2.067e-15
      - 2.439e-11
      - 2.185e-14
      - 8.344e-13
    * - range_select
      - ``i_vdd_pa_high_a``
-     - 5.516e-06
-     - 3.572e-06
-     - 7.521e-06
-     - 7.323e-06
-     - 4.423e-06
+     - 5.514e-06
+     - 3.571e-06
+     - 7.514e-06
+     - 7.317e-06
+     - 4.422e-06
    * - range_select
      - ``i_vdd_pa_open_pin_a``
-     - 1.282e-13
-     - 2.076e-15
+     - 1.26e-13
+     - -1.504e-14
      - 2.467e-11
-     - 2.216e-14
-     - 8.603e-13
+     - 2.207e-14
+     - 8.482e-13
    * - range_select
      - ``i_vdd_pa_driver_off_a``
-     - 6.563e-12
-     - 5.162e-12
+     - 6.548e-12
+     - 5.094e-12
      - 3.473e-11
-     - 6.384e-12
-     - 7.32e-12
+     - 6.383e-12
+     - 7.252e-12
    * - range_select
      - ``i_vdd_driver_low_a``
      - 4.429e-14
-     - 1.223e-15
+     - 1.222e-15
      - 1.041e-11
-     - 7.892e-15
+     - 7.887e-15
      - 3.039e-13
    * - range_select
      - ``i_vdd_driver_high_a``
-     - 1.041e-13
-     - 1.265e-15
-     - 2.258e-11
-     - 2.557e-14
-     - 4.652e-13
+     - 2.056e-13
+     - 1.41e-15
+     - 4.592e-11
+     - 5.518e-14
+     - 8.616e-13
    * - range_select
      - ``i_vdd_driver_open_pin_a``
-     - 4.532e-14
-     - 1.227e-15
+     - 3.086e-14
+     - -1.078e-13
      - 1.052e-11
-     - 8.001e-15
-     - 3.132e-13
+     - 7.323e-15
+     - 2.317e-13
    * - range_select
      - ``i_range_hi_pin_high_a``
-     - 1.48e-06
-     - 9.58e-07
-     - 2.031e-06
-     - 1.972e-06
-     - 1.184e-06
-   * - range_select
-     - ``peak_lv_settled_v``
-     - 1.2
-     - 1.08
-     - 1.08
-     - 1.2
-     - 1.2
-   * - range_select
-     - ``peak_lv_edges_v``
-     - 1.252
-     - 1.138
-     - 1.12
-     - 1.262
-     - 1.239
+     - 1.445e-06
+     - 9.401e-07
+     - 1.965e-06
+     - 1.916e-06
+     - 1.16e-06
    * - range_select
      - ``peak_hv_v``
-     - 1.808
-     - 1.627
-     - 1.625
-     - 1.809
+     - 1.805
+     - 1.626
+     - 1.623
      - 1.806
+     - 1.804
+   * - range_select
+     - ``peak_junction_v``
+     - 1.805
+     - 1.626
+     - 1.623
+     - 1.806
+     - 1.804
    * - stack_dc
      - ``run``
      - ok, 1 s
