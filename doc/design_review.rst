@@ -478,3 +478,66 @@ of the changed cells covers those.
        included, give K of 1.17 or more.
      - k and delta rows
 
+
+Review of the drawn and modelled design
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The peak rows were read over the whole level after the one that
+       brackets compression, 0.5 to 2.6 dB past P1dB. At fast_hot in the
+       high range P1dB falls near -6.6 dBm of input and the peak was read at
+       -5 dBm (1.440 V), and the low range's 1.327 V at fast came from 2.6 dB
+       of compression.
+     - serious
+     - Fixed. ``peak_lv_v``, ``peak_hv_v`` and ``peak_junction_v`` are now
+       read over the settled windows of the two levels that bracket P1dB and
+       interpolated between them, as PAE is. The top level's peaks print on
+       their own as ``peak_*_top_v``.
+     - peak rows at every corner (RUN_F1), and the reading's tests in
+       ``tests/test_devices.py``
+   * - F2
+     - The vcas generator's mismatch (Mu, Mref and Mrep) gives about 16 to
+       20 mV of vcas sigma by hand from the kit's coefficients, against
+       margins of 0.05 dB (P1dB at slow) and 0.4 points (PAE at fast_hot).
+       Eight-sample sweeps gave P1dB 9.97 to 10.29 dBm at slow and PAE
+       14.80 to 16.00 % at fast_hot, one miss each.
+     - serious
+     - Open. The vcas generator is to be resized for a sigma of 5 mV or
+       less, and the sweep run over eight samples at slow and fast_hot.
+     - not yet run
+   * - F3
+     - With gnd_ant tied, K falls under 1 once gnd_tx sees more than about
+       0.3 pF to vss, and the prescribed pad shield alone is about 0.24 pF.
+       No bench ties gnd_tx, and the package has no mutual inductance
+       between adjacent ground wires.
+     - serious
+     - Open. The loop is to be broken in the circuit, and the stability
+       bench is to gain tie cases on gnd_tx.
+     - not yet run
+   * - F4
+     - The common-mode two-port is nearly reciprocal from 3 to 10 GHz
+       (forward and reverse within 1.2 dB), because its ports sit on the
+       driver inputs. Its K minimum always falls at the 10 GHz edge and
+       abs(delta) is 0.849 everywhere.
+     - moderate
+     - Open. The common-mode ports are to move to the power-stage gates and
+       drains.
+     - not yet run
+   * - F5
+     - Extracted MOS carry ``pre_layout=0``, which drops about 11 fF of Cgd
+       and 26 fF of Cgg from each 68 um CS segment, while Magic adds back
+       3 fF and 12 fF. At ``pre_layout=1`` on the same extraction, P1dB at
+       slow is 9.58 dBm and fast_hot does not reach 1 dB of compression.
+     - serious
+     - Open. A bracket run at ``pre_layout=1`` and a ``tool:`` row in the
+       pending list are to follow.
+     - not yet run
