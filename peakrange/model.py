@@ -255,17 +255,22 @@ def sweep_levels():
     raise SimulationError(f"{SWEEP_DECK} has no level parameters")
 
 
-def model_sweep(folder, parameters):
+def run_model(folder, parameters, levels_dbm):
+    """The compiled model driven through the given levels; its raw vectors."""
     if not OSDI.exists():
         raise SimulationError(f"{OSDI} is missing; make model builds it")
-    pwl, stop = envelope_source(amplitude(sweep_levels()))
+    pwl, stop = envelope_source(amplitude(levels_dbm))
     (folder / "drive.spice").write_text(pwl)
     card = behaviour.model_card("peakrange_model", parameters)
     deck = render(DECKS / "model.sp", folder, "model.sp",
                   {"$MODEL_CARD": card, "$VDD_DRIVER": os.environ["SIGNOFF_VDD_DRIVER"],
                    "$VDD": os.environ["SIGNOFF_VDD"], "$STOP_TIME": f"{stop:.6g}", "$OSDI": str(OSDI)})
     ngspice(deck, folder)
-    _, table = levels(raw.read(folder / "model.raw")["Transient Analysis"])
+    return raw.read(folder / "model.raw")["Transient Analysis"]
+
+
+def model_sweep(folder, parameters):
+    _, table = levels(run_model(folder, parameters, sweep_levels()))
     return table
 
 
@@ -350,14 +355,7 @@ def gain_bench(folder):
     print(f"note: rin {parameters['rin']:.2f} ohm, rout {parameters['rout']:.2f} ohm, "
           f"g1 {parameters['g1']:.4f}, g2 {parameters['g2']:.4f} at {level[0]:g} dBm available")
 
-    pwl, stop = envelope_source(amplitude(level))
-    (folder / "drive.spice").write_text(pwl)
-    card = behaviour.model_card("peakrange_model", parameters)
-    deck = render(DECKS / "model.sp", folder, "model.sp",
-                  {"$MODEL_CARD": card, "$VDD_DRIVER": os.environ["SIGNOFF_VDD_DRIVER"],
-                   "$VDD": os.environ["SIGNOFF_VDD"], "$STOP_TIME": f"{stop:.6g}", "$OSDI": str(OSDI)})
-    ngspice(deck, folder)
-    table = per_level(raw.read(folder / "model.raw")["Transient Analysis"],
+    table = per_level(run_model(folder, parameters, level),
                       {"source": node("source"), "ant": node("ant_board")}, {}, least=1)
     available = abs(table["source"][0]) ** 2 / (8 * SOURCE_OHMS)
     output = abs(table["ant"][0]) ** 2 / (2 * LOAD_OHMS)
