@@ -502,7 +502,8 @@ Review of the drawn and modelled design
        read over the settled windows of the two levels that bracket P1dB and
        interpolated between them, as PAE is. The top level's peaks print on
        their own as ``peak_*_top_v``.
-     - peak rows at every corner (RUN_F1), and the reading's tests in
+     - peak rows at every corner in the clean-clone run of 243f492
+       (1.364 V at fast_hot in both ranges), and the reading's tests in
        ``tests/test_devices.py``
    * - F2
      - The vcas generator's mismatch (Mu, Mref and Mrep) gives about 16 to

@@ -454,3 +454,97 @@ Fix
    rows, which use the real feeds, meet P1dB and gain at every corner.
 Run
    ``make crossings`` on 88950ee (``doc/crossings.rst``).
+
+Device peaks read past P1dB
+---------------------------
+
+Symptom
+   ``peak_lv_hi`` read 1.440 V at fast_hot, where P1dB falls near -6.6 dBm
+   of input and the -7 dBm level gives about 1.36 V. The low range's 1.327 V
+   at fast came from 2.6 dB of compression.
+Cause
+   The sweep's post script took the largest rated-pair voltage over the
+   whole level after the one that brackets 1 dB of compression.
+Fix
+   Each level's peak is taken over its two settled measuring windows, and the
+   peak at P1dB is interpolated between the two bracketing levels as PAE is.
+   The top level's peak is printed beside it as ``peak_lv_top_v``.
+Run
+   ``signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at
+   range_hi=1`` on 3d25f27 gives 1.364 V at P1dB and 1.440 V at the top
+   level at fast_hot.
+
+A level difference read as exactly zero
+---------------------------------------
+
+Symptom
+   The range_select bench printed ``vcas_minus_vcas_sw_high_v`` and
+   ``vcas_drop_low_to_high_v`` as exactly 0 at every crossing.
+Cause
+   ngspice's ``meas`` results carry seven digits, so two 1.470725 V levels
+   differing by less than a microvolt subtract to zero.
+Fix
+   The bench takes the levels that it subtracts as means of the samples in
+   the control script, at full precision.
+Run
+   ``make crossings`` on 88950ee, and the range_select bench on 778e9b0.
+
+The driver bench hid its load
+-----------------------------
+
+Symptom
+   With the real power stage behind the PA's interstage choke, the driver's
+   own 1 dB point falls 0.80 to 2.19 dB under the gate swing that the
+   power-stage gates carry at the PA's 1 dB point, at every crossing. The
+   old bench had passed every column but slow_cold.
+Cause
+   The bench loaded the driver with 0.55 pF and 3 k into 10 pF a side,
+   two uncoupled 7.08 nH choke halves and its own 75 uA mirror. The driver
+   compresses before the power stage, which still expands at that drive, so
+   the driver sets the PA's P1dB.
+Fix
+   The bench drives the PA's choke, ``power_stage`` with the linearizer and an
+   80 ohm load, all biased from the bias cell. The driver's shortfall is
+   listed under ``crossings`` in ``signoff/pending``. The whole-PA P1dB rows
+   hold at every corner.
+Run
+   ``make crossings`` on b1f1f3d (``doc/crossings.rst``).
+
+Ampm levels too short for the plateau finder
+--------------------------------------------
+
+Symptom
+   The ampm bench with 40 ns levels gave no figure: ``found 1 levels in the
+   envelope, need at least 3``.
+Cause
+   ``peakrange.post.plateaus`` dropped every level shorter than 50 ns, which
+   was meant only to skip the 2 ns edges.
+Fix
+   The shortest level is 30 ns, which still holds the ampm bench's two
+   10 ns measuring windows.
+Run
+   ``signoff sim signoff/peakrange.toml ampm --corner tt --at hold=4e-8`` on
+   b1f1f3d.
+
+make sim RANGE=lo stopped after the sweep
+-----------------------------------------
+
+Symptom
+   ``make sim RANGE=lo`` ended with make's error 1 after the sweep, so its
+   stability and idle benches never ran.
+Cause
+   ``signoff sim --at range_hi=0`` judges every row of its benches at that
+   range, so p1db_hi_typical, p1db_hi and pae_hi were held to the low range's
+   figures and reported missed.
+Fix
+   ``make sim`` runs the three benches in one ``signoff sim`` and then judges
+   only the rows of its own range with ``peakrange.range_rows``. A row of that
+   range without a figure fails. This stands in for signoff's own verdict and
+   is listed as a ``tool:`` row in ``signoff/pending``.
+Run
+   ``signoff sim signoff/peakrange.toml idle --corner tt --at range_hi=0`` on
+   7ab9a44 judges pq_hi, a high-range row, at range_hi=0. ``make sim
+   RANGE=hi`` and ``make sim RANGE=lo`` in clean clones of 243f492 exit 0
+   with every row of their range met. In the high range ``signoff sim``
+   itself still reports pq_lo missed (20.51 mW against 15 mW), the same rule
+   the other way.

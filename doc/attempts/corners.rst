@@ -328,3 +328,14 @@ The clean-clone CI run of 727e672, with the same cells, gives the same
 figures: peak_lv_hi 1.440 V and peak_lv_lo 1.383 V at fast_hot, and
 peak_lv_lo 1.327 V at fast, 7 mV over the rating. Every other binding row is
 met at all five corners in that run.
+
+Read at P1dB
+------------
+
+These peaks were read over the level after the one that brackets 1 dB of
+compression. The sweep now reads them at P1dB, between the two bracketing
+levels, with the cells unchanged. The clean-clone CI run of 243f492 gives
+peak_lv_hi 1.364 V and peak_lv_lo 1.364 V at fast_hot, still in the CS gate
+to drain, and peak_lv_lo 1.252 V at fast, which now meets its rating. The
+top level's peaks (1.440 V and 1.383 V at fast_hot) are printed beside them.
+This is a new reading, not an attempt.

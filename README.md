@@ -142,33 +142,40 @@ pair and its pad shield metal over field oxide (`doc/attempts/ground_tie.rst`).
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 727e672 (2026-12-23, exit 0 after 81 minutes while other runs
-shared the machine, pytest 73 passed, SIGNOFF OPEN for peakrange and SIGNOFF
-PASS for ps_core). The power-stage core is extracted (Magic, capacitance
-only, fingers merged by `peakrange.fingers`) in every row. Every other cell is
-its schematic with estimated wire loads. The two model rows come from the
-model bench, which fits the model from the extracted core's block runs at the
-same corner. AM-PM, its ratio, quiescent power and HD2 are specified at tt
-alone. A row with two ranges or several samples gives its worst figure at
-each corner. Every row that missed is listed in `signoff/pending`.
+clone of commit 243f492 (2026-12-24, exit 0 after 24.2 minutes on an
+otherwise idle machine, pytest 81 passed, SIGNOFF OPEN for peakrange and
+SIGNOFF PASS for ps_core). The power-stage core is extracted (Magic,
+capacitance only, fingers merged by `peakrange.fingers`) in every row. Every
+other cell is its schematic with estimated wire loads. The model P1dB row
+comes from the model bench, which fits the model from the extracted core's
+block runs at the same corner, and the model gain row from `model_gain`,
+which takes each stage's gain from one small-signal level of the same block
+runs. AM-PM, its ratio, quiescent power and HD2 are specified at tt alone. A
+row with two ranges or several samples gives its worst figure at each
+corner. The device peaks are read at P1dB, between the two levels that
+bracket it, and the sg13_lv peak at the sweep's top level (-5 dBm
+available, 1.6 to 5.0 dB of drive past P1dB in the high range) is printed beside them. Every row that
+missed is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_hot | State |
 |---|---|---|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | +12.96 | +10.05 | +13.01 | +14.18 | +11.67 | met |
-| Output P1dB, low range | at least +4 dBm | +7.36 | +4.44 | +7.57 | +8.56 | +6.05 | met |
-| Small-signal gain, high range | at least 14 dB | 22.80 | 20.83 | 24.00 | 23.18 | 19.30 | met |
-| PAE at P1dB, high range | at least 15 % | 21.9 | 17.3 | 26.1 | 21.8 | 15.4 | met |
-| sg13_lv peak rated-pair voltage, high range | at most 1.32 V | 1.268 | 1.170 | 1.248 | 1.307 | 1.440 | pending (fast_hot) |
-| sg13_lv peak rated-pair voltage, low range | at most 1.32 V | 1.234 | 1.149 | 1.225 | 1.327 | 1.383 | pending (fast, fast_hot) |
-| sg13_hv peak rated-pair voltage, high range | at most 3.3 V | 2.27 | 1.72 | 2.06 | 2.67 | 2.31 | met |
-| sg13_hv peak rated-pair voltage, low range | at most 3.3 V | 2.54 | 2.14 | 2.32 | 2.85 | 2.65 | met |
+| Output P1dB, high range | at least +10 dBm | +12.97 | +10.07 | +13.01 | +14.19 | +11.68 | met |
+| Output P1dB, low range | at least +4 dBm | +7.37 | +4.45 | +7.58 | +8.57 | +6.05 | met |
+| Small-signal gain, high range | at least 14 dB | 22.80 | 20.82 | 23.98 | 23.18 | 19.32 | met |
+| PAE at P1dB, high range | at least 15 % | 21.9 | 17.4 | 26.1 | 21.8 | 15.4 | met |
+| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.233 | 1.158 | 1.232 | 1.297 | 1.364 | pending (fast_hot) |
+| sg13_lv peak at the top drive level, high range (printed) | | 1.335 | 1.199 | 1.278 | 1.398 | 1.440 | printed |
+| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.219 | 1.146 | 1.221 | 1.252 | 1.364 | pending (fast_hot) |
+| sg13_lv peak at the top drive level, low range (printed) | | 1.264 | 1.185 | 1.259 | 1.327 | 1.383 | printed |
+| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.21 | 1.69 | 2.03 | 2.63 | 2.26 | met |
+| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.51 | 2.13 | 2.31 | 2.81 | 2.64 | met |
 | Rollett K, high range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.190 | met |
 | Rollett K, low range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.188 | met |
 | abs(delta), high range | at most 1 | 0.874 | 0.915 | 0.915 | 0.849 | 0.849 | met |
 | abs(delta), low range | at most 1 | 0.868 | 0.911 | 0.912 | 0.849 | 0.849 | met |
 | Rollett K, ground ties, both ranges | at least 1 | 1.746 | 1.686 | 1.738 | 1.738 | 1.662 | met |
 | abs(delta), ground ties, both ranges | at most 1 | 0.849 | 0.849 | 0.849 | 0.849 | 0.849 | met |
-| AM-PM, high range | at most 8 deg | 6.94 |  |  |  |  | met |
+| AM-PM, high range | at most 8 deg | 6.96 |  |  |  |  | met |
 | AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.438 |  |  |  |  | met |
 | Quiescent power, high range | at most 25 mW | 20.51 |  |  |  |  | met |
 | Quiescent power, low range | at most 15 mW | 13.60 |  |  |  |  | met |
@@ -178,16 +185,17 @@ each corner. Every row that missed is listed in `signoff/pending`.
 | S11 in band, high range (stretch) | at most -10 dB | -19.4 | -19.2 | -25.9 | -12.5 | -8.4 | printed, missed at fast_hot |
 | S11 in band, low range (stretch) | at most -10 dB | -16.5 | -18.3 | -19.5 | -11.5 | -7.8 | printed, missed at fast_hot |
 | HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -57.1 |  |  |  |  | printed, met |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.07 | +0.06 | -0.26 | -0.28 | +0.06 | met |
-| Model small-signal gain, high range | at least 14 dB | 22.96 | 20.86 | 24.16 | 23.44 | 19.37 | met |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.08 | +0.05 | -0.28 | -0.27 | +0.06 | met |
+| Model small-signal gain, high range | at least 14 dB | 22.95 | 20.84 | 24.14 | 23.42 | 19.38 | met |
 | Drawn core alone: one side's current at the trough, gate at 1.2 V | at least 43 mA | 65.43 | 50.55 | 64.82 | 76.09 | 60.10 | met |
 
-The two sg13_lv rows miss at fast_hot (and the low range at fast, by 7 mV),
-where the CS gate swings below ground
-while the off-phase CS drain sits near its vcas-set level. At that corner a
-lower vcas trades PAE for a lower peak, and PAE is at 15.4 % against its 15 %
-limit (`doc/attempts/corners.rst`, attempts 1 to 6). The same run plants
-three faults, and each is caught. The range switch reversed raises pq_lo to
+Both sg13_lv rows miss at fast_hot alone, by 44 mV at P1dB, where the CS
+gate swings below ground while the off-phase CS drain sits near its
+vcas-set level. At that corner a lower vcas trades PAE for a lower peak, and
+PAE is at 15.4 % against its 15 % limit (`doc/attempts/corners.rst`, attempts
+1 to 6). Read past P1dB, as before, these rows gave 1.440 V and 1.383 V at
+fast_hot and 1.327 V in the low range at fast. The same run plants three
+faults, and each is caught. The range switch reversed raises pq_lo to
 19.65 mW. One half of the interstage choke wound the other way drops the
 model's gain to 3.0 to 6.9 dB at every corner, so model_gain_hi fails. A
 missing gate contact in the drawn core fails LVS. HD2 under mismatch at the
@@ -199,6 +207,74 @@ The drawn core passes Magic's DRC and the kit's KLayout deck, matches its
 schematic in netgen, and keeps its drain straps at 0.124 ohm at the high
 corner against a 0.2 ohm budget for one segment (`make layout`). Its layout is
 in `doc/ps_core_layout.png`. The attempts at the rows still missed are in `doc/attempts/`.
+
+## Sign-off time
+
+A whole `signoff run signoff/peakrange.toml` runs 61 benches over the
+corners, ranges and samples, and 6 more for the two planted faults. Each
+sweep level lasts as long as the bias networks need to take up the new
+drive, and no longer. The slowest is vlin with the gate feeds
+behind it: after the small-signal level starts, and after the 12 dB step to
+the second level, the gain creeps by 0.04 to 0.08 dB with a time constant
+near 65 ns at slow_cold, while the 2 dB steps after it settle to 0.01 dB within
+25 ns. So the sweep holds its first level for 120 ns, its second for 100 ns
+and each one after for 60 ns (460 ns in place of 1200 ns). The hd2 bench and
+the model bench's block runs use the same lengths, and the ampm bench's 1 dB
+steps last 40 ns. The time step is set by ngspice's truncation-error control
+at `reltol=1e-4`, about 3.4 ps on average, not by the 6.5 ps cap: a 13 ps cap
+gave the same 119,000 points. `reltol=1e-3` halved the points but moved P1dB
+by 0.04 dB, PAE by 0.14 points and the sweep's AM-PM by 0.34 degrees at slow,
+so the tolerance stays. The choke fault is judged on `model_gain`, the model's
+small-signal gain from one 120 ns small-signal level of each block run, in
+place of the whole model bench at five corners.
+
+Each change was checked at one corner against the same figures before it.
+The peak figures are read at P1dB on both sides of the table.
+
+| Change | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| Sweep levels of 120, 100 and 60 ns | slow, high range | P1dB, gain, PAE, sg13_lv peak | +10.053 dBm, 20.826 dB, 17.34 %, 1.1573 V | +10.067 dBm, 20.820 dB, 17.37 %, 1.1583 V |
+| The same | fast_hot, high range | P1dB, gain, PAE, sg13_lv peak | +11.674 dBm, 19.299 dB, 15.39 %, 1.3637 V | +11.683 dBm, 19.315 dB, 15.40 %, 1.3640 V |
+| hd2 levels of 120, 100 and 60 ns | tt, samples 1 and 2 | P1dB, HD2 | +12.844 and +13.064 dBm, -68.24 and -57.13 dBc | +12.826 and +13.045 dBm, -68.28 and -57.10 dBc |
+| ampm levels of 120 and 40 ns | tt | AM-PM, ratio, P1dB with the linearizer | 6.94 deg, 0.438, +12.96 dBm | 6.964 deg, 0.4380, +12.96 dBm |
+| Model bench on the new levels | fast_hot | model P1dB less transistor P1dB | +0.06 dB | +0.059 dB |
+| `model_gain` in place of the model bench's gain | tt, slow_cold | model gain | 22.964, 24.156 dB | 22.953, 24.139 dB |
+
+The "before" figures come from a whole `signoff run -j 8` of 7ab9a44, its
+peaks read again with the new reading from its raw files. Its ampm run and
+its model run at fast_hot hit their time-outs, so for those two the "before"
+figures are the README run's of 727e672, whose circuits and benches are the
+same. The "after" figures come from `signoff sim` runs of each bench alone on
+3d25f27, and for the ampm and model benches from the CI run of 243f492. The
+sweep's levels were also tried at 100 and 60 ns, which moved P1dB at slow by
++0.015 dB.
+
+The table gives each bench's wall time a run in two whole runs, taken from
+the times of the files in signoff's run folders and from its own totals. The
+run of 7ab9a44 (`signoff run -j 8`, 2026-12-24) shared the machine with up to
+nine other simulations, so its times are long, and several of its runs hit
+their time-outs and gave no figure. The run of 243f492 is the clean-clone CI
+run of the results above, alone on the machine.
+
+| Bench | Runs | 7ab9a44, shared machine | 243f492, alone |
+|---|---|---|---|
+| sweep | 10 | 23.0 to 29.8 min, 3 stopped at 30 min | 3.4 to 4.6 min |
+| model | 5 | 59 min at slow, 4 stopped at 60 min | 10.0 to 12.3 min |
+| model_gain | 5 | (not a bench then) | 0.7 to 1.1 min |
+| ampm | 1 | stopped at 60 min | 17.9 min |
+| hd2 | 8 samples | 7.9 to 11.0 min | 1.8 to 2.3 min |
+| stability, startup, idle, unbiased | 32 | 0.5 min or less | 0.1 min or less |
+| choke fault | 5 | the model bench, 15.8 to 20.7 min, 4 at once | model_gain, 0.6 min |
+| range-switch fault | 1 | idle, 0.1 min | idle, under 0.1 min |
+| Whole run | | 91 min for the rows and 33 min for the faults, 2 h 04 min, 497 CPU-minutes | 22.0 min for the rows and 1.2 min for the faults |
+
+The whole `.ci/run` of 243f492 (netlists, layout, extraction, pytest and both
+configurations) took 24.2 minutes of wall time and 139.6 CPU-minutes on 8
+cores, so the peakrange run alone is under both. The ampm bench sets the
+wall time: it holds two PAs, starts about 4 minutes in and ends at 21.9
+minutes. On a machine with 2 cores the same CPU time gives about 70 minutes.
+Each bench's `minutes` in `signoff/peakrange.toml` is about twice its time
+here.
 
 ## Set up and run
 
