@@ -268,6 +268,17 @@ run of the results above, alone on the machine.
 | range-switch fault | 1 | idle, 0.1 min | idle, under 0.1 min |
 | Whole run | | 91 min for the rows and 33 min for the faults, 2 h 04 min, 497 CPU-minutes | 22.0 min for the rows and 1.2 min for the faults |
 
+At each corner, in minutes a run, 7ab9a44 on the shared machine before the
+slash and 243f492 alone after it:
+
+| Corner | sweep, high range | sweep, low range | model | stability, both ranges | startup, both ranges |
+|---|---|---|---|---|---|
+| tt | stopped at 30 / 4.2 | 29.8 / 4.0 | stopped at 60 / 11.3 | 0.2 / 0.1 | 0.2 / 0.1 |
+| slow | 23.0 / 3.4 | 24.8 / 3.6 | 59.2 / 10.0 | 0.5 / 0.1 | 0.2 / 0.1 |
+| slow_cold | 24.8 / 3.6 | 28.8 / 4.0 | stopped at 60 / 10.8 | 0.2 / 0.1 | 0.2 / 0.1 |
+| fast | stopped at 30 / 4.6 | stopped at 30 / 4.4 | stopped at 60 / 12.3 | 0.2 / 0.1 | 0.2 / 0.1 |
+| fast_hot | 29.4 / 3.9 | 26.7 / 3.6 | stopped at 60 / 10.5 | 0.2 / 0.1 | 0.2 / 0.1 |
+
 The whole `.ci/run` of 243f492 (netlists, layout, extraction, pytest and both
 configurations) took 24.2 minutes of wall time and 139.6 CPU-minutes on 8
 cores, so the peakrange run alone is under both. The ampm bench sets the
