@@ -459,9 +459,9 @@ Device peaks read past P1dB
 ---------------------------
 
 Symptom
-   ``peak_lv_hi`` read 1.440 V at fast_hot, where P1dB falls near -6.6 dBm
-   of input and the -7 dBm level gives about 1.36 V. The low range's 1.327 V
-   at fast came from 2.6 dB of compression.
+   ``peak_lv_hi`` read 1.440 V at fast_hot and ``peak_lv_lo`` 1.327 V at
+   fast, both from levels past P1dB. Read at P1dB the same corners give
+   1.364 V and 1.252 V.
 Cause
    The sweep's post script took the largest rated-pair voltage over the
    whole level after the one that brackets 1 dB of compression.
@@ -472,7 +472,8 @@ Fix
 Run
    ``signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at
    range_hi=1`` on 3d25f27 gives 1.364 V at P1dB and 1.440 V at the top
-   level at fast_hot.
+   level at fast_hot. The low range's figures are from the clean-clone CI
+   run of 243f492.
 
 A level difference read as exactly zero
 ---------------------------------------
@@ -523,15 +524,15 @@ Fix
    The shortest level is 30 ns, which still holds the ampm bench's two
    10 ns measuring windows.
 Run
-   ``signoff sim signoff/peakrange.toml ampm --corner tt --at hold=4e-8`` on
-   b1f1f3d.
+   ``signoff sim signoff/peakrange.toml ampm --corner tt --at hold=4e-8``
+   with the 40 ns ampm deck and the 50 ns plateau minimum, before 3d25f27.
 
 make sim RANGE=lo stopped after the sweep
 -----------------------------------------
 
 Symptom
-   ``make sim RANGE=lo`` ended with make's error 1 after the sweep, so its
-   stability and idle benches never ran.
+   ``make sim`` stopped at the first bench whose ``signoff sim`` verdict
+   failed, so in the low range its stability and idle benches never ran.
 Cause
    ``signoff sim --at range_hi=0`` judges every row of its benches at that
    range, so p1db_hi_typical, p1db_hi and pae_hi were held to the low range's
