@@ -98,7 +98,9 @@ cell too but are not part of this run. ``ps_core.sp`` is the bench of
 Results
 -------
 
-Every figure in this document comes from one run of ``make crossings`` on
+Every block bench simulates the cells' schematics, ps_core included, with
+their estimated wire loads, not the extracted core. Every figure in this
+document comes from one run of ``make crossings`` on
 commit b1f1f3d, started 2026-12-24 01:08, which took 37.2 min of wall time
 with two runs at once while a whole sign-off run shared the machine. Every
 run ended normally and without an error line, and no cell of the table
@@ -182,11 +184,13 @@ No cell was changed for this run.
    its own 1 dB point.** The ideal 400 ohm source drives the gates to about
    1.1 V peak a side before the stage compresses, about twice the swing the
    driver delivers in the PA. The largest sg13_lv pair (``peak_lv_v_hi``) is
-   the CS gate to drain, 1.35 to 1.62 V in the high range and 1.72 to 1.84 V
-   in the low range, whose class-AB gain expansion of 2 to 2.7 dB puts its
-   1 dB point at 2.6 to 3.1 V of drive. The linearizer's gate to bulk is over
+   1.43 to 1.62 V in the high range and 1.72 to 1.84 V in the low range,
+   mostly the CS gate to drain (``cs_vgd_max``, 1.35 to 1.84 V). The low
+   range's class-AB gain expansion of 2 to 2.7 dB puts its 1 dB point at 2.6
+   to 3.1 V of drive. The linearizer's gate to bulk is over
    1.32 V too except at slow_cold and fast_hot_low in the high range. In the
-   whole PA the same pairs read 1.16 to 1.36 V at P1dB.
+   whole PA, with the extracted core, the same pairs read 1.15 to 1.36 V at
+   P1dB (clean-clone CI run of 243f492).
 #. **Power stage, fast_hot_low and ff_wcs: input tank off tune.**
    ``in_tank_ghz`` is 2.311 GHz at fast_hot_low and 2.215 GHz at ff_wcs
    against 2.39 to 2.45 GHz at the other columns. Both have the fast MOS,
@@ -196,7 +200,8 @@ No cell was changed for this run.
    linearizer raises AM-PM (``ampm_ratio`` 0.81 to 1.67). At tt the gate's
    phase against the source rises about 25 degrees with the linearizer, and
    about 2.5 degrees without it. The whole PA, whose gates are driven by the
-   driver through the choke, gives 0.438 in the ampm bench at tt.
+   driver through the choke, gives 0.438 in the ampm bench at tt (extracted
+   core, clean-clone CI run of 243f492).
 
 Bench notes
 -----------

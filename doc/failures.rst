@@ -460,8 +460,8 @@ Device peaks read past P1dB
 
 Symptom
    ``peak_lv_hi`` read 1.440 V at fast_hot and ``peak_lv_lo`` 1.327 V at
-   fast, both from levels past P1dB. Read at P1dB the same corners give
-   1.364 V and 1.252 V.
+   fast, both from levels past P1dB, with the core extracted. Read at P1dB
+   the same corners give 1.364 V and 1.252 V.
 Cause
    The sweep's post script took the largest rated-pair voltage over the
    whole level after the one that brackets 1 dB of compression.
@@ -494,8 +494,8 @@ The driver bench hid its load
 -----------------------------
 
 Symptom
-   With the real power stage behind the PA's interstage choke, the driver's
-   own 1 dB point falls 0.80 to 2.19 dB under the gate swing that the
+   With the real power stage (schematic cells) behind the PA's interstage
+   choke, the driver's own 1 dB point falls 0.80 to 2.19 dB under the gate swing that the
    power-stage gates carry at the PA's 1 dB point, at every crossing. The
    old bench had passed every column but slow_cold.
 Cause
@@ -549,3 +549,21 @@ Run
    with every row of their range met. In the high range ``signoff sim``
    itself still reports pq_lo missed (20.51 mW against 15 mW), the same rule
    the other way.
+
+Whole sign-off run timed out on a shared machine
+------------------------------------------------
+
+Symptom
+   ``signoff run signoff/peakrange.toml -j 8`` of 7ab9a44 ended SIGNOFF FAIL.
+   Three sweeps stopped at their 30 minute time-out, the ampm run and four
+   model runs at 60 minutes, so their rows had no figure and the choke fault
+   counted as uncaught.
+Cause
+   Levels of 200 ns made a sweep 11 to 14 minutes on an idle machine, and up
+   to nine other simulations shared the 8 cores, which doubled it.
+Fix
+   Levels held only as long as their settling needs (README, sign-off time),
+   and the choke fault on ``model_gain``. The clean-clone runs of 243f492 and
+   04b1b03 take 24.2 and 25.4 minutes for the whole CI.
+Run
+   The whole run of 7ab9a44 on 2026-12-24 (2 h 04 min, 497 CPU-minutes).

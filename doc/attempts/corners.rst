@@ -334,7 +334,8 @@ Read at P1dB
 
 These peaks were read over the level after the one that brackets 1 dB of
 compression. The sweep now reads them at P1dB, between the two bracketing
-levels, with the cells unchanged. The clean-clone CI run of 243f492 gives
+levels, with the cells unchanged. The clean-clone CI run of 243f492 (core
+extracted) gives
 peak_lv_hi 1.364 V and peak_lv_lo 1.364 V at fast_hot, still in the CS gate
 to drain, and peak_lv_lo 1.252 V at fast, which now meets its rating. The
 top level's peaks (1.440 V and 1.383 V at fast_hot) are printed beside them.

@@ -228,8 +228,9 @@ so the tolerance stays. The choke fault is judged on `model_gain`, the model's
 small-signal gain from one 120 ns small-signal level of each block run, in
 place of the whole model bench at five corners.
 
-Each change was checked at one corner against the same figures before it.
-The peak figures are read at P1dB on both sides of the table.
+Each change was checked at one corner against the same figures before it,
+all with the extracted core. The model rows are the model's own figures. The
+peak figures are read at P1dB on both sides of the table.
 
 | Change | Corner | Figure | Before | After |
 |---|---|---|---|---|
