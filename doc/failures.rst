@@ -559,8 +559,9 @@ Symptom
    model runs at 60 minutes, so their rows had no figure and the choke fault
    counted as uncaught.
 Cause
-   Levels of 200 ns made a sweep 11 to 14 minutes on an idle machine, and up
-   to nine other simulations shared the 8 cores, which doubled it.
+   Six levels of 200 ns made each sweep 1200 ns of carrier at a 3 ps step,
+   and up to nine other simulations shared the 8 cores, so the sweeps that
+   finished took 23 to 30 minutes.
 Fix
    Levels held only as long as their settling needs (README, sign-off time),
    and the choke fault on ``model_gain``. The clean-clone runs of 243f492 and
