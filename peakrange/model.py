@@ -15,7 +15,7 @@ import numpy as np
 
 from . import behaviour, raw, rf
 from .post import (CARRIER, LOAD_OHMS, SOURCE_OHMS, WINDOW_CYCLES, compression, levels, plateaus,
-                   print_table, vector)
+                   print_table, settled_window, vector)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -95,7 +95,7 @@ def per_level(vectors, signals, references, least=3):
     table = {name: [] for name in list(signals) + list(references)}
     window = WINDOW_CYCLES / CARRIER
     for _, stop, _ in spans:
-        end = stop - 0.05e-9
+        _, end = settled_window(stop)
         for name, signal in signals.items():
             table[name].append(rf.settled_harmonic(time, signal(vectors), CARRIER, end, WINDOW_CYCLES))
         for name, signal in references.items():
@@ -128,7 +128,7 @@ def driver_run(folder, range_hi, levels_dbm=FIT_LEVELS_DBM):
     pwl, stop = envelope_source(amplitude(levels_dbm))
     (folder / "drive.spice").write_text(pwl)
     ngspice(render(DECKS / "driver.sp", folder, "driver.sp", tokens(range_hi, stop)), folder)
-    return driver_measure(folder, least=min(3, len(levels_dbm)))
+    return driver_measure(folder, least=len(levels_dbm))
 
 
 def driver_measure(folder, least=3):
@@ -167,7 +167,7 @@ def power_stage_run(folder, range_hi, gate_targets):
     pwl, stop = envelope_source(sources)
     (folder / "drive.spice").write_text(pwl)
     ngspice(render(DECKS / "power_stage.sp", folder, "power_stage.sp", tokens(range_hi, stop)), folder)
-    return power_stage_measure(folder, least=min(3, len(sources)))
+    return power_stage_measure(folder, least=len(sources))
 
 
 def power_stage_measure(folder, least=3):

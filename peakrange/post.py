@@ -74,7 +74,7 @@ def levels(vectors, suffix="", cycles=WINDOW_CYCLES):
     spans = plateaus(time, vector(vectors, "envelope"))
     table = {key: [] for key in ("available_w", "delivered_w", "output_w", "supply_w", "phase_deg", "hd2_dbc")}
     for start, stop, _ in spans:
-        end = stop - 0.05e-9
+        _, end = settled_window(stop, cycles)
         window = cycles / CARRIER
         try:
             output = rf.settled_harmonic(time, ant, CARRIER, end, cycles)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .devices import JUNCTIONS, PAIRS
-from .rf import MeasurementError, TruncatedRecord
+from .rf import MeasurementError, TruncatedRecord, at_bracket as between
 
 
 def node_voltage(vectors, node):
@@ -49,8 +49,6 @@ def at_bracket(devices, vectors, windows, index, fraction):
     above = peaks(devices, vectors, *windows[index])
     if set(below) != set(above):
         raise MeasurementError("the two levels do not rate the same classes")
-    result = {}
-    for key in below:
-        value = below[key][0] + fraction * (above[key][0] - below[key][0])
-        result[key] = (value, f"{below[key][1]} at level {index}, {above[key][1]} at level {index + 1}")
-    return result
+    return {key: (between([below[key][0], above[key][0]], 1, fraction),
+                  f"{below[key][1]} at level {index}, {above[key][1]} at level {index + 1}")
+            for key in below}
