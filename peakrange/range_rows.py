@@ -12,6 +12,7 @@ import pathlib
 import sys
 import tomllib
 
+
 def rows(config):
     """Every [[spec]] row of a configuration and the files it includes."""
     data = tomllib.loads(config.read_text())
@@ -59,11 +60,9 @@ def main(argv=None):
             found = [float(entry["value"]) for entry in values
                      if entry["row"] == row["name"] and entry["where"].split()[0] == corner
                      and entry["value"] not in ("", "nan")]
-            if not found:
-                verdict = "no figure"
-            else:
-                worst = min(found) if "min" in row else max(found)
-                verdict = judge(row, worst)
+            verdicts = [judge(row, value) for value in found]
+            missed = [verdict for verdict in verdicts if not verdict.startswith("met")]
+            verdict = "no figure" if not found else (missed or verdicts)[0]
             stretch = row.get("stretch", False)
             if not verdict.startswith("met") and not stretch:
                 failed += 1

@@ -71,3 +71,13 @@ def test_each_corner_asked_for_is_judged(tmp_path, capsys):
     # a corner that the run did not reach gives no figure
     assert run(tmp_path, values, corner="slow", extra=("--corner", "slow", "--corner", "fast")) == 1
     assert "fast range_hi=0 p1db_lo, no figure" in capsys.readouterr().out
+
+
+def test_a_row_with_both_bounds_fails_on_either(tmp_path):
+    limits = '[[spec]]\nname = "error"\nfigure = "sweep.error_db"\nmin = -0.5\nmax = 0.5\n'
+    (tmp_path / "config.toml").write_text(limits)
+    for low, high, expected in ((-0.6, 0.1, 1), (-0.1, 0.6, 1), (-0.4, 0.4, 0)):
+        table = tmp_path / "values.csv"
+        table.write_text("row,where,value,unit,netlist\n"
+                         f"error,tt range_hi=0.0,{low},dB,configured\nerror,tt range_hi=0.0,{high},dB,configured\n")
+        assert range_rows.main([str(tmp_path / "config.toml"), str(table), "--range-hi", "0", "--bench", "sweep"]) == expected
