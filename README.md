@@ -222,9 +222,11 @@ and each one after for 60 ns (460 ns in place of 1200 ns). The hd2 bench and
 the model bench's block runs use the same lengths, and the ampm bench's 1 dB
 steps last 40 ns. The time step is set by ngspice's truncation-error control
 at `reltol=1e-4`, about 3.4 ps on average, not by the 6.5 ps cap: a 13 ps cap
-gave the same 119,000 points. `reltol=1e-3` halved the points but moved P1dB
-by 0.04 dB, PAE by 0.14 points and the sweep's AM-PM by 0.34 degrees at slow,
-so the tolerance stays. The choke fault is judged on `model_gain`, the model's
+gave the same 119,000 points. `reltol=1e-3` cut the points to 67,000 but
+moved P1dB by 0.04 dB, PAE by 0.14 points and the sweep's AM-PM by 0.34
+degrees at slow, so the tolerance stays. These three runs used the slow,
+high-range sweep deck of 7ab9a44 (extracted core) with its levels set to 100
+and 60 ns, run by ngspice outside signoff. The choke fault is judged on `model_gain`, the model's
 small-signal gain from one 120 ns small-signal level of each block run, in
 place of the whole model bench at five corners.
 
