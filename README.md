@@ -288,8 +288,9 @@ cores, so the peakrange run alone is under both. The ampm bench sets the
 wall time: it holds two PAs, starts about 4 minutes in and ends at 21.9
 minutes. On a machine with 2 cores the same CPU time gives about 70 minutes.
 Each bench's `minutes` in `signoff/peakrange.toml` is about twice its time
-here. A second clean-clone run of 04b1b03, with those minutes, gave the
-same figures in 25.4 minutes and 144.0 CPU-minutes.
+here. Two more clean-clone runs, of 04b1b03 with those minutes and of
+8b6707c, gave the same figures in 25.4 and 27.4 minutes and 144.0 and 154.3
+CPU-minutes.
 
 ## Set up and run
 
