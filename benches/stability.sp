@@ -4,7 +4,7 @@
 .include $ROOT/top/peakrange_core.spice
 .include $ROOT/benches/package.spice
 
-.param common=0 tie_pa=0 tie_vss=0
+.param common=0 tie_pa=0 tie_vss=0 tie_tx=0 rtie_tx=1e12
 
 * supplies, reference and range pin
 Vpa vdd_pa_board 0 {vdd}
@@ -12,9 +12,11 @@ Vdrv vdd_driver_board 0 {vdd_driver}
 Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
-* the PA, built from its parts so the core's pins are reachable
+* the PA, built from its parts so the power-stage gates are reachable
 Xinput tx in_p in_n vss gnd_tx input_balun
-Xcore in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss peakrange_core
+Xamp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss gate_p gate_n vlin
++ peakrange_amp
+Xlinearizer gate_p gate_n vlin linearizer
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun
 Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 + tx_board ant_board vdd_pa_board vdd_driver_board iref_board range_hi_board package
@@ -25,24 +27,36 @@ Xpackage tx ant vdd_pa vdd_driver iref range_hi gnd_pa vss gnd_ant gnd_tx
 Ctie_pa gnd_ant gnd_pa {tie_pa}
 Ctie_vss gnd_ant vss {tie_vss}
 
+* gnd_tx ties to vss through the substrate
+* The pad shield and ESD diodes reach the substrate, which reaches vss through the vss
+* taps. 1 ohm is the kit's ptap1 resistance of a 1 um wide tap ring round the two gnd_tx
+* pads (328 um long). A larger substrate resistance damps the tie, so this is the harder case.
+Ctie_tx gnd_tx tie_tx_c {tie_tx}
+Rsub_c tie_tx_c vss 1
+Rtie_tx gnd_tx tie_tx_r {rtie_tx}
+Rsub_r tie_tx_r vss 1
+
 * differential ports, tx and ant on the board
 V1 tx_board 0 dc 0 ac 1 portnum 1 z0 50
 V2 ant_board 0 dc 0 ac 1 portnum 2 z0 50
 
-* common-mode ports on the core's input and drain pairs
+* common-mode ports on the power-stage gate and drain pairs
 * Ideal mode splitters: the port sees the pair's mean voltage and its current
 * divides equally between the two pins. With common=0 they short the port and
-* inject nothing, which leaves the differential two-port as it is.
-V3 cm_in 0 dc 0 ac 1 portnum 3 z0 50
-Vsense3 cm_in cm_in_e 0
-E3p cm_in_e cm_in_m in_p 0 {0.5*common}
-E3n cm_in_m 0 in_n 0 {0.5*common}
-F3p 0 in_p Vsense3 {0.5*common}
-F3n 0 in_n Vsense3 {0.5*common}
-V4 cm_out 0 dc 0 ac 1 portnum 4 z0 50
-Vsense4 cm_out cm_out_e 0
-E4p cm_out_e cm_out_m drain_p 0 {0.5*common}
-E4n cm_out_m 0 drain_n 0 {0.5*common}
+* inject nothing, which leaves the differential two-port as it is. The 1 F blocks keep
+* the port's 50 ohm off the pairs' bias, which otherwise pulls the gates to 0 V.
+V3 cm_gate_port 0 dc 0 ac 1 portnum 3 z0 50
+Cblock3 cm_gate_port cm_gate 1
+Vsense3 cm_gate cm_gate_e 0
+E3p cm_gate_e cm_gate_m gate_p 0 {0.5*common}
+E3n cm_gate_m 0 gate_n 0 {0.5*common}
+F3p 0 gate_p Vsense3 {0.5*common}
+F3n 0 gate_n Vsense3 {0.5*common}
+V4 cm_drain_port 0 dc 0 ac 1 portnum 4 z0 50
+Cblock4 cm_drain_port cm_drain 1
+Vsense4 cm_drain cm_drain_e 0
+E4p cm_drain_e cm_drain_m drain_p 0 {0.5*common}
+E4n cm_drain_m 0 drain_n 0 {0.5*common}
 F4p 0 drain_p Vsense4 {0.5*common}
 F4n 0 drain_n Vsense4 {0.5*common}
 
@@ -58,7 +72,7 @@ reset
 sp lin 991 0.1G 10G
 write stability_cm.raw
 
-* tie cases
+* gnd_ant ties
 alterparam tie_pa=1p
 reset
 sp lin 991 0.1G 10G
@@ -80,5 +94,28 @@ alterparam common=1
 reset
 sp lin 991 0.1G 10G
 write stability_tie_vss_cm.raw
+
+* gnd_tx ties, with gnd_ant still tied to vss
+alterparam tie_tx=0.5p
+reset
+sp lin 991 0.1G 10G
+write stability_tie_tx_c_cm.raw
+alterparam common=0
+reset
+sp lin 991 0.1G 10G
+write stability_tie_tx_c_dm.raw
+sp lin 85 2.4G 2.4835G
+write stability_tie_tx_c_band.raw
+alterparam tie_tx=0
+alterparam rtie_tx=100
+reset
+sp lin 991 0.1G 10G
+write stability_tie_tx_r_dm.raw
+sp lin 85 2.4G 2.4835G
+write stability_tie_tx_r_band.raw
+alterparam common=1
+reset
+sp lin 991 0.1G 10G
+write stability_tie_tx_r_cm.raw
 .endc
 .end

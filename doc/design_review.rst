@@ -521,18 +521,30 @@ Review of the drawn and modelled design
        No bench ties gnd_tx, and the package has no mutual inductance
        between adjacent ground wires.
      - serious
-     - Open. The loop is to be broken in the circuit, and the stability
-       bench is to gain tie cases on gnd_tx.
-     - not yet run
+     - Fixed. The package couples neighbouring bond wires (k = 0.42, and
+       0.30 two pitches apart), and the output balun's secondary returns on
+       two gnd_ant pads, one each side of ant, as the primary does on gnd_tx.
+       The stability bench ties gnd_tx to vss by 0.5 pF and by 100 ohm, each
+       through 1 ohm of substrate, with gnd_ant tied to vss by 1 pF. A
+       capacitive tie above 1 pF still closes the loop near 4 GHz
+       (``doc/attempts/ground_tie.rst``).
+     - rows k_tie_tx and delta_tie_tx at every corner in both ranges, in
+       the clean-clone run of @@RUN@@ (least K 1.11)
    * - F4
      - The common-mode two-port is nearly reciprocal from 3 to 10 GHz
        (forward and reverse within 1.2 dB), because its ports sit on the
        driver inputs. Its K minimum always falls at the 10 GHz edge and
        abs(delta) is 0.849 everywhere.
      - moderate
-     - Open. The common-mode ports are to move to the power-stage gates and
-       drains.
-     - not yet run
+     - Fixed. The common-mode ports sit on the power-stage gate pair and
+       drain pair, each behind a 1 F block so that the port's 50 ohm leaves
+       the bias alone. At fast in the high range the forward transmission is
+       -2.4 dB and the reverse -6.6 dB at 3 GHz. The cmkick bench kicks the
+       gate pair's common mode under drive near P1dB. The least common-mode
+       K still falls at the 10 GHz edge (1.02 to 1.04), where forward and
+       reverse agree within 0.3 dB.
+     - rows k_hi, k_lo and cm_ring in the clean-clone run of @@RUN@@, and
+       ``doc/stability.rst``
    * - F5
      - Extracted MOS carry ``pre_layout=0``, which drops about 11 fF of Cgd
        and 26 fF of Cgg from each 68 um CS segment, while Magic adds back

@@ -568,3 +568,25 @@ Fix
    04b1b03 take 24.2 and 25.4 minutes for the whole CI.
 Run
    The whole run of 7ab9a44 on 2026-12-24 (2 h 04 min, 497 CPU-minutes).
+
+Common-mode ports set the power stage's bias
+--------------------------------------------
+
+Symptom
+   With the common-mode ports moved to the power-stage gates and drains, the
+   common-mode two-port's forward and reverse transmissions agreed within
+   0.1 dB from 1 to 10 GHz, as for a passive network.
+Cause
+   The ideal mode splitter couples the port's 50 ohm to the pair at DC, so
+   the operating point held the gate pair's mean near 0 V (gate_p at 2.5 mV)
+   and the stage was off. At the drains the port drew about 35 mA from
+   vdd_pa through the output balun, which it had also done when the input
+   port sat on the driver inputs.
+Fix
+   A 1 F block between each common-mode port and its splitter. At tt in the
+   high range the forward transmission is then -3.0 dB and the reverse
+   -10.5 dB at 2.44 GHz.
+Run
+   ``signoff sim signoff/peakrange.toml stability --corner tt --at
+   range_hi=1`` with the ports on the gates and no block, and the same run's
+   deck with ``op`` and ``print v(gate_p)`` added.

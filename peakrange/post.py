@@ -11,6 +11,7 @@ import pathlib
 import sys
 
 import numpy as np
+from scipy import ndimage
 
 from . import raw, rf, settle, stress
 
@@ -195,8 +196,8 @@ def two_port(plot, first, second):
 
 
 def worst_two_ports(folder, case, label):
-    """Least K and largest |delta| of a case's differential and common-mode two-ports."""
-    worst_k, worst_delta = [], []
+    """Least K, its frequency and largest |delta| of a case's differential and common-mode two-ports."""
+    worst = []
     for mode, ports in (("dm", (1, 2)), ("cm", (3, 4))):
         plot = raw.read(folder / f"stability_{case}{mode}.raw")["SP Analysis"]
         frequency, s = two_port(plot, *ports)
@@ -208,9 +209,9 @@ def worst_two_ports(folder, case, label):
         say(f"{label}{name}: K min {k_min:.3f} at {at / 1e9:.2f} GHz, |delta| max {delta_max:.3f}")
         if not case:
             emit(f"k_{mode}_min", k_min)
-        worst_k.append(k_min)
-        worst_delta.append(delta_max)
-    return min(worst_k), max(worst_delta)
+        worst.append((k_min, at, delta_max))
+    k_min, at, _ = min(worst)
+    return k_min, at, max(item[2] for item in worst)
 
 
 def band_s11(folder, case):
@@ -219,18 +220,29 @@ def band_s11(folder, case):
     return rf.worst_in_band(network.f, network.s_db[:, 0, 0], 2.400e9, 2.4835e9, max)
 
 
+def tie_figures(folder, cases, suffix):
+    """The worst K, its frequency, |delta| and S11 over a group of tie cases."""
+    ties = [worst_two_ports(folder, f"tie_{case}_", f"{label}, ") + (band_s11(folder, f"tie_{case}_"),)
+            for case, label in cases]
+    k_min, at, _, _ = min(ties)
+    emit(f"k_min_{suffix}", k_min)
+    emit(f"k_min_{suffix}_ghz", at / 1e9)
+    emit(f"delta_max_{suffix}", max(tie[2] for tie in ties))
+    emit(f"s11_max_db_{suffix}", max(tie[3] for tie in ties))
+
+
 def stability(folder):
-    k_min, delta_max = worst_two_ports(folder, "", "")
+    k_min, at, delta_max = worst_two_ports(folder, "", "")
     emit("k_min", k_min)
+    emit("k_min_ghz", at / 1e9)
     emit("delta_max", delta_max)
     emit("s11_max_db", band_s11(folder, ""))
 
-    # 1 pF from gnd_ant to gnd_pa, then to vss
-    ties = [worst_two_ports(folder, f"tie_{ground}_", f"tie to {ground}, ") + (band_s11(folder, f"tie_{ground}_"),)
-            for ground in ("pa", "vss")]
-    emit("k_min_tie", min(tie[0] for tie in ties))
-    emit("delta_max_tie", max(tie[1] for tie in ties))
-    emit("s11_max_db_tie", max(tie[2] for tie in ties))
+    # gnd_ant tied by 1 pF to gnd_pa, then to vss
+    tie_figures(folder, (("pa", "gnd_ant 1 pF to gnd_pa"), ("vss", "gnd_ant 1 pF to vss")), "tie")
+
+    # gnd_tx tied to vss by 0.5 pF, then 100 ohm, with gnd_ant tied to vss
+    tie_figures(folder, (("tx_c", "gnd_tx 0.5 pF to vss"), ("tx_r", "gnd_tx 100 ohm to vss")), "tie_tx")
     return 0
 
 
@@ -266,8 +278,62 @@ def unbiased(folder):
     return 0
 
 
+def kick_starts(time, shape):
+    """Times at which the kick marker rises through half its height."""
+    rising = (shape[1:] > 0.5) & (shape[:-1] <= 0.5)
+    return time[1:][rising]
+
+
+def ring_down(time, response, start, window, floor=0.1):
+    """Peak of a kick's response in its first nanosecond, and the time until it stays under floor x peak."""
+    inside = (time >= start) & (time < start + window)
+    peak = np.max(np.abs(response[inside & (time < start + 1e-9)]))
+    above = np.flatnonzero(inside & (np.abs(response) > floor * peak))
+    return peak, time[above[-1]] - start
+
+
+def cmkick(folder, ring=30e-9, step=1e-12, smoothing=1e-9):
+    """Common-mode ring of the gate pair after each kick, against the same run without the kick."""
+    kicked = raw.read(folder / "cmkick.raw")["Transient Analysis"]
+    reference = raw.read(folder / "cmkick_ref.raw")["Transient Analysis"]
+    starts = kick_starts(vector(kicked, "time"), vector(kicked, "shape"))
+    if len(starts) != 3:
+        raise rf.MeasurementError(f"expected three kicks, found {len(starts)}")
+    # the level steps 2 ns after each ring window closes
+    window = ring - 2e-9
+    stop = min(vector(kicked, "time")[-1], vector(reference, "time")[-1])
+    if stop < starts[-1] + window:
+        raise rf.TruncatedRecord(f"the record stops at {stop * 1e9:.1f} ns, inside the last ring")
+    grid = np.arange(0.0, stop, step)
+
+    # difference of the pair's mean, less its slow part
+    def common_mode(record, first, second):
+        time = vector(record, "time")
+        mean = 0.5 * (vector(record, first) + vector(record, second)) - vector(record, "gnd_pa")
+        return np.interp(grid, time, mean)
+
+    figures = {}
+    for pair, first, second in (("gate", "gate_p", "gate_n"), ("drain", "drain_p", "drain_n")):
+        difference = common_mode(kicked, first, second) - common_mode(reference, first, second)
+        response = difference - ndimage.gaussian_filter1d(difference, smoothing / step)
+        rings = []
+        before = np.max(np.abs(response[(grid > starts[0] - 10e-9) & (grid < starts[0] - 1e-9)]))
+        for start in starts:
+            peak, lasted = ring_down(grid, response, start, window)
+            if before > 0.1 * peak:
+                raise rf.MeasurementError(f"the runs differ by {before * 1e3:.2f} mV before the first kick")
+            rings.append((peak, lasted))
+            say(f"{pair} pair, kick at {start * 1e9:.0f} ns: {peak * 1e3:.1f} mV, under 10% after "
+                f"{lasted * 1e9:.2f} ns")
+        figures[pair] = rings
+    emit("cm_kick_mv", min(peak for peak, _ in figures["gate"]) * 1e3)
+    emit("cm_ring_ns", max(lasted for _, lasted in figures["gate"]) * 1e9)
+    emit("cm_drain_ring_ns", max(lasted for _, lasted in figures["drain"]) * 1e9)
+    return 0
+
+
 BENCHES = {"sweep": sweep, "hd2": hd2, "ampm": ampm, "stability": stability, "startup": startup,
-           "unbiased": unbiased}
+           "unbiased": unbiased, "cmkick": cmkick}
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 import generate
@@ -24,6 +25,9 @@ def test_tie_figures_follow_the_worst_tie(tmp_path, capsys):
     assert values["k_min_tie"] == pytest.approx((1 - 0.01 - 0.25 + 0.45 ** 2) / (2 * 0.5), rel=1e-4)
     assert values["delta_max_tie"] == pytest.approx(0.45, rel=1e-4)
     assert values["s11_max_db_tie"] == pytest.approx(-20.0, abs=1e-3)
+    # S11 S22 - S12 S21 = 0.05 - 0.2 with the 100 ohm tie on gnd_tx
+    assert values["k_min_tie_tx"] == pytest.approx((1 - 0.01 - 0.25 + 0.15 ** 2) / (2 * 0.2), rel=1e-4)
+    assert values["delta_max_tie_tx"] == pytest.approx(0.15, rel=1e-4)
 
 
 def test_missing_tie_run_gives_no_tie_figure(tmp_path, capsys):
@@ -33,3 +37,37 @@ def test_missing_tie_run_gives_no_tie_figure(tmp_path, capsys):
     values = figures(capsys.readouterr().out)
     assert "k_min" in values
     assert "k_min_tie" not in values
+
+
+def test_missing_gnd_tx_tie_run_fails(tmp_path, capsys):
+    generate.stability_raws(tmp_path)
+    (tmp_path / "stability_tie_tx_r_band.raw").unlink()
+    assert post.main(["stability", str(tmp_path)]) == 1
+    values = figures(capsys.readouterr().out)
+    assert "k_min_tie" in values
+    assert "k_min_tie_tx" not in values
+
+
+# common-mode kick
+
+def test_ring_time_follows_the_decay(tmp_path, capsys):
+    generate.kick_raws(tmp_path, decay_s=0.5e-9)
+    assert post.cmkick(tmp_path, ring=30e-9) == 0
+    values = figures(capsys.readouterr().out)
+    # under 10 % of the first peak after about ln(10) time constants
+    assert 0.9 < values["cm_ring_ns"] < 1.3
+    # the first crest, a quarter of a 3 GHz cycle after the kick
+    assert values["cm_kick_mv"] == pytest.approx(70 * np.exp(-83.3e-12 / 0.5e-9), rel=0.05)
+
+
+def test_a_ring_that_lasts_reads_past_the_limit(tmp_path, capsys):
+    generate.kick_raws(tmp_path, decay_s=100e-9)
+    assert post.cmkick(tmp_path, ring=30e-9) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["cm_ring_ns"] > 27
+
+
+def test_missing_kick_gives_no_figure(tmp_path, capsys):
+    generate.kick_raws(tmp_path, kicks=(10e-9, 40e-9))
+    assert post.main(["cmkick", str(tmp_path)]) == 1
+    assert "cm_ring_ns" not in figures(capsys.readouterr().out)

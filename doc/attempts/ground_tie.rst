@@ -459,3 +459,149 @@ The differential K without a tie is 6.05, 9.53, 10.46 and 16.49 in the order
 of the table, and the tie cases leave it within 0.03 of that. Every least K is
 the common-mode two-port's at 10 GHz. S11 misses the -10 dB stretch goal at
 fast_hot as before.
+
+The gnd_tx loop
+---------------
+
+gnd_tx will reach vss as well, through its pad shield (about 0.24 pF of
+Metal1 over field under an 80 um pad), the ESD diodes and the substrate.
+With gnd_ant tied to vss by 1 pF and gnd_tx tied to vss as well, the loop
+closes again through the two ties in series. The stability bench now runs
+two such cases, 0.5 pF and 100 ohm from gnd_tx to vss, each through 1 ohm of
+substrate (the kit's ptap1 resistance of a 1 um vss tap ring round the two
+gnd_tx pads), with gnd_ant tied to vss by 1 pF. A larger substrate resistance
+damps the tie, so 1 ohm is the harder case.
+
+On 243f492 the differential K fell to 0.03 at 3.23 GHz with 0.5 pF and to
+0.23 at 3.00 GHz with 100 ohm (tt, high range, extracted core). Up to then
+the package had no mutual inductance between its bond wires, and the output
+balun's secondary returned through one gnd_ant pad beside ant.
+
+The package now couples neighbouring wires by k = 0.42 and wires two pitches
+apart by 0.30 (Grover's mutual inductance of parallel 1 mm filaments at
+100 um and 200 um, against 1 nH a wire). With both grounds of a signal pin
+coupled to it, a current that the tie drives through both ground wires
+induces most of its voltage in the signal wire as well, so the input loop
+sees 0.23 nH of the 0.65 nH that the two gnd_tx wires present together. The
+same holds at the output once ant sits between two gnd_ant pads. The output
+return current then drops 0.23 nH a wire per ampere of ant current, against
+0.58 nH with one coupled gnd_ant wire and 1 nH with an uncoupled one.
+
+The table gives the differential K at tt, high range, from scratch runs of
+the 243f492 stability deck with the package and the tie elements edited (the
+common-mode ports were still on the driver inputs). "Half" is k = 0.21 and
+0.15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gnd_ant pads
+     - Coupling
+     - Change in the circuit
+     - K, 0.5 pF
+     - K, 100 ohm
+   * - 1
+     - none
+     - none (243f492)
+     - 0.03 at 3.23 GHz
+     - 0.23 at 3.00 GHz
+   * - 2
+     - none
+     - none
+     - 0.50 at 3.23 GHz
+     - 0.88 at 3.06 GHz
+   * - 1
+     - half
+     - none
+     - 0.70 at 3.37 GHz
+     - 2.70 at 3.11 GHz
+   * - 1
+     - nominal
+     - none
+     - 0.94 at 3.54 GHz
+     - 2.29 at 3.67 GHz
+   * - 2
+     - half
+     - none
+     - 2.06 at 3.55 GHz
+     - 4.20 at 3.68 GHz
+   * - 2
+     - nominal
+     - none (chosen)
+     - 2.33 at 3.74 GHz
+     - 2.92 at 3.80 GHz
+   * - 1
+     - nominal
+     - input match retuned (cpri_w 18 um, csec_w 11 um)
+     - 1.76 at 3.46 GHz
+     - 3.72 at 3.61 GHz
+   * - 2
+     - nominal
+     - input match retuned
+     - 3.96 at 3.61 GHz
+     - 4.80 at 3.70 GHz
+   * - 2
+     - nominal
+     - 10 ohm from gnd_tx and from gnd_ant to vss
+     - 4.40 at 3.75 GHz
+     - 4.52 at 2.56 GHz
+   * - 2
+     - none
+     - 10 ohm from gnd_tx and from gnd_ant to vss
+     - 0.96 at 2.71 GHz
+     - 1.02 at 2.71 GHz
+
+The second gnd_ant pad, on the other side of ant, is the change we took.
+With the coupling halved it still gives K above 2. The retuned input match
+lowers the match's voltage gain at 3 to 3.5 GHz, where it had peaked 4 dB
+above the band, but it moves S11 at fast_hot from -10.0 to -8.9 dB in the
+high range, so it was left out. The 10 ohm resistors damp any capacitive tie
+but bring the vss bounce back into gnd_tx, and without coupling they give K
+under 1 with no tie at all (0.80 with one gnd_ant pad, 1.21 with two), so
+they were left out as well.
+
+Every corner and range of the whole sign-off run meets both tie cases (the
+README gives the figures). The least differential K of the two cases is
+1.96, at fast in the high range near 4 GHz, and the least common-mode K is
+1.11 near 2.9 GHz at the same corner.
+
+Ties larger than the two cases, from scratch runs of the final stability
+deck at all five corners and both ranges, with the other tie as stated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tie
+     - Least differential K
+     - Least common-mode K
+   * - gnd_tx to vss, 0.75 pF
+     - 1.60 at 4.10 GHz (fast, high)
+     - 1.114
+   * - gnd_tx to vss, 1 pF
+     - 1.14 at 4.51 GHz (fast, high)
+     - 1.121
+   * - gnd_tx to vss, 1.5 pF
+     - 0.49 at 4.41 GHz (fast, high)
+     - 1.148
+   * - gnd_tx to vss, 2 pF
+     - 0.38 at 4.02 GHz (fast, high)
+     - 1.187
+   * - gnd_tx to vss, 3 to 1000 ohm
+     - 2.18 at 4.12 GHz (30 ohm, fast, high)
+     - 1.112
+   * - gnd_ant to vss, 0.3 or 0.5 pF, gnd_tx 0.5 pF
+     - 1.57 at 9.65 GHz (0.5 pF, slow, high)
+     - 1.091
+   * - gnd_ant to vss, 2 pF, gnd_tx 0.5 pF
+     - 0.63 at 3.69 GHz (fast, high)
+     - 1.126
+   * - gnd_ant to gnd_pa, 2 pF, gnd_tx 0.5 pF
+     - 0.67 at 4.42 GHz (fast, high)
+     - 1.103
+
+The rows with a gnd_tx tie keep gnd_ant tied to vss by 1 pF. A resistive
+tie from gnd_tx to vss of 3 to 1000 ohm is safe. A capacitive tie on gnd_tx
+or gnd_ant is safe up to 1 pF (K 1.14), and from 1.5 pF on gnd_tx or 2 pF on
+gnd_ant the loop closes again near 4 GHz, where the tie resonates with the
+ground wires. The common-mode K stays above 1 in every case, but falls to
+1.09 at 7.6 GHz (fast_hot, low range) with gnd_ant tied by 0.3 pF.

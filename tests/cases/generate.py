@@ -69,15 +69,35 @@ def write_sp_raw(path, frequency, ports, s):
         handle.write(header.encode("ascii") + body.astype("<f8").tobytes())
 
 
-def stability_raws(folder, s12=0.001, tie_s12=0.05):
+def stability_raws(folder, s12=0.001, tie_s12=0.05, tie_tx_s12=0.02):
     """The raw files of the stability bench: an amplifier with S21 = 10 whose reverse gain the ties raise."""
     wide = np.linspace(0.1e9, 10e9, 100)
     band = np.linspace(2.4e9, 2.4835e9, 5)
-    for case, reverse in (("", s12), ("tie_pa_", tie_s12), ("tie_vss_", s12)):
+    for case, reverse in (("", s12), ("tie_pa_", tie_s12), ("tie_vss_", s12), ("tie_tx_c_", s12),
+                          ("tie_tx_r_", tie_tx_s12)):
         s = [[0.1, reverse], [10.0, 0.5]]
         write_sp_raw(folder / f"stability_{case}dm.raw", wide, (1, 2), s)
         write_sp_raw(folder / f"stability_{case}cm.raw", wide, (3, 4), [[0.2, s12], [2.0, 0.3]])
         write_sp_raw(folder / f"stability_{case}band.raw", band, (1, 2), s)
+
+
+def kick_raws(folder, decay_s=0.5e-9, kicks=(10e-9, 40e-9, 70e-9), stop=100e-9, step=2e-12):
+    """The cmkick bench's two records: a carrier's common mode, and the same with a 3 GHz ring after each kick."""
+    time = np.arange(0.0, stop, step)
+    carrier = 0.13 * np.cos(4 * np.pi * 2.4e9 * time)
+    shape = np.zeros_like(time)
+    ring = np.zeros_like(time)
+    for start in kicks:
+        shape[(time >= start) & (time < start + 80e-12)] = 1.0
+        after = time >= start
+        ring[after] += 0.07 * np.exp(-(time[after] - start) / decay_s) * np.sin(2 * np.pi * 3e9 * (time[after] - start))
+    names = ["time", "v(shape)", "v(gate_p)", "v(gate_n)", "v(drain_p)", "v(drain_n)", "v(gnd_pa)"]
+    ground = np.zeros_like(time)
+    for name, kicked in (("cmkick.raw", ring), ("cmkick_ref.raw", 0.0 * ring)):
+        gate = 0.45 + carrier + kicked
+        drain = 1.8 + 0.5 * carrier + 0.5 * kicked
+        marker = shape if name == "cmkick.raw" else 0.0 * shape
+        write_raw(folder / name, names, [time, marker, gate, gate, drain, drain, ground])
 
 
 if __name__ == "__main__":

@@ -33,10 +33,13 @@ within the rated pair. Its gate is held at 0.97 vdd_driver through a long
 rhigh resistor, with 14 fF from drain to gate. The range pin passes a 20 kohm
 and 0.5 pF filter to vss before the sg13_hv inverter, so a bond-wire bounce on
 the pin can't flip the range. The input balun's primary, its match
-capacitor and the tx pad's shield return on their own ground pins, gnd_tx.
-With the primary on vss, a tie between gnd_ant and the other grounds (the
-substrate, the seal ring, the ESD diodes) closed a loop from the output back
-to the input and made the PA oscillate (`doc/attempts/ground_tie.rst`).
+capacitor and the tx pad's shield return on their own ground pins, gnd_tx,
+one pad on each side of tx. The output balun's secondary returns the same way
+on gnd_ant, one pad on each side of ant. A tie between the grounds (the
+substrate, the seal ring, the ESD diodes) otherwise closes a loop from the
+output back to the input, and with the primary on vss, or with one gnd_ant
+pad and gnd_tx tied too, it made the PA oscillate near 3 GHz
+(`doc/attempts/ground_tie.rst`).
 
 The power-stage core (`ps_core`: the eight segments with their straps) is
 drawn in Magic and is simulated from its extraction in every whole-PA bench.
@@ -124,7 +127,7 @@ The model is fitted and checked within limits that a user must keep:
 | iref | bias | 50 uA reference current into the IP |
 | range_hi | control | At vdd_driver the high range, at 0 V the low range; an open pin is pulled low |
 | gnd_pa | ground | Power-stage sources, three pads |
-| gnd_ant | ground | Return of the output balun's secondary, one pad beside ant |
+| gnd_ant | ground | Return of the output balun's secondary, two pads, one each side of ant |
 | vss | ground | Driver, bias and range select, two pads |
 | gnd_tx | ground | Return of the input balun's primary and of the tx pad, two pads |
 
@@ -133,10 +136,17 @@ The driver-side ground is called `vss` because ngspice reads a node named
 the pads' bond wires. The output balun's secondary has its own ground pad
 because its current, returned on `gnd_pa`, reached the input through the
 ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
-gnd_tx must stay apart from the other grounds on the chip. With gnd_ant
-tied to vss by 1 pF, K stays above 1 only while gnd_tx reaches vss through
-less than 0.2 pF or more than 300 ohm, so its ESD path should be a small diode
-pair and its pad shield metal over field oxide (`doc/attempts/ground_tie.rst`).
+The pads sit at a 100 um pitch with the input pins on one edge (range_hi,
+iref, gnd_tx, tx, gnd_tx, vss, vdd_driver, vss) and the output pins on the
+opposite one (gnd_pa, vdd_pa, gnd_pa, gnd_pa, gnd_ant, ant, gnd_ant), and the
+package model couples neighbouring bond wires. Because both of a signal pin's
+ground wires couple to its own wire, a current that a tie drives through the
+grounds induces most of its voltage in the signal wire too. Any resistive tie
+and any capacitive tie of up to 1 pF, from gnd_tx to vss or from gnd_ant to
+vss or gnd_pa, keeps K above 1 at every corner and in both ranges (the least
+differential K is 1.14 and the least common-mode K 1.09). From 1.5 pF on gnd_tx, or 2 pF on gnd_ant, K falls under 1 near 4 GHz at
+fast, so the pad shield under tx should stay metal over field oxide and the
+ESD path between the grounds a small diode pair (`doc/attempts/ground_tie.rst`).
 
 
 ## Results
