@@ -5,9 +5,9 @@
 * since its capacitance to vss also coupled the vss bounce into the input.
 *
 * Pads sit at a 100 um pitch, the input pins on one edge and the output pins on the
-* opposite one. Neighbouring wires couple by k = 0.42 and wires two pitches apart by 0.30:
-* Grover's mutual inductance of parallel 1 mm filaments, 0.42 nH at 100 um and 0.30 nH at
-* 200 um, against the 1 nH of each wire. Wires further apart and on other edges are left
+* opposite one. Every pair of wires on an edge couples by Grover's mutual inductance of
+* parallel 1 mm filaments at their spacing, against the 1 nH of each wire: k = 0.42, 0.30,
+* 0.24, 0.19, 0.17, 0.14 and 0.13 at 1 to 7 pitches. Wires on different edges are left
 * uncoupled. tx and ant each sit between their own ground pads (ground, signal, ground),
 * so that a current shared by both ground wires induces nearly the same voltage in the
 * signal wire.
@@ -46,6 +46,21 @@ Kgnd_tx1_gnd_tx2 Lgnd_tx1 Lgnd_tx2 0.30
 Ktx_vss1 Ltx Lvss1 0.30
 Kgnd_tx2_vdd_driver Lgnd_tx2 Lvdd_driver 0.30
 Kvss1_vss2 Lvss1 Lvss2 0.30
+Krange_tx Lrange Ltx 0.24
+Kiref_gnd_tx2 Liref Lgnd_tx2 0.24
+Kgnd_tx1_vss1 Lgnd_tx1 Lvss1 0.24
+Ktx_vdd_driver Ltx Lvdd_driver 0.24
+Kgnd_tx2_vss2 Lgnd_tx2 Lvss2 0.24
+Krange_gnd_tx2 Lrange Lgnd_tx2 0.19
+Kiref_vss1 Liref Lvss1 0.19
+Kgnd_tx1_vdd_driver Lgnd_tx1 Lvdd_driver 0.19
+Ktx_vss2 Ltx Lvss2 0.19
+Krange_vss1 Lrange Lvss1 0.17
+Kiref_vdd_driver Liref Lvdd_driver 0.17
+Kgnd_tx1_vss2 Lgnd_tx1 Lvss2 0.17
+Krange_vdd_driver Lrange Lvdd_driver 0.14
+Kiref_vss2 Liref Lvss2 0.14
+Krange_vss2 Lrange Lvss2 0.13
 
 * output edge: gnd_pa vdd_pa gnd_pa gnd_pa gnd_ant ant gnd_ant
 Lgnd_pa1 0 wgnd_pa1 1n
@@ -74,6 +89,16 @@ Kvdd_pa_gnd_pa3 Lvdd_pa Lgnd_pa3 0.30
 Kgnd_pa2_gnd_ant1 Lgnd_pa2 Lgnd_ant1 0.30
 Kgnd_pa3_ant Lgnd_pa3 Lant 0.30
 Kgnd_ant1_gnd_ant2 Lgnd_ant1 Lgnd_ant2 0.30
+Kgnd_pa1_gnd_pa3 Lgnd_pa1 Lgnd_pa3 0.24
+Kvdd_pa_gnd_ant1 Lvdd_pa Lgnd_ant1 0.24
+Kgnd_pa2_ant Lgnd_pa2 Lant 0.24
+Kgnd_pa3_gnd_ant2 Lgnd_pa3 Lgnd_ant2 0.24
+Kgnd_pa1_gnd_ant1 Lgnd_pa1 Lgnd_ant1 0.19
+Kvdd_pa_ant Lvdd_pa Lant 0.19
+Kgnd_pa2_gnd_ant2 Lgnd_pa2 Lgnd_ant2 0.19
+Kgnd_pa1_ant Lgnd_pa1 Lant 0.17
+Kvdd_pa_gnd_ant2 Lvdd_pa Lgnd_ant2 0.17
+Kgnd_pa1_gnd_ant2 Lgnd_pa1 Lgnd_ant2 0.14
 
 * pads
 Cpad_tx tx gnd_tx 80f

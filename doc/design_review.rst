@@ -521,30 +521,28 @@ Review of the drawn and modelled design
        No bench ties gnd_tx, and the package has no mutual inductance
        between adjacent ground wires.
      - serious
-     - Fixed. The package couples neighbouring bond wires (k = 0.42, and
-       0.30 two pitches apart), and the output balun's secondary returns on
-       two gnd_ant pads, one each side of ant, as the primary does on gnd_tx.
-       The stability bench ties gnd_tx to vss by 0.5 pF and by 100 ohm, each
-       through 1 ohm of substrate, with gnd_ant tied to vss by 1 pF. A
-       capacitive tie above 1 pF still closes the loop near 4 GHz
-       (``doc/attempts/ground_tie.rst``).
+     - Fixed for ties to vss up to 1.5 pF and for all but the closest ties
+       to the other grounds (G1). The package couples every pair of bond
+       wires on an edge, and the output balun's secondary returns on two
+       gnd_ant pads, one each side of ant. The stability bench ties gnd_tx to vss by 0.5 pF and by
+       100 ohm, each through 1 ohm of substrate, with gnd_ant tied to vss by
+       1 pF.
      - rows k_tie_tx and delta_tie_tx at every corner in both ranges, in
-       the clean-clone run of @@RUN@@ (least K 1.11)
+       the clean-clone run of @@RUN@@, and ``doc/attempts/ground_tie.rst``
    * - F4
      - The common-mode two-port is nearly reciprocal from 3 to 10 GHz
        (forward and reverse within 1.2 dB), because its ports sit on the
        driver inputs. Its K minimum always falls at the 10 GHz edge and
        abs(delta) is 0.849 everywhere.
      - moderate
-     - Fixed. The common-mode ports sit on the power-stage gate pair and
-       drain pair, each behind a 1 F block so that the port's 50 ohm leaves
-       the bias alone. At fast in the high range the forward transmission is
+     - Fixed. Two common-mode two-ports sit on the power-stage gate pair and
+       drain pair, one against the board and one against gnd_pa, each
+       behind a 1 F block so that the port's 50 ohm leaves the bias alone.
+       At fast in the high range the forward transmission of the first is
        -2.4 dB and the reverse -6.6 dB at 3 GHz. The cmkick bench kicks the
-       gate pair's common mode under drive near P1dB. The least common-mode
-       K still falls at the 10 GHz edge (1.02 to 1.04), where forward and
-       reverse agree within 0.3 dB.
-     - rows k_hi, k_lo and cm_ring in the clean-clone run of @@RUN@@, and
-       ``doc/stability.rst``
+       gate pair's common mode under drive near P1dB.
+     - rows k_hi, k_lo, cm_ring and cm_late in the clean-clone run of
+       @@RUN@@, and ``doc/stability.rst``
    * - F5
      - Extracted MOS carry ``pre_layout=0``, which drops about 11 fF of Cgd
        and 26 fF of Cgg from each 68 um CS segment, while Magic adds back
@@ -554,3 +552,91 @@ Review of the drawn and modelled design
      - Open. A bracket run at ``pre_layout=1`` and a ``tool:`` row in the
        pending list are to follow.
      - not yet run
+
+
+Review of the stability change
+------------------------------
+
+The second gnd_ant pad, the coupled package and the new stability and kick
+benches were reviewed against the specification by a reviewer who had no
+part in them, with runs at fast and tt in the high range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - No tie case joins gnd_tx to the output-side grounds. With gnd_ant
+       tied to vss by 1 pF, gnd_tx tied to gnd_pa by 3 ohm gave K 0.068 at
+       3.59 GHz and by 20 ohm 0.58 (fast, high range). gnd_tx tied to
+       gnd_ant alone by 0.5 pF gave 0.62, by 1 pF -0.11.
+     - serious
+     - Partly fixed. The choke retuned for AM-PM lowers the gain above the
+       band, and ties from gnd_tx to gnd_pa of 10 ohm or more and to gnd_ant
+       of 0.2 pF now keep K above 1 at every corner. 3 ohm to gnd_pa (0.35)
+       and 0.5 pF to gnd_ant (0.88) still close the loop, and a retuned input
+       match that lifted them cost AM-PM. The README states the limits.
+     - scratch runs of the final stability decks at every corner
+       (``doc/attempts/ground_tie.rst``), and ``review-G1`` in
+       ``signoff/pending``
+   * - G2
+     - The README's tie limits named combinations that were not run. gnd_tx
+       to vss by 1 pF with gnd_ant to gnd_pa by 1 pF gave 0.746 at fast.
+     - moderate
+     - Fixed. The limits now come from runs of every combination they
+       name, with the final design at every corner (1.44 for that case).
+     - ``doc/attempts/ground_tie.rst``
+   * - G3
+     - The common-mode splitters take the pairs against the board, so the
+       gnd_pa wires sit in series with both ports, and k_hi and k_lo read
+       the shared ground wires rather than a path inside the stage.
+     - moderate
+     - Fixed. A second common-mode two-port takes the pairs against gnd_pa
+       (ports 5 and 6), and the K and delta figures take the worst of the
+       three two-ports. The board-referenced one stays, since it is the
+       lower.
+     - k and delta rows
+   * - G4
+     - The kick's 10 % ring time passed modes that never decay: a 3 GHz mode
+       growing from 1.5 mV read 0.97 ns, and the 1 ns high-pass removed
+       most of a 100 MHz mode.
+     - moderate
+     - Fixed. The difference is read without a filter, and a new row
+       (cm_late) holds the largest ring from 10 ns after the kick to 2 % of
+       its peak. A growing mode from 1.5 mV fails it in the tests.
+     - rows cm_ring and cm_late, ``tests/test_post.py``
+   * - G5
+     - The package dropped every coupling beyond two pitches, although
+       Grover's formula gives 0.235 to 0.144 nH at three to six pitches.
+       With them the common-mode K at fast fell from 1.105 to 1.039 with
+       the gnd_ant tie.
+     - minor
+     - Fixed. Every pair of wires on an edge is coupled.
+     - every bench through ``benches/package.spice``
+   * - G6
+     - The note said more substrate resistance damps a tie. With gnd_tx and
+       gnd_ant on one substrate node, K falls as the node's resistance to
+       vss rises.
+     - minor
+     - Fixed in the notes. A shared substrate node from 1 to 100 ohm gives
+       K of 1.57 or more (differential) and 1.047 or more (common mode) at
+       every corner.
+     - ``doc/attempts/ground_tie.rst``
+   * - G7
+     - The README's results, the placeholders in F3 and F4 and the cm_ring
+       reason (fast called the corner with the most gain) were stale.
+     - moderate
+     - Fixed with the clean-clone run. The reason names fast and slow_cold
+       as the two corners with the most gain.
+     - README
+   * - G8
+     - The worst-of-three choice among the kicks was untested, since every
+       synthetic kick decayed alike.
+     - minor
+     - Fixed. The tests give one kick a longer decay, first and then last.
+     - ``tests/test_post.py``

@@ -590,3 +590,26 @@ Run
    ``signoff sim signoff/peakrange.toml stability --corner tt --at
    range_hi=1`` with the ports on the gates and no block, and the same run's
    deck with ``op`` and ``print v(gate_p)`` added.
+
+AM-PM over its limit once the bond wires were coupled
+-----------------------------------------------------
+
+Symptom
+   With the package's bond wires coupled and the second gnd_ant pad, AM-PM
+   at tt rose from 6.96 to 8.64 degrees against the specification's 8, and
+   to 10.85 degrees with the input match retuned (cpri_w 16 um, csec_w
+   12.5 um). P1dB at slow rose from +10.07 to about +10.25 dBm.
+Cause
+   The coupled wires change the loops at tx and ant, and the retuned match
+   changes the driver's source, which moved the interstage tank with the
+   linearizer from 2.44 to 2.51 GHz. AM-PM falls as that tank moves under
+   the carrier, while P1dB at slow falls with it.
+Fix
+   The input match keeps its widths and the choke goes from 3.28 to
+   3.40 nH, which sets the tank at 2.39 GHz: AM-PM 7.58 degrees and a ratio
+   of 0.44 at tt, P1dB +10.04 dBm at slow. At 3.55 nH AM-PM is 6.43 degrees
+   but P1dB at slow +9.70 dBm.
+Run
+   The CI run of adb03ac (8.81 degrees, ampm_hi failed), then copies of the
+   ampm and sweep run decks of ``signoff sim`` with the match and the choke
+   edited, run by ngspice alone.

@@ -3,11 +3,15 @@ Stability
 
 The stability bench (``benches/stability.sp``) builds the packaged PA from
 its parts and runs S-parameters from 0.1 to 10 GHz. It reads Rollett K and
-abs(delta) of two two-ports. The differential two-port has tx and ant on the
-board as its ports. The common-mode two-port has the mean of the power-stage
-gate pair as port 3 and the mean of the drain pair as port 4, each through an
-ideal mode splitter in the bench. With the common-mode ports shorted (the
-splitters' gain at 0), the differential two-port is exactly the PA.
+abs(delta) of three two-ports, and the K and delta figures give the worst of
+them. The differential two-port has tx and ant on the board as its ports.
+The two common-mode two-ports take the mean of the power-stage gate pair as
+their input port and the mean of the drain pair as their output port,
+through ideal mode splitters in the bench. Ports 3 and 4 take the pairs
+against the board, so the gnd_pa bond wires sit in both ports. Ports 5 and 6
+take them against gnd_pa, the stage's own source node, as the devices see
+them. With the splitters' gain at 0, the differential two-port is exactly the
+PA.
 
 Common-mode ports
 -----------------
@@ -49,10 +53,10 @@ Each splitter reaches its port through a 1 F block. Without it the port's
 50 ohm held the gate pair near 0 V at DC, and the stage was off during the
 measurement (``doc/failures.rst``).
 
-The least common-mode K falls at the 10 GHz edge, 1.02 to 1.04 over the
-corners. There the path from the gates to the drains is passive and nearly
-lossless (forward and reverse within 0.3 dB), and K of a lossless passive
-two-port is 1.
+The least K of the board-referenced two-port falls at the 10 GHz edge, 1.02
+to 1.03 over the corners, where its forward and reverse transmissions agree
+within 0.3 dB through the shared gnd_pa wires. Against gnd_pa the least
+common-mode K is 1.8 or more.
 
 Tie cases
 ---------
@@ -95,13 +99,12 @@ mode at three levels across the span where compression falls (-11, -9 and
 -7 dBm available). At the end of each level a doublet of +1 mA and -1 mA,
 80 ps each, goes into both gates from gnd_pa. It leaves the gates' charge as
 it was, so what follows is the ring alone. The deck then runs again without
-the kick. The post script takes the difference of the two runs' gate-pair
-mean (less gnd_pa), removes its slow part (a Gaussian of 1 ns), and reads
-the time after which the ring stays under 10 % of its peak. The row
-``cm_ring`` holds it to 10 ns at fast and slow_cold in both ranges. A mode at
-3 GHz that met it would have a loaded Q under about 40.
-
-At fast in the high range (``signoff sim signoff/peakrange.toml cmkick
---corner fast --at range_hi=1`` on the working tree of this change) the kick
-lifts the gate pair by 71 to 74 mV and rings near 3 GHz. It stays under
-10 % after 1.7 to 2.0 ns, and the drain pair's ring after 1.7 to 1.9 ns.
+the kick, and the post script takes the difference of the two runs' gate-pair
+mean (less gnd_pa). Two rows hold it at fast and slow_cold, the corners with
+the most small-signal gain, in both ranges. cm_ring is the time after which
+the ring stays under 10 % of its peak, at most 10 ns. cm_late is the largest
+ring from 10 ns after the kick to the end of the level, at most 2 % of the
+peak. A 3 GHz mode that meets it has a loaded Q under about 24, and a mode
+that grows from 1.5 mV with a 25 ns time constant fails it (the tests hold
+both). After a well-damped kick of about 70 mV the late residual is about
+0.5 mV, the disagreement of the two runs' time steps.

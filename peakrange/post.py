@@ -11,7 +11,6 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy import ndimage
 
 from . import raw, rf, settle, stress
 
@@ -196,16 +195,16 @@ def two_port(plot, first, second):
 
 
 def worst_two_ports(folder, case, label):
-    """Least K, its frequency and largest |delta| of a case's differential and common-mode two-ports."""
+    """Least K, its frequency and largest |delta| of a case's differential and two common-mode two-ports."""
     worst = []
-    for mode, ports in (("dm", (1, 2)), ("cm", (3, 4))):
+    for mode, ports in (("dm", (1, 2)), ("cm", (3, 4)), ("cml", (5, 6))):
         plot = raw.read(folder / f"stability_{case}{mode}.raw")["SP Analysis"]
         frequency, s = two_port(plot, *ports)
         k, delta = rf.rollett(s, frequency)
         k_min = rf.worst_in_band(frequency, k, 0.1e9, 10e9, min)
         delta_max = rf.worst_in_band(frequency, delta, 0.1e9, 10e9, max)
         at = frequency[int(np.argmin(k))]
-        name = "differential" if mode == "dm" else "common-mode"
+        name = {"dm": "differential", "cm": "common-mode", "cml": "common-mode against gnd_pa"}[mode]
         say(f"{label}{name}: K min {k_min:.3f} at {at / 1e9:.2f} GHz, |delta| max {delta_max:.3f}")
         if not case:
             emit(f"k_{mode}_min", k_min)
@@ -284,21 +283,24 @@ def kick_starts(time, shape):
     return time[1:][rising]
 
 
-def ring_down(time, response, start, window, floor=0.1):
-    """Peak of a kick's response in its first nanosecond, and the time until it stays under floor x peak."""
+def ring_down(time, response, start, window, floor=0.1, late=10e-9):
+    """A kick's peak in its first nanosecond, the time until it stays under floor x peak, and
+    its largest value from late on to the window's end as a share of the peak."""
     inside = (time >= start) & (time < start + window)
     peak = np.max(np.abs(response[inside & (time < start + 1e-9)]))
     above = np.flatnonzero(inside & (np.abs(response) > floor * peak))
-    return peak, time[above[-1]] - start
+    residual = np.max(np.abs(response[inside & (time >= start + late)]))
+    return peak, time[above[-1]] - start, residual / peak
 
 
-def cmkick(folder, ring=30e-9, step=1e-12, smoothing=1e-9):
-    """Common-mode ring of the gate pair after each kick, against the same run without the kick."""
+def cmkick(folder, ring=30e-9, step=1e-12):
+    """Common-mode ring of the gate and drain pairs after each kick, against the same run without the kick."""
     kicked = raw.read(folder / "cmkick.raw")["Transient Analysis"]
     reference = raw.read(folder / "cmkick_ref.raw")["Transient Analysis"]
     starts = kick_starts(vector(kicked, "time"), vector(kicked, "shape"))
     if len(starts) != 3:
         raise rf.MeasurementError(f"expected three kicks, found {len(starts)}")
+
     # the level steps 2 ns after each ring window closes
     window = ring - 2e-9
     stop = min(vector(kicked, "time")[-1], vector(reference, "time")[-1])
@@ -306,7 +308,6 @@ def cmkick(folder, ring=30e-9, step=1e-12, smoothing=1e-9):
         raise rf.TruncatedRecord(f"the record stops at {stop * 1e9:.1f} ns, inside the last ring")
     grid = np.arange(0.0, stop, step)
 
-    # difference of the pair's mean, less its slow part
     def common_mode(record, first, second):
         time = vector(record, "time")
         mean = 0.5 * (vector(record, first) + vector(record, second)) - vector(record, "gnd_pa")
@@ -314,21 +315,22 @@ def cmkick(folder, ring=30e-9, step=1e-12, smoothing=1e-9):
 
     figures = {}
     for pair, first, second in (("gate", "gate_p", "gate_n"), ("drain", "drain_p", "drain_n")):
-        difference = common_mode(kicked, first, second) - common_mode(reference, first, second)
-        response = difference - ndimage.gaussian_filter1d(difference, smoothing / step)
-        rings = []
+        response = common_mode(kicked, first, second) - common_mode(reference, first, second)
         before = np.max(np.abs(response[(grid > starts[0] - 10e-9) & (grid < starts[0] - 1e-9)]))
+        rings = []
         for start in starts:
-            peak, lasted = ring_down(grid, response, start, window)
+            peak, lasted, residual = ring_down(grid, response, start, window)
             if before > 0.1 * peak:
                 raise rf.MeasurementError(f"the runs differ by {before * 1e3:.2f} mV before the first kick")
-            rings.append((peak, lasted))
+            rings.append((peak, lasted, residual))
             say(f"{pair} pair, kick at {start * 1e9:.0f} ns: {peak * 1e3:.1f} mV, under 10% after "
-                f"{lasted * 1e9:.2f} ns")
+                f"{lasted * 1e9:.2f} ns, {100 * residual:.2f}% left after 10 ns")
         figures[pair] = rings
-    emit("cm_kick_mv", min(peak for peak, _ in figures["gate"]) * 1e3)
-    emit("cm_ring_ns", max(lasted for _, lasted in figures["gate"]) * 1e9)
-    emit("cm_drain_ring_ns", max(lasted for _, lasted in figures["drain"]) * 1e9)
+    emit("cm_kick_mv", min(peak for peak, _, _ in figures["gate"]) * 1e3)
+    emit("cm_ring_ns", max(lasted for _, lasted, _ in figures["gate"]) * 1e9)
+    emit("cm_late_pct", max(residual for _, _, residual in figures["gate"]) * 100)
+    emit("cm_drain_ring_ns", max(lasted for _, lasted, _ in figures["drain"]) * 1e9)
+    emit("cm_drain_late_pct", max(residual for _, _, residual in figures["drain"]) * 100)
     return 0
 
 

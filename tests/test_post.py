@@ -18,8 +18,8 @@ def test_tie_figures_follow_the_worst_tie(tmp_path, capsys):
     assert post.stability(tmp_path) == 0
     values = figures(capsys.readouterr().out)
     assert values["k_min"] > 1
-    # the common-mode two-port's, 0.2 x 0.3 - 0.001 x 2
-    assert values["delta_max"] == pytest.approx(0.058, rel=1e-4)
+    # the common-mode two-port against gnd_pa, 0.2 x 0.3 - 0.001 x 1, over 0.2 x 0.3 - 0.001 x 2 against the board
+    assert values["delta_max"] == pytest.approx(0.059, rel=1e-4)
     assert values["s11_max_db"] == pytest.approx(-20.0, abs=1e-3)
     # S11 S22 - S12 S21 = 0.05 - 0.5 with the tie to gnd_pa
     assert values["k_min_tie"] == pytest.approx((1 - 0.01 - 0.25 + 0.45 ** 2) / (2 * 0.5), rel=1e-4)
@@ -51,20 +51,31 @@ def test_missing_gnd_tx_tie_run_fails(tmp_path, capsys):
 # common-mode kick
 
 def test_ring_time_follows_the_decay(tmp_path, capsys):
-    generate.kick_raws(tmp_path, decay_s=0.5e-9)
+    generate.kick_raws(tmp_path)
     assert post.cmkick(tmp_path, ring=30e-9) == 0
     values = figures(capsys.readouterr().out)
-    # under 10 % of the first peak after about ln(10) time constants
+    # under 10 % of the first crest after about ln(10) time constants
     assert 0.9 < values["cm_ring_ns"] < 1.3
+    assert values["cm_late_pct"] < 0.01
     # the first crest, a quarter of a 3 GHz cycle after the kick
     assert values["cm_kick_mv"] == pytest.approx(70 * np.exp(-83.3e-12 / 0.5e-9), rel=0.05)
 
 
-def test_a_ring_that_lasts_reads_past_the_limit(tmp_path, capsys):
-    generate.kick_raws(tmp_path, decay_s=100e-9)
+@pytest.mark.parametrize("decays", [(3e-9, 0.5e-9, 0.5e-9), (0.5e-9, 0.5e-9, 3e-9)])
+def test_the_slowest_kick_sets_the_figures(tmp_path, capsys, decays):
+    generate.kick_raws(tmp_path, decays_s=decays)
     assert post.cmkick(tmp_path, ring=30e-9) == 0
     values = figures(capsys.readouterr().out)
-    assert values["cm_ring_ns"] > 27
+    assert 6.0 < values["cm_ring_ns"] < 7.5
+    # exp(-10 / 3) of the crest is left after 10 ns
+    assert 2.0 < values["cm_late_pct"] < 4.0
+
+
+def test_a_growing_mode_fails_though_the_kick_decays(tmp_path, capsys):
+    generate.kick_raws(tmp_path, growth_s=25e-9)
+    assert post.cmkick(tmp_path, ring=30e-9) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["cm_late_pct"] > 2
 
 
 def test_missing_kick_gives_no_figure(tmp_path, capsys):

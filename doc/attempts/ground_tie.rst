@@ -469,28 +469,28 @@ With gnd_ant tied to vss by 1 pF and gnd_tx tied to vss as well, the loop
 closes again through the two ties in series. The stability bench now runs
 two such cases, 0.5 pF and 100 ohm from gnd_tx to vss, each through 1 ohm of
 substrate (the kit's ptap1 resistance of a 1 um vss tap ring round the two
-gnd_tx pads), with gnd_ant tied to vss by 1 pF. A larger substrate resistance
-damps the tie, so 1 ohm is the harder case.
+gnd_tx pads), with gnd_ant tied to vss by 1 pF.
 
 On 243f492 the differential K fell to 0.03 at 3.23 GHz with 0.5 pF and to
 0.23 at 3.00 GHz with 100 ohm (tt, high range, extracted core). Up to then
 the package had no mutual inductance between its bond wires, and the output
 balun's secondary returned through one gnd_ant pad beside ant.
 
-The package now couples neighbouring wires by k = 0.42 and wires two pitches
-apart by 0.30 (Grover's mutual inductance of parallel 1 mm filaments at
-100 um and 200 um, against 1 nH a wire). With both grounds of a signal pin
-coupled to it, a current that the tie drives through both ground wires
-induces most of its voltage in the signal wire as well, so the input loop
-sees 0.23 nH of the 0.65 nH that the two gnd_tx wires present together. The
-same holds at the output once ant sits between two gnd_ant pads. The output
-return current then drops 0.23 nH a wire per ampere of ant current, against
-0.58 nH with one coupled gnd_ant wire and 1 nH with an uncoupled one.
+The package now couples every pair of wires on an edge by Grover's mutual
+inductance of parallel 1 mm filaments, 0.42 nH at 100 um down to 0.13 nH at
+700 um, against 1 nH a wire. With both grounds of a signal pin coupled to
+it, a current that a tie drives through both ground wires induces most of its
+voltage in the signal wire as well. With the nearest two couplings alone, the
+input loop sees 0.23 nH of the 0.65 nH that the two gnd_tx wires present
+together. The same holds at the output once ant sits between two gnd_ant
+pads. The output return current then drops 0.23 nH a wire per ampere of ant
+current, against 0.58 nH with one coupled gnd_ant wire and 1 nH with an
+uncoupled one.
 
 The table gives the differential K at tt, high range, from scratch runs of
 the 243f492 stability deck with the package and the tie elements edited (the
-common-mode ports were still on the driver inputs). "Half" is k = 0.21 and
-0.15.
+common-mode ports were still on the driver inputs, and only the nearest two
+couplings were in). "Half" is k = 0.21 and 0.15.
 
 .. list-table::
    :header-rows: 1
@@ -527,17 +527,17 @@ common-mode ports were still on the driver inputs). "Half" is k = 0.21 and
      - 4.20 at 3.68 GHz
    * - 2
      - nominal
-     - none (chosen)
+     - none
      - 2.33 at 3.74 GHz
      - 2.92 at 3.80 GHz
    * - 1
      - nominal
-     - input match retuned (cpri_w 18 um, csec_w 11 um)
+     - input match with cpri_w 18 um, csec_w 11 um
      - 1.76 at 3.46 GHz
      - 3.72 at 3.61 GHz
    * - 2
      - nominal
-     - input match retuned
+     - the same
      - 3.96 at 3.61 GHz
      - 4.80 at 3.70 GHz
    * - 2
@@ -547,26 +547,31 @@ common-mode ports were still on the driver inputs). "Half" is k = 0.21 and
      - 4.52 at 2.56 GHz
    * - 2
      - none
-     - 10 ohm from gnd_tx and from gnd_ant to vss
+     - the same
      - 0.96 at 2.71 GHz
      - 1.02 at 2.71 GHz
 
-The second gnd_ant pad, on the other side of ant, is the change we took.
-With the coupling halved it still gives K above 2. The retuned input match
-lowers the match's voltage gain at 3 to 3.5 GHz, where it had peaked 4 dB
-above the band, but it moves S11 at fast_hot from -10.0 to -8.9 dB in the
-high range, so it was left out. The 10 ohm resistors damp any capacitive tie
-but bring the vss bounce back into gnd_tx, and without coupling they give K
-under 1 with no tie at all (0.80 with one gnd_ant pad, 1.21 with two), so
-they were left out as well.
+The 10 ohm resistors damp any capacitive tie but bring the vss bounce back
+into gnd_tx, and without coupling they give K under 1 with no tie at all
+(0.80 with one gnd_ant pad, 1.21 with two), so they were left out. We took
+the second gnd_ant pad. A retuned input match (cpri_w 16 um, csec_w 12.5 um,
+from a scan of both widths at every corner) lowered the match's voltage gain
+by 1.2 to 3 dB from 3 to 4 GHz, held S11 under -12 dB everywhere and raised
+the K of the harder ties below by 1 to 3. It also moved the interstage tank
+from 2.44 to 2.51 GHz and AM-PM at tt from 8.6 to 10.9 degrees, against the
+specification's 8, and with the choke retuned for AM-PM it cost P1dB at slow
+(+9.36 dBm), so it was left out as well (``doc/failures.rst``).
 
-Every corner and range of the whole sign-off run meets both tie cases (the
-README gives the figures). The least differential K of the two cases is
-1.96, at fast in the high range near 4 GHz, and the least common-mode K is
-1.11 near 2.9 GHz at the same corner.
+Ties that the PA stands
+-----------------------
 
-Ties larger than the two cases, from scratch runs of the final stability
-deck at all five corners and both ranges, with the other tie as stated:
+The table comes from scratch runs of the final stability decks (the second
+gnd_ant pad, the whole coupling matrix and the choke at 3.40 nH) at all five
+corners and both ranges, with the ties added as elements. Each tie runs
+through 1 ohm of substrate. The common-mode K is that of ports 3 and 4, on
+the board. A row with a gnd_tx tie keeps gnd_ant tied to vss by 1 pF, and a
+row with a gnd_ant tie keeps gnd_tx tied to vss by 0.5 pF, unless it says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -574,34 +579,53 @@ deck at all five corners and both ranges, with the other tie as stated:
    * - Tie
      - Least differential K
      - Least common-mode K
-   * - gnd_tx to vss, 0.75 pF
-     - 1.60 at 4.10 GHz (fast, high)
-     - 1.114
-   * - gnd_tx to vss, 1 pF
-     - 1.14 at 4.51 GHz (fast, high)
-     - 1.121
-   * - gnd_tx to vss, 1.5 pF
-     - 0.49 at 4.41 GHz (fast, high)
-     - 1.148
+   * - gnd_tx to vss, 0.5 to 1.5 pF
+     - 1.32 at 4.73 GHz (1.5 pF, fast, high)
+     - 1.039
    * - gnd_tx to vss, 2 pF
-     - 0.38 at 4.02 GHz (fast, high)
-     - 1.187
+     - **0.99** at 4.18 GHz (fast, high)
+     - 1.055
    * - gnd_tx to vss, 3 to 1000 ohm
-     - 2.18 at 4.12 GHz (30 ohm, fast, high)
-     - 1.112
-   * - gnd_ant to vss, 0.3 or 0.5 pF, gnd_tx 0.5 pF
-     - 1.57 at 9.65 GHz (0.5 pF, slow, high)
-     - 1.091
-   * - gnd_ant to vss, 2 pF, gnd_tx 0.5 pF
-     - 0.63 at 3.69 GHz (fast, high)
-     - 1.126
-   * - gnd_ant to gnd_pa, 2 pF, gnd_tx 0.5 pF
-     - 0.67 at 4.42 GHz (fast, high)
-     - 1.103
+     - 2.53 at 2.34 GHz (3 ohm, fast, high)
+     - 1.041
+   * - gnd_tx to gnd_pa, 0.5 or 1 pF
+     - 1.36 at 5.74 GHz (1 pF, fast, high)
+     - 1.009
+   * - gnd_tx to gnd_pa, 10 to 100 ohm
+     - 1.07 at 3.69 GHz (10 ohm, fast, high)
+     - 1.132
+   * - gnd_tx to gnd_pa, 3 ohm
+     - **0.35** at 3.58 GHz (fast, high)
+     - 1.196
+   * - gnd_tx to gnd_ant, 0.2 pF, no other tie
+     - 1.55 at 10 GHz (slow_cold, high)
+     - 1.019
+   * - gnd_tx to gnd_ant, 0.5 and 1 pF, no other tie
+     - **0.88** and **0.13** at 3.6 to 3.9 GHz (fast, high)
+     - 1.019
+   * - gnd_ant to vss, 0.3 to 5 pF
+     - 2.05 at 10 GHz (0.5 pF, slow_cold, high)
+     - 1.037
+   * - gnd_ant to gnd_pa, 0.3 to 2 pF
+     - 1.29 at 10 GHz (0.5 pF, slow_cold, high)
+     - 1.053
+   * - gnd_ant to gnd_pa, 5 pF
+     - 3.19 at 2.37 GHz (fast, high)
+     - **0.978** at 2.55 GHz (fast, high)
+   * - gnd_tx to vss 1 pF, gnd_ant to gnd_pa 1 pF, with and without gnd_ant to vss 1 pF
+     - 1.44 at 6.15 GHz (fast, high)
+     - 1.038
 
-The rows with a gnd_tx tie keep gnd_ant tied to vss by 1 pF. A resistive
-tie from gnd_tx to vss of 3 to 1000 ohm is safe. A capacitive tie on gnd_tx
-or gnd_ant is safe up to 1 pF (K 1.14), and from 1.5 pF on gnd_tx or 2 pF on
-gnd_ant the loop closes again near 4 GHz, where the tie resonates with the
-ground wires. The common-mode K stays above 1 in every case, but falls to
-1.09 at 7.6 GHz (fast_hot, low range) with gnd_ant tied by 0.3 pF.
+The substrate can also join the ties into one node. With gnd_tx (0.5 pF)
+and gnd_ant (1 pF) on one substrate node that reaches vss, or vss and
+gnd_pa, through 1 to 100 ohm, the least differential K is 1.57 and the least
+common-mode K 1.047 over every corner and range. A larger resistance to vss
+alone lowers the differential K there (3.07 at 1 ohm and 1.57 at 100 ohm at
+slow_cold, high range), so the bench's separate 1 ohm paths are not the
+harder case for every tie.
+
+Four ties still close the loop: gnd_tx tied to gnd_pa through a few ohms,
+gnd_tx and gnd_ant coupled directly by 0.5 pF or more, gnd_tx tied to vss by
+2 pF, and gnd_ant tied to gnd_pa by 5 pF. The first two join the input's and
+the output's returns almost directly. The README states the resulting
+limits.

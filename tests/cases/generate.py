@@ -78,27 +78,34 @@ def stability_raws(folder, s12=0.001, tie_s12=0.05, tie_tx_s12=0.02):
         s = [[0.1, reverse], [10.0, 0.5]]
         write_sp_raw(folder / f"stability_{case}dm.raw", wide, (1, 2), s)
         write_sp_raw(folder / f"stability_{case}cm.raw", wide, (3, 4), [[0.2, s12], [2.0, 0.3]])
+        write_sp_raw(folder / f"stability_{case}cml.raw", wide, (5, 6), [[0.2, s12], [1.0, 0.3]])
         write_sp_raw(folder / f"stability_{case}band.raw", band, (1, 2), s)
 
 
-def kick_raws(folder, decay_s=0.5e-9, kicks=(10e-9, 40e-9, 70e-9), stop=100e-9, step=2e-12):
-    """The cmkick bench's two records: a carrier's common mode, and the same with a 3 GHz ring after each kick."""
+def kick_raws(folder, decays_s=(0.5e-9, 0.5e-9, 0.5e-9), kicks=(10e-9, 40e-9, 70e-9), stop=100e-9, step=2e-12,
+              growth_s=None):
+    """The cmkick bench's two records: a carrier's common mode, and the same with a 3 GHz ring after each kick.
+
+    Each kick rings with its own decay time. With growth_s, a small mode grows from the first kick on."""
     time = np.arange(0.0, stop, step)
     carrier = 0.13 * np.cos(4 * np.pi * 2.4e9 * time)
     shape = np.zeros_like(time)
     ring = np.zeros_like(time)
-    for start in kicks:
+    for start, decay in zip(kicks, decays_s):
         shape[(time >= start) & (time < start + 80e-12)] = 1.0
         after = time >= start
-        ring[after] += 0.07 * np.exp(-(time[after] - start) / decay_s) * np.sin(2 * np.pi * 3e9 * (time[after] - start))
+        elapsed = time[after] - start
+        ring[after] += 0.07 * np.exp(-elapsed / decay) * np.sin(2 * np.pi * 3e9 * elapsed)
+    if growth_s:
+        after = time >= kicks[0]
+        elapsed = time[after] - kicks[0]
+        ring[after] += 1.5e-3 * np.exp(elapsed / growth_s) * np.sin(2 * np.pi * 3.1e9 * elapsed)
     names = ["time", "v(shape)", "v(gate_p)", "v(gate_n)", "v(drain_p)", "v(drain_n)", "v(gnd_pa)"]
     ground = np.zeros_like(time)
-    for name, kicked in (("cmkick.raw", ring), ("cmkick_ref.raw", 0.0 * ring)):
+    for name, kicked, marker in (("cmkick.raw", ring, shape), ("cmkick_ref.raw", 0.0 * ring, 0.0 * shape)):
         gate = 0.45 + carrier + kicked
         drain = 1.8 + 0.5 * carrier + 0.5 * kicked
-        marker = shape if name == "cmkick.raw" else 0.0 * shape
         write_raw(folder / name, names, [time, marker, gate, gate, drain, drain, ground])
-
 
 if __name__ == "__main__":
     compressive_curve()

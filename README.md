@@ -139,14 +139,23 @@ ground pads and made the PA oscillate near 2.8 GHz (`doc/failures.rst`).
 The pads sit at a 100 um pitch with the input pins on one edge (range_hi,
 iref, gnd_tx, tx, gnd_tx, vss, vdd_driver, vss) and the output pins on the
 opposite one (gnd_pa, vdd_pa, gnd_pa, gnd_pa, gnd_ant, ant, gnd_ant), and the
-package model couples neighbouring bond wires. Because both of a signal pin's
-ground wires couple to its own wire, a current that a tie drives through the
-grounds induces most of its voltage in the signal wire too. Any resistive tie
-and any capacitive tie of up to 1 pF, from gnd_tx to vss or from gnd_ant to
-vss or gnd_pa, keeps K above 1 at every corner and in both ranges (the least
-differential K is 1.14 and the least common-mode K 1.09). From 1.5 pF on gnd_tx, or 2 pF on gnd_ant, K falls under 1 near 4 GHz at
-fast, so the pad shield under tx should stay metal over field oxide and the
-ESD path between the grounds a small diode pair (`doc/attempts/ground_tie.rst`).
+package model couples every pair of bond wires on an edge. Because both of a
+signal pin's ground wires couple to its own wire, a current that a tie drives
+through the grounds induces most of its voltage in the signal wire too.
+
+The chip will tie the grounds together, and K stays above 1 at every corner
+and in both ranges for every tie we ran but four. gnd_tx may reach vss
+through 0.5 to 1.5 pF or 3 to 1000 ohm, gnd_pa through up to 1 pF or 10 to
+100 ohm, and gnd_ant through up to 0.2 pF. gnd_ant may reach vss through up
+to 5 pF and gnd_pa through up to 2 pF. Each tie of gnd_tx was run with
+gnd_ant tied to vss by 1 pF, each tie of gnd_ant with gnd_tx tied to vss by
+0.5 pF, and the tie between the two alone. The loop closes again with gnd_tx
+tied to gnd_pa through 3 ohm (K 0.35 at fast), to gnd_ant through 0.5 pF
+(0.88) or to vss through 2 pF (0.99), and with gnd_ant tied to gnd_pa through
+5 pF (common-mode K 0.98). So gnd_tx must not share metal with gnd_pa or run
+beside gnd_ant, the pad shield under tx should stay metal over field oxide,
+and the ESD path between the grounds should be a small diode pair
+(`doc/attempts/ground_tie.rst`).
 
 
 ## Results
