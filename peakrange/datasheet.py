@@ -380,17 +380,17 @@ def plot_ampm(run, out):
 
 
 def stability_curves(folder):
-    """K and |delta| of the worse of the differential and common-mode two-ports."""
+    """K and |delta| of the worst of the differential and the two common-mode two-ports."""
     frequencies, k_values, delta_values = [], [], []
-    for name, ports in (("stability_dm.raw", (1, 2)), ("stability_cm.raw", (3, 4))):
+    for name, ports in (("stability_dm.raw", (1, 2)), ("stability_cm.raw", (3, 4)), ("stability_cml.raw", (5, 6))):
         frequency, s = post.two_port(raw.read(folder / name)["SP Analysis"], *ports)
         k, delta = rf.rollett(s, frequency)
         frequencies.append(frequency)
         k_values.append(k)
         delta_values.append(delta)
-    if not np.array_equal(*frequencies):
-        raise rf.MeasurementError(f"{folder}: the two stability sweeps have different frequencies")
-    return frequencies[0], np.minimum(*k_values), np.maximum(*delta_values)
+    if not all(np.array_equal(frequencies[0], other) for other in frequencies[1:]):
+        raise rf.MeasurementError(f"{folder}: the stability sweeps have different frequencies")
+    return frequencies[0], np.min(k_values, axis=0), np.max(delta_values, axis=0)
 
 
 def worst_corner(rows, figures, corners, figure_name, range_hi):
@@ -433,7 +433,7 @@ def plot_stability(run, out, picks):
     bottom.set_ylim(0, 1.1)
     bottom.set_xlabel("frequency (GHz)")
     bottom.set_xlim(0.1, 10)
-    top.set_title("Stability with the package, worse of DM and CM two-ports", fontsize=10)
+    top.set_title("Stability with the package, worst of the DM and two CM two-ports", fontsize=10)
     bottom.legend(fontsize=7, loc="lower left")
     save(figure, out / "stability.png")
     return drawn
@@ -675,9 +675,10 @@ def write_rst(out, record, corners, rows, figures, plots, models):
                      "Output phase change from the lowest level against available input power, high range, "
                      "tt, with the linearizer and with its instances removed (ampm.raw, extracted core)."),
         "stability.png": ("Rollett K and delta against frequency",
-                          "Rollett K and abs(delta) from 0.1 to 10 GHz with the package, the worse of the "
-                          "differential and common-mode two-ports at each frequency (stability_dm.raw, "
-                          "stability_cm.raw, extracted core). K is drawn up to 100. Solid lines are tt, dashed "
+                          "Rollett K and abs(delta) from 0.1 to 10 GHz with the package, the worst of the "
+                          "differential two-port and the two common-mode two-ports at each frequency "
+                          "(stability_dm.raw, stability_cm.raw, stability_cml.raw, extracted core). K is drawn "
+                          "up to 100. Solid lines are tt, dashed "
                           "lines the corner of least K in each range."),
         "s11.png": ("S11 over 2.2 to 2.7 GHz",
                     "S11 at tx from the wide sweep (stability_dm.raw, thin) and the band sweep that the s11 "

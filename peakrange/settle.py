@@ -5,12 +5,13 @@ import numpy as np
 from .rf import MeasurementError, NotSettled
 
 
-def quiet_windows(time, controls, nominal, tolerance=1e-3):
+def quiet_windows(time, controls, nominal, tolerance=1e-3, guard=2e-9):
     """Index spans (first, last) over which every control sits at its nominal value.
 
-    A span starts on the first quiet sample after a disturbance and ends on the last
-    quiet sample before the next one, so that the next step's charging current, which
-    already shows in its first sample, is never read as part of the span before it.
+    A span starts on the first quiet sample after a disturbance and ends guard before the
+    first sample that is not, so that the next step's charging current, which already
+    shows on a sample early in its ramp while the control is still within tolerance, is
+    never read as part of the span before it.
     """
     time = np.asarray(time, dtype=float)
     quiet = np.ones(time.shape, dtype=bool)
@@ -27,6 +28,9 @@ def quiet_windows(time, controls, nominal, tolerance=1e-3):
             last = index
             while last + 1 < len(time) and quiet[last + 1]:
                 last += 1
+            if last + 1 < len(time):
+                while last > index and time[last] > time[last + 1] - guard:
+                    last -= 1
             windows.append((index, last))
     if not windows:
         raise MeasurementError("the supplies never reach their nominal values")

@@ -73,3 +73,17 @@ def test_no_ramp_or_garbled_fails():
         settle.quiet_windows(time, {"vdd": supply[:-5]}, {"vdd": 1.8})
     with pytest.raises(rf.MeasurementError):
         settle.settling_time(time, current, 0.0, 10, 100)
+
+
+def test_sample_early_in_the_next_ramp_is_left_out():
+    time, supply, current = record()
+    # a sample 5 ps into a 1 ns ramp: the supply is still within tolerance, the charging current is not
+    early = 6.1e-6 + 5e-12
+    index = np.searchsorted(time, early)
+    time = np.insert(time, index, early)
+    supply = np.insert(supply, index, 1.8 + 0.05 * 5e-12 / 1e-9)
+    current = np.insert(current, index, TARGET + 5e-3)
+    windows = windows_of(time, supply)
+    assert time[windows[0][1]] < early - 1e-9
+    value, _, _ = settle.worst_settling(time, windows, {"vpa": (current, TARGET)})
+    assert value == pytest.approx(150e-9 * np.log(50), rel=0.03)
