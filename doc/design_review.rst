@@ -528,7 +528,7 @@ Review of the drawn and modelled design
        100 ohm, each through 1 ohm of substrate, with gnd_ant tied to vss by
        1 pF.
      - rows k_tie_tx and delta_tie_tx at every corner in both ranges, in
-       the clean-clone run of @@RUN@@, and ``doc/attempts/ground_tie.rst``
+       the clean-clone run of 90e309f, and ``doc/attempts/ground_tie.rst``
    * - F4
      - The common-mode two-port is nearly reciprocal from 3 to 10 GHz
        (forward and reverse within 1.2 dB), because its ports sit on the
@@ -539,10 +539,10 @@ Review of the drawn and modelled design
        drain pair, one against the board and one against gnd_pa, each
        behind a 1 F block so that the port's 50 ohm leaves the bias alone.
        At fast in the high range the forward transmission of the first is
-       -2.4 dB and the reverse -6.6 dB at 3 GHz. The cmkick bench kicks the
+       -2.3 dB and the reverse -5.4 dB at 3 GHz. The cmkick bench kicks the
        gate pair's common mode under drive near P1dB.
      - rows k_hi, k_lo, cm_ring and cm_late in the clean-clone run of
-       @@RUN@@, and ``doc/stability.rst``
+       90e309f, and ``doc/stability.rst``
    * - F5
      - Extracted MOS carry ``pre_layout=0``, which drops about 11 fF of Cgd
        and 26 fF of Cgg from each 68 um CS segment, while Magic adds back

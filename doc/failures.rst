@@ -613,3 +613,22 @@ Run
    The CI run of adb03ac (8.81 degrees, ampm_hi failed), then copies of the
    ampm and sweep run decks of ``signoff sim`` with the match and the choke
    edited, run by ngspice alone.
+
+Start-up read as unsettled on one sample of the next step
+---------------------------------------------------------
+
+Symptom
+   The startup row had no figure at fast in the low range: vpa "not within
+   2% of 3.681 mA by 6.100 us", although the vdd_pa current sat within
+   0.02 % of its operating point from 1 us on.
+Cause
+   The quiet window before the 50 mV step at 6.1 us ended on the last sample
+   whose supply was still within tolerance. With the new package the time
+   step put one sample a few picoseconds into the 1 ns ramp, where the
+   supply had barely moved but the decap's charging current had already
+   arrived.
+Fix
+   Each window ends 2 ns before the first sample that is out of tolerance,
+   with a test that puts a sample 5 ps into a ramp.
+Run
+   The clean-clone CI run of 5bd3a8a (startup at fast, range_hi=0).

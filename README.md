@@ -161,8 +161,8 @@ and the ESD path between the grounds should be a small diode pair
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 243f492 (2026-12-24, exit 0 after 24.2 minutes on an
-otherwise idle machine, pytest 81 passed, SIGNOFF OPEN for peakrange and
+clone of commit 90e309f (2026-12-24, exit 0 after 24.5 minutes on an
+otherwise idle machine, pytest 89 passed, SIGNOFF OPEN for peakrange and
 SIGNOFF PASS for ps_core). The power-stage core is extracted (Magic,
 capacitance only, fingers merged by `peakrange.fingers`) in every row. Every
 other cell is its schematic with estimated wire loads. The model P1dB row
@@ -173,53 +173,62 @@ runs. AM-PM, its ratio, quiescent power and HD2 are specified at tt alone. A
 row with two ranges or several samples gives its worst figure at each
 corner. The device peaks are read at P1dB, between the two levels that
 bracket it, and the sg13_lv peak at the sweep's top level (-5 dBm
-available, 1.6 to 5.0 dB of drive past P1dB in the high range) is printed beside them. Every row that
-missed is listed in `signoff/pending`.
+available, past P1dB at every corner) is printed beside them. The stability
+rows take the worst of the differential two-port and the two common-mode
+two-ports (`doc/stability.rst`), and the kick rows are run at fast and
+slow_cold. Every row that missed is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_hot | State |
 |---|---|---|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | +12.97 | +10.07 | +13.01 | +14.19 | +11.68 | met |
-| Output P1dB, low range | at least +4 dBm | +7.37 | +4.45 | +7.58 | +8.57 | +6.05 | met |
-| Small-signal gain, high range | at least 14 dB | 22.80 | 20.82 | 23.98 | 23.18 | 19.32 | met |
-| PAE at P1dB, high range | at least 15 % | 21.9 | 17.4 | 26.1 | 21.8 | 15.4 | met |
-| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.233 | 1.158 | 1.232 | 1.297 | 1.364 | pending (fast_hot) |
-| sg13_lv peak at the top drive level, high range (printed) | | 1.335 | 1.199 | 1.278 | 1.398 | 1.440 | printed |
-| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.219 | 1.146 | 1.221 | 1.252 | 1.364 | pending (fast_hot) |
-| sg13_lv peak at the top drive level, low range (printed) | | 1.264 | 1.185 | 1.259 | 1.327 | 1.383 | printed |
-| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.21 | 1.69 | 2.03 | 2.63 | 2.26 | met |
-| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.51 | 2.13 | 2.31 | 2.81 | 2.64 | met |
-| Rollett K, high range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.190 | met |
-| Rollett K, low range | at least 1 | 1.198 | 1.173 | 1.194 | 1.221 | 1.188 | met |
-| abs(delta), high range | at most 1 | 0.874 | 0.915 | 0.915 | 0.849 | 0.849 | met |
-| abs(delta), low range | at most 1 | 0.868 | 0.911 | 0.912 | 0.849 | 0.849 | met |
-| Rollett K, ground ties, both ranges | at least 1 | 1.746 | 1.686 | 1.738 | 1.738 | 1.662 | met |
-| abs(delta), ground ties, both ranges | at most 1 | 0.849 | 0.849 | 0.849 | 0.849 | 0.849 | met |
-| AM-PM, high range | at most 8 deg | 6.96 |  |  |  |  | met |
-| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.438 |  |  |  |  | met |
+| Output P1dB, high range | at least +10 dBm | +13.14 | +10.04 | +12.95 | +14.44 | +12.25 | met |
+| Output P1dB, low range | at least +4 dBm | +7.64 | +4.49 | +7.56 | +8.95 | +6.65 | met |
+| Small-signal gain, high range | at least 14 dB | 23.12 | 20.85 | 24.14 | 23.65 | 19.66 | met |
+| PAE at P1dB, high range | at least 15 % | 23.3 | 17.5 | 26.3 | 23.9 | 17.6 | met |
+| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.335 | 1.215 | 1.306 | 1.392 | 1.383 | pending (tt, fast, fast_hot) |
+| sg13_lv peak at the top drive level, high range (printed) | | 1.421 | 1.279 | 1.385 | 1.507 | 1.448 | printed |
+| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.310 | 1.196 | 1.284 | 1.379 | 1.371 | pending (fast, fast_hot) |
+| sg13_lv peak at the top drive level, low range (printed) | | 1.377 | 1.250 | 1.348 | 1.449 | 1.379 | printed |
+| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.09 | 1.61 | 1.89 | 2.50 | 2.19 | met |
+| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.44 | 2.07 | 2.22 | 2.73 | 2.59 | met |
+| Rollett K, high range | at least 1 | 1.029 | 1.026 | 1.026 | 1.030 | 1.020 | met |
+| Rollett K, low range | at least 1 | 1.027 | 1.024 | 1.024 | 1.028 | 1.019 | met |
+| abs(delta), high range | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
+| abs(delta), low range | at most 1 | 0.932 | 0.932 | 0.932 | 0.932 | 0.932 | met |
+| Rollett K, gnd_ant tied, both ranges | at least 1 | 1.058 | 1.054 | 1.054 | 1.038 | 1.047 | met |
+| abs(delta), gnd_ant tied, both ranges | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
+| Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.099 | 1.162 | 1.090 | 1.039 | 1.129 | met |
+| abs(delta), gnd_tx and gnd_ant tied, both ranges | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
+| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.53 | 3.01 |  | met |
+| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.13 | 1.05 |  | met |
+| AM-PM, high range | at most 8 deg | 7.58 |  |  |  |  | met |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.440 |  |  |  |  | met |
 | Quiescent power, high range | at most 25 mW | 20.51 |  |  |  |  | met |
 | Quiescent power, low range | at most 15 mW | 13.60 |  |  |  |  | met |
-| Start-up settling, worse range | at most 5 us | 0.456 | 0.530 | 0.544 | 0.368 | 0.390 | met |
+| Start-up settling, worse range | at most 5 us | 0.461 | 0.530 | 0.549 | 0.370 | 0.380 | met |
 | sg13_lv rated pair, vdd_pa up, no bias | at most 1.32 V | 1.172 | 1.054 | 1.060 | 1.286 | 1.277 | met |
 | sg13_hv rated pair, vdd_pa up, no bias | at most 3.3 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 | met |
-| S11 in band, high range (stretch) | at most -10 dB | -19.4 | -19.2 | -25.9 | -12.5 | -8.4 | printed, missed at fast_hot |
-| S11 in band, low range (stretch) | at most -10 dB | -16.5 | -18.3 | -19.5 | -11.5 | -7.8 | printed, missed at fast_hot |
-| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -57.1 |  |  |  |  | printed, met |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.08 | +0.05 | -0.28 | -0.27 | +0.06 | met |
-| Model small-signal gain, high range | at least 14 dB | 22.95 | 20.84 | 24.14 | 23.42 | 19.38 | met |
-| Drawn core alone: one side's current at the trough, gate at 1.2 V | at least 43 mA | 65.43 | 50.55 | 64.82 | 76.09 | 60.10 | met |
+| S11 in band, high range (stretch) | at most -10 dB | -19.8 | -14.2 | -16.2 | -14.4 | -8.9 | printed, missed at fast_hot |
+| S11 in band, low range (stretch) | at most -10 dB | -15.2 | -12.3 | -13.2 | -12.6 | -8.0 | printed, missed at fast_hot |
+| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -41.0 |  |  |  |  | printed, met |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.21 | -0.15 | -0.31 | -0.22 | -0.13 | met |
+| Model small-signal gain, high range | at least 14 dB | 23.14 | 20.83 | 24.17 | 23.65 | 19.63 | met |
 
-Both sg13_lv rows miss at fast_hot alone, by 44 mV at P1dB, where the CS
-gate swings below ground while the off-phase CS drain sits near its
-vcas-set level. At that corner a lower vcas trades PAE for a lower peak, and
-PAE is at 15.4 % against its 15 % limit (`doc/attempts/corners.rst`, attempts
-1 to 6). Read past P1dB, as before, these rows gave 1.440 V and 1.383 V at
-fast_hot and 1.327 V in the low range at fast. The same run plants three
-faults, and each is caught. The range switch reversed raises pq_lo to
-19.65 mW. One half of the interstage choke wound the other way drops the
-model's gain to 3.0 to 6.9 dB at every corner, so model_gain_hi fails. A
-missing gate contact in the drawn core fails LVS. HD2 under mismatch at the
-worst corner (fast_hot, -54.19 dBc) is in `doc/mismatch.rst`, the model's
-long sweeps in `doc/model_sweep.rst`, the block benches at the crossings in
+The package's coupled bond wires and the second gnd_ant pad raised P1dB by
+0.1 to 0.6 dB and PAE at fast_hot from 15.4 to 17.6 %, and the sg13_lv peak
+with them. Both sg13_lv rows now miss at fast and fast_hot, and the high
+range at tt too, by up to 72 mV at P1dB, where the CS gate swings below
+ground while the off-phase CS drain sits near its vcas-set level
+(`doc/attempts/corners.rst`, attempts 1 to 6). The choke moved from 3.28 to
+3.40 nH to keep AM-PM at 7.58 degrees against its 8, which leaves P1dB at
+slow at +10.04 dBm (`doc/failures.rst`). The least K is the board-referenced
+common-mode two-port's at its 10 GHz edge, 1.019 to 1.030, and with the ties
+1.038 at 2.8 GHz at fast; against gnd_pa the common-mode K is 1.88 or more.
+The same run plants two faults, and each is caught. The range switch
+reversed raises pq_lo to 19.65 mW, and one half of the interstage choke
+wound the other way drops the model's gain to 3.0 to 7.8 dB at every corner,
+so model_gain_hi fails. A missing gate contact in the drawn core fails LVS.
+HD2 under mismatch is in `doc/mismatch.rst`, the model's long sweeps in
+`doc/model_sweep.rst`, the block benches at the crossings in
 `doc/crossings.rst`, and the datasheet in `doc/datasheet.rst`.
 
 The drawn core passes Magic's DRC and the kit's KLayout deck, matches its
@@ -229,7 +238,7 @@ in `doc/ps_core_layout.png`. The attempts at the rows still missed are in `doc/a
 
 ## Sign-off time
 
-A whole `signoff run signoff/peakrange.toml` runs 61 benches over the
+A whole `signoff run signoff/peakrange.toml` runs 65 benches over the
 corners, ranges and samples, and 6 more for the two planted faults. Each
 sweep level lasts as long as the bias networks need to take up the new
 drive, and no longer. The slowest is vlin with the gate feeds
@@ -310,6 +319,13 @@ Each bench's `minutes` in `signoff/peakrange.toml` is about twice its time
 here. Two more clean-clone runs, of 04b1b03 with those minutes and of
 8b6707c, gave the same figures in 25.4 and 27.4 minutes and 144.0 and 154.3
 CPU-minutes.
+
+The clean-clone run of 90e309f, with the cmkick bench and the third
+two-port of the stability bench, took 24.5 minutes for the whole `.ci/run`:
+21.4 minutes for the peakrange rows and 1.6 for the faults. The ampm bench
+still sets the wall time (17.1 minutes, from 4.3 to 21.3 minutes in). The
+four cmkick runs take 5.0 to 6.1 minutes each, the stability runs 0.6 to
+0.7, the sweeps 3.0 to 3.9 and the model runs 10.0 to 12.7.
 
 ## Set up and run
 
