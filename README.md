@@ -213,9 +213,9 @@ slow_cold. Every row that missed is listed in `signoff/pending`.
 | Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.21 | -0.15 | -0.31 | -0.22 | -0.13 | met |
 | Model small-signal gain, high range | at least 14 dB | 23.14 | 20.83 | 24.17 | 23.65 | 19.63 | met |
 
-The package's coupled bond wires and the second gnd_ant pad raised P1dB by
-0.1 to 0.6 dB and PAE at fast_hot from 15.4 to 17.6 %, and the sg13_lv peak
-with them. Both sg13_lv rows now miss at fast and fast_hot, and the high
+The package's coupled bond wires and the second gnd_ant pad moved P1dB by
+-0.06 to +0.57 dB and raised PAE at fast_hot from 15.4 to 17.6 %, and the
+sg13_lv peak with them. Both sg13_lv rows now miss at fast and fast_hot, and the high
 range at tt too, by up to 72 mV at P1dB, where the CS gate swings below
 ground while the off-phase CS drain sits near its vcas-set level
 (`doc/attempts/corners.rst`, attempts 1 to 6). The choke moved from 3.28 to
