@@ -16,10 +16,9 @@ PA.
 Common-mode ports
 -----------------
 
-The power stage is where the common mode is active. Its gates carry about
-0.13 V of common-mode second harmonic at P1dB and its drains the class-AB
-current's second harmonic, while the driver inputs, where port 3 used to sit,
-reject the common mode. With the ports on the driver inputs the two-port
+The power stage is where the common mode is active. Its gates and drains
+carry the class-AB stage's common-mode second harmonic under drive, while the
+driver inputs, where port 3 used to sit, reject the common mode. With the ports on the driver inputs the two-port
 was nearly reciprocal from 3 to 10 GHz. On the gates and drains the forward
 transmission is well above the reverse up to 5 GHz.
 
@@ -54,9 +53,10 @@ transmission is well above the reverse up to 5 GHz.
 All columns are at fast in the high range. The first comes from
 ``signoff sim signoff/peakrange.toml stability --corner fast --at range_hi=1``
 on b2f3b5b, the other two from the clean-clone CI run of 90e309f. Against the
-board the reverse transmission stays within 3 dB of the forward one from
+board the reverse transmission stays within 3.1 dB of the forward one from
 3 GHz up, because both ports share the gnd_pa wires. Against gnd_pa the
-stage's own isolation shows, 20 dB and more from 2.44 to 5 GHz.
+stage's own isolation shows, 16 dB and more from 2.44 to 5 GHz.
+
 Each splitter reaches its port through a 1 F block. Without it the port's
 50 ohm held the gate pair near 0 V at DC, and the stage was off during the
 measurement (``doc/failures.rst``).
@@ -71,7 +71,7 @@ Tie cases
 
 The chip will tie its grounds together through the substrate, the seal ring,
 the pad shields and the ESD diodes. After its runs without a tie the bench
-runs four tie cases, each with both two-ports and the band.
+runs four tie cases, each with the three two-ports and the band.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ runs four tie cases, each with both two-ports and the band.
      - k_min_tie_tx, delta_max_tie_tx
 
 The 1 ohm is the kit's ptap1 resistance of a 1 um wide vss tap ring round the
-two gnd_tx pads. More substrate resistance damps the tie. Each K figure has a
-companion ``_ghz`` figure with its frequency. How the ties close a loop, and
+two gnd_tx pads. Each K figure has a companion ``_ghz`` figure with its
+frequency. How the ties close a loop, and
 the ties that the PA stands, are in ``doc/attempts/ground_tie.rst``.
 
 Common-mode kick under drive
