@@ -14,7 +14,7 @@ RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RA
 CORNERS := tt slow slow_cold fast fast_hot
 comma := ,
 
-.PHONY: all venv netlists model model-sweep sim corners crossings mc test pytest signoff datasheet clean
+.PHONY: all venv netlists model model-sweep sim corners crossings mc bracket test pytest signoff datasheet clean
 
 all: netlists build/benches/rated.json build/layout/ps_core.gds build/extracted/ps_core_merged.spice \
 	build/model/peakrange_pa_model.osdi
@@ -70,8 +70,24 @@ corners: all
 crossings: netlists venv
 	PDK=ihp-sg13g2 $(PYTHON) benches/blocks/crossings.py
 
+# the sweep at the two corners whose rows are tightest, over eight mismatch samples
 mc: all
-	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8
+	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8 --out build/mc_hd2
+	signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at range_hi=1 --samples 8 \
+		-j $(SIGNOFF_JOBS) --out build/mc_sweep
+
+# The extraction sets pre_layout=0 on every MOS, which drops the model's own overlap and
+# fringe capacitance. This reruns the sweep at the tightest corners with it put back,
+# which counts Magic's share twice, so the two runs bracket the drawn core.
+BRACKET_CORNERS := slow,fast,fast_hot
+build/extracted/ps_core_prelayout.spice: build/extracted/ps_core_merged.spice
+	sed 's/pre_layout=0/pre_layout=1/g' $< > $@
+	grep -q 'pre_layout=1' $@
+	! grep -q 'pre_layout=0' $@
+
+bracket: all build/extracted/ps_core_prelayout.spice
+	signoff sim signoff/peakrange.toml sweep -D core_extraction=ps_core_prelayout \
+		--corner $(BRACKET_CORNERS) --at range_hi=0,1 -j $(SIGNOFF_JOBS) --out build/bracket
 
 # the model's fit at every corner and in both ranges, then its long sweeps (not run in CI)
 # A fit that fails is named in the document's run line, and the sweep goes on with the rest.

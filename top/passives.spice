@@ -13,6 +13,13 @@ Rn wn out_n {2*3.14159265*2.44e9*lhalf/10}
 Kpn Lp Ln {k}
 .ends interstage_choke
 
+* common-mode trap inductor of the power-stage gates
+* It works at 4.8 GHz, so its series resistor gives Q = 10 there.
+.subckt trap_inductor trap gnd_pa ltrap=1.83n
+Lt trap wt {ltrap}
+Rt wt gnd_pa {2*3.14159265*4.8e9*ltrap/10}
+.ends trap_inductor
+
 * output balun, drains to ant
 * Primary halves La and Lb are in series aiding from drain_p to drain_n, with the
 * centre tap on vdd_pa. Primary to secondary coupling is 0.85 overall.

@@ -2,9 +2,19 @@
 
 .subckt power_stage in_p in_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa
 
-* coupling, 5 pF: about 9x the CS gate capacitance, so 90% of the swing reaches the gates
+* coupling, 5 pF
+* 10 pF passed more of the swing but also more of the CS gate capacitance's change with
+* drive, and AM-PM rose to 9.6 degrees.
 XC1 in_p gate_p cap_cmim w=58u l=58u m=1
 XC2 in_n gate_n cap_cmim w=58u l=58u m=1
+
+* common-mode trap at 4.8 GHz: 0.3 pF a side to one 1.83 nH inductor
+* The gates' common-mode second harmonic pulled both gate peaks down by about 0.1 V,
+* which cost drive at the on peak and added gate to drain stress at the off peak. The
+* differential mode sees only the 0.3 pF, which the interstage choke absorbs.
+XCt_p gate_p trap cap_cmim w=14.1u l=14.1u m=1
+XCt_n gate_n trap cap_cmim w=14.1u l=14.1u m=1
+Xtrap trap gnd_pa trap_inductor ltrap=1.83n
 
 * gate bias feed, 5 k: a light load on the interstage
 XR1 vg_pa gate_p gnd_pa rppd w=0.5u l=9.5u m=1 b=0
@@ -30,4 +40,5 @@ XWdrain_n drain_n gnd_pa cparasitic c=60f
 XWvg_pa vg_pa gnd_pa cparasitic c=20f
 XWvcas_decap vcas_decap gnd_pa cparasitic c=5f
 XWvcas_sw_decap vcas_sw_decap gnd_pa cparasitic c=5f
+XWtrap trap gnd_pa cparasitic c=10f
 .ends power_stage

@@ -340,3 +340,233 @@ peak_lv_hi 1.364 V and peak_lv_lo 1.364 V at fast_hot, still in the CS gate
 to drain, and peak_lv_lo 1.252 V at fast, which now meets its rating. The
 top level's peaks (1.440 V and 1.383 V at fast_hot) are printed beside them.
 This is a new reading, not an attempt.
+
+Where the peak comes from at fast_hot
+-------------------------------------
+
+The sweep of ae1c3e6 at fast_hot (signoff sim of the sweep bench, core
+extracted) was split at the worst CS gate-to-drain instant of the levels that
+bracket P1dB. The gate is taken against gnd_pa over 20 carrier cycles at the
+end of each level, as its DC, its fundamental and its second harmonic, and the
+second harmonic is split into the gate pair's common and differential parts.
+The worst segment is a side's segment 4 in the high range and segment 2 in
+the low range. P1dB falls between levels 5 and 6 in both ranges (+12.25 and
++6.65 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, level (dBm in)
+     - Gate to drain (V)
+     - Gate (V)
+     - DC (V)
+     - Fundamental (V)
+     - 2nd, common mode (V)
+     - CS drain (V)
+     - vcas (V)
+     - PA drain (V)
+   * - high, -9
+     - 1.236
+     - -0.514
+     - 0.379
+     - -0.800
+     - -0.100
+     - 0.722
+     - 1.365
+     - 2.78
+   * - high, -7
+     - 1.356
+     - -0.628
+     - 0.379
+     - -0.907
+     - -0.107
+     - 0.728
+     - 1.354
+     - 2.88
+   * - high, -5
+     - 1.447
+     - -0.716
+     - 0.379
+     - -0.998
+     - -0.112
+     - 0.731
+     - 1.345
+     - 2.94
+   * - low, -7
+     - 1.293
+     - -0.591
+     - 0.380
+     - -0.883
+     - -0.099
+     - 0.703
+     - 1.368
+     - 2.42
+   * - low, -5
+     - 1.379
+     - -0.682
+     - 0.380
+     - -0.977
+     - -0.104
+     - 0.697
+     - 1.358
+     - 2.46
+
+The differential second harmonic and the higher harmonics add less than
+20 mV. The off-phase CS drain sits at vcas less 0.63 to 0.67 V, the cascode's
+Vgs near cut-off. The common-mode second harmonic reaches its negative peak at
+both peaks of the fundamental, so it takes about 0.1 V from the gate's
+off-phase trough and as much from its on-phase crest. It adds to the stress
+at the off peak and costs drive at the on peak.
+
+The same split at fast, high range, shows that two other pairs follow close
+behind. The driver cascode's drain to source is the largest there (1.36 V at
+-9 dBm, 1.44 V at -7 dBm), because the 5 pF coupling passed only 82 % of the
+interstage swing to the gates, so the driver swung 1.19 V a side for
+0.97 V at the gates. The CS gate to source at the on crest is next
+(1.30 V at -7 dBm).
+
+Attempt 7: a common-mode trap at the gates
+------------------------------------------
+
+Two 0.3 pF capacitors from the gates to one inductor to gnd_pa short the gate
+pair's common mode at 4.8 GHz (0.3 pF in series with 2 x 1.83 nH, the
+inductor at Q = 10 there). The differential mode sees only the 0.3 pF a side,
+so the choke's halves went from 3.40 to 2.53 nH to keep the tank where it
+was. Run set t30 edits copies of the sweep decks of ae1c3e6 (extracted core,
+ideal trap capacitors), high range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - P1dB (dBm)
+     - PAE (%)
+     - sg13_lv peak at P1dB (V), device
+     - Top level (V)
+   * - slow, before
+     - 20.85
+     - 10.04
+     - 17.5
+     - 1.215
+     - 1.279
+   * - slow
+     - 19.62
+     - 10.15
+     - 18.5
+     - 1.246
+     - 1.288
+   * - fast_hot, before
+     - 19.66
+     - 12.25
+     - 17.6
+     - 1.383, CS gate to drain
+     - 1.448
+   * - fast_hot
+     - 19.87
+     - 11.84
+     - 17.5
+     - 1.327, driver cascode Vds
+     - 1.368
+   * - fast
+     - 23.21
+     - 14.24
+     - 24.4
+     - 1.390, driver cascode Vds
+     - 1.459
+
+The common-mode second harmonic on the gates falls from 0.107 to 0.040 V at
+-7 dBm at fast_hot, and the CS gate to drain there from 1.356 to 1.263 V. A
+trap with Q = 30 changed no figure by more than 0.03 dB, 0.1 point of PAE or
+2 mV, and 0.2 pF with 2.75 nH (choke 2.76 nH) gave the same within 0.16 dB
+and 14 mV. The peak moves to the driver's
+cascode and, at the on crest, to the CS gate to source, which the trap raises
+by the share it no longer takes away.
+
+Attempt 8: twice the coupling capacitance
+-----------------------------------------
+
+With 10 pF in place of 5 pF from the interstage to each gate, 87 to 90 % of
+the driver's swing reaches the gates, against 82 %, so the driver swings less
+for the same gate drive. The choke was set by two runs (run set t30c82, trap
+as in attempt 7, high range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choke half, corner
+     - Gain (dB)
+     - P1dB (dBm)
+     - PAE (%)
+     - sg13_lv peak at P1dB (V), device
+     - Top level (V)
+   * - 2.53 nH, slow
+     - 20.59
+     - 9.99
+     - 18.1
+     - 1.172
+     - 1.313
+   * - 2.53 nH, fast
+     - 23.65
+     - 14.33
+     - 24.5
+     - 1.335
+     - 1.520
+   * - 2.53 nH, fast_hot
+     - 19.47
+     - 12.37
+     - 18.4
+     - 1.336
+     - 1.394
+   * - 2.40 nH, slow
+     - 20.25
+     - 10.49
+     - 19.3
+     - 1.213
+     - 1.332
+   * - 2.40 nH, fast
+     - 23.91
+     - 14.51
+     - 25.1
+     - 1.362, CS gate to source
+     - 1.532
+   * - 2.40 nH, fast_hot
+     - 20.12
+     - 12.36
+     - 18.6
+     - 1.338, CS gate to drain
+     - 1.422
+
+2.40 nH was kept. It was then built with the kit's MIMs (two 58 um MIMs a
+side for the coupling, 14.1 um ones in the trap) and run at every corner in a
+whole sign-off run; its figures are in the table at the end.
+
+Attempt 9: the remaining levers on the cells of attempt 8
+---------------------------------------------------------
+
+Two more changes were run on the cells of attempt 8 (run set v4, high range).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - slow P1dB (dBm)
+     - fast P1dB (dBm), peak (V)
+     - fast_hot P1dB (dBm), peak (V)
+   * - best_cc4
+     - driver's drain-to-gate capacitor 25 fF in place of 14 fF
+     - 10.18
+     - 14.47, 1.357
+     - 12.36, 1.336
+   * - best_dc40
+     - power-stage gate bias 40 mV lower (ideal source)
+     - 10.88
+     - not run
+     - no P1dB: gain 17.2 dB, the stage expands
+
+A larger drain-to-gate share in the driver takes 0.3 dB from P1dB at slow for
+5 mV at fast, because the driver's CS then falls into triode at the current
+peak. A lower gate bias balances the on crest against the off trough at tt
+and fast, where the crest is now the larger, but it costs 3 dB of gain and
+turns the stage's compression into expansion at fast_hot. Neither was kept.
