@@ -71,23 +71,28 @@ crossings: netlists venv
 	PDK=ihp-sg13g2 $(PYTHON) benches/blocks/crossings.py
 
 # the sweep at the two corners whose rows are tightest, over eight mismatch samples
+# Rows that miss are read in doc/mismatch.rst, and a sample without a P1dB fails here.
 mc: all
 	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8 --out build/mc_hd2
 	signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at range_hi=1 --samples 8 \
-		-j $(SIGNOFF_JOBS) --out build/mc_sweep
+		-j $(SIGNOFF_JOBS) --out build/mc_sweep || true
+	test $$(grep -c '^p1db_hi,[^,]*sample [0-9]*,-\?[0-9]' build/mc_sweep/spec/values.csv) -eq 16
 
 # The extraction sets pre_layout=0 on every MOS, which drops the model's own overlap and
 # fringe capacitance. This reruns the sweep at the tightest corners with it put back,
 # which counts Magic's share twice, so the two runs bracket the drawn core.
-BRACKET_CORNERS := slow,fast,fast_hot
+BRACKET_CORNERS := slow fast fast_hot
 build/extracted/ps_core_prelayout.spice: build/extracted/ps_core_merged.spice
 	sed 's/pre_layout=0/pre_layout=1/g' $< > $@
 	grep -q 'pre_layout=1' $@
 	! grep -q 'pre_layout=0' $@
 
+# It prints each run's figures and judges none: signoff sim over both ranges judges the
+# high range's rows against the low range's figures too (make-sim-verdict).
 bracket: all build/extracted/ps_core_prelayout.spice
 	signoff sim signoff/peakrange.toml sweep -D core_extraction=ps_core_prelayout \
-		--corner $(BRACKET_CORNERS) --at range_hi=0,1 -j $(SIGNOFF_JOBS) --out build/bracket
+		--corner $(subst $(eval) ,$(comma),$(BRACKET_CORNERS)) --at range_hi=0,1 -j $(SIGNOFF_JOBS) --out build/bracket || true
+	test $$(grep -c '^p1db_lo,[^,]*,-\?[0-9]' build/bracket/spec/values.csv) -eq $$((2 * $(words $(BRACKET_CORNERS))))
 
 # the model's fit at every corner and in both ranges, then its long sweeps (not run in CI)
 # A fit that fails is named in the document's run line, and the sweep goes on with the rest.

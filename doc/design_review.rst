@@ -513,7 +513,8 @@ Review of the drawn and modelled design
        14.80 to 16.00 % at fast_hot, one miss each.
      - serious
      - Open. The vcas generator is to be resized for a sigma of 5 mV or
-       less, and the sweep run over eight samples at slow and fast_hot.
+       less. ``make mc`` now runs the sweep over eight samples at slow and
+       fast_hot, high range, but it has not been run on the gate trap.
      - not yet run
    * - F3
      - With gnd_ant tied, K falls under 1 once gnd_tx sees more than about
@@ -549,9 +550,13 @@ Review of the drawn and modelled design
        3 fF and 12 fF. At ``pre_layout=1`` on the same extraction, P1dB at
        slow is 9.58 dBm and fast_hot does not reach 1 dB of compression.
      - serious
-     - Open. A bracket run at ``pre_layout=1`` and a ``tool:`` row in the
-       pending list are to follow.
-     - not yet run
+     - Run, and open as a ``tool:`` row. ``make bracket`` reruns the sweep at
+       slow, fast and fast_hot in both ranges on the same extraction at
+       ``pre_layout=1``. On 7b05b02 P1dB at slow falls from +10.15 to
+       +9.74 dBm in the high range and from +4.67 to +4.38 dBm in the low
+       range, and fast_hot now reaches its P1dB at both settings.
+     - ``make bracket`` on 7b05b02 (README), and ``extraction-pre-layout``
+       in ``signoff/pending``
 
 
 Review of the stability change
@@ -640,3 +645,90 @@ part in them, with runs at fast and tt in the high range.
      - minor
      - Fixed. The tests give one kick a longer decay, first and then last.
      - ``tests/test_post.py``
+
+
+Review of the gate trap
+-----------------------
+
+The common-mode trap at the power-stage gates was reviewed against the
+specification by a reviewer who had no part in it. The reviewer read the
+whole sign-off run of the trap with 10 pF coupling and a 2.40 nH choke, and
+ran AC sweeps of the gate pair's common-mode impedance on copies of the
+stability deck (tt high range at the three MIM corners and with the trap
+inductor 10 % high and low, fast high range and fast_hot low range at
+``cap_bcs``). No sweep, cmkick, ampm or startup deck was run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - AM-PM 9.63 degrees and its ratio 0.594 at tt, over 8 and 0.5. The
+       choke that brings the tank back costs P1dB at slow.
+     - serious
+     - Fixed. The coupling went back to 5 pF and the choke to 2.45 nH
+       (AM-PM 6.97 degrees, ratio 0.433, P1dB at slow +10.15 dBm in the
+       scratch runs of attempt 8).
+     - ``ampm_hi`` and ``ampm_ratio`` in the clean-clone run of the README
+   * - H2
+     - The sg13_lv peak still misses at tt, fast and fast_hot, and gains only
+       about 30 mV at fast and fast_hot.
+     - serious
+     - Open. The worst pair is named for every corner in
+       ``doc/attempts/corners.rst`` (CS gate to source at the on crest at tt
+       and fast, CS gate to drain at fast_hot, the driver's cascode close
+       behind).
+     - ``peak_lv_hi`` and ``peak_lv_lo`` in ``signoff/pending``
+   * - H3
+     - The kicked cmkick run at fast, low range stopped at 120.18 ns with
+       "timestep too small" at the doublet's last edge, with 10 pF coupling.
+     - serious
+     - The 10 pF coupling was dropped. The clean-clone run of the README
+       shows whether every cmkick case ends.
+     - ``cm_ring`` and ``cm_late`` in the clean-clone run of the README
+   * - H4
+     - The choke fault's patch no longer applied.
+     - serious
+     - Fixed. The patch was made again for the 2.45 nH line.
+     - the faults check in the clean-clone run of the README
+   * - H5
+     - The trap's common-mode impedance at 4.8 GHz is 9.7 ohm at typical
+       MIMs, 15.4 ohm at ``cap_wcs`` and 26.3 ohm at ``cap_wcs`` with the
+       inductor 10 % high (notch at 4.29 GHz), against 39 ohm without a trap.
+       The fast corners run at ``cap_bcs``, so fast_hot with high-C MIMs and
+       a high inductor is never run.
+     - moderate
+     - Open. A sweep at fast_hot with ``cap_wcs`` and ``ltrap`` of 2.01 nH is
+       still to be run.
+     - ``review-H5`` in ``signoff/pending``
+   * - H6
+     - The trap adds no resonance below the band. It moves the gates'
+       common-mode pole from 2.50 GHz (370 ohm) to 2.21 to 2.36 GHz (about
+       300 ohm), and a second pole from 5.85 to 6.4 to 7.2 GHz. HD2 under
+       mismatch went from -41.0 to -36.4 dBc.
+     - minor
+     - None needed. K of every two-port stays above 1.03.
+     - ``k_hi``, ``k_lo`` and ``hd2_hi`` in the clean-clone run of the README
+   * - H7
+     - With 10 pF coupling the gate bias RC doubled and start-up took 0.67
+       to 0.92 us.
+     - minor
+     - The 10 pF coupling was dropped.
+     - ``startup`` in the clean-clone run of the README
+   * - H8
+     - The MIMs are within 7 to 75 um. The 1.83 nH spiral and the trap's
+       wiring and return are not drawn, and their wiring is an estimate.
+     - minor
+     - Open. The spiral is to sit on the pair's axis of symmetry and return
+       to the CS source strap.
+     - not yet drawn
+   * - H9
+     - The choke's comment, the README and the pending list were stale.
+     - minor
+     - Fixed with the clean-clone run.
+     - README, ``signoff/pending``

@@ -632,3 +632,40 @@ Fix
    with a test that puts a sample 5 ps into a ramp.
 Run
    The clean-clone CI run of 5bd3a8a (startup at fast, range_hi=0).
+
+AM-PM over its limit with 10 pF of gate coupling
+------------------------------------------------
+
+Symptom
+   With the gate trap, 10 pF of coupling a side and the choke at 2.40 nH,
+   AM-PM at tt was 9.63 degrees and its ratio 0.594, against 8 and 0.5. The
+   circuit without the linearizer moved only from 17.2 to 16.2 degrees.
+Cause
+   The coupling capacitor is in series with the CS gate, so a larger one
+   passes more of the gate capacitance's change with drive to the tank, and
+   the linearizer no longer matches it. A longer choke brings AM-PM back but
+   lowers P1dB at slow (+9.82 dBm at 2.50 nH).
+Fix
+   The coupling stays at 5 pF and the choke goes to 2.45 nH (6.97 degrees,
+   ratio 0.433, P1dB +10.15 dBm at slow).
+Run
+   The whole ``signoff run`` of the uncommitted change on ae1c3e6 (ampm_hi
+   and ampm_ratio failed), then copies of its ampm and sweep decks edited and
+   run by ngspice alone (``doc/attempts/corners.rst``, attempt 8).
+
+Ideal trap capacitors flattered P1dB at slow
+--------------------------------------------
+
+Symptom
+   The scratch runs of the trap gave +10.49 dBm at slow, high range, and the
+   same circuit built with the kit's MIMs +10.25 dBm.
+Cause
+   The scratch decks used ideal 0.3 pF capacitors. The slow corner runs the
+   MIMs at ``cap_wcs``, whose higher capacitance lowers the interstage tank,
+   and P1dB at slow falls as the tank moves down.
+Fix
+   Every trap and coupling choice after that was run with ``cap_cmim``
+   instances.
+Run
+   Run set t30c82 against the whole ``signoff run`` of the same change
+   (``doc/attempts/corners.rst``, attempt 8).

@@ -537,9 +537,61 @@ as in attempt 7, high range).
      - 1.338, CS gate to drain
      - 1.422
 
-2.40 nH was kept. It was then built with the kit's MIMs (two 58 um MIMs a
-side for the coupling, 14.1 um ones in the trap) and run at every corner in a
-whole sign-off run; its figures are in the table at the end.
+With the kit's MIMs in place of the ideal capacitors (two 58 um MIMs a side
+for the coupling, 14.1 um ones in the trap), a whole ``signoff run`` of the
+2.40 nH choke gave P1dB +10.25 dBm at slow (the high-C MIM corner lowers the
+tank), the sg13_lv peak at P1dB 1.335, 1.362 and 1.352 V at tt, fast and
+fast_hot in the high range and 1.384 V at fast in the low range, and AM-PM
+9.63 degrees at tt with a ratio of 0.594, both over their limits. The larger
+coupling passes more of the CS gate capacitance's change with drive to the
+tank. Edited copies of that run's ampm deck gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling, choke half
+     - AM-PM (deg)
+     - Ratio
+     - Tank (GHz)
+     - slow P1dB (dBm)
+   * - 10 pF, 2.40 nH
+     - 9.63
+     - 0.594
+     - 2.46
+     - 10.25
+   * - 10 pF, 2.50 nH
+     - 8.31
+     - 0.522
+     - 2.41
+     - 9.82
+   * - 10 pF, 2.60 nH
+     - 6.67
+     - 0.430
+     - 2.36
+     - 9.36
+   * - 10 pF, 2.40 nH, linearizer 140 um
+     - 9.80
+     - 0.606
+     - 2.41
+     -
+   * - 10 pF, 2.50 nH, linearizer 130 um
+     - 7.78
+     - 0.490
+     - 2.38
+     -
+   * - 5 pF, 2.53 nH
+     - 6.75
+     - 0.421
+     - 2.50
+     - 10.07
+   * - 5 pF, 2.45 nH
+     - 6.97
+     - 0.433
+     - 2.54
+     - 10.15
+
+No choke meets AM-PM and P1dB at slow with 10 pF, so the coupling went back
+to 5 pF. The trap of attempt 7 stays, with the choke at 2.45 nH.
 
 Attempt 9: the remaining levers on the cells of attempt 8
 ---------------------------------------------------------
@@ -570,3 +622,90 @@ A larger drain-to-gate share in the driver takes 0.3 dB from P1dB at slow for
 peak. A lower gate bias balances the on crest against the off trough at tt
 and fast, where the crest is now the larger, but it costs 3 dB of gain and
 turns the stage's compression into expansion at fast_hot. Neither was kept.
+
+The trap as kept
+----------------
+
+The trap of attempt 7 with 5 pF of coupling and the choke at 2.45 nH, in the
+clean-clone CI run of 7b05b02 (core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Gain (dB)
+     - P1dB (dBm)
+     - PAE (%)
+     - sg13_lv peak at P1dB (V)
+     - Top level (V)
+   * - tt, high
+     - 21.75
+     - 13.11
+     - 24.2
+     - 1.362
+     - 1.398
+   * - slow, high
+     - 19.33
+     - 10.15
+     - 18.6
+     - 1.251
+     - 1.293
+   * - slow_cold, high
+     - 22.80
+     - 12.58
+     - 26.6
+     - 1.322
+     - 1.384
+   * - fast, high
+     - 22.84
+     - 14.29
+     - 24.4
+     - 1.393
+     - 1.439
+   * - fast_hot, high
+     - 19.88
+     - 11.75
+     - 17.2
+     - 1.318
+     - 1.355
+   * - tt, low
+     - 15.50
+     - 7.65
+     - 11.9
+     - 1.336
+     - 1.359
+   * - slow, low
+     - 13.31
+     - 4.67
+     - 8.9
+     - 1.233
+     - 1.265
+   * - slow_cold, low
+     - 16.71
+     - 7.40
+     - 13.7
+     - 1.306
+     - 1.348
+   * - fast, low
+     - 16.46
+     - 8.81
+     - 12.0
+     - 1.368
+     - 1.394
+   * - fast_hot, low
+     - 13.43
+     - 6.16
+     - 8.0
+     - 1.294
+     - 1.316
+
+The trap raises P1dB at slow by 0.11 dB in the high range and 0.18 dB in the
+low range, meets the sg13_lv row at fast_hot in both ranges and lowers the
+top level's peak by 40 to 90 mV at fast and fast_hot. But the peak at P1dB
+now sits in the driver's cascode drain to source at every corner but one,
+and it rises at tt (1.335 to 1.362 V) and slow_cold (1.306 to 1.322 V). The
+sg13_lv rows still miss at tt, slow_cold and fast in the high range and at
+tt and fast in the low range, so they stay pending with attempts 7 to 9 of
+this issue recorded here. The coupling of attempt 8 is the lever that
+lowers the driver's swing, and it is held back by AM-PM. A linearizer that
+follows the larger coupling is the next thing to try.

@@ -161,9 +161,9 @@ and the ESD path between the grounds should be a small diode pair
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 90e309f (2026-12-24, exit 0 after 24.5 minutes on an
-otherwise idle machine, pytest 89 passed, SIGNOFF OPEN for peakrange and
-SIGNOFF PASS for ps_core). The power-stage core is extracted (Magic,
+clone of commit 7b05b02 (2026-12-24, exit 0 after 21.3 minutes, the last
+6 of them beside three bracket sweeps, pytest 89 passed, SIGNOFF OPEN for
+peakrange and SIGNOFF PASS for ps_core). The power-stage core is extracted (Magic,
 capacitance only, fingers merged by `peakrange.fingers`) in every row. Every
 other cell is its schematic with estimated wire loads. The model P1dB row
 comes from the model bench, which fits the model from the extracted core's
@@ -180,56 +180,100 @@ slow_cold. Every row that missed is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | slow_cold | fast | fast_hot | State |
 |---|---|---|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | +13.14 | +10.04 | +12.95 | +14.44 | +12.25 | met |
-| Output P1dB, low range | at least +4 dBm | +7.64 | +4.49 | +7.56 | +8.95 | +6.65 | met |
-| Small-signal gain, high range | at least 14 dB | 23.12 | 20.85 | 24.14 | 23.65 | 19.66 | met |
-| PAE at P1dB, high range | at least 15 % | 23.3 | 17.5 | 26.3 | 23.9 | 17.6 | met |
-| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.335 | 1.215 | 1.306 | 1.392 | 1.383 | pending (tt, fast, fast_hot) |
-| sg13_lv peak at the top drive level, high range (printed) | | 1.421 | 1.279 | 1.385 | 1.507 | 1.448 | printed |
-| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.310 | 1.196 | 1.284 | 1.379 | 1.371 | pending (fast, fast_hot) |
-| sg13_lv peak at the top drive level, low range (printed) | | 1.377 | 1.250 | 1.348 | 1.449 | 1.379 | printed |
-| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.09 | 1.61 | 1.89 | 2.50 | 2.19 | met |
-| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.44 | 2.07 | 2.22 | 2.73 | 2.59 | met |
-| Rollett K, high range | at least 1 | 1.029 | 1.026 | 1.026 | 1.030 | 1.020 | met |
-| Rollett K, low range | at least 1 | 1.027 | 1.024 | 1.024 | 1.028 | 1.019 | met |
-| abs(delta), high range | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
-| abs(delta), low range | at most 1 | 0.932 | 0.932 | 0.932 | 0.932 | 0.932 | met |
-| Rollett K, gnd_ant tied, both ranges | at least 1 | 1.058 | 1.054 | 1.054 | 1.038 | 1.047 | met |
-| abs(delta), gnd_ant tied, both ranges | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
-| Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.099 | 1.162 | 1.090 | 1.039 | 1.129 | met |
-| abs(delta), gnd_tx and gnd_ant tied, both ranges | at most 1 | 0.933 | 0.933 | 0.934 | 0.933 | 0.932 | met |
-| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.53 | 3.01 |  | met |
-| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.13 | 1.05 |  | met |
-| AM-PM, high range | at most 8 deg | 7.58 |  |  |  |  | met |
-| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.440 |  |  |  |  | met |
-| Quiescent power, high range | at most 25 mW | 20.51 |  |  |  |  | met |
-| Quiescent power, low range | at most 15 mW | 13.60 |  |  |  |  | met |
-| Start-up settling, worse range | at most 5 us | 0.461 | 0.530 | 0.549 | 0.370 | 0.380 | met |
+| Output P1dB, high range | at least +10 dBm | +13.11 | +10.15 | +12.58 | +14.29 | +11.75 | met |
+| Output P1dB, low range | at least +4 dBm | +7.65 | +4.67 | +7.40 | +8.81 | +6.16 | met |
+| Small-signal gain, high range | at least 14 dB | 21.75 | 19.33 | 22.80 | 22.84 | 19.88 | met |
+| PAE at P1dB, high range | at least 15 % | 24.2 | 18.6 | 26.6 | 24.4 | 17.2 | met |
+| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.362 | 1.251 | 1.322 | 1.393 | 1.318 | pending (tt, slow_cold, fast) |
+| sg13_lv peak at the top drive level, high range (printed) | | 1.398 | 1.293 | 1.384 | 1.439 | 1.355 | printed |
+| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.336 | 1.233 | 1.306 | 1.368 | 1.294 | pending (tt, fast) |
+| sg13_lv peak at the top drive level, low range (printed) | | 1.359 | 1.265 | 1.348 | 1.394 | 1.316 | printed |
+| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.08 | 1.63 | 1.85 | 2.46 | 2.13 | met |
+| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.44 | 2.07 | 2.20 | 2.72 | 2.56 | met |
+| Rollett K, high range | at least 1 | 1.055 | 1.050 | 1.050 | 1.056 | 1.035 | met |
+| Rollett K, low range | at least 1 | 1.051 | 1.046 | 1.046 | 1.052 | 1.032 | met |
+| abs(delta), high range | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
+| abs(delta), low range | at most 1 | 0.935 | 0.936 | 0.935 | 0.934 | 0.934 | met |
+| Rollett K, gnd_ant tied, both ranges | at least 1 | 1.095 | 1.088 | 1.089 | 1.042 | 1.068 | met |
+| abs(delta), gnd_ant tied, both ranges | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
+| Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.102 | 1.195 | 1.097 | 1.042 | 1.121 | met |
+| abs(delta), gnd_tx and gnd_ant tied, both ranges | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
+| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.78 | 3.01 |  | met |
+| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.33 | 1.20 |  | met |
+| AM-PM, high range | at most 8 deg | 6.97 |  |  |  |  | met |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.433 |  |  |  |  | met |
+| Quiescent power, high range | at most 25 mW | 20.52 |  |  |  |  | met |
+| Quiescent power, low range | at most 15 mW | 13.61 |  |  |  |  | met |
+| Start-up settling, worse range | at most 5 us | 0.474 | 0.552 | 0.555 | 0.379 | 0.397 | met |
 | sg13_lv rated pair, vdd_pa up, no bias | at most 1.32 V | 1.172 | 1.054 | 1.060 | 1.286 | 1.277 | met |
 | sg13_hv rated pair, vdd_pa up, no bias | at most 3.3 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 | met |
-| S11 in band, high range (stretch) | at most -10 dB | -19.8 | -14.2 | -16.2 | -14.4 | -8.9 | printed, missed at fast_hot |
-| S11 in band, low range (stretch) | at most -10 dB | -15.2 | -12.3 | -13.2 | -12.6 | -8.0 | printed, missed at fast_hot |
-| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -41.0 |  |  |  |  | printed, met |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.21 | -0.15 | -0.31 | -0.22 | -0.13 | met |
-| Model small-signal gain, high range | at least 14 dB | 23.14 | 20.83 | 24.17 | 23.65 | 19.63 | met |
+| S11 in band, high range (stretch) | at most -10 dB | -11.4 | -9.6 | -10.9 | -13.2 | -19.3 | printed, missed at slow |
+| S11 in band, low range (stretch) | at most -10 dB | -12.7 | -10.6 | -12.1 | -15.0 | -15.7 | printed, met |
+| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -36.3 |  |  |  |  | printed, met |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.23 | -0.29 | -0.35 | -0.27 | -0.22 | met |
+| Model small-signal gain, high range | at least 14 dB | 21.54 | 19.13 | 22.53 | 22.66 | 19.75 | met |
 
-The package's coupled bond wires and the second gnd_ant pad moved P1dB by
--0.06 to +0.57 dB and raised PAE at fast_hot from 15.4 to 17.6 %, and the
-sg13_lv peak with them. Both sg13_lv rows now miss at fast and fast_hot, and the high
-range at tt too, by up to 72 mV at P1dB, where the CS gate swings below
-ground while the off-phase CS drain sits near its vcas-set level
-(`doc/attempts/corners.rst`, attempts 1 to 6). The choke moved from 3.28 to
-3.40 nH to keep AM-PM at 7.58 degrees against its 8, which leaves P1dB at
-slow at +10.04 dBm (`doc/failures.rst`). The least K is the board-referenced
-common-mode two-port's at its 10 GHz edge, 1.019 to 1.030, and with the ties
-1.038 at 2.8 GHz at fast; against gnd_pa the common-mode K is 1.88 or more.
+The power stage's gates now carry a common-mode trap at 4.8 GHz, and the
+interstage choke is 2.45 nH a side. Against the run of 90e309f the trap
+raised P1dB at slow to +10.15 and +4.67 dBm, met the sg13_lv rows at
+fast_hot and lowered the top level's sg13_lv peak by 40 to 90 mV at fast and
+fast_hot. The sg13_lv peak at P1dB now sits in the driver's cascode drain to
+source, and it still misses at tt, slow_cold and fast in the high range and at
+tt and fast in the low range (`doc/attempts/corners.rst`, attempts 7 to 9).
+AM-PM is 6.97 degrees. The least K is 1.032 (fast_hot, low range), the
+board-referenced common-mode two-port's. S11 in band (a stretch row) is now
+-9.6 dB at slow, and HD2 under mismatch -36.3 dBc.
 The same run plants two faults, and each is caught. The range switch
-reversed raises pq_lo to 19.65 mW, and one half of the interstage choke
-wound the other way drops the model's gain to 3.0 to 7.8 dB at every corner,
-so model_gain_hi fails. A missing gate contact in the drawn core fails LVS.
-HD2 under mismatch is in `doc/mismatch.rst`, the model's long sweeps in
-`doc/model_sweep.rst`, the block benches at the crossings in
-`doc/crossings.rst`, and the datasheet in `doc/datasheet.rst`.
+reversed raises pq_lo, and one half of the interstage choke wound the other
+way fails model_gain_hi. A missing gate contact in the drawn core fails LVS.
+HD2 and the sweep under mismatch are in `doc/mismatch.rst`, the model's long
+sweeps in `doc/model_sweep.rst`, the block benches at the crossings in
+`doc/crossings.rst` (not rerun on this design), and the datasheet in
+`doc/datasheet.rst`.
+
+### Margins
+
+The project aims at these margins over the specification's limits. The
+figures are the worst of both ranges where a row has two, from the same
+clean-clone run of 7b05b02.
+
+| Row | Limit | Aim | tt | slow | slow_cold | fast | fast_hot | Aim reached |
+|---|---|---|---|---|---|---|---|---|
+| Output P1dB, high range | at least +10 dBm | at least +10.5 dBm | +13.11 | +10.15 | +12.58 | +14.29 | +11.75 | no: slow |
+| Output P1dB, low range | at least +4 dBm | at least +4.5 dBm | +7.65 | +4.67 | +7.40 | +8.81 | +6.16 | yes |
+| PAE at P1dB, high range | at least 15 % | at least 16.5 % | 24.2 | 18.6 | 26.6 | 24.4 | 17.2 | yes |
+| sg13_lv peak at P1dB, both ranges | at most 1.32 V | at most 1.26 V | 1.362 | 1.251 | 1.322 | 1.393 | 1.318 | no: tt, slow_cold, fast, fast_hot |
+| sg13_lv peak at the top drive level, both ranges | (printed) | at most 1.32 V | 1.398 | 1.293 | 1.384 | 1.439 | 1.355 | no: tt, slow_cold, fast, fast_hot |
+| Rollett K, both ranges, worst two-port | above 1 | at least 1.1 | 1.051 | 1.046 | 1.046 | 1.052 | 1.032 | no: tt, slow, slow_cold, fast, fast_hot |
+| S11 in band, both ranges (stretch) | at most -10 dB | at most -10 dB | -11.4 | -9.6 | -10.9 | -13.2 | -15.7 | no: slow |
+
+Only the low range's P1dB and PAE reach their aims at every corner. The
+sg13_lv peak misses its aim and its limit, as above. K keeps at least 1.032
+but reaches 1.1 nowhere, because the board-referenced common-mode two-port
+stays near 1.05.
+
+### The extraction's bracket
+
+`signoff extract` sets `pre_layout=0` on every extracted MOS, which drops the
+kit model's own overlap and fringe capacitance, while Magic's
+capacitance-only extraction puts back only part of it. `make bracket` reruns
+the sweep at slow, fast and fast_hot in both ranges with the same extraction
+at `pre_layout=1`, which counts Magic's share twice. These figures come from
+its `signoff sim` on 7b05b02 (three runs at once, 2026-12-24, beside the CI
+run above):
+
+| Figure | Corner, range | pre_layout=0 (sign-off) | pre_layout=1 |
+|---|---|---|---|
+| P1dB | slow, high | +10.15 dBm | +9.74 dBm |
+| P1dB | slow, low | +4.67 dBm | +4.38 dBm |
+| PAE | fast_hot, high | 17.2 % | 17.4 % |
+| P1dB | fast_hot, high | +11.75 dBm | +11.82 dBm |
+| Gain | fast_hot, high | 19.88 dB | 19.33 dB |
+| sg13_lv peak at P1dB | fast, high | 1.393 V | 1.383 V |
+| sg13_lv peak at P1dB | fast, low | 1.368 V | 1.362 V |
+
+At `pre_layout=1` P1dB at slow misses +10 dBm in the high range. The
+`tool:` row `extraction-pre-layout` in `signoff/pending` keeps this open.
 
 The drawn core passes Magic's DRC and the kit's KLayout deck, matches its
 schematic in netgen, and keeps its drain straps at 0.124 ohm at the high
@@ -326,6 +370,9 @@ two-port of the stability bench, took 24.5 minutes for the whole `.ci/run`:
 still sets the wall time (17.1 minutes, from 4.3 to 21.3 minutes in). The
 four cmkick runs take 5.0 to 6.1 minutes each, the stability runs 0.6 to
 0.7, the sweeps 3.0 to 3.9 and the model runs 10.0 to 12.7.
+
+The clean-clone run of 7b05b02, with the gate trap, took 21.3 minutes for the
+whole `.ci/run`: 18.7 minutes for the peakrange rows and 1.6 for the faults.
 
 ## Set up and run
 
