@@ -76,7 +76,7 @@ mc: all
 	signoff sim signoff/peakrange.toml hd2 --corner tt --at range_hi=1 --samples 8 --out build/mc_hd2
 	signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at range_hi=1 --samples 8 \
 		-j $(SIGNOFF_JOBS) --out build/mc_sweep || true
-	test $$(grep -c '^p1db_hi,[^,]*sample [0-9]*,-\?[0-9]' build/mc_sweep/spec/values.csv) -eq 16
+	test $$(cat build/mc_sweep/spec/sweep/*_sample_*/post.log | grep -c '^p1db_dbm = ') -eq 16
 
 # The extraction sets pre_layout=0 on every MOS, which drops the model's own overlap and
 # fringe capacitance. This reruns the sweep at the tightest corners with it put back,

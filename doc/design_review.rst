@@ -438,14 +438,18 @@ of the changed cells covers those.
        At slow vcas falls from 1.497 V at idle to 1.487 V at P1dB.
      - moderate
      - Open. The sag is inside the whole-PA sweeps, whose figures include
-       it. A filtered feed for Mvf is the next step.
+       it. A draft of the bias cell that puts the pr_gate mirror on vdd_pa
+       through 8 ohm and 29 pF cuts the shift under 85 mV of ripple at slow
+       from -8.3 to -0.5 mV in the bias bench, but it is not merged and not
+       run in the whole PA.
      - The sweep rows at slow
    * - R8
      - Mbsw, an sg13_lv PMOS, holds the range level across its gate and
        drain: 1.287 V in the PA at fast.
      - minor
-     - Open. Within its rating in every sweep. An sg13_hv device is the
-       fix.
+     - Open. Within its rating in every sweep until the gate trap, and at
+       fast_hot it now sets the bracket's lower level (1.277 V). The same
+       unmerged draft puts Mbsw on an sg13_hv PMOS (20 um, L 0.45 um).
      - peak_lv rows
    * - R9
      - ``ps_core.sp``, ``power_stage.sp``, ``gate_cv.sp``, ``range_select.sp``
@@ -513,9 +517,12 @@ Review of the drawn and modelled design
        14.80 to 16.00 % at fast_hot, one miss each.
      - serious
      - Open. The vcas generator is to be resized for a sigma of 5 mV or
-       less. ``make mc`` now runs the sweep over eight samples at slow and
-       fast_hot, high range, but it has not been run on the gate trap.
-     - not yet run
+       less. Mref's own mismatch sets a floor near 11 mV while Mu mirrors
+       it, so the chain's current must come from a device of its own. The
+       sweep over eight samples at slow and fast_hot misses P1dB at slow in
+       two samples and the sg13_lv peak at fast_hot in five.
+     - the sweep line of ``make mc`` on 7b05b02 (``doc/mismatch.rst``), and
+       ``review-F2`` in ``signoff/pending``
    * - F3
      - With gnd_ant tied, K falls under 1 once gnd_tx sees more than about
        0.3 pF to vss, and the prescribed pad shield alone is about 0.24 pF.
