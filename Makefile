@@ -87,12 +87,15 @@ build/extracted/ps_core_prelayout.spice: build/extracted/ps_core_merged.spice
 	grep -q 'pre_layout=1' $@
 	! grep -q 'pre_layout=0' $@
 
-# It prints each run's figures and judges none: signoff sim over both ranges judges the
-# high range's rows against the low range's figures too (make-sim-verdict).
+# one run a range, each judged alone by range_rows as in make corners
 bracket: all build/extracted/ps_core_prelayout.spice
-	signoff sim signoff/peakrange.toml sweep -D core_extraction=ps_core_prelayout \
-		--corner $(subst $(eval) ,$(comma),$(BRACKET_CORNERS)) --at range_hi=0,1 -j $(SIGNOFF_JOBS) --out build/bracket || true
-	test $$(grep -c '^p1db_lo,[^,]*,-\?[0-9]' build/bracket/spec/values.csv) -eq $$((2 * $(words $(BRACKET_CORNERS))))
+	status=0; for range in 0 1; do \
+		signoff sim signoff/peakrange.toml sweep -D core_extraction=ps_core_prelayout \
+			--corner $(subst $(eval) ,$(comma),$(BRACKET_CORNERS)) --at range_hi=$$range -j $(SIGNOFF_JOBS) \
+			--out build/bracket_$$range || true; \
+		$(PYTHON) -m peakrange.range_rows signoff/peakrange.toml build/bracket_$$range/spec/values.csv \
+			--range-hi $$range --bench sweep $(BRACKET_CORNERS:%=--corner %) || status=1; \
+	done; exit $$status
 
 # the model's fit at every corner and in both ranges, then its long sweeps (not run in CI)
 # A fit that fails is named in the document's run line, and the sweep goes on with the rest.

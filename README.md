@@ -259,8 +259,9 @@ kit model's own overlap and fringe capacitance, while Magic's
 capacitance-only extraction puts back only part of it. `make bracket` reruns
 the sweep at slow, fast and fast_hot in both ranges with the same extraction
 at `pre_layout=1`, which counts Magic's share twice. These figures come from
-its `signoff sim` on 7b05b02 (three runs at once, 2026-12-24, beside the CI
-run above):
+one `signoff sim` of the sweep over both ranges on 7b05b02 (three runs at
+once, 2026-12-24, beside the CI run above), the same runs that the target
+now makes one range at a time and judges with `peakrange.range_rows`:
 
 | Figure | Corner, range | pre_layout=0 (sign-off) | pre_layout=1 |
 |---|---|---|---|
