@@ -705,7 +705,7 @@ top level's peak by 40 to 90 mV at fast and fast_hot. But the peak at P1dB
 now sits in the driver's cascode drain to source at every corner but one,
 and it rises at tt (1.335 to 1.362 V) and slow_cold (1.306 to 1.322 V). The
 sg13_lv rows still miss at tt, slow_cold and fast in the high range and at
-tt and fast in the low range, so they stay pending with attempts 7 to 9 of
-this issue recorded here. The coupling of attempt 8 is the lever that
+tt and fast in the low range, so they stay pending with attempts 7 to 9
+recorded here. The coupling of attempt 8 is the lever that
 lowers the driver's swing, and it is held back by AM-PM. A linearizer that
 follows the larger coupling is the next thing to try.
