@@ -1,15 +1,18 @@
 * peakrange-pa lumped passives: interstage choke, input and output baluns
 *
 * The kit has no inductor model, so every winding is an inductor with a series
-* resistor that gives Q = 10 at 2.44 GHz. Tuning capacitors are the kit's MIMs.
+* resistor that gives Q = 10 at 2.44 GHz in the mode the circuit drives it in. Coupled
+* halves carry the series resistance of the whole winding between them, so a half's own
+* Q is 10 (1 + k) and the winding's is 10. Tuning capacitors are the kit's MIMs.
 
 * centre-tapped interstage choke
-* Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially.
-.subckt interstage_choke out_p out_n tap lhalf=3.71n k=0.5
+* Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially,
+* and the series resistors give that Q = 10.
+.subckt interstage_choke out_p out_n tap lhalf=2.45n k=0.5
 Lp out_p wp {lhalf}
-Rp wp tap {2*3.14159265*2.44e9*lhalf/10}
+Rp wp tap {2*3.14159265*2.44e9*lhalf*(1+k)/10}
 Ln tap wn {lhalf}
-Rn wn out_n {2*3.14159265*2.44e9*lhalf/10}
+Rn wn out_n {2*3.14159265*2.44e9*lhalf*(1+k)/10}
 Kpn Lp Ln {k}
 .ends interstage_choke
 
@@ -26,9 +29,9 @@ Rt wt gnd_pa {2*3.14159265*4.8e9*ltrap/10}
 .subckt output_balun drain_p drain_n vdd_pa ant gnd_pa lprimary=2.625n lsecondary=2.01n khalf=0.9 k=0.85
 + ctune_w=11.2u csec_w=28.5u
 La drain_p wa {lprimary/(2*(1+khalf))}
-Ra wa vdd_pa {2*3.14159265*2.44e9*lprimary/(2*(1+khalf))/10}
+Ra wa vdd_pa {2*3.14159265*2.44e9*lprimary/2/10}
 Lb vdd_pa wb {lprimary/(2*(1+khalf))}
-Rb wb drain_n {2*3.14159265*2.44e9*lprimary/(2*(1+khalf))/10}
+Rb wb drain_n {2*3.14159265*2.44e9*lprimary/2/10}
 Ls ant ws {lsecondary}
 Rs ws gnd_pa {2*3.14159265*2.44e9*lsecondary/10}
 Kab La Lb {khalf}
@@ -52,9 +55,9 @@ XCsec ant gnd_pa cap_cmim w={csec_w} l={csec_w}
 Lp tx wp {lprimary}
 Rp wp gnd_tx {2*3.14159265*2.44e9*lprimary/10}
 La in_p wa {lsecondary/(2*(1+khalf))}
-Ra wa vss {2*3.14159265*2.44e9*lsecondary/(2*(1+khalf))/10}
+Ra wa vss {2*3.14159265*2.44e9*lsecondary/2/10}
 Lb vss wb {lsecondary/(2*(1+khalf))}
-Rb wb in_n {2*3.14159265*2.44e9*lsecondary/(2*(1+khalf))/10}
+Rb wb in_n {2*3.14159265*2.44e9*lsecondary/2/10}
 Kab La Lb {khalf}
 Kpa Lp La {k*sqrt(2*(1+khalf))/2}
 Kpb Lp Lb {k*sqrt(2*(1+khalf))/2}
