@@ -1,9 +1,9 @@
-* peakrange-pa lumped passives: interstage choke, input and output baluns
+* peakrange-pa lumped passives: interstage choke, gate trap inductor, input and output baluns
 *
 * The kit has no inductor model, so every winding is an inductor with a series
 * resistor that gives Q = 10 at 2.44 GHz in the mode the circuit drives it in. Coupled
 * halves carry the series resistance of the whole winding between them, so a half's own
-* Q is 10 (1 + k) and the winding's is 10. Tuning capacitors are the kit's MIMs.
+* Q is 10 / (1 + k) and the winding's is 10. Tuning capacitors are the kit's MIMs.
 
 * centre-tapped interstage choke
 * Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially,
