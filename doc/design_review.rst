@@ -70,7 +70,7 @@ Findings on the plan
      - minor
      - Six minutes a sweep is budgeted. The mismatch samples run the
        three-level hd2 bench, and the ampm bench has its own time-out.
-     - The sweep's CPU time is recorded in the README.
+     - The sweep's CPU time is recorded in ``doc/signoff_time.rst``.
    * - R7
      - The low-range driver was biased below the current its tank draws at
        the low range's P1dB.

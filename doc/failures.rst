@@ -563,7 +563,7 @@ Cause
    and up to nine other simulations shared the 8 cores, so the sweeps that
    finished took 23 to 30 minutes.
 Fix
-   Levels held only as long as their settling needs (README, sign-off time),
+   Levels held only as long as their settling needs (``doc/signoff_time.rst``),
    and the choke fault on ``model_gain``. The clean-clone runs of 243f492 and
    04b1b03 take 24.2 and 25.4 minutes for the whole CI.
 Run
