@@ -21,7 +21,7 @@ Vrange range_hi_board 0 {range_hi*vdd_driver}
 
 * stepped carrier from a 50 ohm source
 * The first level holds until vlin and the gate feeds have taken up the small signal (a
-* time constant near 65 ns at slow_cold), and so does the 12 dB step to the second. The
+* time constant near 65 ns at slow_cold), and so does the 14 dB step to the second. The
 * 2 dB steps after it settle to 0.01 dB within 25 ns. Edges of 2 ns, so each level starts
 * from the last one's bias.
 .param first=120n second=100n hold=60n

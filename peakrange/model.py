@@ -24,7 +24,7 @@ OSDI = ROOT / "build" / "model" / "peakrange_pa_model.osdi"
 
 # block-run drive levels, available power from 50 ohm
 # Denser than the sweep, and 2 dB past its top level, so the fit sees the whole knee.
-FIT_LEVELS_DBM = (-25, -15, -12, -9, -7, -5, -3)
+FIT_LEVELS_DBM = (-25, -13, -10, -7, -5, -3, -1, 1)
 # Level lengths as in the sweep: the small signal and the large step after it wait for
 # vlin and the gate feeds, and the smaller steps settle within 25 ns.
 HOLDS = (120e-9, 100e-9, 60e-9)
