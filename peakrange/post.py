@@ -100,6 +100,46 @@ def settled_window(stop, cycles=WINDOW_CYCLES):
     return end - 2 * cycles / CARRIER, end
 
 
+# gain chain from the source to the load, differential nodes as pairs
+STAGES = {
+    "source": ("source",),
+    "tx": ("tx",),
+    "driver": ("xpa.xcore.xamp.out_p", "xpa.xcore.xamp.out_n"),
+    "gates": ("xpa.xcore.gate_p", "xpa.xcore.gate_n"),
+    "drains": ("xpa.drain_p", "xpa.drain_n"),
+    "ant": ("ant_board",),
+}
+DRIVER_DRAINS = ("xpa.xcore.xamp.xdriver.s_p", "xpa.xcore.xamp.xdriver.s_n")
+
+
+def measuring_windows(spans, cycles=WINDOW_CYCLES):
+    """The window over which levels() reads each level, the last `cycles` before its end."""
+    ends = [settled_window(stop, cycles)[1] for _, stop, _ in spans]
+    return [(end - cycles / CARRIER, end) for end in ends]
+
+
+def stage_amplitudes(vectors, windows, cycles=WINDOW_CYCLES):
+    """Per-level fundamental of every node of the gain chain."""
+    time = vector(vectors, "time")
+    amplitudes = {}
+    for name, nodes in STAGES.items():
+        signal = vector(vectors, nodes[0])
+        if len(nodes) == 2:
+            signal = signal - vector(vectors, nodes[1])
+        amplitudes[name] = np.array([rf.harmonic(time, signal, CARRIER, begin, cycles) for begin, _ in windows])
+    return amplitudes
+
+
+def driver_drain_least(vectors, windows):
+    """Per level, the lowest driver CS drain of the pair and the node it is on."""
+    time = vector(vectors, "time")
+    drains = {node: vector(vectors, node) for node in DRIVER_DRAINS}
+    least = []
+    for begin, end in windows:
+        least.append(min((rf.least_over(time, drain, begin, end), node) for node, drain in drains.items()))
+    return least
+
+
 def print_table(table):
     print("note: level  Pavail dBm  Pout dBm  gain dB  Pdc mW  phase deg  HD2 dBc")
     for index in range(len(table["output_w"])):
@@ -140,6 +180,21 @@ def sweep(folder):
         say(f"{name}_v from {at_p1db[key][1]}")
         emit(f"{name}_top_v", top[key][0])
         say(f"{name}_top_v at {top[key][1]}, level {len(windows)}")
+
+    # least driver CS drain over each level's measuring window
+    measuring = measuring_windows(spans)
+    least = driver_drain_least(vectors, measuring)
+    emit("driver_cs_drain_min_v", rf.at_bracket([value for value, _ in least], index, fraction))
+    say(f"driver CS drain least at the top level ({len(least)}): {least[-1][0]:.4f} V on {least[-1][1]}")
+
+    # gain change from level 1 to P1dB, stage by stage
+    chain = list(STAGES)
+    gain = rf.dbm(table["output_w"]) - rf.dbm(table["available_w"])
+    terms, total, change = rf.gain_split(stage_amplitudes(vectors, measuring), chain, gain, index, fraction)
+    for first, second, value in zip(chain, chain[1:], terms):
+        emit(f"split_{first}_{second}_db", value)
+    emit("split_total_db", total)
+    say(f"the PA's own gain changed {change:.4f} dB from level 1 to P1dB")
     return 0
 
 

@@ -113,6 +113,60 @@ def at_bracket(values, index, fraction):
     return float(values[index - 1] + fraction * (values[index] - values[index - 1]))
 
 
+def least_over(time, signal, start, stop):
+    """Lowest value of a signal over [start, stop], its ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise TruncatedRecord(f"record covers {time[0]:.4g} to {time[-1]:.4g} s, window is {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 8:
+        raise MeasurementError("too few points in the window")
+    if not np.all(np.isfinite(signal[inside])):
+        raise MeasurementError("signal has non-finite values")
+    ends = np.interp([start, stop], time, signal)
+    return float(min(signal[inside].min(), ends.min()))
+
+
+def gain_split(amplitudes, chain, gain_db, index, fraction, tolerance=0.05):
+    """Change in dB since the lowest level of each ratio of neighbours along a chain, at a bracket.
+
+    amplitudes holds each node's per-level fundamental, chain names the nodes in order, and
+    gain_db is the chain's own gain per level. The terms must add up to the change of gain_db
+    within tolerance. Returns the terms, their sum and the change of gain_db.
+    """
+    gain = np.asarray(gain_db, dtype=float)
+    if gain.ndim != 1 or gain.size < 2 or not np.all(np.isfinite(gain)):
+        raise MeasurementError("the gain needs a finite value at two levels or more")
+    if not 1 <= index < gain.size or not 0 <= fraction <= 1:
+        raise MeasurementError(f"no bracket at level {index + 1} of {gain.size}")
+    if len(chain) < 2:
+        raise MeasurementError("a chain needs two nodes or more")
+
+    # each node's level in dB
+    decibels = []
+    for name in chain:
+        if name not in amplitudes:
+            raise MeasurementError(f"no amplitude for {name}")
+        magnitude = np.abs(np.asarray(amplitudes[name], dtype=complex))
+        if magnitude.shape != gain.shape:
+            raise MeasurementError(f"{name} has {magnitude.size} levels, the gain has {gain.size}")
+        if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+            raise MeasurementError(f"{name} has a zero or non-finite amplitude")
+        decibels.append(20 * np.log10(magnitude))
+
+    terms = []
+    for first, second in zip(decibels, decibels[1:]):
+        ratio = second - first
+        terms.append(at_bracket(ratio - ratio[0], index, fraction))
+    total = float(sum(terms))
+    change = at_bracket(gain - gain[0], index, fraction)
+    if abs(total - change) > tolerance:
+        raise MeasurementError(f"the split adds up to {total:.3f} dB, but the gain changed {change:.3f} dB, "
+                               f"more than {tolerance} dB apart")
+    return terms, total, change
+
+
 def pae(output_w, input_w, supply_w):
     """Power-added efficiency in percent, counting every supply given."""
     supply = float(np.sum(supply_w))

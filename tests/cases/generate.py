@@ -107,6 +107,64 @@ def kick_raws(folder, decays_s=(0.5e-9, 0.5e-9, 0.5e-9), kicks=(10e-9, 40e-9, 70
         drain = 1.8 + 0.5 * carrier + 0.5 * kicked
         write_raw(folder / name, names, [time, marker, gate, gate, drain, drain, ground])
 
+
+SWEEP_DBM = (-25.0, -11.0, -9.0, -7.0)
+SWEEP_SHAPE = (0.0, 0.2, 0.6, 1.2)
+STAGE_GAINS = (0.48, 3.0, 1.5, 4.0, 0.6)
+STAGE_PHASES = (-0.1, 2.2, -1.0, 0.4, 1.3)
+
+
+def sweep_raw(folder, weights, drop=(), hold=45e-9, edge=2e-9, points=64):
+    """The sweep bench's record: four carrier levels, each stage of the PA changing by
+    weights[k] x SWEEP_SHAPE dB from the first, and the driver CS drains swinging down to
+    0.45 - 0.2 x the level's share of the top source amplitude (s_p) or 0.45 - 0.15 x it (s_n)."""
+    frequency = 2.4e9
+    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.array(SWEEP_DBM) / 10))
+    corners = [0.0]
+    for index in range(len(SWEEP_DBM)):
+        corners += [corners[-1] + edge, corners[-1] + edge + hold]
+    stop = corners[-1]
+    time = np.arange(int(round(stop * frequency * points)) + 1) / (frequency * points)
+
+    def envelope(per_level):
+        return np.interp(time, corners, np.concatenate([[0.0], np.repeat(per_level, 2)]))
+
+    # chain from the source to the load
+    shape = np.array(SWEEP_SHAPE)
+    nodes = {"source": (amplitude, 0.0)}
+    node, phase = amplitude, 0.0
+    for name, gain, weight, turn in zip(("tx", "driver", "gates", "drains", "ant"), STAGE_GAINS, weights, STAGE_PHASES):
+        node = node * gain * 10 ** (weight * shape / 20)
+        phase += turn
+        nodes[name] = (node, phase)
+    omega = 2 * np.pi * frequency * time
+
+    def carrier(name):
+        level, turn = nodes[name]
+        return envelope(level) * np.sin(omega + turn)
+
+    vectors = {"v(envelope)": envelope(amplitude), "v(source)": carrier("source"),
+               "v(tx_board)": 0.5 * carrier("source"), "v(tx)": carrier("tx"),
+               "v(ant)": carrier("ant"), "v(ant_board)": carrier("ant") + 1e-3 * np.cos(2 * omega)}
+    for name, (first, second) in (("driver", ("xpa.xcore.xamp.out_p", "xpa.xcore.xamp.out_n")),
+                                  ("gates", ("xpa.xcore.gate_p", "xpa.xcore.gate_n")),
+                                  ("drains", ("xpa.drain_p", "xpa.drain_n"))):
+        vectors[f"v({first})"] = 0.6 + 0.5 * carrier(name)
+        vectors[f"v({second})"] = 0.6 - 0.5 * carrier(name)
+    share = envelope(amplitude / amplitude[-1])
+    vectors["v(xpa.xcore.xamp.xdriver.s_p)"] = 0.45 - 0.2 * share * np.cos(omega)
+    vectors["v(xpa.xcore.xamp.xdriver.s_n)"] = 0.45 + 0.15 * share * np.cos(omega)
+
+    # supplies
+    for name, value in (("v(vdd_pa_board)", 1.5), ("v(vdd_driver_board)", 1.2), ("v(range_hi_board)", 1.2),
+                        ("i(vpa)", -0.02), ("i(vdrv)", -0.005), ("i(vrange)", 0.0)):
+        vectors[name] = np.full_like(time, value)
+
+    names = ["time"] + [name for name in vectors if name not in drop]
+    write_raw(folder / "sweep.raw", names, [time] + [vectors[name] for name in names[1:]])
+    return amplitude
+
+
 if __name__ == "__main__":
     compressive_curve()
 
