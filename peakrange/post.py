@@ -110,6 +110,7 @@ STAGES = {
     "ant": ("ant_board",),
 }
 DRIVER_DRAINS = ("xpa.xcore.xamp.xdriver.s_p", "xpa.xcore.xamp.xdriver.s_n")
+DRIVER_GROUND = "vss"
 
 
 def measuring_windows(spans, cycles=WINDOW_CYCLES):
@@ -131,9 +132,14 @@ def stage_amplitudes(vectors, windows, cycles=WINDOW_CYCLES):
 
 
 def driver_drain_least(vectors, windows):
-    """Per level, the lowest driver CS drain of the pair and the node it is on."""
+    """Per level, the lowest driver CS drain of the pair and the node it is on.
+
+    The drain is read against the chip's vss, the CS source, which bounces against the
+    bench's ground by about 0.1 V at full drive.
+    """
     time = vector(vectors, "time")
-    drains = {node: vector(vectors, node) for node in DRIVER_DRAINS}
+    ground = vector(vectors, DRIVER_GROUND)
+    drains = {node: vector(vectors, node) - ground for node in DRIVER_DRAINS}
     least = []
     for begin, end in windows:
         least.append(min((rf.least_over(time, drain, begin, end), node) for node, drain in drains.items()))

@@ -98,6 +98,7 @@ def waveforms(levels=(1.0, 2.0, 3.0), cycles=60, points=64):
     first, second = post.DRIVER_DRAINS
     vectors[f"v({first})"] = 0.5 - 0.10 * level * carrier
     vectors[f"v({second})"] = 0.5 + 0.12 * level * carrier
+    vectors[f"v({post.DRIVER_GROUND})"] = np.full_like(carrier, 0.02)
     return vectors, spans
 
 
@@ -109,7 +110,7 @@ def test_amplitudes_and_drains_from_waveforms():
     for name, scale in expected.items():
         assert np.abs(amplitudes[name]) == pytest.approx(scale * np.array([1.0, 2.0, 3.0]), rel=3e-3)
     least = post.driver_drain_least(vectors, windows)
-    assert [value for value, _ in least] == pytest.approx([0.38, 0.26, 0.14], abs=1e-3)
+    assert [value for value, _ in least] == pytest.approx([0.36, 0.24, 0.12], abs=1e-3)
     assert {node for _, node in least} == {post.DRIVER_DRAINS[1]}
 
 
@@ -160,10 +161,10 @@ def test_sweep_prints_the_split_at_p1db(tmp_path, monkeypatch, capsys, weights):
     assert values["split_total_db"] == pytest.approx(sum(weights) * reached, abs=2e-3)
     assert -1.1 < values["split_total_db"] < -0.9
 
-    # s_p swings lower, 0.2 x the level's share of the top amplitude
-    least = 0.45 - 0.2 * amplitude / amplitude[-1]
+    # s_p swings lower, 0.2 x the level's share of the top amplitude, over vss at 0.03 V
+    least = 0.42 - 0.2 * amplitude / amplitude[-1]
     assert values["driver_cs_drain_min_v"] == pytest.approx(rf.at_bracket(least, index, fraction), abs=2e-3)
-    assert re.search(r"^note: driver CS drain least at the top level \(4\): 0\.250\d V on \S+s_p$", text, re.M)
+    assert re.search(r"^note: driver CS drain least at the top level \(4\): 0\.220\d V on \S+s_p$", text, re.M)
 
 
 def test_sweep_without_the_tx_pin_gives_no_split(tmp_path, monkeypatch, capsys):

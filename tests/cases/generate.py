@@ -117,7 +117,8 @@ STAGE_PHASES = (-0.1, 2.2, -1.0, 0.4, 1.3)
 def sweep_raw(folder, weights, drop=(), hold=45e-9, edge=2e-9, points=64):
     """The sweep bench's record: four carrier levels, each stage of the PA changing by
     weights[k] x SWEEP_SHAPE dB from the first, and the driver CS drains swinging down to
-    0.45 - 0.2 x the level's share of the top source amplitude (s_p) or 0.45 - 0.15 x it (s_n)."""
+    0.45 - 0.2 x the level's share of the top source amplitude (s_p) or 0.45 - 0.15 x it (s_n),
+    with vss at 0.03 V."""
     frequency = 2.4e9
     amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.array(SWEEP_DBM) / 10))
     corners = [0.0]
@@ -154,6 +155,7 @@ def sweep_raw(folder, weights, drop=(), hold=45e-9, edge=2e-9, points=64):
     share = envelope(amplitude / amplitude[-1])
     vectors["v(xpa.xcore.xamp.xdriver.s_p)"] = 0.45 - 0.2 * share * np.cos(omega)
     vectors["v(xpa.xcore.xamp.xdriver.s_n)"] = 0.45 + 0.15 * share * np.cos(omega)
+    vectors["v(vss)"] = np.full_like(time, 0.03)
 
     # supplies
     for name, value in (("v(vdd_pa_board)", 1.5), ("v(vdd_driver_board)", 1.2), ("v(range_hi_board)", 1.2),
