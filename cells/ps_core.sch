@@ -17,7 +17,7 @@ C {lab_pin.sym} -480 -30 0 1 {name=l1 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} -520 0 0 0 {name=l2 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -480 30 0 1 {name=l3 sig_type=std_logic lab=mid_p1}
 C {lab_pin.sym} -480 0 0 1 {name=l4 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=Mcs_p1 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=Mcs_p1 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 170 0 1 {name=l5 sig_type=std_logic lab=mid_p1}
 C {lab_pin.sym} -520 200 0 0 {name=l6 sig_type=std_logic lab=cs_gate_p1}
 C {lab_pin.sym} -480 230 0 1 {name=l7 sig_type=std_logic lab=gnd_pa}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l11 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} -220 0 0 0 {name=l12 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -180 30 0 1 {name=l13 sig_type=std_logic lab=mid_p2}
 C {lab_pin.sym} -180 0 0 1 {name=l14 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=Mcs_p2 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=Mcs_p2 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=l15 sig_type=std_logic lab=mid_p2}
 C {lab_pin.sym} -220 200 0 0 {name=l16 sig_type=std_logic lab=cs_gate_p2}
 C {lab_pin.sym} -180 230 0 1 {name=l17 sig_type=std_logic lab=gnd_pa}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l21 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 80 0 0 0 {name=l22 sig_type=std_logic lab=vcas_sw}
 C {lab_pin.sym} 120 30 0 1 {name=l23 sig_type=std_logic lab=mid_p3}
 C {lab_pin.sym} 120 0 0 1 {name=l24 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mcs_p3 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Mcs_p3 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l25 sig_type=std_logic lab=mid_p3}
 C {lab_pin.sym} 80 200 0 0 {name=l26 sig_type=std_logic lab=cs_gate_p3}
 C {lab_pin.sym} 120 230 0 1 {name=l27 sig_type=std_logic lab=gnd_pa}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l31 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 380 0 0 0 {name=l32 sig_type=std_logic lab=vcas_sw}
 C {lab_pin.sym} 420 30 0 1 {name=l33 sig_type=std_logic lab=mid_p4}
 C {lab_pin.sym} 420 0 0 1 {name=l34 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mcs_p4 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mcs_p4 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l35 sig_type=std_logic lab=mid_p4}
 C {lab_pin.sym} 380 200 0 0 {name=l36 sig_type=std_logic lab=cs_gate_p4}
 C {lab_pin.sym} 420 230 0 1 {name=l37 sig_type=std_logic lab=gnd_pa}
@@ -69,7 +69,7 @@ C {lab_pin.sym} -480 570 0 1 {name=l41 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} -520 600 0 0 {name=l42 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -480 630 0 1 {name=l43 sig_type=std_logic lab=mid_n1}
 C {lab_pin.sym} -480 600 0 1 {name=l44 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 800 0 0 {name=Mcs_n1 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 800 0 0 {name=Mcs_n1 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 770 0 1 {name=l45 sig_type=std_logic lab=mid_n1}
 C {lab_pin.sym} -520 800 0 0 {name=l46 sig_type=std_logic lab=cs_gate_n1}
 C {lab_pin.sym} -480 830 0 1 {name=l47 sig_type=std_logic lab=gnd_pa}
@@ -82,7 +82,7 @@ C {lab_pin.sym} -180 570 0 1 {name=l51 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} -220 600 0 0 {name=l52 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} -180 630 0 1 {name=l53 sig_type=std_logic lab=mid_n2}
 C {lab_pin.sym} -180 600 0 1 {name=l54 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 800 0 0 {name=Mcs_n2 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 800 0 0 {name=Mcs_n2 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 770 0 1 {name=l55 sig_type=std_logic lab=mid_n2}
 C {lab_pin.sym} -220 800 0 0 {name=l56 sig_type=std_logic lab=cs_gate_n2}
 C {lab_pin.sym} -180 830 0 1 {name=l57 sig_type=std_logic lab=gnd_pa}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 120 570 0 1 {name=l61 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 80 600 0 0 {name=l62 sig_type=std_logic lab=vcas_sw}
 C {lab_pin.sym} 120 630 0 1 {name=l63 sig_type=std_logic lab=mid_n3}
 C {lab_pin.sym} 120 600 0 1 {name=l64 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=Mcs_n3 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=Mcs_n3 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 770 0 1 {name=l65 sig_type=std_logic lab=mid_n3}
 C {lab_pin.sym} 80 800 0 0 {name=l66 sig_type=std_logic lab=cs_gate_n3}
 C {lab_pin.sym} 120 830 0 1 {name=l67 sig_type=std_logic lab=gnd_pa}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l71 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 380 600 0 0 {name=l72 sig_type=std_logic lab=vcas_sw}
 C {lab_pin.sym} 420 630 0 1 {name=l73 sig_type=std_logic lab=mid_n4}
 C {lab_pin.sym} 420 600 0 1 {name=l74 sig_type=std_logic lab=gnd_pa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=Mcs_n4 l=0.26u w=68u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=Mcs_n4 l=0.26u w=102u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l75 sig_type=std_logic lab=mid_n4}
 C {lab_pin.sym} 380 800 0 0 {name=l76 sig_type=std_logic lab=cs_gate_n4}
 C {lab_pin.sym} 420 830 0 1 {name=l77 sig_type=std_logic lab=gnd_pa}
@@ -117,7 +117,7 @@ C {sg13g2_pr/rsil.sym} 300 930 0 0 {name=R_n4 w=2e-6 l=2e-6 model=rsil body=gnd_
 C {lab_pin.sym} 300 900 0 0 {name=l79 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 300 960 0 0 {name=l80 sig_type=std_logic lab=cs_gate_n4}
 T {R_* 11 ohm (rsil 2u x 2u): damps the gate loop} -700 -450 0 0 0.25 0.25 {}
-T {Mcs_* 68u, 16 fingers: 43 mA peak a side over 4 segments at slow (44.6 mA drawn)} -700 -425 0 0 0.25 0.25 {}
+T {Mcs_* 102u, 24 fingers: about 0.56 V of gate swing a side for 20.6 mA of fundamental at slow (0.42 V quasi-static on the kit curves, which read about 25 % low)} -700 -425 0 0 0.25 0.25 {}
 T {Mcs_* L 0.26u: twice minimum, less DIBL and leakage} -700 -400 0 0 0.25 0.25 {}
 T {Mcas_* 512u, 64 fingers: Vgs near 1.2 V at 10.75 mA, slow} -700 -375 0 0 0.25 0.25 {}
 T {Mcas_* sg13_hv, L 0.45u: takes the 2.8 V drain peak} -700 -350 0 0 0.25 0.25 {}

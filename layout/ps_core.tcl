@@ -1,9 +1,9 @@
 # ps_core layout: eight power-stage segments with their straps, from the kit's device generators
 
 # sizes (the reasons are in cells/ps_core.sch)
-set cs_w 68
+set cs_w 102
 set cs_l 0.26
-set cs_ng 16
+set cs_ng 24
 set cas_w 512
 set cas_l 0.45
 set cas_ng 64
@@ -73,9 +73,10 @@ proc pin {name layer index x1 y1 x2 y2} {
 }
 
 # Ring tie from a cascode column's guard rings down to the CS ring, on Metal2 under the bias straps.
+# The jog runs from the inner ring to the outer one, whichever device is the wider.
 proc tie_rings {x cas_ring cs_ring rows_top jog} {
     rect m2 [expr {$x + $cas_ring - 0.145}] $jog [expr {$x + $cas_ring + 0.145}] $rows_top
-    rect m2 [expr {$x + $cs_ring - 0.145}] $jog [expr {$x + $cas_ring + 0.145}] [expr {$jog + 0.3}]
+    rect m2 [expr {$x + min($cs_ring, $cas_ring) - 0.145}] $jog [expr {$x + max($cs_ring, $cas_ring) + 0.145}] [expr {$jog + 0.3}]
     rect m2 [expr {$x + $cs_ring - 0.145}] [expr {$jog - 1.0}] [expr {$x + $cs_ring + 0.145}] $jog
 }
 
@@ -95,8 +96,11 @@ set cs_cols [expr {$cs_ng / 2.0 * $cs_pitch}]
 set cas_cols [expr {$cas_nf / 2.0 * $cas_pitch}]
 set dummy_cs_cols [expr {$dummy_ng / 2.0 * $cs_pitch}]
 set dummy_cas_cols [expr {$dummy_ng / 2.0 * $cas_pitch}]
-set cs_half_height [expr {$cs_finger / 2 + 1.05}]
-set cas_half_height [expr {$cas_finger / 2 + 1.05}]
+# The half heights are rounded up to the 0.005 um grid: a finger width whose half is off it
+# (6.375 um) would put the rows between grid points, and the generator's gate Metal2 and the
+# drawn gate bars would then round apart, leaving slivers under 0.2 um (M2.a).
+set cs_half_height [expr {ceil(($cs_finger / 2 + 1.05) * 200 - 1e-6) / 200.0}]
+set cas_half_height [expr {ceil(($cas_finger / 2 + 1.05) * 200 - 1e-6) / 200.0}]
 set cas_half [expr {$cas_cols + 0.97}]
 set dummy_half [expr {$dummy_cas_cols + 0.97}]
 # The resistor ring is pushed out from the generator's 0.48 um, so that its pSD clears
