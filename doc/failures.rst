@@ -669,3 +669,57 @@ Fix
 Run
    Run set t30c82 against the whole ``signoff run`` of the same change
    (``doc/attempts/corners.rst``, attempt 8).
+
+A wider Mref starved every current taken from pr_gate
+-----------------------------------------------------
+
+Symptom
+   With the CS segments at 102 um and Mref widened from 5 to 6.7 um alone,
+   quiescent power at tt fell to 18.79 and 11.82 mW (from 20.52 and 13.61)
+   and the gain at slow to 17.17 dB.
+Cause
+   Mu and Msk are drawn as one Mref finger, and Mbb and Mlr at Mref's
+   density. A wider Mref finger left Mu with a quarter less current, so the
+   driver's feed and the vcas generator's currents fell with it.
+Fix
+   Mu, Msk, Mbb and Mlr scale with Mref (3.35, 3.35, 1.61 and 2.68 um), and
+   the driver's current is set by Mdrep alone.
+Run
+   Scratch sweeps ``a2p1`` and ``K134`` with the idle runs at tt
+   (``doc/attempts/compression.rst``, attempt 2).
+
+The redrawn core failed DRC at 24 CS fingers
+--------------------------------------------
+
+Symptom
+   Drawn at 102 um in 24 fingers, the core gave about 40 M2.a and M2.b
+   errors in Magic, and eight M2.a errors at 16 fingers.
+Cause
+   The guard rings' Metal2 jog ran from the CS ring to the cascode ring on
+   the assumption that the CS is the narrower device, which 24 fingers
+   reverse. At 16 fingers of 6.375 um the half heights fell between grid
+   points, so the generator's gate Metal2 and the drawn gate bars rounded
+   apart.
+Fix
+   The jog runs from the inner ring to the outer one, and both half heights
+   are rounded up to the 0.005 um grid.
+Run
+   ``make layout`` on the redrawn core (DRC and LVS pass, 0 Magic errors).
+
+A wider CS broke AM-PM, and a wider linearizer made it worse
+------------------------------------------------------------
+
+Symptom
+   With the CS at 102 um and the linearizer as it was, AM-PM at tt was 10.0
+   degrees and its ratio 0.617. A linearizer 1.5 times wider gave 12.4
+   degrees.
+Cause
+   The phase rises about 9 degrees between -25 and -16 dBm available, where
+   the wider CS's gate capacitance grows, and falls at higher drive, where
+   the linearizer acts. A wider linearizer deepens the fall and leaves the
+   rise.
+Fix
+   See attempt 2 in ``doc/attempts/compression.rst`` for the vlin offset
+   and choke runs.
+Run
+   Scratch ampm runs ``L230``, ``A1``, ``A2`` and ``V1`` to ``V4`` at tt.

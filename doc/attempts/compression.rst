@@ -254,3 +254,134 @@ cascode's Vds peak falls with it.
 
 Attempts
 --------
+
+Each attempt below is a scratch sweep of a branch off the design above (extracted
+core, ``signoff sim signoff/peakrange.toml sweep`` at the corners named, both
+ranges); the figures are its ``spec/values.csv``.
+
+Attempt 1: a tap on the choke and a wider driver (branch ``a1``, 842320a)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each choke half tapped at 1/1.4 of its turns for the driver drain, each
+section's resistance set for Q = 10 on its own self-inductance; driver CS 48
+to 60 um and cascode 80 to 100 um at the same density (4.0 mA a side); the
+low range's bleed 8 to 12 uA (3.2 mA a side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB high / low (dBm)
+     - Gain high (dB)
+     - PAE (%)
+     - sg13_lv peak high / low (V)
+   * - slow
+     - +9.96 / +4.52
+     - 18.00
+     - 17.4
+     - under 1.32
+   * - slow_cold
+     - +12.29 / not run
+     -
+     -
+     -
+   * - fast
+     - +14.83 / +9.53
+     -
+     -
+     - **1.444** / **1.464**
+   * - fast_hot
+     - +12.40 / not run
+     -
+     -
+     - **1.395** / not run
+
+P1dB at slow rose by 0.71 dB in the high range and 0.74 dB in the low, and
+the high range still misses by 0.04 dB. At fast the driver, no longer short
+of swing, lifts the stage's gates to about 1.1 V at P1dB, and the stage's own
+CS gate to drain takes both sg13_lv rows, which passed before in the low
+range. As the budget foresaw for a swing-limited driver, the gate swing grows
+with vdd_driver, and the window between slow (at least 0.77 V at the gates)
+and fast (at most about 0.95 V) is narrower than the corners' spread of the
+driver's swing. Not kept: it breaks a row that passed. The tt AM-PM run did
+not finish.
+
+Attempt 2: a wider power-stage CS (branch ``a2``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Lever 1 of the budget. Each CS segment goes from 68 um in 16 fingers to 102
+um in 24, so the stage needs about 0.56 V of gate swing a side at slow
+instead of 0.75 V. The first runs used a scratch copy of the drawn core's
+extraction with the CS devices scaled by 1.5 (width, areas, perimeters and
+fingers), each a sweep at the corners named, both ranges unless a line says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change against the design above
+     - P1dB slow high / low (dBm)
+     - P1dB fast high / low (dBm)
+     - sg13_lv peak fast high / low (V)
+     - Gain slow / fast, high (dB)
+   * - ``a2p1``
+     - CS x1.5, Mref 5 to 6.7 um, choke 2.15 nH a half
+     - +9.87 / +4.45
+     - +14.53 / +9.21
+     - 1.287 / 1.244
+     - 17.17 / 20.43
+   * - ``L230``
+     - as ``a2p1``, choke 2.30 nH
+     - +10.07 / +4.77
+     - +14.54 / +9.27
+     - 1.286 / 1.253
+     - 17.98 / 21.30
+   * - ``K134``
+     - as ``L230``, and Mu, Msk, Mbb, Mlr scaled with Mref
+     - +10.75 / +5.54
+     - +15.50 / +10.30
+     - **1.329** / 1.311
+     - 18.91 / 22.65
+   * - ``K120``
+     - as ``K134`` with Mref and its copies x1.2, high range only
+     - +10.50 / not run
+     - +15.39 / not run
+     - 1.308 / not run
+     - 19.73 / 23.42
+   * - ``D115``
+     - as ``K134``, Mdrep 1 to 1.15 um (driver current x0.87)
+     - +10.76 / +5.53
+     - +15.52 / +10.32
+     - 1.311 / 1.293
+     - 18.66 / 22.18
+   * - ``D108``
+     - as ``K134``, Mdrep 1.08 um
+     - +10.76 / +5.54
+     - +15.51 / +10.31
+     - 1.316 / 1.300
+     - 18.79 / 22.40
+
+At slow, high range, the choke's half inductance moved P1dB as 8.96, 9.87,
+10.07, 9.89 and 9.56 dBm at 2.00, 2.15, 2.30, 2.45 and 2.60 nH (``a2p1``
+copies). The same copy's ``a2p2`` run at slow_cold and fast_hot gave +12.30 /
++7.20 and +11.99 / +6.46 dBm, PAE 17.4 % at fast_hot and sg13_lv peaks of
+1.14 and 1.28 V.
+
+``a2p1`` widened Mref alone, so Mu and Msk, sized as one Mref finger, carried
+a quarter less, and every current taken from pr_gate fell with them (the
+driver's included). ``K134`` scales the mirror's copies with Mref, which puts
+the driver back at its own current and the stage at 1.12 times today's: P1dB
+at slow rose by 1.50 and 1.76 dB over the Q = 10 design, and the sg13_lv peak
+at fast moved to the driver's cascode (its Vds, 1.329 V). ``D115`` takes the
+driver's current down by 13 %, which holds P1dB at slow and brings that peak
+to 1.311 V. ``K120`` put the low range's quiescent power at 15.09 mW (idle at
+tt), over its limit, against 14.31 mW for ``K134``; the high range drew 23.21
+and 21.54 mW.
+
+The tt AM-PM pair of ``L230``, with the linearizer as it was, gave 10.00
+degrees and a ratio of 0.617 (reference 16.2 degrees): the wider CS's gate
+capacitance change outruns a linearizer sized for the old one. A linearizer
+1.5 times wider (166 um in 83 fingers a side) on ``D115`` gave at slow, high
+range, +10.36 dBm with the choke at 2.30 nH (``A1``) and +10.56 dBm at 2.20
+nH (``A2``), with the sg13_lv peak at fast 1.299 and 1.302 V.
