@@ -13,12 +13,12 @@ C {opin.sym} -900 -400 0 0 {name=p6 lab=vg_pa}
 C {opin.sym} -900 -360 0 0 {name=p7 lab=vcas}
 C {opin.sym} -900 -320 0 0 {name=p8 lab=vlin}
 C {iopin.sym} -900 -280 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -100 0 0 {name=Mref l=0.26u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -100 0 0 {name=Mref l=0.26u w=6.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -620 -100 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} -580 -70 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -580 -100 0 1 {name=l4 lab=vss}
-T {PS replica: 0.875 mA in 64u at Vds 0.9 V} -540 -120 0 0 0.25 0.25 {}
+T {PS replica, 1/15 of a 102u CS segment} -540 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 -100 0 0 {name=Rpa w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -130 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} -400 -70 0 1 {name=l6 lab=vg_pa}
@@ -27,17 +27,17 @@ C {sg13g2_pr/cap_cmim.sym} -250 -100 0 0 {name=Cpa w=36u l=36u model=cap_cmim m=
 C {lab_pin.sym} -250 -130 0 1 {name=l7 lab=vg_pa}
 C {lab_pin.sym} -250 -70 0 1 {name=l8 lab=vss}
 T {1.9 pF} -230 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrep l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrep l=0.13u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l29 lab=vg_driver}
 C {lab_pin.sym} 680 100 0 0 {name=l30 lab=vg_driver}
 C {lab_pin.sym} 720 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l32 lab=vss}
-T {driver replica: 75 uA gives 3.0 mA in 48u at 0.38 V} 760 80 0 0 0.25 0.25 {}
+T {driver replica: 75 uA gives 2.6 mA in 48u at 0.38 V} 760 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cdrv w=26u l=26u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l33 lab=vg_driver}
 C {lab_pin.sym} 1000 130 0 1 {name=l34 lab=vss}
 T {1 pF} 1020 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 450 0 0 {name=Mpref l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 450 0 0 {name=Mpref l=0.26u w=1.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 420 0 1 {name=l35 lab=ph_leg}
 C {lab_pin.sym} -620 450 0 0 {name=l36 lab=iref}
 C {lab_pin.sym} -580 480 0 1 {name=l37 lab=vss}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l52 lab=ph_gate}
 C {lab_pin.sym} 420 430 0 1 {name=l53 lab=vlin}
 C {lab_pin.sym} 420 400 0 1 {name=l54 lab=vdd_pa}
 T {vlin leg, 16 uA} 460 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 750 0 0 {name=Men l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 750 0 0 {name=Men l=0.26u w=1.34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 720 0 1 {name=l55 lab=en_leg}
 C {lab_pin.sym} -620 750 0 0 {name=l56 lab=iref}
 C {lab_pin.sym} -580 780 0 1 {name=l57 lab=vss}
@@ -91,7 +91,7 @@ C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=26.92u model=rppd body=
 C {lab_pin.sym} -600 1270 0 1 {name=l87 lab=vlin}
 C {lab_pin.sym} -600 1330 0 1 {name=l88 lab=lin_mid}
 T {14 k sets the 0.22 V offset} -580 1290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mlr l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mlr l=0.26u w=2.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1270 0 1 {name=l89 lab=lin_mid}
 C {lab_pin.sym} -420 1300 0 0 {name=l90 lab=lin_mid}
 C {lab_pin.sym} -380 1330 0 1 {name=l91 lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1380 50 0 0 {name=l136 lab=cas_bias}
 C {lab_pin.sym} 1420 80 0 1 {name=l137 lab=ref_leg}
 C {lab_pin.sym} 1420 50 0 1 {name=l138 lab=vss}
 T {Mbh density: holds ref_leg at bias_mid} 1460 30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=Mu l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=Mu l=0.26u w=3.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l139 lab=ref_leg}
 C {lab_pin.sym} 1380 200 0 0 {name=l140 lab=iref}
 C {lab_pin.sym} 1420 230 0 1 {name=l141 lab=vss}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1980 50 0 0 {name=l152 lab=cas_bias}
 C {lab_pin.sym} 2020 80 0 1 {name=l153 lab=bias_mid}
 C {lab_pin.sym} 2020 50 0 1 {name=l154 lab=vss}
 T {Mcu replica} 2060 30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=Mbb l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=Mbb l=0.26u w=1.61u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l155 lab=bias_mid}
 C {lab_pin.sym} 1980 200 0 0 {name=l156 lab=bias_mid}
 C {lab_pin.sym} 2020 230 0 1 {name=l157 lab=vss}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 1980 450 0 0 {name=l164 lab=range_hi}
 C {lab_pin.sym} 2020 480 0 1 {name=l165 lab=bleed}
 C {lab_pin.sym} 2020 450 0 1 {name=l166 lab=vg_driver}
 T {on in the low range} 2060 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mbl l=0.26u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mbl l=0.26u w=1.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l167 lab=bleed}
 C {lab_pin.sym} 1980 600 0 0 {name=l168 lab=iref}
 C {lab_pin.sym} 2020 630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l170 lab=vss}
-T {8 uA off Mdrep: 2.7 mA in the low range} 2060 580 0 0 0.25 0.25 {}
+T {8 uA off Mdrep: 2.3 mA in the low range} 2060 580 0 0 0.25 0.25 {}
 T {vg_driver is fed from vdd_pa. At vdd_driver 1.08 V a PMOS diode leaves no room for the cascode under Mu.} 1300 365 0 0 0.25 0.25 {}
 T {vcas} 1300 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=Mrf l=1u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1980 850 0 0 {name=l180 lab=rep}
 C {lab_pin.sym} 2020 880 0 1 {name=l181 lab=level}
 C {lab_pin.sym} 2020 850 0 1 {name=l182 lab=vss}
 T {0.28 uA/um, L 0.5u for low DIBL: deep weak inversion lifts vcas 45 mV} 2060 830 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Msk l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=Msk l=0.26u w=3.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 1 {name=l183 lab=level}
 C {lab_pin.sym} 1980 1000 0 0 {name=l184 lab=iref}
 C {lab_pin.sym} 2020 1030 0 1 {name=l185 lab=vss}

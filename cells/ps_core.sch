@@ -117,7 +117,7 @@ C {sg13g2_pr/rsil.sym} 300 930 0 0 {name=R_n4 w=2e-6 l=2e-6 model=rsil body=gnd_
 C {lab_pin.sym} 300 900 0 0 {name=l79 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 300 960 0 0 {name=l80 sig_type=std_logic lab=cs_gate_n4}
 T {R_* 11 ohm (rsil 2u x 2u): damps the gate loop} -700 -450 0 0 0.25 0.25 {}
-T {Mcs_* 102u, 24 fingers: about 0.56 V of gate swing a side for 20.6 mA of fundamental at slow (0.42 V quasi-static on the kit curves, which read about 25 % low)} -700 -425 0 0 0.25 0.25 {}
+T {Mcs_* 102u, 24 fingers: 20.6 mA of fundamental a side at slow from about 0.56 V of gate swing} -700 -425 0 0 0.25 0.25 {}
 T {Mcs_* L 0.26u: twice minimum, less DIBL and leakage} -700 -400 0 0 0.25 0.25 {}
 T {Mcas_* 512u, 64 fingers: Vgs near 1.2 V at 10.75 mA, slow} -700 -375 0 0 0.25 0.25 {}
 T {Mcas_* sg13_hv, L 0.45u: takes the 2.8 V drain peak} -700 -350 0 0 0.25 0.25 {}

@@ -739,3 +739,93 @@ inductor 10 % high and low, fast high range and fast_hot low range at
      - minor
      - Fixed with the clean-clone run.
      - README, ``signoff/pending``
+
+Review of the wider power-stage CS
+----------------------------------
+
+The change of attempt 2 in ``doc/attempts/compression.rst`` (CS segments at
+102 um in 24 fingers, the bias reference scaled with them, the driver's
+current cut by 13 %, the choke at 2.30 nH) was reviewed against the
+specification by a reviewer who had no part in it. The reviewer read the
+scratch sweeps and ampm runs of the attempt, compared the scaled extraction
+with the redrawn core's, and ran three operating points of single bias
+devices at tt. No sweep, stability, startup or idle deck was run in the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Mpref, Men and Mbl take their gates from iref and were left at their
+       old widths when Mref grew, so a 1 um copy fell from 9.45 to 6.72 uA
+       at tt. The vlin leg, the enable sink and the low range's bleed (8 to
+       5.6 uA) all fell with it.
+     - serious
+     - Fixed. Mpref and Men go to 1.34 um and Mbl to 1.14 um, so every device
+       on iref keeps Mref's density.
+     - ``ampm``, ``idle`` and ``startup`` in the clean-clone run of the README
+   * - W2
+     - With the vlin leg short, vlin sat about 90 mV nearer the CS gate, so
+       the linearizer acted late and AM-PM at tt was 10.50 degrees, ratio
+       0.653, on the candidate's own bias. The circuit without the linearizer
+       stayed at 16.0 to 16.2 degrees, so the wider CS did not outrun it.
+     - serious
+     - Fixed with W1, and vlin's offset is set by Roff (attempt 2). The
+       linearizer stays at 110 um, since a wider one made AM-PM worse.
+     - ``ampm_hi`` and ``ampm_ratio`` in the clean-clone run of the README
+   * - W3
+     - The enable sink fell to about 6.7 uA against Rg's 6.2 uA at fast_hot,
+       where it was meant to be twice Rg's current; en_gate rose to 0.19 V.
+     - moderate
+     - Fixed with W1.
+     - ``startup`` and the no-bias rating rows in the clean-clone run
+   * - W4
+     - The attempt's figures came from the old extraction with only the CS
+       lines scaled. The redrawn core adds 45 fF of CS gate to gnd_pa, 12.5
+       fF gate to drain and 60 fF of drain to gnd_pa over eight segments,
+       and the overlap that ``pre_layout=0`` drops grows 1.5 times.
+     - moderate
+     - Every figure after the fix comes from the redrawn core's extraction.
+       The bracket at ``pre_layout=1`` is the margins' work.
+     - the clean-clone run of the README, ``extraction-pre-layout`` in
+       ``signoff/pending``
+   * - W5
+     - tt, slow_cold and fast_hot were not run on the candidate's bias, and
+       neither were stability, the common-mode kick, start-up and idle.
+     - moderate
+     - Run in the clean-clone CI run at every corner and both ranges.
+     - the clean-clone run of the README
+   * - W6
+     - The sg13_hv peak in the low range at fast is 2.857 V (2.72 V before),
+       on the cascode of a segment that is off in the low range.
+     - minor
+     - None needed against 3.3 V.
+     - ``peak_hv_lo``
+   * - W7
+     - The driver still compresses first: at slow, high range, tx to the
+       driver drains gives -3.41 dB at P1dB while the gates to drains term
+       expands by +1.77 dB.
+     - minor
+     - Open. The stage now needs less swing, and the driver's share is the
+       margins' work.
+     - the split printed by the sweep, README
+   * - W8
+     - Mbsw's gate to drain sits at the range pin less the bleed node, 1.286
+       V at every level in the high range at fast, a static stress that
+       predates this change.
+     - minor
+     - Open. An sg13_hv Mbsw, as the range inverter already is, would take
+       it off the sg13_lv rows.
+     - ``peak_lv_hi`` at fast
+   * - W9
+     - The bias cell's notes gave the old currents, and the choke's comment
+       its old tuning.
+     - minor
+     - Fixed with the change.
+     - ``cells/bias.sch``, ``top/peakrange_core.spice``
