@@ -761,7 +761,7 @@ review.
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - W1
+   * - J1
      - Mpref, Men and Mbl take their gates from iref and were left at their
        old widths when Mref grew, so a 1 um copy fell from 9.45 to 6.72 uA
        at tt. The vlin leg, the enable sink and the low range's bleed (8 to
@@ -770,22 +770,23 @@ review.
      - Fixed. Mpref and Men go to 1.34 um and Mbl to 1.14 um, so every device
        on iref keeps Mref's density.
      - ``ampm``, ``idle`` and ``startup`` in the clean-clone run of the README
-   * - W2
+   * - J2
      - With the vlin leg short, vlin sat about 90 mV nearer the CS gate, so
        the linearizer acted late and AM-PM at tt was 10.50 degrees, ratio
        0.653, on the candidate's own bias. The circuit without the linearizer
        stayed at 16.0 to 16.2 degrees, so the wider CS did not outrun it.
      - serious
-     - Fixed with W1, and vlin's offset is set by Roff (attempt 2). The
-       linearizer stays at 110 um, since a wider one made AM-PM worse.
+     - Fixed with J1. Roff stays at 14 kohm and the linearizer at 110 um
+       (run ``F14``: 7.35 degrees, ratio 0.451), since a wider linearizer
+       made AM-PM worse.
      - ``ampm_hi`` and ``ampm_ratio`` in the clean-clone run of the README
-   * - W3
+   * - J3
      - The enable sink fell to about 6.7 uA against Rg's 6.2 uA at fast_hot,
        where it was meant to be twice Rg's current; en_gate rose to 0.19 V.
      - moderate
-     - Fixed with W1.
+     - Fixed with J1.
      - ``startup`` and the no-bias rating rows in the clean-clone run
-   * - W4
+   * - J4
      - The attempt's figures came from the old extraction with only the CS
        lines scaled. The redrawn core adds 45 fF of CS gate to gnd_pa, 12.5
        fF gate to drain and 60 fF of drain to gnd_pa over eight segments,
@@ -795,19 +796,19 @@ review.
        The bracket at ``pre_layout=1`` is the margins' work.
      - the clean-clone run of the README, ``extraction-pre-layout`` in
        ``signoff/pending``
-   * - W5
+   * - J5
      - tt, slow_cold and fast_hot were not run on the candidate's bias, and
        neither were stability, the common-mode kick, start-up and idle.
      - moderate
      - Run in the clean-clone CI run at every corner and both ranges.
      - the clean-clone run of the README
-   * - W6
+   * - J6
      - The sg13_hv peak in the low range at fast is 2.857 V (2.72 V before),
        on the cascode of a segment that is off in the low range.
      - minor
      - None needed against 3.3 V.
      - ``peak_hv_lo``
-   * - W7
+   * - J7
      - The driver still compresses first: at slow, high range, tx to the
        driver drains gives -3.41 dB at P1dB while the gates to drains term
        expands by +1.77 dB.
@@ -815,7 +816,7 @@ review.
      - Open. The stage now needs less swing, and the driver's share is the
        margins' work.
      - the split printed by the sweep, README
-   * - W8
+   * - J8
      - Mbsw's gate to drain sits at the range pin less the bleed node, 1.286
        V at every level in the high range at fast, a static stress that
        predates this change.
@@ -823,9 +824,17 @@ review.
      - Open. An sg13_hv Mbsw, as the range inverter already is, would take
        it off the sg13_lv rows.
      - ``peak_lv_hi`` at fast
-   * - W9
+   * - J9
      - The bias cell's notes gave the old currents, and the choke's comment
        its old tuning.
      - minor
      - Fixed with the change.
      - ``cells/bias.sch``, ``top/peakrange_core.spice``
+   * - J10
+     - Found after the review, by the whole run of fafdcf7: the common-mode
+       K with gnd_ant or gnd_tx tied fell to 0.984 at fast, high range.
+     - serious
+     - Fixed. The vcas and vcas_sw decaps sit behind about 30 ohm instead of
+       10, with 1.5 pF direct on each node (``doc/failures.rst``). This fix
+       was not put to the reviewer.
+     - ``k_tie`` and ``k_tie_tx`` in the clean-clone run of the README

@@ -723,3 +723,25 @@ Fix
    and choke runs.
 Run
    Scratch ampm runs ``L230``, ``A1``, ``A2`` and ``V1`` to ``V4`` at tt.
+
+The wider CS took the common-mode K under 1 with gnd_ant tied
+-------------------------------------------------------------
+
+Symptom
+   With the 102 um CS, the whole run gave a common-mode K of 0.984 at fast,
+   high range, near 2.6 GHz, with gnd_ant tied to vss by 1 pF (``k_tie``)
+   and with gnd_tx tied by 0.5 pF (``k_tie_tx``). Without a tie it was
+   1.015.
+Cause
+   The stage's common-mode gain rose with its gm and its Cgd, and the
+   cascode gates, decoupled through 10 ohm, were close to an AC ground for
+   the common mode.
+Fix
+   The vcas and vcas_sw decaps sit behind about 30 ohm, with 1.5 pF direct
+   on each node. 30 ohm alone put K with every tie at 1.038 or more at every
+   corner in both ranges but cost 0.32 dB of P1dB at slow, high range (20
+   ohm gave K 1.035 and cost 0.20 dB), and the direct 1.5 pF gave it back
+   (+10.55 dBm) with K at 1.061 at fast, high range.
+Run
+   ``make test`` on fafdcf7 (spec failed on k_tie and k_tie_tx), then
+   scratch stability runs ``S0`` to ``S7`` at fast and at every corner.

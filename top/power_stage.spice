@@ -24,10 +24,15 @@ XR2 vg_pa gate_n gnd_pa rppd w=0.5u l=9.5u m=1 b=0
 Xcore gate_p gate_n drain_p drain_n vcas vcas_sw gnd_pa ps_core
 
 * vcas decoupling beside the cascodes
-* 10 pF each, behind 10 ohm, which damps the bond wire resonance near 1 GHz.
-XR3 vcas vcas_decap gnd_pa rppd w=20u l=0.5u m=1 b=0
+* 10 pF each, behind about 30 ohm, which damps the bond wire resonance near 1 GHz and
+* the cascodes' common mode near 2.6 GHz. With 10 ohm, the wider CS left the common-mode
+* K at 0.98 at fast, high range, with gnd_ant tied to vss. A direct 1.5 pF gives back
+* the 0.3 dB of P1dB at slow that 30 ohm alone cost.
+XR3 vcas vcas_decap gnd_pa rppd w=6.67u l=0.5u m=1 b=0
 XC3 vcas_decap gnd_pa cap_cmim w=82u l=82u m=1
-XR4 vcas_sw vcas_sw_decap gnd_pa rppd w=20u l=0.5u m=1 b=0
+XC3d vcas gnd_pa cap_cmim w=31.6u l=31.6u m=1
+XC4d vcas_sw gnd_pa cap_cmim w=31.6u l=31.6u m=1
+XR4 vcas_sw vcas_sw_decap gnd_pa rppd w=6.67u l=0.5u m=1 b=0
 XC4 vcas_sw_decap gnd_pa cap_cmim w=82u l=82u m=1
 
 * wire loads outside the core

@@ -385,3 +385,105 @@ capacitance change outruns a linearizer sized for the old one. A linearizer
 1.5 times wider (166 um in 83 fingers a side) on ``D115`` gave at slow, high
 range, +10.36 dBm with the choke at 2.30 nH (``A1``) and +10.56 dBm at 2.20
 nH (``A2``), with the sg13_lv peak at fast 1.299 and 1.302 V.
+
+The AM-PM pair at tt (``ampm_deg`` and its ratio to the circuit without the
+linearizer, limits 8 degrees and 0.5) was then run on ``D115`` with vlin's
+offset resistor Roff, the linearizer and the choke moved one at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Roff (kohm)
+     - Linearizer a side (um)
+     - Choke a half (nH)
+     - AM-PM (deg)
+     - Ratio
+   * - ``V1``
+     - 14
+     - 110
+     - 2.30
+     - 10.50
+     - 0.653
+   * - ``V3``
+     - 10
+     - 110
+     - 2.30
+     - 11.61
+     - 0.721
+   * - ``V4``
+     - 18
+     - 110
+     - 2.30
+     - 9.23
+     - 0.576
+   * - ``V2``
+     - 14
+     - 110
+     - 2.45
+     - 9.61
+     - 0.603
+   * - ``W1``
+     - 22
+     - 110
+     - 2.30
+     - 7.45
+     - 0.465
+   * - ``W2``
+     - 26
+     - 110
+     - 2.30
+     - 7.06
+     - 0.441
+   * - ``W3``
+     - 22
+     - 110
+     - 2.45
+     - 6.40
+     - 0.406
+   * - ``W4``
+     - 22
+     - 82
+     - 2.30
+     - 8.31
+     - 0.521
+
+AM-PM falls as vlin rises against the CS gate and as the choke grows, and
+rises with a wider or narrower linearizer. The review of the change (``doc/design_review.rst``,
+J1) found why Roff had to grow at all: Mpref, Men and Mbl take their gates
+from iref too and had been left at their old widths, so the vlin leg ran at
+about 12 uA instead of 16 and vlin sat about 90 mV low. With those three
+scaled with Mref as well, the candidate runs the redrawn core's own
+extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Roff (kohm)
+     - P1dB slow high / low (dBm)
+     - P1dB fast high / low (dBm)
+     - sg13_lv peak fast high / low (V)
+     - PAE slow / fast, high (%)
+     - AM-PM at tt (deg), ratio
+   * - ``F14``
+     - 14
+     - +10.60 / +5.36
+     - +15.46 / +10.27
+     - 1.308 / 1.288
+     - 19.7 / 27.9
+     - 7.35, 0.451
+   * - ``F18``
+     - 18
+     - +10.51 / +5.26
+     - +15.46 / +10.27
+     - 1.311 / 1.298
+     - 19.5 / 27.9
+     - 7.48, 0.459
+
+``F14`` keeps Roff at 14 kohm and is the design that lands (commit
+fafdcf7). Its whole run then took the common-mode K with gnd_ant tied to
+0.984 at fast, high range, so the vcas decaps now sit behind about 30 ohm
+with 1.5 pF direct on each node (``doc/failures.rst``). That run (``S8``) gave
++10.55 and +5.26 dBm at slow. The figures at every corner are in the
+README, from the clean-clone run.

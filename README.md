@@ -24,7 +24,7 @@ The bias cell sets vcas from a replica of one power-stage cascode at its
 43 mA peak density, less a follower's Vgs and plus an output device's Vsg.
 The CS drain under each cascode then sits near 0.35 V at slow and 0.38 V at
 fast_hot, which keeps the stack out of its knee at 85 C on 1.62 V without
-lifting the off-phase drain at 1.98 V. The driver takes about 3 mA a side in
+lifting the off-phase drain at 1.98 V. The driver takes about 2.6 mA a side in
 the high range from a cascoded finger of the reference mirror through an
 sg13_hv PMOS mirror on vdd_pa, and a small PMOS switch adds an 8 uA bleed in
 the low range. Its sg13_lv cascode sits in an isolated p-well tied to its
@@ -35,9 +35,12 @@ bond-wire bounce from flipping the sg13_hv range inverter.
 
 The power-stage core (`ps_core`: the eight segments with their straps) is
 drawn in Magic and is simulated from its extraction in every whole-PA bench.
+Each segment's sg13_lv CS is 102 um wide in 24 fingers, so the stage needs
+only about 0.56 V of gate swing a side at slow for +10.5 dBm, which the
+driver gives before it compresses (`doc/attempts/compression.rst`).
 The other cells stay schematics with estimated wire loads. The power-stage
 gates carry a common-mode trap at 4.8 GHz, and the interstage choke is
-2.45 nH a side. The choke and both baluns are lumped, with Q = 10 at 2.44 GHz
+2.30 nH a side. The choke and both baluns are lumped, with Q = 10 at 2.44 GHz
 in the mode the circuit drives each winding in, so the two halves of a
 centre-tapped winding share the whole winding's series resistance. The
 benches put a bond wire and a pad on every pin. The specification has no
