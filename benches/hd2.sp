@@ -5,7 +5,7 @@
 .include $ROOT/top/peakrange_pa.spice
 .include $ROOT/benches/package.spice
 
-.param level1=-25 level2=-9 level3=-6
+.param level1=-25 level2=-9 level3=-6 level4=-3
 .func amplitude(dbm) {sqrt(8*50*1e-3*pwr(10, dbm/10))}
 .option method=gear reltol=1e-4
 
@@ -15,13 +15,15 @@ Vdrv vdd_driver_board 0 {vdd_driver}
 Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
-* small-signal level, then two levels around the typical P1dB
+* small-signal level, then three levels across P1dB, whose input sits near -6 dBm at tt
+* with the 102 um CS (the mismatch samples spread it by about a dB either way).
 * Level lengths as in the sweep: the small signal and the large step wait for vlin.
 .param first=120n second=100n hold=60n
-.csparam tstop={first+second+hold}
+.csparam tstop={first+second+2*hold}
 Venv envelope 0 pwl(0 0 2n {amplitude(level1)}
 + {first} {amplitude(level1)} {first+2n} {amplitude(level2)}
-+ {first+second} {amplitude(level2)} {first+second+2n} {amplitude(level3)})
++ {first+second} {amplitude(level2)} {first+second+2n} {amplitude(level3)}
++ {first+second+hold} {amplitude(level3)} {first+second+hold+2n} {amplitude(level4)})
 Bsource source 0 v = v(envelope)*sin(2*3.14159265358979*2.4e9*time)
 Rsource source tx_board 50
 Rload ant_board 0 50
