@@ -192,12 +192,12 @@ C {lab_pin.sym} 1380 450 0 0 {name=l160 lab=pr_gate}
 C {lab_pin.sym} 1420 480 0 1 {name=l161 lab=vg_driver}
 C {lab_pin.sym} 1420 450 0 1 {name=l162 lab=vdd_pa}
 T {3 x Mpr, 75 uA into Mdrep} 1460 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 450 0 0 {name=Mbsw l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 450 0 0 {name=Mbsw l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 1 {name=l163 lab=vg_driver}
 C {lab_pin.sym} 1980 450 0 0 {name=l164 lab=range_hi}
 C {lab_pin.sym} 2020 480 0 1 {name=l165 lab=bleed}
 C {lab_pin.sym} 2020 450 0 1 {name=l166 lab=vg_driver}
-T {on in the low range} 2060 430 0 0 0.25 0.25 {}
+T {on in the low range. sg13_hv: in the high range it holds vdd_driver from gate to drain.} 2060 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mbl l=0.26u w=1.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l167 lab=bleed}
 C {lab_pin.sym} 1980 600 0 0 {name=l168 lab=iref}
