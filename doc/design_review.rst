@@ -438,19 +438,21 @@ of the changed cells covers those.
        At slow vcas falls from 1.497 V at idle to 1.487 V at P1dB.
      - moderate
      - Open. The sag is inside the whole-PA sweeps, whose figures include
-       it. A draft of the bias cell that puts the pr_gate mirror on vdd_pa
+       it, and P1dB at slow meets its limit and the project's aim with it.
+       A draft of the bias cell that puts the pr_gate mirror on vdd_pa
        through 8 ohm and 29 pF cuts the shift under 85 mV of ripple at slow
-       from -8.3 to -0.5 mV in the bias bench, but it is not merged and not
-       run in the whole PA.
+       from -8.3 to -0.5 mV in the bias bench. It is not merged, because
+       its 29 pF MIM (about 140 um square) buys a few mV of vcas that no
+       row needs today.
      - The sweep rows at slow
    * - R8
      - Mbsw, an sg13_lv PMOS, holds the range level across its gate and
        drain: 1.287 V in the PA at fast.
      - minor
-     - Open. Within its rating in every sweep until the gate trap, and at
-       fast_hot it now sets the bracket's lower level (1.277 V). The same
-       unmerged draft puts Mbsw on an sg13_hv PMOS (20 um, L 0.45 um).
-     - peak_lv rows
+     - Fixed. Mbsw is an sg13_hv PMOS (20 um, L 0.45 um), as in the draft.
+       On f92a3f5 it still set the lower level of the P1dB bracket at fast
+       and fast_hot in the high range (1.29 V).
+     - peak_lv rows in the clean-clone run of the README
    * - R9
      - ``ps_core.sp``, ``power_stage.sp``, ``gate_cv.sp``, ``range_select.sp``
        and ``stack_dc.sp`` still set vcas to 0.45 vdd_pa + 0.7 V (1.429 V
@@ -686,11 +688,12 @@ inductor 10 % high and low, fast high range and fast_hot low range at
      - The sg13_lv peak still misses at tt, fast and fast_hot, and gains only
        about 30 mV at fast and fast_hot.
      - serious
-     - Open. The worst pair is named for every corner in
-       ``doc/attempts/corners.rst`` (CS gate to source at the on crest at tt
-       and fast, CS gate to drain at fast_hot, the driver's cascode close
-       behind).
-     - ``peak_lv_hi`` and ``peak_lv_lo`` in ``signoff/pending``
+     - Fixed by the 102 um CS of ``doc/attempts/compression.rst``
+       (attempt 2), which needs less gate swing, with the driver's current
+       13 % lower. The worst pair at each corner is named in
+       ``doc/attempts/corners.rst``.
+     - ``peak_lv_hi`` and ``peak_lv_lo`` at every corner in the clean-clone
+       run of the README
    * - H3
      - The kicked cmkick run at fast, low range stopped at 120.18 ns with
        "timestep too small" at the doublet's last edge, with 10 pF coupling.
@@ -821,9 +824,11 @@ review.
        V at every level in the high range at fast, a static stress that
        predates this change.
      - minor
-     - Open. An sg13_hv Mbsw, as the range inverter already is, would take
-       it off the sg13_lv rows.
-     - ``peak_lv_hi`` at fast
+     - Fixed. Mbsw is an sg13_hv PMOS (20 um, L 0.45 um). In the idle
+       bench at every corner the low range's driver current moved by 0.25 %
+       or less.
+     - ``peak_lv_hi`` at fast and fast_hot, ``pq_lo``, in the clean-clone
+       run of the README
    * - J9
      - The bias cell's notes gave the old currents, and the choke's comment
        its old tuning.

@@ -709,3 +709,71 @@ tt and fast in the low range, so they stay pending with attempts 7 to 9
 recorded here. The coupling of attempt 8 is the lever that
 lowers the driver's swing, and it is held back by AM-PM. A linearizer that
 follows the larger coupling is the next thing to try.
+
+The sg13_lv rows on the 102 um CS
+---------------------------------
+
+The sg13_lv rows are met at every corner since the power stage's CS grew to
+102 um (attempt 2 of ``doc/attempts/compression.rst``), because the stage now
+reaches its output with less gate swing and the driver's current fell by
+13 %. The same split as above, from the sweep raw files of the clean-clone CI
+run of f92a3f5 at fast_hot, segment 4 of the n side in the high range and
+segment 1 in the low range, over the last 48 cycles of each level. P1dB falls
+between levels 5 and 6 in both ranges (+13.14 and +7.65 dBm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, level (dBm in)
+     - Gate to drain (V)
+     - Gate (V)
+     - DC (V)
+     - Fundamental (V)
+     - 2nd (V)
+     - CS drain (V)
+     - vcas (V)
+     - PA drain (V)
+   * - high, -5
+     - 1.256
+     - -0.501
+     - 0.349
+     - -0.780
+     - -0.060
+     - 0.755
+     - 1.344
+     - 2.99
+   * - high, -3
+     - 1.324
+     - -0.565
+     - 0.349
+     - -0.834
+     - -0.063
+     - 0.759
+     - 1.340
+     - 3.04
+   * - low, -5
+     - 1.176
+     - -0.469
+     - 0.350
+     - -0.773
+     - -0.052
+     - 0.707
+     - 1.356
+     - 2.50
+   * - low, -3
+     - 1.239
+     - -0.534
+     - 0.350
+     - -0.825
+     - -0.056
+     - 0.705
+     - 1.350
+     - 2.53
+
+The gate's DC is 30 mV lower than on ae1c3e6 and the trap holds the second
+harmonic near 0.06 V, so at the level past P1dB in the high range the pair
+stays under 1.32 V even with 0.83 V of fundamental. The off-phase CS drain
+sits at vcas less 0.58 to 0.65 V. In that run the high range's figure at
+fast_hot (1.285 V) and at fast (1.320 V) came from Mbsw's gate to drain at
+the lower level, a static 1.29 V. Mbsw is now an sg13_hv PMOS, and the
+figures after that change are in the README.
