@@ -36,27 +36,29 @@ xcvg vg_driver 0 cap_cmim w=26u l=26u m=1
 * one PS CS at Vds 0.9 V and the linearizer pair on its gate
 vdrain_pa drain_pa 0 0.9
 xrg vg_pa gate 0 rppd w=0.5u l=9.5u b=0 m=1
-xcs drain_pa gate 0 0 sg13_lv_nmos w=64u l=0.26u ng=16 m=1
+xcs drain_pa gate 0 0 sg13_lv_nmos w=102u l=0.26u ng=24 m=1
 xlin_p vlin gate vlin vlin sg13_lv_pmos w=28u l=0.5u ng=14 m=1
 xlin_n vlin gate vlin vlin sg13_lv_pmos w=28u l=0.5u ng=14 m=1
 
-* cascode gates: four on vcas with the 10 pF decap, four more behind the range switch
+* cascode gates: four on vcas with the power stage's decap, four more behind the range switch
 * The cascode channels sit on a fixed 0.7 V node, so the gates show their full capacitance.
 vcs cas_node 0 0.7
-xcas1 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas2 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas3 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas4 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xrdec vcas dec 0 rppd w=20u l=0.5u b=0 m=1
+xcas1 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas2 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas3 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas4 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xrdec vcas dec 0 rppd w=6.67u l=0.5u b=0 m=1
 xcdec dec 0 cap_cmim w=82u l=82u m=1
+xcdirect vcas 0 cap_cmim w=31.6u l=31.6u m=1
 rswitch vcas vcas_sw {range_hi*switch_load > 0.5 ? 1k : 1e12}
 rswitch_leak vcas 0 {switch_load > 0.5 ? 750k : 1e12}
-xcas5 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas6 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas7 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xcas8 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=128 m=1
-xrdec_sw vcas_sw dec_sw 0 rppd w=20u l=0.5u b=0 m=1
+xcas5 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas6 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas7 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xcas8 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
+xrdec_sw vcas_sw dec_sw 0 rppd w=6.67u l=0.5u b=0 m=1
 xcdec_sw dec_sw 0 cap_cmim w=82u l=82u m=1
+xcdirect_sw vcas_sw 0 cap_cmim w=31.6u l=31.6u m=1
 
 * one power-stage side at the drain trough on a copy of vcas
 * Its gate ramps after the outputs have settled, to find the CS drain at 43 mA with the bias's own vcas.

@@ -13,15 +13,13 @@
 .param range_hi=1 lin=1 amp=0
 .param freq=2.4e9
 
-* interstage choke: the PA's centre-tapped interstage_choke (halves coupled by k = 0.5,
-* each with Q = 10 at 2.44 GHz). lhalf is tuned against the power-stage input with the
-* linearizer in place (vlin from the bias cell) and the bench's 400 ohm source a side, so
-* that in_tank_ghz reads 2.40 at tt. The PA's 3.28 nH is tuned against the driver's output
-* capacitance as well, which this bench does not have, so the bench's half is larger.
-.param lhalf=3.90n kchoke=0.5 rhalf={6.2832*2.44e9*lhalf/10}
+* interstage choke
+* The PA's interstage_choke with its half at 2.54 nH, which puts in_tank_ghz at 2.40 at
+* tt against the stage's input alone (linearizer, gate trap and the 400 ohm source). In
+* the PA the driver's output also loads the choke, so 2.30 nH tunes it there.
+.param lhalf=2.54n kchoke=0.5
 .csparam lhalf={lhalf}
 .csparam kchoke={kchoke}
-.csparam rhalf={rhalf}
 * output tuning, Q = 20
 .param ltune=4.88n ktune=0.9 rtune={6.2832*freq*ltune/20}
 .csparam ltune={ltune}
@@ -103,7 +101,7 @@ echo "in_tank_ghz = $&in_tank_ghz"
 * (the choke's halves aid in the differential mode, lhalf (1 + k) a side)
 ac lin 1 2.4e9 2.4e9
 let wc = 2*pi*2.4e9
-let yin = 2/(v(in_p) - v(in_n)) - 1/(400) - 1/(rhalf + j(wc)*lhalf*(1 + kchoke))
+let yin = 2/(v(in_p) - v(in_n)) - 1/(400) - 1/(@r.xchoke.rp[resistance] + j(wc)*lhalf*(1 + kchoke))
 let in_node_pf = imag(yin)/wc*1e12
 echo "in_node_pf = $&in_node_pf"
 alter iinac ac = 0
