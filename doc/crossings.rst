@@ -72,7 +72,7 @@ A cell that did not give a clean number reads ``FAIL``, with the reason:
   last completed analysis and before the figure, so the figure may hold a
   stale value. The number is shown beside it.
 - ``flag set``: the bench printed a flag that it prints only when a step
-  failed (``p1db_not_reached_hi``). Where the flag was not printed the cell
+  failed (``p1db_not_reached_lo``). Where the flag was not printed the cell
   reads ``no``.
 
 The run row gives the state of ngspice, the count of error lines and the run
@@ -82,30 +82,37 @@ The bias reaches the blocks through the bias cell itself. ``power_stage``,
 ``driver``, ``stack_dc`` and ``range_select`` instantiate ``bias`` from
 ``build/cells/bias.spice`` with a 50 uA reference on supplies of its own, so
 vg_driver, vg_pa, vcas and vlin follow the column. ``power_stage`` carries
-vcas to vcas_sw through ``range_select`` and takes vlin from the cell. Its
-choke is the PA's ``interstage_choke`` with halves of 3.90 nH, tapped on the
-driver supply, which tunes the stage's input with the linearizer in place to
-2.40 GHz at tt against the bench's 400 ohm source (the PA's 3.28 nH also sees
-the driver's output). It drives up to 3.4 V peak a side, so every run reaches
-its own 1 dB point, and it prints its device peaks there and at the top level.
-``driver`` drives the PA's choke and the real ``power_stage`` with the
-linearizer into the same 80 ohm load. ``range_select`` drives the range pin
-through the core's 20 k and 0.5 pF filter and reads each device against its
-own class's rating. ``ps_core.sp`` and ``gate_cv.sp`` take vcas from the bias
-cell too but are not part of this run. ``ps_core.sp`` is the bench of
-``signoff/ps_core.toml``.
+vcas to vcas_sw through ``range_select`` and takes vlin from the cell. Both
+``driver`` and ``power_stage`` use the PA's own ``power_stage`` subcircuit,
+so the gate trap and the vcas decaps come with it.
+
+``power_stage`` uses the PA's ``interstage_choke``, tapped on the driver
+supply, with halves of 2.54 nH. That tunes the stage's input with the
+linearizer and the trap in place to 2.40 GHz at tt against the bench's 400
+ohm source. The PA's 2.30 nH also sees the driver's output. The bench drives
+up to 3.4 V peak a side and prints its device peaks at its own 1 dB point and
+at the top level. ``driver`` drives the PA's choke at 2.30 nH and the real
+``power_stage`` with the linearizer into the same 80 ohm load.
+``range_select`` drives the range pin through the core's 20 k and 0.5 pF
+filter, loads vcas and vcas_sw with the power stage's decaps (10 pF behind
+about 30 ohm, and 1.5 pF direct) and reads each device against its own
+class's rating. ``bias`` loads vg_pa with one 102 um CS segment and vcas with
+the cascodes and decaps of the power stage. ``ps_core.sp`` and
+``gate_cv.sp`` take vcas from the bias cell too but are not part of this
+run. ``ps_core.sp`` is the bench of ``signoff/ps_core.toml``.
 
 Results
 -------
 
 Every block bench simulates the cells' schematics, ps_core included, with
 their estimated wire loads, not the extracted core. Every figure in this
-document comes from one run of ``make crossings`` on
-commit b1f1f3d, started 2026-12-24 01:08, which took 37.2 min of wall time
-with two runs at once while a whole sign-off run shared the machine. Every
-run ended normally and without an error line, and no cell of the table
-failed. The power-stage runs took 9 to 12 minutes each, the driver runs 3 to
-4 minutes and the others under 15 s.
+document comes from one run of ``make crossings`` on commit ee5447c, started
+2026-12-24 23:22, which took 20.6 min of wall time with two runs at once
+while other simulations shared the machine. Every run ended normally and
+without an error line. Ten cells of the table failed, all of them flags of a
+compression sweep that did not reach 1 dB below its lowest level's gain
+(listed below). The power-stage runs took 328 to 355 s each, the driver runs
+123 to 144 s and the others under 10 s.
 
 The bias cell gives the same vcas in every bench that uses it:
 
@@ -119,50 +126,69 @@ The bias cell gives the same vcas in every bench that uses it:
      - ss_bcs
      - ff_wcs
    * - vcas (V)
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
-   * - 0.45 vdd_pa + 0.7 V, the old bench value (V)
-     - 1.510
-     - 1.429
-     - 1.429
-     - 1.510
-     - 1.510
+     - 1.469
+     - 1.527
+     - 1.380
+     - 1.559
+     - 1.377
    * - CS drain at 43 mA, ``stack_dc`` (V)
-     - 0.381
-     - 0.362
-     - 0.353
-     - 0.389
-     - 0.371
+     - 0.380
+     - 0.361
+     - 0.352
+     - 0.388
+     - 0.370
 
-The bias bench reads vcas 2 to 3 mV lower than the others, under the load
-of its 750 k leak.
+The bias bench reads vcas 2 mV lower than the others, under the load of its
+750 k leak.
 
 What holds at every column:
 
 - ``stack_dc``: at the drain trough and 43 mA a side the CS drain stays at
-  0.353 V or more, above the 0.25 V that the headroom budget keeps. The
+  0.352 V or more, above the 0.25 V that the headroom budget keeps. The
   cascode Vgs is 1.01 to 1.17 V and its Vds 0.41 V or more.
 - ``range_select``: vcas_sw follows the bias cell's vcas to within 18 nV in
   the high range, and is clamped to within 11 nV of ground in the low range,
   with the range pin left open and with vdd_driver and the reference off. The
   pin filter delays the switch by 19 to 32 ns, and the switch settles to 1
-  percent in 0.24 to 0.27 us on and 0.12 to 0.16 us off. Every device is
-  sg13_hv, and the largest rated pair is 1.81 V (Mgate, drain to source).
-- ``bias``: the driver current is 2.945 to 3.088 mA in the high range and
-  2.638 to 2.731 mA in the low range, every output settles within 0.64 us,
-  the power is 590 uW at tt, and both unbiased states hold vcas under 44 uV
-  with every rated pair at or under its rating.
-- ``driver``: on its real load the driver's output tank sits at 2.255 to
-  2.493 GHz with a loaded Q of 4.8 to 5.4, its gain from the pins is 16.0 to
-  17.5 dB, S12 is -27.8 dB or lower, and its largest sg13_lv pair at 0.55 V
-  a side is 1.074 V (slow_cold).
-- ``power_stage``: its small-signal gain with the linearizer is 10.4 to
-  13.0 dB into the 80 ohm drain load, and it reaches its own 1 dB point at
-  13.8 to 15.8 dBm in the high range and 9.8 to 12.0 dBm in the low range.
-  The sg13_hv pairs stay at or under 2.76 V, top level included.
+  percent in 0.26 to 0.32 us on and 0.14 to 0.19 us off. Every device is
+  sg13_hv, and the largest rated pair is 1.81 V.
+- ``bias``: the driver current is 2.49 to 2.66 mA in the high range and 2.23
+  to 2.35 mA in the low range, every output settles within 0.67 us, the power
+  is 590 uW at tt, and both unbiased states hold vcas under 46 uV with every
+  rated pair at or under its rating.
+- ``driver``: on its real load the driver's output tank sits at 2.266 to
+  2.474 GHz with a loaded Q of 4.8 to 5.2, its gain from the pins is 12.2 to
+  13.3 dB, S12 is -28.2 dB or lower, and its largest sg13_lv pair at 0.55 V a
+  side is 1.080 V (slow_cold).
+- ``power_stage``: the input tank is at 2.400 GHz at tt. The small-signal
+  gain with the linearizer is 9.3 to 11.4 dB into the 80 ohm drain load in
+  the high range, where the stage reaches its own 1 dB point at 14.7 to 16.4
+  dBm. The sg13_hv pairs stay at or under 2.82 V, top level included.
+
+Against the run of b1f1f3d
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver's gain fell by about 4 dB (16.0 to 17.5 dB before). Its tank now
+sees 1.19 to 1.42 pF instead of 0.82 to 1.01 pF, on a 2.30 nH choke whose
+series resistance is set for Q = 10 on the whole winding, so the tank's peak
+fell from 348 to 389 ohm to 250 to 265 ohm. Its quiescent current is 2.44 to
+2.91 mA a side, 13 to 14 percent lower. The driver's own 1 dB point at the
+power-stage gates fell from 0.49 to 0.69 V a side to 0.43 to 0.58 V.
+
+The power stage with the 102 um CS takes 7.0 to 7.7 mA at idle (6.6 to 6.9
+mA before) and reaches its 1 dB point 0.4 to 0.9 dB higher in the high range.
+Its class-AB gain expansion grew, from 2 to 2.7 dB to 2.6 to 3.5 dB in the
+low range, so the low-range sweep no longer reaches 1 dB below its lowest
+level. The same expansion keeps the driver bench's chain from reaching its
+1 dB point. The CS gate to drain at the stage's own 1 dB point fell from 1.35
+to 1.62 V to 1.31 to 1.45 V, and the linearizer's gate to bulk there is now
+within 1.32 V at every column (0.99 to 1.26 V). AM-PM without
+the linearizer roughly doubled (16.2 to 18.7 degrees) while AM-PM with it
+stayed near where it was, so ``ampm_ratio`` fell from 0.81 to 1.67 to 0.46 to
+0.82. In the bias figures vg_driver and vg_pa sit 23 to 29 mV lower and the
+driver current 14 to 15 percent lower, as the scaled bias cell intends, while
+vcas and the stack_dc figures moved by 2 mV at most. On the new decaps the
+range switch settles 7 to 53 ns later when it turns on.
 
 Where a block misses
 --------------------
@@ -170,38 +196,52 @@ Where a block misses
 Each case gives the figure, what the block must do and what the run gave.
 No cell was changed for this run.
 
-#. **Driver, every column: compressed before the power stage.** The bench
-   reads the gate swing a side at the 1 dB point of the whole chain from the
-   driver's inputs to the drains (``pa_p1db_gate_side_v``, 0.612 to
-   0.762 V) and the driver's own 1 dB point at the gates
-   (``p1db_gate_side_v``, 0.487 to 0.695 V). The driver falls short by
-   0.80 dB (ss_bcs) to 2.19 dB (slow_cold), because the power stage still
-   expands at that drive. The driver, not the power stage, sets the PA's
-   P1dB, and the whole-PA P1dB rows hold at every corner. At its drains the
-   driver now reaches the 0.55 V a side of the old budget at every column
-   (0.562 V at slow_cold).
-#. **Power stage driven alone, every column: sg13_lv pairs over 1.32 V at
-   its own 1 dB point.** The ideal 400 ohm source drives the gates to about
-   1.1 V peak a side before the stage compresses, about twice the swing the
-   driver delivers in the PA. The largest sg13_lv pair (``peak_lv_v_hi``) is
-   1.43 to 1.62 V in the high range and 1.72 to 1.84 V in the low range,
-   mostly the CS gate to drain (``cs_vgd_max``, 1.35 to 1.84 V). The low
-   range's class-AB gain expansion of 2 to 2.7 dB puts its 1 dB point at 2.6
-   to 3.1 V of drive. The linearizer's gate to bulk is over
-   1.32 V too except at slow_cold and fast_hot_low in the high range. In the
-   whole PA, with the extracted core, the same pairs read 1.15 to 1.36 V at
-   P1dB (clean-clone CI run of 243f492).
-#. **Power stage, fast_hot_low and ff_wcs: input tank off tune.**
-   ``in_tank_ghz`` is 2.311 GHz at fast_hot_low and 2.215 GHz at ff_wcs
-   against 2.39 to 2.45 GHz at the other columns. Both have the fast MOS,
-   whose gate capacitance (``in_node_pf``, 0.81 and 0.88 pF against 0.75 pF
-   at tt) pulls the tank down.
-#. **Power stage, every column: AM-PM ratio over 0.5.** In this bench the
-   linearizer raises AM-PM (``ampm_ratio`` 0.81 to 1.67). At tt the gate's
-   phase against the source rises about 25 degrees with the linearizer, and
-   about 2.5 degrees without it. The whole PA, whose gates are driven by the
-   driver through the choke, gives 0.438 in the ampm bench at tt (extracted
-   core, clean-clone CI run of 243f492).
+#. **Driver, every column: the chain's 1 dB point is not reached (failed
+   cells).** The bench looks for 1 dB of compression in the gain from the
+   driver's inputs to the power-stage drains and prints
+   ``pa_p1db_not_reached`` when its levels do not reach it. The chain first
+   expands by 1.3 to 2.3 dB, and at the top level (0.24 V source amplitude)
+   it is only 0.16 dB (tt), 0.85 dB (slow_cold) and 0.41 dB (fast_hot_low)
+   below its lowest level's gain, and 0.57 dB (ss_bcs) and 0.18 dB (ff_wcs)
+   above it. The five figures that depend on that point (``pa_p1db_*`` and
+   ``gate_swing_margin_db``) were therefore not printed, and the table has no
+   rows for them. At the same top level
+   the driver alone is 1.2 to 2.7 dB into compression, with 0.53 to 0.64 V a
+   side at the gates, so the driver still compresses first. Its own 1 dB
+   point at the gates is 0.429 V a side at slow_cold and 0.464 V at
+   fast_hot_low. For comparison, the CS note in ``cells/ps_core.sch`` puts
+   the stage's need at about 0.56 V a side at slow for +10.5 dBm. Whether the
+   PA meets its P1dB rows is judged by the whole-PA sweep, which this run
+   does not cover. To bracket the chain's point the driver bench needs levels
+   past 0.24 V.
+#. **Power stage, low range, every column: its 1 dB point is not reached
+   (failed cells).** The stage expands by 2.6 to 3.5 dB, and at the top level
+   of 3.4 V it is only 0.04 dB (ss_bcs) to 0.85 dB (slow_cold) below its
+   small-signal gain (``comp_top_db_lo``), so the bench prints
+   ``p1db_not_reached_lo``. The twelve low-range figures at P1dB
+   (``amp_1db_lo`` and ``ampm_deg_lo`` to ``peak_hv_v_lo``) were therefore
+   not printed, and the table has no rows for them. The top-level peaks are
+   printed. To bracket the point the levels must go past 3.4 V.
+#. **Power stage driven alone, every column: sg13_lv pairs over 1.32 V at its
+   own 1 dB point.** The ideal 400 ohm source drives the gates to about 1 V
+   peak a side before the stage compresses. The largest sg13_lv pair
+   (``peak_lv_v_hi``) is 1.351 to 1.575 V in the high range. It is the CS
+   gate to source at the gate's positive peak at four columns and the CS gate
+   to drain (1.406 V) at fast_hot_low. ``cs_vgd_max_hi`` is 1.305 to 1.446 V.
+   At the top level the pairs reach 1.54 to 1.79 V in both ranges.
+#. **Power stage, slow_cold, ss_bcs and ff_wcs: input tank off tune.**
+   ``in_tank_ghz`` is 2.354 GHz at slow_cold, 2.472 GHz at ss_bcs and 2.264
+   GHz at ff_wcs against 2.390 to 2.400 GHz at tt and fast_hot_low. The
+   capacitance at the input node (``in_node_pf``) follows the MIMs and the
+   gate capacitance, 1.28 pF at ff_wcs and 1.08 pF at ss_bcs against 1.14 pF
+   at tt.
+#. **Power stage: AM-PM over 8 degrees at every column, and its ratio over
+   0.5 at every column but tt.** ``ampm_deg_hi`` is 8.21 degrees at tt and
+   10.3 to 14.9 degrees elsewhere, and ``ampm_ratio`` is 0.463 at tt and 0.64
+   to 0.82 elsewhere. This bench drives the gates from an ideal 400 ohm
+   source. The
+   specification's AM-PM rows apply to the whole PA at tt, which this run
+   does not cover.
 
 Bench notes
 -----------
@@ -209,17 +249,20 @@ Bench notes
 - The range_select bench releases the range pin while it is already low, so
   its open-pin state shows that the pull-down holds a low pin, not that it
   pulls a high one down.
-- ``power_stage`` at slow_cold in the low range finds its operating point
-  only through ngspice's transient fallback, after gmin and source stepping
-  fail. vlin and vg_pa there agree with the bias bench.
-- ``driver`` at slow_cold prints "singular matrix: check node gate_p"
-  before gmin stepping converges. vg_pa and vcas then agree with the
-  power_stage bench.
+- At slow_cold ``power_stage``, ``driver``, ``range_select`` and
+  ``stack_dc`` print "singular matrix" warnings (at gate_p, vg_pa and a node
+  of the bias cell's rppd) before dynamic gmin stepping converges. No run
+  fell back to a transient operating point. vg_pa and vcas then agree with
+  the bias bench.
+- At tt and slow_cold the power-stage runs print OSDI warnings that the gate
+  resistors pass their vmax and jmax while the operating point of each level
+  without the linearizer is found. The operating point that follows is
+  normal, with gate_p at vg_pa.
 
 Table
 -----
 
-Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.2 min wall with 2 runs at once.
+Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.6 min wall with 2 runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -233,774 +276,669 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - ff_wcs
    * - driver
      - ``run``
-     - ok, 228 s
-     - ok, 253 s
-     - ok, 191 s
-     - ok, 218 s
-     - ok, 197 s
+     - ok, 133 s
+     - ok, 134 s
+     - ok, 123 s
+     - ok, 144 s
+     - ok, 142 s
    * - driver
      - ``gain_pin_db``
-     - 17.49
-     - 16.99
-     - 16
-     - 16.08
-     - 16.23
+     - 13.3
+     - 12.59
+     - 12.19
+     - 12.28
+     - 12.35
    * - driver
      - ``gain_src_db``
-     - 15.95
-     - 15.6
-     - 14.53
-     - 14.67
-     - 15.12
+     - 12.21
+     - 11.65
+     - 11.1
+     - 11.22
+     - 11.51
    * - driver
      - ``gain_pin_deg``
-     - -178
-     - -184.5
-     - -196.7
-     - -163.5
-     - -225
+     - -187.7
+     - -201.2
+     - -188.5
+     - -169.6
+     - -220.8
    * - driver
      - ``gain_peak_hz``
-     - 2.44e+09
-     - 2.415e+09
-     - 2.37e+09
-     - 2.5e+09
-     - 2.265e+09
+     - 2.41e+09
+     - 2.365e+09
+     - 2.41e+09
+     - 2.485e+09
+     - 2.28e+09
    * - driver
      - ``zin_diff_re_ohm``
-     - 385.4
-     - 450
-     - 482.7
-     - 337.6
-     - 725.6
+     - 545.8
+     - 679.7
+     - 548.9
+     - 448.8
+     - 867.8
    * - driver
      - ``zin_diff_im_ohm``
-     - -235.9
-     - -253.4
-     - -173.4
-     - -296.8
-     - -41.96
+     - -343.3
+     - -375.7
+     - -347.1
+     - -398.8
+     - -322.6
    * - driver
      - ``tank_f0_hz``
-     - 2.431e+09
-     - 2.409e+09
-     - 2.362e+09
-     - 2.493e+09
-     - 2.255e+09
+     - 2.398e+09
+     - 2.35e+09
+     - 2.396e+09
+     - 2.474e+09
+     - 2.266e+09
    * - driver
      - ``tank_peak_ohm``
-     - 374.9
-     - 388.6
-     - 348
-     - 370.3
-     - 372.6
+     - 260.7
+     - 265.3
+     - 249.6
+     - 263.8
+     - 253.2
    * - driver
      - ``tank_loaded_q``
-     - 5.067
-     - 5.288
-     - 4.839
-     - 4.888
-     - 5.415
+     - 5.014
+     - 5.197
+     - 4.801
+     - 4.925
+     - 5.142
    * - driver
      - ``c_out_node_f``
-     - 8.67e-13
-     - 8.833e-13
-     - 9.19e-13
-     - 8.234e-13
-     - 1.009e-12
+     - 1.263e-12
+     - 1.316e-12
+     - 1.266e-12
+     - 1.187e-12
+     - 1.415e-12
    * - driver
      - ``s12_db_2g40``
-     - -28.58
-     - -29.27
-     - -27.89
-     - -27.8
-     - -29.33
+     - -29.01
+     - -29.7
+     - -28.3
+     - -28.22
+     - -29.79
    * - driver
      - ``s12_db_worst_band``
-     - -28.57
-     - -29.26
-     - -27.88
-     - -27.78
-     - -29.33
+     - -29
+     - -29.7
+     - -28.29
+     - -28.18
+     - -29.79
    * - driver
      - ``p1db_out_diff_v``
-     - 1.567
-     - 1.123
-     - 1.253
-     - 1.661
-     - 1.583
+     - 1.513
+     - 1.084
+     - 1.242
+     - 1.493
+     - 1.453
    * - driver
      - ``p1db_out_side_v``
-     - 0.7834
-     - 0.5617
-     - 0.6267
-     - 0.8307
-     - 0.7915
+     - 0.7565
+     - 0.5419
+     - 0.6211
+     - 0.7467
+     - 0.7264
    * - driver
      - ``p1db_gate_side_v``
-     - 0.6594
-     - 0.487
-     - 0.5151
-     - 0.6947
-     - 0.6677
+     - 0.5805
+     - 0.4292
+     - 0.4642
+     - 0.5694
+     - 0.5596
    * - driver
-     - ``pa_p1db_gate_side_v``
-     - 0.7432
-     - 0.6263
-     - 0.6117
-     - 0.7616
-     - 0.7528
-   * - driver
-     - ``pa_p1db_out_side_v``
-     - 0.8848
-     - 0.7262
-     - 0.7459
-     - 0.9128
-     - 0.8934
-   * - driver
-     - ``pa_p1db_drain_dbm``
-     - 13.77
-     - 13.09
-     - 10.95
-     - 13.77
-     - 13.82
-   * - driver
-     - ``pa_p1db_driver_drop_db``
-     - 2.168
-     - 2.392
-     - 2.232
-     - 2.156
-     - 1.99
-   * - driver
-     - ``gate_swing_margin_db``
-     - -1.038
-     - -2.186
-     - -1.494
-     - -0.7987
-     - -1.042
+     - ``pa_p1db_not_reached``
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
    * - driver
      - ``swing_level_amp_v``
-     - 0.08679
-     - 0.1006
-     - 0.1098
-     - 0.102
-     - 0.09663
+     - 0.1356
+     - 0.1629
+     - 0.1626
+     - 0.1547
+     - 0.1514
    * - driver
      - ``out_p_above_vdd_v``
-     - 0.489
-     - 0.4742
-     - 0.5019
-     - 0.4764
-     - 0.5011
+     - 0.5362
+     - 0.5619
+     - 0.5215
+     - 0.5234
+     - 0.5506
    * - driver
      - ``out_p_below_vdd_v``
-     - 0.6157
-     - 0.6364
-     - 0.6008
-     - 0.6362
-     - 0.6022
+     - 0.5546
+     - 0.5291
+     - 0.5738
+     - 0.5653
+     - 0.5507
    * - driver
      - ``peak_m1_p_v``
-     - 0.834
-     - 0.9143
-     - 0.7783
-     - 0.8986
-     - 0.7914
+     - 0.8547
+     - 0.9504
+     - 0.7992
+     - 0.922
+     - 0.8167
    * - driver
      - ``peak_m1_n_v``
-     - 0.8341
-     - 0.9144
-     - 0.7783
-     - 0.8986
-     - 0.7915
+     - 0.8547
+     - 0.9504
+     - 0.7992
+     - 0.922
+     - 0.8167
    * - driver
      - ``peak_m2_p_v``
-     - 1.038
-     - 1.074
-     - 0.9523
-     - 1.065
-     - 1.008
+     - 1.015
+     - 1.08
+     - 0.9004
+     - 1.05
+     - 0.9907
    * - driver
      - ``peak_m2_n_v``
-     - 1.038
-     - 1.074
-     - 0.9523
-     - 1.065
-     - 1.008
+     - 1.015
+     - 1.08
+     - 0.9004
+     - 1.05
+     - 0.9907
    * - driver
      - ``peak_m2_p_gs_v``
-     - 0.7303
-     - 0.7767
-     - 0.6583
-     - 0.7766
-     - 0.6879
+     - 0.7391
+     - 0.7893
+     - 0.666
+     - 0.7856
+     - 0.703
    * - driver
      - ``peak_m2_p_gd_v``
-     - 0.4548
-     - 0.4919
-     - 0.4347
-     - 0.4637
-     - 0.4485
+     - 0.4605
+     - 0.4797
+     - 0.4417
+     - 0.4487
+     - 0.4756
    * - driver
      - ``peak_m2_p_gb_v``
-     - 0.7303
-     - 0.7767
-     - 0.6583
-     - 0.7766
-     - 0.6879
+     - 0.7391
+     - 0.7893
+     - 0.666
+     - 0.7856
+     - 0.703
    * - driver
      - ``peak_m2_p_ds_v``
-     - 1.038
-     - 1.074
-     - 0.9523
-     - 1.065
-     - 1.008
+     - 1.015
+     - 1.08
+     - 0.9004
+     - 1.05
+     - 0.9907
    * - driver
      - ``peak_mref_v``
-     - 0.7649
-     - 0.833
-     - 0.6882
-     - 0.8215
-     - 0.7061
+     - 0.7398
+     - 0.8079
+     - 0.6627
+     - 0.795
+     - 0.6821
    * - driver
      - ``peak_lv_v``
-     - 1.038
-     - 1.074
-     - 0.9523
-     - 1.065
-     - 1.008
+     - 1.015
+     - 1.08
+     - 0.9004
+     - 1.05
+     - 0.9907
    * - driver
      - ``iq_side_p_a``
-     - 0.003207
-     - 0.002848
-     - 0.003216
-     - 0.003084
-     - 0.003361
+     - 0.002765
+     - 0.002439
+     - 0.002799
+     - 0.002642
+     - 0.002914
    * - driver
      - ``iq_side_n_a``
-     - 0.003207
-     - 0.002848
-     - 0.003216
-     - 0.003084
-     - 0.003361
+     - 0.002765
+     - 0.002439
+     - 0.002799
+     - 0.002642
+     - 0.002914
    * - driver
      - ``idd_total_a``
-     - 0.006415
-     - 0.005696
-     - 0.006432
-     - 0.006167
-     - 0.006722
+     - 0.005529
+     - 0.004877
+     - 0.005597
+     - 0.005284
+     - 0.005828
    * - driver
      - ``vcas_p_v``
-     - 1.159
-     - 1.048
-     - 1.033
-     - 1.155
-     - 1.161
+     - 1.16
+     - 1.049
+     - 1.034
+     - 1.156
+     - 1.163
    * - driver
      - ``settle_idd_s``
-     - 4.931e-07
-     - 5.265e-07
-     - 4.438e-07
-     - 4.502e-07
-     - 5.446e-07
+     - 5.253e-07
+     - 5.704e-07
+     - 4.721e-07
+     - 4.87e-07
+     - 5.73e-07
    * - driver
      - ``settle_vcas_s``
-     - 9.912e-08
-     - 9.953e-08
-     - 9.876e-08
-     - 9.865e-08
-     - 9.991e-08
+     - 9.922e-08
+     - 9.967e-08
+     - 9.886e-08
+     - 9.878e-08
+     - 9.998e-08
    * - driver
      - ``vg_driver_v``
-     - 0.7655
-     - 0.834
-     - 0.6883
-     - 0.8228
-     - 0.7062
+     - 0.7414
+     - 0.8098
+     - 0.6638
+     - 0.7974
+     - 0.6832
    * - driver
      - ``vg_pa_v``
-     - 0.4585
-     - 0.5311
-     - 0.3811
-     - 0.5112
-     - 0.4072
+     - 0.4314
+     - 0.505
+     - 0.3523
+     - 0.4833
+     - 0.3812
    * - driver
      - ``vcas_pa_v``
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
+     - 1.469
+     - 1.527
+     - 1.38
+     - 1.559
+     - 1.377
    * - driver
      - ``vlin_v``
-     - 0.6788
-     - 0.697
-     - 0.6055
-     - 0.6746
-     - 0.6926
+     - 0.6465
+     - 0.6637
+     - 0.572
+     - 0.6424
+     - 0.6602
    * - driver
      - ``kick_dev_0n5_2n_v``
-     - 0.03012
-     - 0.03109
-     - 0.02847
-     - 0.03046
-     - 0.02852
+     - 0.01792
+     - 0.0173
+     - 0.01809
+     - 0.01904
+     - 0.01694
    * - driver
      - ``kick_dev_5n_7n_v``
-     - 3.298e-05
-     - 4.674e-05
-     - 3.107e-05
-     - 2.637e-05
-     - 8.632e-05
+     - 2.24e-05
+     - 3.744e-05
+     - 1.66e-05
+     - 2.043e-05
+     - 4.499e-05
    * - driver
      - ``kick_dev_20n_22n_v``
-     - 2.356e-07
-     - 5.733e-07
-     - 9.186e-08
-     - 3.771e-07
-     - 2.214e-07
+     - 4.136e-08
+     - 1.055e-07
+     - 2.467e-07
+     - 9.712e-08
+     - 2.206e-07
    * - driver
      - ``kick_dev_80n_100n_v``
-     - 2.319e-07
-     - 5.423e-07
-     - 1.17e-08
-     - 4.075e-07
-     - 2.107e-07
+     - 1.254e-08
+     - 5.994e-08
+     - 2.669e-07
+     - 1.094e-07
+     - 2.648e-07
    * - power_stage
      - ``run``
-     - ok, 709 s
-     - ok, 682 s
-     - ok, 625 s
-     - ok, 657 s
-     - ok, 542 s
+     - ok, 355 s
+     - ok, 351 s
+     - ok, 331 s
+     - ok, 347 s
+     - ok, 328 s
    * - power_stage
      - ``in_tank_ghz``
-     - 2.401
-     - 2.388
-     - 2.311
-     - 2.454
-     - 2.215
+     - 2.4
+     - 2.354
+     - 2.39
+     - 2.472
+     - 2.264
    * - power_stage
      - ``in_node_pf``
-     - 0.7474
-     - 0.7557
-     - 0.8067
-     - 0.7159
-     - 0.8781
+     - 1.142
+     - 1.187
+     - 1.152
+     - 1.078
+     - 1.283
    * - power_stage
      - ``out_tank_ghz``
-     - 2.455
-     - 2.42
-     - 2.461
-     - 2.471
-     - 2.455
+     - 2.434
+     - 2.398
+     - 2.437
+     - 2.453
+     - 2.428
    * - power_stage
      - ``drain_pf``
-     - 0.8547
-     - 0.8823
-     - 0.8548
-     - 0.841
-     - 0.8609
+     - 0.8707
+     - 0.9008
+     - 0.8692
+     - 0.8529
+     - 0.8794
    * - power_stage
      - ``iq_hi_ma``
-     - 6.769
-     - 6.573
-     - 6.891
-     - 6.699
-     - 6.832
+     - 7.381
+     - 7.01
+     - 7.66
+     - 7.228
+     - 7.522
    * - power_stage
      - ``vcas_v``
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
+     - 1.469
+     - 1.527
+     - 1.38
+     - 1.559
+     - 1.377
    * - power_stage
      - ``vg_pa_v``
-     - 0.4585
-     - 0.5311
-     - 0.3811
-     - 0.5112
-     - 0.4072
+     - 0.4314
+     - 0.505
+     - 0.3523
+     - 0.4833
+     - 0.3812
    * - power_stage
      - ``iq_lo_ma``
-     - 3.385
-     - 3.289
-     - 3.446
-     - 3.349
-     - 3.416
+     - 3.691
+     - 3.506
+     - 3.83
+     - 3.614
+     - 3.761
    * - power_stage
      - ``gain_ss_db_hi``
-     - 12.13
-     - 13.01
-     - 10.42
-     - 11.84
-     - 11.21
+     - 10.7
+     - 11.38
+     - 9.334
+     - 10.28
+     - 10.14
    * - power_stage
      - ``amp_1db_hi``
-     - 2.086
-     - 1.861
-     - 2.089
-     - 2.236
-     - 2.292
+     - 2.668
+     - 2.343
+     - 2.632
+     - 2.882
+     - 2.764
    * - power_stage
      - ``ampm_deg_hi``
-     - 14.04
-     - 9.571
-     - 6.843
-     - 13.06
-     - 10.88
+     - 8.208
+     - 14.86
+     - 10.26
+     - 14.87
+     - 11.02
    * - power_stage
      - ``comp_top_db_hi``
-     - 4.404
-     - 5.39
-     - 4.276
-     - 3.993
-     - 3.747
+     - 2.725
+     - 3.689
+     - 2.735
+     - 2.159
+     - 2.426
    * - power_stage
      - ``cs_vds_min_top_hi``
-     - 0.1502
-     - 0.1372
-     - 0.1739
-     - 0.1534
-     - 0.1495
+     - 0.1256
+     - 0.09943
+     - 0.1421
+     - 0.1246
+     - 0.1318
    * - power_stage
      - ``cs_vgd_max_top_hi``
-     - 1.986
-     - 1.97
-     - 1.979
-     - 2.061
-     - 1.9
+     - 1.578
+     - 1.664
+     - 1.657
+     - 1.629
+     - 1.5
    * - power_stage
      - ``lin_vgb_max_top_hi``
-     - 1.838
-     - 1.87
-     - 1.757
-     - 1.891
-     - 1.786
+     - 1.394
+     - 1.317
+     - 1.408
+     - 1.433
+     - 1.34
    * - power_stage
      - ``peak_lv_top_v_hi``
-     - 1.986
-     - 1.97
-     - 1.979
-     - 2.061
-     - 1.9
+     - 1.667
+     - 1.768
+     - 1.657
+     - 1.747
+     - 1.538
    * - power_stage
      - ``peak_hv_top_v_hi``
-     - 2.128
-     - 1.999
-     - 1.775
-     - 2.14
-     - 2.115
+     - 2.199
+     - 2.026
+     - 1.85
+     - 2.198
+     - 2.184
    * - power_stage
      - ``p1db_mw_hi``
-     - 35.38
-     - 34.42
-     - 23.9
-     - 37.92
-     - 34.45
+     - 41.54
+     - 37.53
+     - 29.56
+     - 43.97
+     - 39.25
    * - power_stage
      - ``p1db_dbm_hi``
-     - 15.49
-     - 15.37
-     - 13.78
-     - 15.79
-     - 15.37
+     - 16.18
+     - 15.74
+     - 14.71
+     - 16.43
+     - 15.94
    * - power_stage
      - ``drain_vpk_hi``
-     - 1.19
-     - 1.173
-     - 0.9778
-     - 1.232
-     - 1.174
+     - 1.289
+     - 1.225
+     - 1.087
+     - 1.326
+     - 1.253
    * - power_stage
      - ``idd_1db_ma_hi``
-     - 49.07
-     - 50.01
-     - 41.02
-     - 52.25
-     - 47.78
+     - 51.25
+     - 48.82
+     - 44.98
+     - 54.45
+     - 48.66
    * - power_stage
      - ``drain_eff_pct_hi``
-     - 40.05
-     - 42.49
-     - 35.97
-     - 40.32
-     - 40.06
+     - 45.03
+     - 47.45
+     - 40.57
+     - 44.86
+     - 44.81
    * - power_stage
      - ``cs_vds_min_hi``
-     - 0.1751
-     - 0.1625
-     - 0.204
-     - 0.1766
-     - 0.1685
+     - 0.1384
+     - 0.1191
+     - 0.1598
+     - 0.1342
+     - 0.1414
    * - power_stage
      - ``cs_vgd_max_hi``
-     - 1.5
-     - 1.35
-     - 1.512
-     - 1.617
-     - 1.517
+     - 1.34
+     - 1.309
+     - 1.406
+     - 1.446
+     - 1.305
    * - power_stage
      - ``lin_vgb_max_hi``
-     - 1.365
-     - 1.269
-     - 1.303
-     - 1.453
-     - 1.413
+     - 1.164
+     - 0.9903
+     - 1.166
+     - 1.256
+     - 1.156
    * - power_stage
      - ``peak_lv_v_hi``
-     - 1.5
-     - 1.432
-     - 1.512
-     - 1.617
-     - 1.517
+     - 1.44
+     - 1.429
+     - 1.406
+     - 1.575
+     - 1.351
    * - power_stage
      - ``peak_hv_v_hi``
-     - 2.041
-     - 1.886
-     - 1.689
-     - 2.052
-     - 2.046
+     - 2.161
+     - 1.979
+     - 1.806
+     - 2.169
+     - 2.149
    * - power_stage
      - ``gain_ss_db_nolin``
-     - 10.98
-     - 12.01
-     - 9.53
-     - 10.44
-     - 11.57
+     - 10.32
+     - 11.42
+     - 8.706
+     - 9.51
+     - 11.02
    * - power_stage
      - ``amp_1db_nolin``
-     - 2.014
-     - 1.716
-     - 1.967
-     - 2.225
-     - 1.757
+     - 2.768
+     - 2.311
+     - 2.77
+     - 3.065
+     - 2.475
    * - power_stage
      - ``ampm_deg_nolin``
-     - 9.554
-     - 8.86
-     - 8.491
-     - 7.829
-     - 8.73
+     - 17.71
+     - 18.7
+     - 16.16
+     - 18.11
+     - 16.64
    * - power_stage
      - ``gain_ss_db_lo``
-     - 5.875
-     - 6.729
-     - 4.049
-     - 5.71
-     - 4.701
+     - 4.418
+     - 5.057
+     - 3.079
+     - 4.128
+     - 3.743
    * - power_stage
-     - ``amp_1db_lo``
-     - 2.721
-     - 2.602
-     - 2.742
-     - 2.866
-     - 3.059
-   * - power_stage
-     - ``ampm_deg_lo``
-     - 10.18
-     - 13.96
-     - 11.61
-     - 11.06
-     - 15.6
+     - ``p1db_not_reached_lo``
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
+     - FAIL (flag set)
    * - power_stage
      - ``comp_top_db_lo``
-     - 2.455
-     - 2.814
-     - 2.37
-     - 2.134
-     - 1.695
+     - 0.468
+     - 0.847
+     - 0.684
+     - 0.041
+     - 0.2
    * - power_stage
      - ``cs_vds_min_top_lo``
-     - 0.1732
-     - 0.1498
-     - 0.1959
-     - 0.1749
-     - 0.176
+     - 0.1486
+     - 0.126
+     - 0.1677
+     - 0.1482
+     - 0.1553
    * - power_stage
      - ``cs_vgd_max_top_lo``
-     - 1.948
-     - 1.97
-     - 1.941
-     - 2.023
-     - 1.863
+     - 1.674
+     - 1.782
+     - 1.622
+     - 1.75
+     - 1.544
    * - power_stage
      - ``lin_vgb_max_top_lo``
-     - 1.831
-     - 1.868
-     - 1.75
-     - 1.883
-     - 1.779
+     - 1.412
+     - 1.342
+     - 1.418
+     - 1.44
+     - 1.363
    * - power_stage
      - ``peak_lv_top_v_lo``
-     - 1.948
-     - 1.972
-     - 1.941
-     - 2.023
-     - 1.863
+     - 1.677
+     - 1.785
+     - 1.622
+     - 1.753
+     - 1.547
    * - power_stage
      - ``peak_hv_top_v_lo``
-     - 2.75
-     - 2.606
-     - 2.428
-     - 2.761
-     - 2.713
-   * - power_stage
-     - ``p1db_mw_lo``
-     - 14.23
-     - 15.85
-     - 9.492
-     - 15.21
-     - 13.72
-   * - power_stage
-     - ``p1db_dbm_lo``
-     - 11.53
-     - 12
-     - 9.774
-     - 11.82
-     - 11.37
-   * - power_stage
-     - ``drain_vpk_lo``
-     - 0.7546
-     - 0.7962
-     - 0.6162
-     - 0.7799
-     - 0.7408
-   * - power_stage
-     - ``idd_1db_ma_lo``
-     - 29.87
-     - 31.96
-     - 24.71
-     - 31.51
-     - 29.03
-   * - power_stage
-     - ``drain_eff_pct_lo``
-     - 26.48
-     - 30.61
-     - 23.71
-     - 26.81
-     - 26.25
-   * - power_stage
-     - ``cs_vds_min_lo``
-     - 0.186
-     - 0.1631
-     - 0.2094
-     - 0.1849
-     - 0.1816
-   * - power_stage
-     - ``cs_vgd_max_lo``
-     - 1.722
-     - 1.721
-     - 1.728
-     - 1.835
-     - 1.758
-   * - power_stage
-     - ``lin_vgb_max_lo``
-     - 1.609
-     - 1.595
-     - 1.54
-     - 1.698
-     - 1.676
-   * - power_stage
-     - ``peak_lv_v_lo``
-     - 1.722
-     - 1.723
-     - 1.728
-     - 1.835
-     - 1.758
-   * - power_stage
-     - ``peak_hv_v_lo``
-     - 2.69
-     - 2.538
-     - 2.379
-     - 2.716
-     - 2.686
+     - 2.804
+     - 2.629
+     - 2.49
+     - 2.818
+     - 2.757
    * - power_stage
      - ``ampm_ratio``
-     - 1.47
-     - 1.08
-     - 0.8059
-     - 1.669
-     - 1.246
+     - 0.4634
+     - 0.795
+     - 0.6352
+     - 0.8212
+     - 0.6625
    * - bias
      - ``run``
-     - ok, 12 s
-     - ok, 10 s
-     - ok, 12 s
-     - ok, 10 s
-     - ok, 10 s
+     - ok, 7 s
+     - ok, 7 s
+     - ok, 7 s
+     - ok, 8 s
+     - ok, 8 s
    * - bias
      - ``high.vg_driver_v``
-     - 0.7655
-     - 0.834
-     - 0.6883
-     - 0.8228
-     - 0.7062
+     - 0.7414
+     - 0.8098
+     - 0.6638
+     - 0.7974
+     - 0.6832
    * - bias
      - ``high.vg_pa_v``
-     - 0.4585
-     - 0.5311
-     - 0.3811
-     - 0.5112
-     - 0.4072
+     - 0.4314
+     - 0.505
+     - 0.3523
+     - 0.4833
+     - 0.3812
    * - bias
      - ``high.vcas_v``
-     - 1.468
-     - 1.526
-     - 1.379
-     - 1.558
-     - 1.376
+     - 1.467
+     - 1.525
+     - 1.378
+     - 1.557
+     - 1.375
    * - bias
      - ``high.vlin_v``
-     - 0.6788
-     - 0.697
-     - 0.6055
-     - 0.6746
-     - 0.6926
+     - 0.6465
+     - 0.6637
+     - 0.572
+     - 0.6424
+     - 0.6602
    * - bias
      - ``high.driver_cs_ma``
-     - 3.023
-     - 2.945
-     - 3.087
-     - 2.988
-     - 3.088
+     - 2.579
+     - 2.493
+     - 2.659
+     - 2.534
+     - 2.652
    * - bias
      - ``high.ps_cs_ma``
-     - 0.8766
-     - 0.8621
-     - 0.8898
-     - 0.8596
-     - 0.8922
+     - 1.047
+     - 1.012
+     - 1.079
+     - 1.017
+     - 1.075
    * - bias
      - ``high.vdd_pa_ua``
-     - 275.8
-     - 255.4
-     - 280.2
-     - 271.9
-     - 280.3
+     - 275
+     - 254.2
+     - 279.7
+     - 270.9
+     - 279.7
    * - bias
      - ``high.vdd_driver_ua``
-     - 78.23
-     - 76.6
-     - 79.85
-     - 77.66
-     - 78.75
+     - 79.15
+     - 77.24
+     - 81.04
+     - 78.49
+     - 79.73
    * - bias
      - ``high.power_uw``
-     - 590.3
-     - 496.4
-     - 540.1
-     - 582.7
+     - 589.9
+     - 495.3
+     - 540.7
+     - 581.8
      - 599
    * - bias
      - ``high.settle_us``
-     - 0.546
-     - 0.639
-     - 0.4901
-     - 0.539
-     - 0.5611
+     - 0.5941
+     - 0.6651
+     - 0.5313
+     - 0.5851
+     - 0.5982
    * - bias
      - ``high.peak_lv_v``
      - 1.2
@@ -1010,193 +948,193 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - 1.2
    * - bias
      - ``high.peak_hv_v``
-     - 1.793
+     - 1.794
      - 1.615
-     - 1.61
+     - 1.611
      - 1.793
-     - 1.793
+     - 1.794
    * - bias
      - ``high.cs_drain_43ma_v``
-     - 0.3792
-     - 0.3604
-     - 0.351
-     - 0.3868
-     - 0.3692
+     - 0.3782
+     - 0.3596
+     - 0.35
+     - 0.3857
+     - 0.3684
    * - bias
      - ``high.vcas_target_v``
      - 1.419
      - 1.495
      - 1.358
-     - 1.502
-     - 1.337
+     - 1.501
+     - 1.336
    * - bias
      - ``low.vg_driver_v``
-     - 0.7475
-     - 0.8178
-     - 0.6678
-     - 0.8053
-     - 0.6875
+     - 0.7248
+     - 0.7948
+     - 0.645
+     - 0.7812
+     - 0.6661
    * - bias
      - ``low.vg_pa_v``
-     - 0.4585
-     - 0.5311
-     - 0.3811
-     - 0.5112
-     - 0.4072
+     - 0.4314
+     - 0.505
+     - 0.3523
+     - 0.4833
+     - 0.3812
    * - bias
      - ``low.vcas_v``
-     - 1.468
-     - 1.526
-     - 1.379
-     - 1.558
-     - 1.376
+     - 1.467
+     - 1.525
+     - 1.378
+     - 1.557
+     - 1.375
    * - bias
      - ``low.vlin_v``
-     - 0.6788
-     - 0.697
-     - 0.6055
-     - 0.6746
-     - 0.6926
+     - 0.6465
+     - 0.6637
+     - 0.572
+     - 0.6424
+     - 0.6602
    * - bias
      - ``low.driver_cs_ma``
-     - 2.688
-     - 2.638
-     - 2.727
-     - 2.672
-     - 2.731
+     - 2.297
+     - 2.234
+     - 2.354
+     - 2.266
+     - 2.352
    * - bias
      - ``low.ps_cs_ma``
-     - 0.8766
-     - 0.8621
-     - 0.8898
-     - 0.8596
-     - 0.8922
+     - 1.047
+     - 1.012
+     - 1.079
+     - 1.017
+     - 1.075
    * - bias
      - ``low.vdd_pa_ua``
-     - 275.8
-     - 255.4
-     - 280.2
-     - 272
-     - 280.3
+     - 275
+     - 254.3
+     - 279.7
+     - 270.9
+     - 279.7
    * - bias
      - ``low.vdd_driver_ua``
-     - 78.23
-     - 76.6
-     - 79.85
-     - 77.66
-     - 78.75
+     - 79.15
+     - 77.24
+     - 81.04
+     - 78.49
+     - 79.73
    * - bias
      - ``low.power_uw``
-     - 590.4
-     - 496.4
-     - 540.2
-     - 582.7
-     - 599
+     - 590
+     - 495.3
+     - 540.7
+     - 581.8
+     - 599.1
    * - bias
      - ``low.settle_us``
-     - 0.5144
-     - 0.6385
-     - 0.4363
-     - 0.4749
-     - 0.5608
+     - 0.5047
+     - 0.632
+     - 0.4263
+     - 0.4663
+     - 0.5509
    * - bias
      - ``low.peak_lv_v``
-     - 0.9506
+     - 0.9504
      - 1.002
-     - 0.8952
+     - 0.8953
      - 1.026
      - 0.8754
    * - bias
      - ``low.peak_hv_v``
+     - 1.789
+     - 1.611
+     - 1.606
      - 1.788
-     - 1.61
-     - 1.604
-     - 1.787
-     - 1.788
+     - 1.789
    * - bias
      - ``low.cs_drain_43ma_v``
-     - 0.3792
-     - 0.3604
-     - 0.351
-     - 0.3868
-     - 0.3692
+     - 0.3782
+     - 0.3596
+     - 0.35
+     - 0.3857
+     - 0.3684
    * - bias
      - ``low.vcas_target_v``
      - 1.419
      - 1.495
      - 1.358
-     - 1.502
-     - 1.337
+     - 1.501
+     - 1.336
    * - bias
      - ``unbiased_a.vg_driver_v``
-     - 0.06878
-     - 0.1008
-     - 0.07908
-     - 0.07849
-     - 0.06147
+     - 0.06843
+     - 0.0989
+     - 0.07854
+     - 0.07806
+     - 0.06115
    * - bias
      - ``unbiased_a.vg_pa_v``
-     - 0.002975
-     - 0.03408
-     - 0.0006584
-     - 0.005297
-     - 0.002302
+     - 0.003135
+     - 0.03445
+     - 0.0006263
+     - 0.005484
+     - 0.002427
    * - bias
      - ``unbiased_a.vcas_v``
-     - 3.259e-07
+     - 3.271e-07
      - -1.34e-08
-     - 4.371e-05
-     - 8.329e-08
-     - 1.199e-06
+     - 4.545e-05
+     - 8.374e-08
+     - 1.186e-06
    * - bias
      - ``unbiased_a.vlin_v``
-     - 0.005361
-     - 0.01266
-     - 0.007889
-     - 0.00468
-     - 0.006008
+     - 0.005351
+     - 0.01026
+     - 0.007691
+     - 0.004644
+     - 0.00599
    * - bias
      - ``unbiased_a.driver_cs_ma``
-     - 3.525e-06
-     - 2.773e-08
-     - 0.0002389
-     - 2.693e-07
-     - 1.88e-05
+     - 3.492e-06
+     - 2.592e-08
+     - 0.0002359
+     - 2.659e-07
+     - 1.865e-05
    * - bias
      - ``unbiased_a.ps_cs_ma``
-     - 1.193e-05
-     - 1.947e-07
-     - 0.0005831
-     - 1.63e-06
-     - 5.89e-05
+     - 1.969e-05
+     - 3.273e-07
+     - 0.0009502
+     - 2.704e-06
+     - 9.676e-05
    * - bias
      - ``unbiased_a.vdd_pa_ua``
-     - 0.002919
-     - 0.002091
-     - 0.04579
-     - 0.002544
-     - 0.004168
+     - 0.002926
+     - 0.002092
+     - 0.04822
+     - 0.002546
+     - 0.00445
    * - bias
      - ``unbiased_a.vdd_driver_ua``
-     - 8.561e-05
-     - -3.769e-06
-     - -0.002654
-     - 2.961e-05
-     - 0.0002126
+     - 8.542e-05
+     - -3.779e-06
+     - -0.002852
+     - 2.953e-05
+     - 0.0002147
    * - bias
      - ``unbiased_a.power_uw``
-     - 0.00578
-     - 0.004141
-     - 0.09066
-     - 0.005038
-     - 0.008253
+     - 0.005794
+     - 0.004143
+     - 0.09548
+     - 0.00504
+     - 0.008811
    * - bias
      - ``unbiased_a.peak_lv_v``
-     - 0.3689
-     - 0.3791
-     - 0.3046
-     - 0.3973
-     - 0.3355
+     - 0.357
+     - 0.3702
+     - 0.286
+     - 0.3861
+     - 0.3233
    * - bias
      - ``unbiased_a.peak_hv_v``
      - 1.98
@@ -1206,74 +1144,74 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - 1.98
    * - bias
      - ``unbiased_b.vg_driver_v``
-     - 0.07074
-     - 0.1025
-     - 0.08278
-     - 0.08057
-     - 0.06342
+     - 0.07039
+     - 0.1006
+     - 0.08271
+     - 0.08014
+     - 0.06311
    * - bias
      - ``unbiased_b.vg_pa_v``
-     - 0.003876
-     - 0.03484
-     - 0.001459
-     - 0.00626
-     - 0.003109
+     - 0.004282
+     - 0.03543
+     - 0.001511
+     - 0.00672
+     - 0.003433
    * - bias
      - ``unbiased_b.vcas_v``
-     - -2.598e-07
-     - -2.548e-07
-     - 4.182e-05
-     - -3.348e-07
-     - -1.131e-07
+     - -3.783e-07
+     - -2.572e-07
+     - 4.527e-05
+     - -3.541e-07
+     - -5.59e-07
    * - bias
      - ``unbiased_b.vlin_v``
-     - 0.007113
-     - 0.01412
-     - 0.01392
-     - 0.006265
-     - 0.008046
+     - 0.007223
+     - 0.0118
+     - 0.0156
+     - 0.006346
+     - 0.008216
    * - bias
      - ``unbiased_b.driver_cs_ma``
-     - 3.717e-06
-     - 2.94e-08
-     - 0.0002597
-     - 2.864e-07
-     - 1.979e-05
+     - 3.682e-06
+     - 2.749e-08
+     - 0.0002593
+     - 2.827e-07
+     - 1.963e-05
    * - bias
      - ``unbiased_b.ps_cs_ma``
-     - 1.226e-05
-     - 2e-07
-     - 0.000595
-     - 1.679e-06
-     - 6.033e-05
+     - 2.038e-05
+     - 3.387e-07
+     - 0.0009717
+     - 2.809e-06
+     - 9.97e-05
    * - bias
      - ``unbiased_b.vdd_pa_ua``
-     - 0.004349
-     - 0.003217
-     - 0.07689
-     - 0.003797
-     - 0.007183
+     - 0.004496
+     - 0.003238
+     - 0.09282
+     - 0.003832
+     - 0.008443
    * - bias
      - ``unbiased_b.vdd_driver_ua``
-     - 0.001215
-     - 0.0009621
-     - 0.01238
-     - 0.00111
-     - 0.001632
+     - 0.001247
+     - 0.000961
+     - 0.01895
+     - 0.001113
+     - 0.001832
    * - bias
      - ``unbiased_b.power_uw``
-     - 0.01021
-     - 0.007639
-     - 0.1686
-     - 0.008984
-     - 0.01638
+     - 0.01055
+     - 0.007679
+     - 0.2088
+     - 0.009057
+     - 0.01914
    * - bias
      - ``unbiased_b.peak_lv_v``
-     - 1.249
-     - 1.218
+     - 1.25
+     - 1.219
      - 1.32
-     - 1.239
-     - 1.257
+     - 1.24
+     - 1.273
    * - bias
      - ``unbiased_b.peak_hv_v``
      - 1.98
@@ -1283,46 +1221,46 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - 1.98
    * - range_select
      - ``run``
-     - ok, 3 s
-     - ok, 4 s
-     - ok, 4 s
-     - ok, 3 s
-     - ok, 3 s
+     - ok, 2 s
+     - ok, 2 s
+     - ok, 2 s
+     - ok, 2 s
+     - ok, 2 s
    * - range_select
      - ``vcas_sw_low_v``
-     - 1.591e-11
-     - 1.984e-12
-     - 1.118e-08
-     - 1.303e-11
-     - 5.787e-10
+     - 1.588e-11
+     - 1.978e-12
+     - 1.108e-08
+     - 1.297e-11
+     - 5.782e-10
    * - range_select
      - ``vcas_sw_high_v``
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
+     - 1.469
+     - 1.527
+     - 1.38
+     - 1.559
+     - 1.377
    * - range_select
      - ``vcas_sw_low_again_v``
-     - 1.591e-11
-     - 1.984e-12
-     - 1.118e-08
-     - 1.303e-11
-     - 5.787e-10
+     - 1.588e-11
+     - 1.977e-12
+     - 1.108e-08
+     - 1.297e-11
+     - 5.782e-10
    * - range_select
      - ``vcas_sw_open_pin_v``
-     - 1.59e-11
-     - 1.89e-12
-     - 1.118e-08
-     - 1.303e-11
-     - 5.786e-10
+     - 1.587e-11
+     - 1.884e-12
+     - 1.108e-08
+     - 1.297e-11
+     - 5.781e-10
    * - range_select
      - ``vcas_sw_driver_off_v``
-     - -3.231e-09
-     - -2.739e-09
-     - -5.184e-09
+     - -3.236e-09
+     - -2.746e-09
+     - -5.177e-09
      - -3.579e-09
-     - -2.913e-09
+     - -2.92e-09
    * - range_select
      - ``range_hi_open_pin_v``
      - 0.0009933
@@ -1332,85 +1270,85 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - 0.00123
    * - range_select
      - ``vcas_high_v``
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
+     - 1.469
+     - 1.527
+     - 1.38
+     - 1.559
+     - 1.377
    * - range_select
      - ``vcas_driver_off_v``
-     - 0.000364
-     - 0.000305
-     - 0.0005903
-     - 0.0003743
-     - 0.0003507
+     - 0.0003649
+     - 0.0003059
+     - 0.0006005
+     - 0.0003746
+     - 0.0003522
    * - range_select
      - ``vcas_minus_vcas_sw_high_v``
-     - 7.001e-11
-     - 1.691e-12
-     - 1.783e-08
-     - 1.674e-11
-     - 3.74e-10
+     - 6.988e-11
+     - 7.645e-12
+     - 1.785e-08
+     - 1.304e-11
+     - 3.765e-10
    * - range_select
      - ``vcas_drop_low_to_high_v``
-     - 1.679e-10
-     - 2.569e-12
-     - 3.67e-08
-     - 3.085e-11
-     - 3.515e-10
+     - 1.645e-10
+     - 1.846e-11
+     - 3.675e-08
+     - 1.442e-11
+     - 3.549e-10
    * - range_select
      - ``t_on_1pct_s``
-     - 2.568e-07
-     - 2.634e-07
-     - 2.537e-07
-     - 2.681e-07
-     - 2.445e-07
+     - 2.883e-07
+     - 3.166e-07
+     - 2.611e-07
+     - 2.79e-07
+     - 2.976e-07
    * - range_select
      - ``t_on_track_vcas_1pct_s``
-     - 1.848e-07
-     - 2.014e-07
-     - 1.777e-07
-     - 1.961e-07
-     - 1.745e-07
+     - 2.083e-07
+     - 2.446e-07
+     - 1.831e-07
+     - 2.03e-07
+     - 2.116e-07
    * - range_select
      - ``t_off_1pct_s``
-     - 1.263e-07
-     - 1.614e-07
-     - 1.397e-07
-     - 1.322e-07
-     - 1.244e-07
+     - 1.4e-07
+     - 1.868e-07
+     - 1.431e-07
+     - 1.367e-07
+     - 1.437e-07
    * - range_select
      - ``t_range_pin_on_90pct_s``
-     - 2.683e-08
-     - 3.155e-08
-     - 2.173e-08
-     - 2.229e-08
-     - 3.247e-08
+     - 2.626e-08
+     - 3.057e-08
+     - 2.31e-08
+     - 2.299e-08
+     - 3.16e-08
    * - range_select
      - ``t_range_pin_off_90pct_s``
-     - 2.357e-08
-     - 2.747e-08
-     - 1.941e-08
-     - 1.872e-08
-     - 2.911e-08
+     - 2.333e-08
+     - 2.879e-08
+     - 1.903e-08
+     - 1.886e-08
+     - 2.834e-08
    * - range_select
      - ``vcas_dip_at_high_edge_v``
-     - 0.45
-     - 0.4396
-     - 0.4329
-     - 0.4705
-     - 0.4245
+     - 0.4514
+     - 0.4428
+     - 0.4322
+     - 0.47
+     - 0.4278
    * - range_select
      - ``vcas_dip_at_low_edge_v``
-     - 8.33e-08
-     - 2.85e-05
-     - 8.953e-06
-     - 2.305e-05
-     - 9.351e-05
+     - 8.759e-08
+     - 2.706e-05
+     - 8.891e-06
+     - 2.222e-05
+     - 1.568e-07
    * - range_select
      - ``i_vdd_pa_low_a``
      - 1.252e-13
-     - 2.067e-15
+     - 2.066e-15
      - 2.439e-11
      - 2.185e-14
      - 8.344e-13
@@ -1424,23 +1362,23 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
    * - range_select
      - ``i_vdd_pa_open_pin_a``
      - 1.26e-13
-     - -1.504e-14
+     - -1.505e-14
      - 2.467e-11
      - 2.207e-14
      - 8.482e-13
    * - range_select
      - ``i_vdd_pa_driver_off_a``
-     - 6.548e-12
-     - 5.094e-12
-     - 3.473e-11
-     - 6.383e-12
-     - 7.252e-12
+     - 6.567e-12
+     - 5.12e-12
+     - 3.468e-11
+     - 6.382e-12
+     - 7.283e-12
    * - range_select
      - ``i_vdd_driver_low_a``
      - 4.429e-14
-     - 1.222e-15
+     - 1.224e-15
      - 1.041e-11
-     - 7.887e-15
+     - 7.893e-15
      - 3.039e-13
    * - range_select
      - ``i_vdd_driver_high_a``
@@ -1479,43 +1417,43 @@ Block benches by make crossings on commit b1f1f3d, started 2026-12-24 01:08, 37.
      - 1.804
    * - stack_dc
      - ``run``
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
-     - ok, 1 s
+     - ok, 0 s
+     - ok, 0 s
+     - ok, 0 s
+     - ok, 0 s
+     - ok, 0 s
    * - stack_dc
      - ``gate_v``
-     - 0.9247
-     - 0.968
-     - 0.9383
-     - 0.9927
-     - 0.8668
+     - 0.7982
+     - 0.8492
+     - 0.7765
+     - 0.8604
+     - 0.7412
    * - stack_dc
      - ``cs_drain_v``
-     - 0.3811
-     - 0.3619
-     - 0.3528
-     - 0.3889
-     - 0.371
+     - 0.3801
+     - 0.3611
+     - 0.3518
+     - 0.3877
+     - 0.3701
    * - stack_dc
      - ``cas_vgs``
-     - 1.09
-     - 1.166
-     - 1.029
+     - 1.089
+     - 1.165
+     - 1.028
      - 1.172
      - 1.007
    * - stack_dc
      - ``cas_vds``
-     - 0.5689
-     - 0.4081
-     - 0.4172
-     - 0.5611
-     - 0.579
+     - 0.5699
+     - 0.4089
+     - 0.4182
+     - 0.5623
+     - 0.5799
    * - stack_dc
      - ``vcas_v``
-     - 1.471
-     - 1.528
-     - 1.382
-     - 1.561
-     - 1.378
+     - 1.469
+     - 1.527
+     - 1.38
+     - 1.559
+     - 1.377
