@@ -44,11 +44,11 @@ T {0.6 pF: DC block only} -330 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=R1_p w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -480 0 0 {name=l36 lab=out_p}
 C {lab_pin.sym} 0 -420 0 0 {name=l37 lab=c_p}
-C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=R2_p w=0.5u l=147u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=R2_p w=0.5u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -360 0 0 {name=l39 lab=c_p}
 C {lab_pin.sym} 0 -300 0 0 {name=l40 lab=vss}
-T {10 k / 380 k: gate DC at 0.97 vdd_driver,
-for CS headroom now the bulk is on the source} 20 -480 0 0 0.3 0.3 {}
+T {10 k / 1.6 M: gate DC at 0.98 vdd_driver under drive,
+so the CS keeps headroom as the gate follows the drain down} 20 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -330 0 0 {name=Cb_p model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -360 0 0 {name=l43 lab=c_p}
 C {lab_pin.sym} 100 -300 0 0 {name=l44 lab=vss}
@@ -105,11 +105,11 @@ T {0.6 pF: DC block only} 870 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R1_n w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 0 {name=l93 lab=out_n}
 C {lab_pin.sym} 1200 -420 0 0 {name=l94 lab=c_n}
-C {sg13g2_pr/rhigh.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=147u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -360 0 0 {name=l96 lab=c_n}
 C {lab_pin.sym} 1200 -300 0 0 {name=l97 lab=vss}
-T {10 k / 380 k: gate DC at 0.97 vdd_driver,
-for CS headroom now the bulk is on the source} 1220 -480 0 0 0.3 0.3 {}
+T {10 k / 1.6 M: gate DC at 0.98 vdd_driver under drive,
+so the CS keeps headroom as the gate follows the drain down} 1220 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=Cb_n model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -360 0 0 {name=l100 lab=c_n}
 C {lab_pin.sym} 1300 -300 0 0 {name=l101 lab=vss}
@@ -166,13 +166,13 @@ C {lab_pin.sym} 1400 -150 0 0 {name=ld2_n lab=vdd_driver}
 C {lab_pin.sym} 1400 -90 0 0 {name=ld3_n lab=vss}
 T {cascode in an isolated p-well on its source,
 so its gate can follow the drain above vdd_driver} 1420 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=4.2u l=4.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
 C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
-T {14 fF: with Cgd the gate follows a sixth to a fifth of the drain.
-More splits the stress better but clips the CS at slow} 320 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {27 fF: with Cgd the gate follows a quarter of the drain, which keeps
+the cascode's Vds under 1.32 V at fast. More clips the CS at slow} 320 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=4.2u l=4.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
 C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
-T {14 fF: with Cgd the gate follows a sixth to a fifth of the drain.
-More splits the stress better but clips the CS at slow} 1520 -400 0 0 0.3 0.3 {}
+T {27 fF: with Cgd the gate follows a quarter of the drain, which keeps
+the cascode's Vds under 1.32 V at fast. More clips the CS at slow} 1520 -400 0 0 0.3 0.3 {}
