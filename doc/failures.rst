@@ -745,3 +745,65 @@ Fix
 Run
    ``make test`` on fafdcf7 (spec failed on k_tie and k_tie_tx), then
    scratch stability runs ``S0`` to ``S7`` at fast and at every corner.
+
+The hd2 bench found no P1dB in most mismatch samples
+----------------------------------------------------
+
+Symptom
+   The stretch row hd2_hi was not measured. Five of its eight samples at tt
+   printed no HD2, because compression ran only -1.03 to 0.81 dB.
+Cause
+   The bench's levels (-25, -9 and -6 dBm available) were set for an input
+   P1dB near -7.5 dBm. With the 102 um CS the stage expands more, and the
+   input P1dB moved to about -6 dBm.
+Fix
+   A third level at -3 dBm. All eight samples now give HD2 (make mc).
+Run
+   The clean-clone CI run of f92a3f5.
+
+The sg13_lv peak at fast missed under mismatch
+----------------------------------------------
+
+Symptom
+   Swept over eight mismatch samples at fast, high range, the sg13_lv peak
+   at P1dB was 1.324 to 1.337 V in five samples, against 1.318 V nominal.
+Cause
+   The peak sits in the driver cascode's drain to source, whose gate
+   followed only a fifth of the drain swing, and the samples spread it by
+   about 9 mV of sigma.
+Fix
+   The cascode gate's coupling to the drain went from 14 to 27 fF and its
+   DC from 0.97 to 0.98 vdd_driver (``doc/attempts/margins.rst``).
+Run
+   ``signoff sim signoff/peakrange.toml sweep --corner fast --at
+   range_hi=0,1 --samples 8`` on d6d2360.
+
+A scratch ngspice run picked up another kit's models
+----------------------------------------------------
+
+Symptom
+   A copy of the idle deck run by hand failed with "Unable to find
+   definition of model" after OSDI load errors under a sky130A path.
+Cause
+   The kit's ``.spiceinit`` builds its paths from ``$PDK``, and this
+   machine's shell sets ``PDK`` to another kit. The project's make targets
+   and CI export ``PDK=ihp-sg13g2``, so only hand runs met it.
+Fix
+   Hand runs export ``PDK=ihp-sg13g2`` as the Makefile does.
+Run
+   Scratch idle runs for the Mbsw change on d6d2360.
+
+A scratch run read a netlist that make was rebuilding
+-----------------------------------------------------
+
+Symptom
+   An ampm run started just before ``make mc`` on a changed driver cell
+   could have read either the old or the new ``build/cells/driver.spice``.
+Cause
+   ``signoff sim`` includes the cells from ``build/cells`` by path, and the
+   first step of ``make mc`` rebuilds them.
+Fix
+   The run was stopped and started again once the netlists were rebuilt.
+   Runs on a changed cell start after ``make netlists`` has ended.
+Run
+   The ampm check of f5b2a73.
