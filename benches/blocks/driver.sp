@@ -82,7 +82,9 @@ con pcp_n out_n 100p
 .control
 set num_threads=1
 let w = 2*pi*2.4e9
-set levels = ( 0.005 0.04 0.07 0.1 0.12 0.14 0.16 0.18 0.2 0.24 )
+* The levels past 0.24 V are for the chain to the power-stage drains, whose class-AB
+* expansion holds its 1 dB point out to about 0.3 V. The last is about 3 dB beyond it.
+set levels = ( 0.005 0.04 0.07 0.1 0.12 0.14 0.16 0.18 0.2 0.24 0.28 0.32 0.36 0.4 0.44 0.48 )
 set tstop = 60e-9
 
 * small signal, source driven

@@ -79,11 +79,13 @@ xlin gate_p gate_n vlin linearizer
 .control
 set num_threads=1
 * drive levels (source peak a side, V), settling time and measurement window of 24 cycles
-* At the crossings 1 dB of compression falls at 1.7 to 2.3 V in the high range and without
-* the linearizer, and at 2.6 to 3.0 V in the low range, where the class-AB expansion up to
-* about 1 V holds the gain up. The levels are close there, the top one lies beyond every
-* 1 dB point, and the sweep without the linearizer stops at the level past its 1 dB point.
+* At the crossings 1 dB of compression falls at 2.3 to 3.1 V in the high range and without
+* the linearizer. The sweep without the linearizer stops at the level past its 1 dB point.
+* The low range expands by up to 3.5 dB and reaches 1 dB only near 3.5 to 4 V, so its
+* sweep goes on in the same steps to about 3 dB of drive past that. The high range keeps
+* its top at 3.4 V, so its top-level figures stay comparable.
 set levels = ( 0.02 0.5 0.9 1.2 1.5 1.75 2.0 2.25 2.5 2.8 3.1 3.4 )
+set levels_lo = ( $levels 3.7 4.0 4.3 4.6 4.9 5.2 5.5 5.8 )
 set runs = ( 1 2 3 )
 set stress = 0
 let tstop = 100n
@@ -158,9 +160,13 @@ foreach run $runs
   set phases = ( )
   set first = 1
   set stop = 0
+  set sweep = ( $levels )
+  if $run = 3
+    set sweep = ( $levels_lo )
+  end
 
 * drive sweep
-  foreach a $levels
+  foreach a $sweep
    if $stop = 0
     alterparam amp = $a
     reset
