@@ -90,9 +90,18 @@ so the gate trap and the vcas decaps come with it.
 supply, with halves of 2.54 nH. That tunes the stage's input with the
 linearizer and the trap in place to 2.40 GHz at tt against the bench's 400
 ohm source. The PA's 2.30 nH also sees the driver's output. The bench drives
-up to 3.4 V peak a side and prints its device peaks at its own 1 dB point and
-at the top level. ``driver`` drives the PA's choke at 2.30 nH and the real
-``power_stage`` with the linearizer into the same 80 ohm load.
+up to 3.4 V peak a side in the high range and 5.8 V in the low range, and
+prints its device peaks at its own 1 dB point and at the top level. In the
+low range the class-AB expansion holds the 1 dB point out to 3.48 to 3.94 V
+(``amp_1db_lo``), so that sweep carries on past 3.4 V in the same 0.3 V
+steps, and its top level lies at least 3.3 dB of drive beyond the point.
+
+``driver`` drives the PA's choke at 2.30 nH and the real ``power_stage``
+with the linearizer into the same 80 ohm load, with source amplitudes from
+5 mV to 0.48 V. The chain from the driver's inputs to the power-stage drains
+reaches its 1 dB point at 0.25 to 0.31 V (read from the level lines of the
+logs), and the top level lies at least 3.8 dB beyond it.
+
 ``range_select`` drives the range pin through the core's 20 k and 0.5 pF
 filter, loads vcas and vcas_sw with the power stage's decaps (10 pF behind
 about 30 ohm, and 1.5 pF direct) and reads each device against its own
@@ -106,13 +115,11 @@ Results
 
 Every block bench simulates the cells' schematics, ps_core included, with
 their estimated wire loads, not the extracted core. Every figure in this
-document comes from one run of ``make crossings`` on commit ee5447c, started
-2026-12-24 23:22, which took 20.6 min of wall time with two runs at once
-while other simulations shared the machine. Every run ended normally and
-without an error line. Ten cells of the table failed, all of them flags of a
-compression sweep that did not reach 1 dB below its lowest level's gain
-(listed below). The power-stage runs took 328 to 355 s each, the driver runs
-123 to 144 s and the others under 10 s.
+document comes from one run of ``make crossings`` on commit 0f90b60, started
+2026-12-24 23:57, which took 29.7 min of wall time with two runs at once
+while other jobs shared the machine. Every run ended normally and without an
+error line, and no cell of the table failed. The power-stage runs took 444
+to 512 s each, the driver runs 188 to 229 s and the others under 10 s.
 
 The bias cell gives the same vcas in every bench that uses it:
 
@@ -159,11 +166,27 @@ What holds at every column:
 - ``driver``: on its real load the driver's output tank sits at 2.266 to
   2.474 GHz with a loaded Q of 4.8 to 5.2, its gain from the pins is 12.2 to
   13.3 dB, S12 is -28.2 dB or lower, and its largest sg13_lv pair at 0.55 V a
-  side is 1.080 V (slow_cold).
+  side is 1.080 V (slow_cold). The chain reaches its 1 dB point at 12.0 to
+  14.7 dBm into the 80 ohm drain load (``pa_p1db_drain_dbm``), with 0.544 to
+  0.673 V a side at the power-stage gates.
 - ``power_stage``: the input tank is at 2.400 GHz at tt. The small-signal
   gain with the linearizer is 9.3 to 11.4 dB into the 80 ohm drain load in
   the high range, where the stage reaches its own 1 dB point at 14.7 to 16.4
-  dBm. The sg13_hv pairs stay at or under 2.82 V, top level included.
+  dBm. In the low range it reaches it at 11.1 to 13.0 dBm
+  (``p1db_dbm_lo``), drawing 28 to 35 mA at 28 to 36 percent drain
+  efficiency. The sg13_hv pairs stay at or under 2.97 V, top levels
+  included.
+
+Against the run of ee5447c
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the drive levels of the two compression sweeps changed. Every figure
+that the run on ee5447c printed came out the same to the printed digit,
+except the low-range figures at the top level, which now sit at 5.8 V
+instead of 3.4 V, and the run times. The power-stage runs took 89 to 165 s
+longer and the driver runs 63 to 95 s longer. The 17 figures at the two
+1 dB points that were missing are now printed, and the flags
+``pa_p1db_not_reached`` and ``p1db_not_reached_lo`` are gone.
 
 Against the run of b1f1f3d
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,11 +201,12 @@ power-stage gates fell from 0.49 to 0.69 V a side to 0.43 to 0.58 V.
 The power stage with the 102 um CS takes 7.0 to 7.7 mA at idle (6.6 to 6.9
 mA before) and reaches its 1 dB point 0.4 to 0.9 dB higher in the high range.
 Its class-AB gain expansion grew, from 2 to 2.7 dB to 2.6 to 3.5 dB in the
-low range, so the low-range sweep no longer reaches 1 dB below its lowest
-level. The same expansion keeps the driver bench's chain from reaching its
-1 dB point. The CS gate to drain at the stage's own 1 dB point fell from 1.35
-to 1.62 V to 1.31 to 1.45 V, and the linearizer's gate to bulk there is now
-within 1.32 V at every column (0.99 to 1.26 V). AM-PM without
+low range. That expansion, in the stage and in the driver bench's chain,
+pushed both 1 dB points past the old top levels (3.4 V and 0.24 V), which is
+why the sweeps were extended. In the high range the CS gate to drain at the
+stage's own 1 dB point fell from 1.35 to 1.62 V to 1.31 to 1.45 V, and the
+linearizer's gate to bulk there is now within 1.32 V at every column (0.99
+to 1.26 V). AM-PM without
 the linearizer roughly doubled (16.2 to 18.7 degrees) while AM-PM with it
 stayed near where it was, so ``ampm_ratio`` fell from 0.81 to 1.67 to 0.46 to
 0.82. In the bias figures vg_driver and vg_pa sit 23 to 29 mV lower and the
@@ -196,39 +220,30 @@ Where a block misses
 Each case gives the figure, what the block must do and what the run gave.
 No cell was changed for this run.
 
-#. **Driver, every column: the chain's 1 dB point is not reached (failed
-   cells).** The bench looks for 1 dB of compression in the gain from the
-   driver's inputs to the power-stage drains and prints
-   ``pa_p1db_not_reached`` when its levels do not reach it. The chain first
-   expands by 1.3 to 2.3 dB, and at the top level (0.24 V source amplitude)
-   it is only 0.16 dB (tt), 0.85 dB (slow_cold) and 0.41 dB (fast_hot_low)
-   below its lowest level's gain, and 0.57 dB (ss_bcs) and 0.18 dB (ff_wcs)
-   above it. The five figures that depend on that point (``pa_p1db_*`` and
-   ``gate_swing_margin_db``) were therefore not printed, and the table has no
-   rows for them. At the same top level
-   the driver alone is 1.2 to 2.7 dB into compression, with 0.53 to 0.64 V a
-   side at the gates, so the driver still compresses first. Its own 1 dB
-   point at the gates is 0.429 V a side at slow_cold and 0.464 V at
-   fast_hot_low. For comparison, the CS note in ``cells/ps_core.sch`` puts
-   the stage's need at about 0.56 V a side at slow for +10.5 dBm. Whether the
-   PA meets its P1dB rows is judged by the whole-PA sweep, which this run
-   does not cover. To bracket the chain's point the driver bench needs levels
-   past 0.24 V.
-#. **Power stage, low range, every column: its 1 dB point is not reached
-   (failed cells).** The stage expands by 2.6 to 3.5 dB, and at the top level
-   of 3.4 V it is only 0.04 dB (ss_bcs) to 0.85 dB (slow_cold) below its
-   small-signal gain (``comp_top_db_lo``), so the bench prints
-   ``p1db_not_reached_lo``. The twelve low-range figures at P1dB
-   (``amp_1db_lo`` and ``ampm_deg_lo`` to ``peak_hv_v_lo``) were therefore
-   not printed, and the table has no rows for them. The top-level peaks are
-   printed. To bracket the point the levels must go past 3.4 V.
+#. **Driver, every column: the driver compresses before the chain reaches
+   its 1 dB point.** The chain from the driver's inputs to the power-stage
+   drains first expands by 1.3 to 2.3 dB, which hides the driver's own
+   compression. At the chain's 1 dB point the driver's gain is already 2.05
+   to 2.76 dB down (``pa_p1db_driver_drop_db``), and the gate swing there
+   lies 1.29 to 2.06 dB above the driver's own 1 dB point
+   (``gate_swing_margin_db``, worst at slow_cold). The driver's own point at
+   the gates is 0.429 V a side at slow_cold and 0.464 V at fast_hot_low. For
+   comparison, the CS note in ``cells/ps_core.sch`` puts the stage's need at
+   about 0.56 V a side at slow for +10.5 dBm. The bench holds no limit on
+   these figures. Whether the PA meets its P1dB rows is judged by the
+   whole-PA sweep, which this run does not cover.
 #. **Power stage driven alone, every column: sg13_lv pairs over 1.32 V at its
    own 1 dB point.** The ideal 400 ohm source drives the gates to about 1 V
-   peak a side before the stage compresses. The largest sg13_lv pair
-   (``peak_lv_v_hi``) is 1.351 to 1.575 V in the high range. It is the CS
-   gate to source at the gate's positive peak at four columns and the CS gate
-   to drain (1.406 V) at fast_hot_low. ``cs_vgd_max_hi`` is 1.305 to 1.446 V.
-   At the top level the pairs reach 1.54 to 1.79 V in both ranges.
+   peak a side before the stage compresses in the high range, and further in
+   the low range. The largest sg13_lv pair is 1.351 to 1.575 V in the high
+   range (``peak_lv_v_hi``) and 1.669 to 1.929 V in the low range
+   (``peak_lv_v_lo``). It is the CS gate to source at the gate's positive
+   peak at four columns and the CS gate to drain at fast_hot_low (1.406 V
+   high, 1.673 V low). ``cs_vgd_max_hi`` is 1.305 to 1.446 V and
+   ``cs_vgd_max_lo`` 1.666 to 1.927 V. In the low range the linearizer's gate
+   to bulk also passes 1.32 V, at 1.365 to 1.614 V (``lin_vgb_max_lo``). At
+   the top levels the pairs reach 1.54 to 1.77 V in the high range (3.4 V)
+   and 2.11 to 2.46 V in the low range (5.8 V).
 #. **Power stage, slow_cold, ss_bcs and ff_wcs: input tank off tune.**
    ``in_tank_ghz`` is 2.354 GHz at slow_cold, 2.472 GHz at ss_bcs and 2.264
    GHz at ff_wcs against 2.390 to 2.400 GHz at tt and fast_hot_low. The
@@ -255,14 +270,16 @@ Bench notes
   fell back to a transient operating point. vg_pa and vcas then agree with
   the bias bench.
 - At tt and slow_cold the power-stage runs print OSDI warnings that the gate
-  resistors pass their vmax and jmax while the operating point of each level
-  without the linearizer is found. The operating point that follows is
-  normal, with gate_p at vg_pa.
+  resistors and a resistor of the bias cell pass their vmax and jmax while
+  the operating point of a level is found (at tt the levels without the
+  linearizer, at slow_cold those with it). Every such level prints the same
+  count, the new low-range levels included. The operating point that
+  follows is normal, with gate_p at vg_pa.
 
 Table
 -----
 
-Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.6 min wall with 2 runs at once.
+Block benches by make crossings on commit 0f90b60, started 2026-12-24 23:57, 29.7 min wall with 2 runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +293,11 @@ Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.
      - ff_wcs
    * - driver
      - ``run``
-     - ok, 133 s
-     - ok, 134 s
-     - ok, 123 s
-     - ok, 144 s
-     - ok, 142 s
+     - ok, 219 s
+     - ok, 229 s
+     - ok, 188 s
+     - ok, 213 s
+     - ok, 205 s
    * - driver
      - ``gain_pin_db``
      - 13.3
@@ -387,12 +404,40 @@ Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.
      - 0.5694
      - 0.5596
    * - driver
-     - ``pa_p1db_not_reached``
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
+     - ``pa_p1db_gate_side_v``
+     - 0.6733
+     - 0.5443
+     - 0.5508
+     - 0.6642
+     - 0.661
+   * - driver
+     - ``pa_p1db_out_side_v``
+     - 0.8799
+     - 0.6907
+     - 0.7388
+     - 0.8745
+     - 0.8595
+   * - driver
+     - ``pa_p1db_drain_dbm``
+     - 14.69
+     - 13.89
+     - 12.04
+     - 14.48
+     - 14.58
+   * - driver
+     - ``pa_p1db_driver_drop_db``
+     - 2.19
+     - 2.764
+     - 2.349
+     - 2.376
+     - 2.051
+   * - driver
+     - ``gate_swing_margin_db``
+     - -1.288
+     - -2.063
+     - -1.486
+     - -1.338
+     - -1.447
    * - driver
      - ``swing_level_amp_v``
      - 0.1356
@@ -584,11 +629,11 @@ Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.
      - 2.648e-07
    * - power_stage
      - ``run``
-     - ok, 355 s
-     - ok, 351 s
-     - ok, 331 s
-     - ok, 347 s
-     - ok, 328 s
+     - ok, 449 s
+     - ok, 444 s
+     - ok, 484 s
+     - ok, 512 s
+     - ok, 462 s
    * - power_stage
      - ``in_tank_ghz``
      - 2.4
@@ -807,54 +852,131 @@ Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.
      - 4.128
      - 3.743
    * - power_stage
-     - ``p1db_not_reached_lo``
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
-     - FAIL (flag set)
+     - ``amp_1db_lo``
+     - 3.69
+     - 3.477
+     - 3.572
+     - 3.944
+     - 3.844
+   * - power_stage
+     - ``ampm_deg_lo``
+     - 12.27
+     - 20.06
+     - 14.36
+     - 18.37
+     - 14.85
    * - power_stage
      - ``comp_top_db_lo``
-     - 0.468
-     - 0.847
-     - 0.684
-     - 0.041
-     - 0.2
+     - 4.307
+     - 4.748
+     - 4.565
+     - 3.836
+     - 3.981
    * - power_stage
      - ``cs_vds_min_top_lo``
-     - 0.1486
-     - 0.126
-     - 0.1677
-     - 0.1482
-     - 0.1553
+     - 0.1276
+     - 0.1093
+     - 0.1437
+     - 0.1266
+     - 0.1327
    * - power_stage
      - ``cs_vgd_max_top_lo``
-     - 1.674
-     - 1.782
-     - 1.622
-     - 1.75
-     - 1.544
+     - 2.293
+     - 2.417
+     - 2.249
+     - 2.454
+     - 2.108
    * - power_stage
      - ``lin_vgb_max_top_lo``
-     - 1.412
-     - 1.342
-     - 1.418
-     - 1.44
-     - 1.363
+     - 2.027
+     - 1.953
+     - 2.044
+     - 2.143
+     - 1.922
    * - power_stage
      - ``peak_lv_top_v_lo``
-     - 1.677
-     - 1.785
-     - 1.622
-     - 1.753
-     - 1.547
+     - 2.295
+     - 2.419
+     - 2.249
+     - 2.457
+     - 2.112
    * - power_stage
      - ``peak_hv_top_v_lo``
-     - 2.804
-     - 2.629
-     - 2.49
-     - 2.818
-     - 2.757
+     - 2.935
+     - 2.765
+     - 2.571
+     - 2.97
+     - 2.871
+   * - power_stage
+     - ``p1db_mw_lo``
+     - 18.7
+     - 19.24
+     - 12.88
+     - 19.99
+     - 17.37
+   * - power_stage
+     - ``p1db_dbm_lo``
+     - 12.72
+     - 12.84
+     - 11.1
+     - 13.01
+     - 12.4
+   * - power_stage
+     - ``drain_vpk_lo``
+     - 0.8649
+     - 0.8772
+     - 0.7177
+     - 0.8941
+     - 0.8336
+   * - power_stage
+     - ``idd_1db_ma_lo``
+     - 32.94
+     - 33.06
+     - 28.22
+     - 34.99
+     - 31.23
+   * - power_stage
+     - ``drain_eff_pct_lo``
+     - 31.55
+     - 35.92
+     - 28.16
+     - 31.74
+     - 30.9
+   * - power_stage
+     - ``cs_vds_min_lo``
+     - 0.1441
+     - 0.125
+     - 0.1648
+     - 0.1397
+     - 0.1486
+   * - power_stage
+     - ``cs_vgd_max_lo``
+     - 1.76
+     - 1.806
+     - 1.673
+     - 1.927
+     - 1.666
+   * - power_stage
+     - ``lin_vgb_max_lo``
+     - 1.496
+     - 1.365
+     - 1.468
+     - 1.614
+     - 1.481
+   * - power_stage
+     - ``peak_lv_v_lo``
+     - 1.763
+     - 1.809
+     - 1.673
+     - 1.929
+     - 1.669
+   * - power_stage
+     - ``peak_hv_v_lo``
+     - 2.83
+     - 2.635
+     - 2.502
+     - 2.868
+     - 2.791
    * - power_stage
      - ``ampm_ratio``
      - 0.4634
@@ -864,9 +986,9 @@ Block benches by make crossings on commit ee5447c, started 2026-12-24 23:22, 20.
      - 0.6625
    * - bias
      - ``run``
-     - ok, 7 s
-     - ok, 7 s
-     - ok, 7 s
+     - ok, 8 s
+     - ok, 8 s
+     - ok, 8 s
      - ok, 8 s
      - ok, 8 s
    * - bias
