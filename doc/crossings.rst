@@ -120,6 +120,9 @@ document comes from one run of ``make crossings`` on commit 0f90b60, started
 while other jobs shared the machine. Every run ended normally and without an
 error line, and no cell of the table failed. The power-stage runs took 444
 to 512 s each, the driver runs 188 to 229 s and the others under 10 s.
+Commit 0f90b60 predates two cell changes, which were not rerun here: Mbsw in
+the bias cell is now an sg13_hv PMOS (d6d2360), and the driver cascode's gate
+couples 27 fF to its drain from 0.98 vdd_driver (f5b2a73).
 
 The bias cell gives the same vcas in every bench that uses it:
 
