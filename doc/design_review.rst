@@ -518,13 +518,16 @@ Review of the drawn and modelled design
        Eight-sample sweeps gave P1dB 9.97 to 10.29 dBm at slow and PAE
        14.80 to 16.00 % at fast_hot, one miss each.
      - serious
-     - Open. The vcas generator is to be resized for a sigma of 5 mV or
-       less. Mref's own mismatch sets a floor near 11 mV while Mu mirrors
-       it, so the chain's current must come from a device of its own. The
-       sweep over eight samples at slow and fast_hot misses P1dB at slow in
-       two samples and the sg13_lv peak at fast_hot in five.
-     - the sweep line of ``make mc`` on 7b05b02 (``doc/mismatch.rst``), and
-       ``review-F2`` in ``signoff/pending``
+     - Covered, not resized. With the 102 um CS and the driver cascode's
+       new gate coupling, every one of eight samples meets every limit at
+       slow and fast_hot (P1dB +10.43 dBm or more at slow, PAE 19.3 % or
+       more and the sg13_lv peak 1.311 V or less at fast_hot) and at fast
+       (peak 1.300 V or less). The generator still has 16 to 20 mV of vcas
+       sigma. Mref's own mismatch sets a floor near 11 mV while Mu mirrors
+       it, so a 5 mV generator needs the chain's current from a device of
+       its own.
+     - the sweep line of ``make mc`` and the sweep at fast on f5b2a73
+       (``doc/mismatch.rst``)
    * - F3
      - With gnd_ant tied, K falls under 1 once gnd_tx sees more than about
        0.3 pF to vss, and the prescribed pad shield alone is about 0.24 pF.
@@ -561,10 +564,12 @@ Review of the drawn and modelled design
      - serious
      - Run, and open as a ``tool:`` row. ``make bracket`` reruns the sweep at
        slow, fast and fast_hot in both ranges on the same extraction at
-       ``pre_layout=1``. On 7b05b02 P1dB at slow falls from +10.15 to
-       +9.74 dBm in the high range and from +4.67 to +4.38 dBm in the low
-       range, and fast_hot now reaches its P1dB at both settings.
-     - ``make bracket`` on 7b05b02 (README), and ``extraction-pre-layout``
+       ``pre_layout=1``. On f5b2a73 P1dB at slow falls from +10.55 to
+       +9.75 dBm in the high range, under its limit, and from +5.26 to
+       +4.52 dBm in the low range. The 102 um CS doubled the drop of
+       7b05b02 (0.41 dB), because the overlap that ``pre_layout=0`` leaves
+       out grew with the width. Every other row the bracket reads is met.
+     - ``make bracket`` on f5b2a73 (README), and ``extraction-pre-layout``
        in ``signoff/pending``
 
 
@@ -713,8 +718,11 @@ inductor 10 % high and low, fast high range and fast_hot low range at
        The fast corners run at ``cap_bcs``, so fast_hot with high-C MIMs and
        a high inductor is never run.
      - moderate
-     - Open. A sweep at fast_hot with ``cap_wcs`` and ``ltrap`` of 2.01 nH is
-       still to be run.
+     - Run, open. A scratch sweep and stability run at fast_hot with
+       ``cap_wcs`` and ``ltrap`` of 2.01 nH on f5b2a73 keeps K at 1.025 or
+       more, but the larger coupling raises the gain and P1dB (+13.63 dBm)
+       and the CS gate to drain at P1dB reaches 1.374 V in the high range
+       (1.305 V low). That crossing is not a sign-off corner.
      - ``review-H5`` in ``signoff/pending``
    * - H6
      - The trap adds no resonance below the band. It moves the gates'

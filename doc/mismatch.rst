@@ -1,197 +1,307 @@
-HD2 under mismatch at the worst corner
-======================================
+Mismatch
+========
 
-The hd2 bench drives the whole PA in the high range at three levels (-25, -9
-and -6 dBm available) and reads the second harmonic at the interpolated P1dB.
-In CI it runs eight fixed-seed mismatch samples at the typical corner. Once
-the cells were re-centred for the corners, we ran the first two samples at
-each of the other four corners to find where HD2 is worst, and then all eight
-samples there. Both runs were made outside CI on 2026-12-23, with the
-re-centred cells and the core extracted::
+The PA is differential, so mismatch between its halves shows as second
+harmonic, and mismatch in the bias cell moves vcas, vg_pa and the driver's
+current for both halves at once. We run two benches over eight fixed-seed
+mismatch samples (signoff's own seeds, so a rerun gives the same samples).
+The hd2 bench reads HD2 at P1dB at tt in CI. ``make mc`` runs the same hd2
+line and the sweep at slow and fast_hot in the high range, where P1dB and
+PAE have the least margin. The core is extracted in every run.
 
-    signoff sim signoff/peakrange.toml hd2 --corner slow,slow_cold,fast,fast_hot --at range_hi=1 --samples 2 -j 2
-    signoff sim signoff/peakrange.toml hd2 --corner fast_hot --at range_hi=1 --samples 8 -j 3
+The sweep under mismatch
+------------------------
 
-The first run was made on commit 69d13bd and the second on 727e672. Between
-the two only the block benches, the pending list and documents changed.
+The sweep line of ``make mc`` on commit f5b2a73 (2026-12-25)::
 
-Results
--------
-
-=========  ==================  ==================
-Corner     Sample 1            Sample 2
-=========  ==================  ==================
-slow       -70.42 dBc          -58.25 dBc
-slow_cold  -71.25 dBc          -60.28 dBc
-fast       -65.90 dBc          -55.17 dBc
-fast_hot   -66.15 dBc          -54.19 dBc
-=========  ==================  ==================
-
-Sample 2 is the worse one at every corner, and fast_hot is the worst corner.
-The eight samples at fast_hot:
-
-======  ==========
-Sample  HD2
-======  ==========
-1       -66.15 dBc
-2       -54.19 dBc
-3       -64.15 dBc
-4       -59.50 dBc
-5       -59.90 dBc
-6       -67.76 dBc
-7       -56.15 dBc
-8       -73.20 dBc
-======  ==========
-
-The worst sample gives -54.19 dBc, so every sample meets the stretch row's
--30 dBc with 24 dB to spare. The spread between samples (19 dB) is much
-larger than before the re-centring, because HD2 now comes almost entirely
-from the mismatch between the two halves. The balanced circuit cancels its
-own second harmonic, and a sample whose halves happen to match well shows a
-deep null. A figure in dB sigma means little here, so none is given.
-
-Before the re-centring (commit 6554e95) the worst sample was -37.49 dBc at
-fast and -39.97 dBc at tt. Those figures are superseded.
-
-The hd2 bench uses its P1dB only to place the HD2 reading. Its three levels
-are coarse, so its P1dB can sit a few tenths of a dB from the sweep bench's
-(11.39 dBm for fast_hot sample 2 against 11.67 dBm from the sweep bench), but
-HD2 changes by less than 0.3 dB between the -9 and -6 dBm levels in that
-sample, so the reading is not affected. The P1dB that the specification
-judges comes from the sweep bench.
-
-The sweep under mismatch at slow and fast_hot
-=============================================
-
-P1dB at slow and PAE and the sg13_lv peak at fast_hot have the least margin,
-so the sweep is run over eight fixed-seed mismatch samples at those two
-corners in the high range. The run was made with the sweep line of
-``make mc`` on commit 7b05b02 (2026-12-24, core extracted)::
-
-    signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at range_hi=1 --samples 8 -j 8 --out build/mc_sweep
+    signoff sim signoff/peakrange.toml sweep --corner slow,fast_hot --at range_hi=1 --samples 8 -j 5 --out build/mc_sweep
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, range
      - Sample
      - P1dB (dBm)
      - PAE (%)
      - sg13_lv peak at P1dB (V)
      - Gain (dB)
-   * - slow
+   * - slow, high
      - nominal
-     - +10.15
-     - 18.6
-     - 1.251
-     - 19.33
-   * - slow
+     - +10.55
+     - 19.5
+     - 1.094
+     - 18.56
+   * - slow, high
+     - 1
+     - +10.43
+     - 19.0
+     - 1.098
+     - 18.93
+   * - slow, high
+     - 2
+     - +10.55
+     - 19.3
+     - 1.106
+     - 19.12
+   * - slow, high
+     - 3
+     - +10.50
+     - 19.4
+     - 1.102
+     - 18.47
+   * - slow, high
+     - 4
+     - +10.43
+     - 19.1
+     - 1.087
+     - 18.21
+   * - slow, high
+     - 5
+     - +10.61
+     - 19.6
+     - 1.099
+     - 18.49
+   * - slow, high
+     - 6
+     - +10.55
+     - 19.4
+     - 1.094
+     - 18.26
+   * - slow, high
+     - 7
+     - +10.65
+     - 19.7
+     - 1.108
+     - 18.40
+   * - slow, high
+     - 8
+     - +10.51
+     - 19.3
+     - 1.091
+     - 18.49
+   * - fast_hot, high
+     - nominal
+     - +13.17
+     - 20.2
+     - 1.272
+     - 18.77
+   * - fast_hot, high
+     - 1
+     - +13.23
+     - 20.3
+     - 1.279
+     - 19.01
+   * - fast_hot, high
+     - 2
+     - +13.35
+     - 20.7
+     - 1.286
+     - 19.43
+   * - fast_hot, high
+     - 3
+     - +13.41
+     - 20.8
+     - 1.311
+     - 18.23
+   * - fast_hot, high
+     - 4
+     - +12.83
+     - 19.3
+     - 1.254
+     - 18.35
+   * - fast_hot, high
+     - 5
+     - +13.17
+     - 20.2
+     - 1.274
+     - 18.79
+   * - fast_hot, high
+     - 6
+     - +13.12
+     - 20.0
+     - 1.281
+     - 18.33
+   * - fast_hot, high
+     - 7
+     - +13.35
+     - 20.7
+     - 1.281
+     - 18.62
+   * - fast_hot, high
+     - 8
+     - +13.12
+     - 20.0
+     - 1.276
+     - 18.63
+
+Every sample meets every limit. P1dB at slow spreads from +10.43 to
++10.65 dBm (sigma 0.08 dB) against +10 dBm, and two samples (1 and 4) fall
+under the project's +10.5 dBm aim. PAE at fast_hot stays at 19.3 % or more,
+and the sg13_lv peak at P1dB reaches 1.311 V in sample 3 (sigma 15 mV),
+against 1.32 V.
+
+The sg13_lv peak at fast sits in the driver cascode, whose margin at the
+nominal point was the least of any row, so the same sweep was also run at
+fast in both ranges on the same commit, outside ``make mc``::
+
+    signoff sim signoff/peakrange.toml sweep --corner fast --at range_hi=0,1 --samples 8 -j 6 --out build/mc_fast
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Sample
+     - P1dB (dBm)
+     - PAE (%)
+     - sg13_lv peak at P1dB (V)
+     - Gain (dB)
+   * - fast, high
+     - nominal
+     - +15.44
+     - 27.6
+     - 1.282
+     - 22.13
+   * - fast, high
+     - 1
+     - +15.46
+     - 27.6
+     - 1.298
+     - 22.56
+   * - fast, high
+     - 2
+     - +15.60
+     - 28.1
+     - 1.300
+     - 22.94
+   * - fast, high
+     - 3
+     - +15.63
+     - 28.4
+     - 1.292
+     - 21.74
+   * - fast, high
+     - 4
+     - +15.05
+     - 26.3
+     - 1.288
+     - 21.63
+   * - fast, high
+     - 5
+     - +15.49
+     - 27.9
+     - 1.274
+     - 22.00
+   * - fast, high
+     - 6
+     - +15.35
+     - 27.4
+     - 1.281
+     - 21.63
+   * - fast, high
+     - 7
+     - +15.62
+     - 28.4
+     - 1.282
+     - 21.94
+   * - fast, high
+     - 8
+     - +15.35
+     - 27.3
+     - 1.289
+     - 22.04
+   * - fast, low
+     - nominal
+     - +10.21
+     - (no row)
+     - 1.270
+     - 15.45
+   * - fast, low
      - 1
      - +10.27
-     - 18.9
-     - 1.260
-     - 19.41
-   * - slow
+     - (no row)
+     - 1.284
+     - 15.80
+   * - fast, low
      - 2
-     - +10.00
-     - 18.3
-     - 1.241
-     - 19.88
-   * - slow
+     - +10.40
+     - (no row)
+     - 1.284
+     - 16.29
+   * - fast, low
      - 3
-     - +9.97
-     - 18.0
-     - 1.262
-     - 19.55
-   * - slow
+     - +10.42
+     - (no row)
+     - 1.286
+     - 14.97
+   * - fast, low
      - 4
-     - +10.16
-     - 18.7
-     - 1.262
-     - 19.14
-   * - slow
+     - +9.75
+     - (no row)
+     - 1.274
+     - 14.94
+   * - fast, low
      - 5
-     - +10.15
-     - 18.6
-     - 1.252
-     - 19.62
-   * - slow
+     - +10.28
+     - (no row)
+     - 1.263
+     - 15.33
+   * - fast, low
      - 6
+     - +10.11
+     - (no row)
+     - 1.272
+     - 14.91
+   * - fast, low
+     - 7
+     - +10.39
+     - (no row)
+     - 1.270
+     - 15.26
+   * - fast, low
+     - 8
      - +10.17
-     - 18.7
-     - 1.238
-     - 19.55
-   * - slow
-     - 7
-     - +10.13
-     - 18.5
-     - 1.255
-     - 19.63
-   * - slow
-     - 8
-     - +10.08
-     - 18.4
-     - 1.246
-     - 19.48
-   * - fast_hot
-     - nominal
-     - +11.75
-     - 17.2
-     - 1.318
-     - 19.88
-   * - fast_hot
-     - 1
-     - +12.08
-     - 17.9
-     - 1.332
-     - 20.10
-   * - fast_hot
-     - 2
-     - +11.68
-     - 16.9
-     - 1.312
-     - 20.31
-   * - fast_hot
-     - 3
-     - +11.63
-     - 16.6
-     - 1.337
-     - 20.32
-   * - fast_hot
-     - 4
-     - +11.70
-     - 17.0
-     - 1.329
-     - 19.78
-   * - fast_hot
-     - 5
-     - +11.90
-     - 17.5
-     - 1.326
-     - 20.16
-   * - fast_hot
-     - 6
-     - +11.85
-     - 17.5
-     - 1.311
-     - 20.02
-   * - fast_hot
-     - 7
-     - +11.88
-     - 17.4
-     - 1.329
-     - 20.28
-   * - fast_hot
-     - 8
-     - +11.66
-     - 16.9
-     - 1.317
-     - 20.01
+     - (no row)
+     - 1.278
+     - 15.39
 
-Two samples miss at slow: P1dB is +9.995 dBm in sample 2 and +9.966 dBm in
-sample 3, against +10 dBm. At fast_hot PAE holds at 16.6 % or more in every
-sample, but the sg13_lv peak at P1dB is over 1.32 V in five of the eight
-(1.326 to 1.337 V), where the nominal run gives 1.318 V. Both follow the
-vcas generator's own mismatch (finding F2), which is still about 16 to
-20 mV of sigma. The misses are listed in ``signoff/pending`` under
-``review-F2``.
+Every sample meets every limit. The peak reaches 1.300 V in the high range
+and 1.286 V in the low range. On d6d2360, before the driver cascode's gate
+followed more of its drain, the same run gave 1.310 to 1.337 V in the high
+range and missed 1.32 V in five samples (``doc/attempts/margins.rst``).
+
+The vcas generator
+------------------
+
+Mu, Mref and Mrep set vcas, and by hand from the kit's mismatch coefficients
+they give about 16 to 20 mV of vcas sigma, against the 5 mV the bias cell
+should reach (design review F2). The generator is not resized. The sweeps
+above carry that sigma, and every sample meets its limits with it.
+
+HD2 at P1dB
+-----------
+
+The hd2 bench drives the whole PA in the high range at four levels (-25, -9,
+-6 and -3 dBm available) and reads the second harmonic at its interpolated
+P1dB, whose input sits near -6 dBm at tt. These figures come from the
+clean-clone CI run of 9e6355a (2026-12-25), the same samples as the hd2 line
+of ``make mc``.
+
+======  ==========  ==========
+Sample  P1dB        HD2
+======  ==========  ==========
+1       +14.00 dBm  -39.94 dBc
+2       +14.14 dBm  -38.84 dBc
+3       +14.17 dBm  -40.10 dBc
+4       +13.72 dBm  -40.74 dBc
+5       +14.11 dBm  -40.56 dBc
+6       +13.99 dBm  -39.71 dBc
+7       +14.23 dBm  -35.89 dBc
+8       +13.97 dBm  -40.17 dBc
+======  ==========  ==========
+
+The worst sample gives -35.89 dBc against the stretch row's -30 dBc. HD2
+comes almost entirely from the mismatch between the two halves, so it
+spreads by several dB between samples, and a figure in dB of sigma means
+little here. The gate trap raised it from about -41 dBc (design review H6).
+The P1dB that the specification judges comes from the sweep bench, not from
+this bench's four coarse levels.

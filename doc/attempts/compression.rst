@@ -487,3 +487,14 @@ fafdcf7). Its whole run then took the common-mode K with gnd_ant tied to
 with 1.5 pF direct on each node (``doc/failures.rst``). That run (``S8``) gave
 +10.55 and +5.26 dBm at slow. The figures at every corner are in the
 README, from the clean-clone run.
+
+Result
+~~~~~~
+
+The clean-clone CI run of 9e6355a, which also carries the driver cascode's
+gate change of ``doc/attempts/margins.rst``, gives P1dB at slow of +10.55 dBm
+in the high range and +5.28 dBm in the low range, with every binding row met
+at every corner. The driver still compresses first (tx to the driver drains
+-2.7 to -4.2 dB at P1dB, gates to drains +1.1 to +2.4 dB), so the aim that
+the stage's own term be the largest is not reached. The split at every corner
+is in the README.

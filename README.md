@@ -26,11 +26,12 @@ The CS drain under each cascode then sits near 0.35 V at slow and 0.38 V at
 fast_hot, which keeps the stack out of its knee at 85 C on 1.62 V without
 lifting the off-phase drain at 1.98 V. The driver takes about 2.6 mA a side in
 the high range from a cascoded finger of the reference mirror through an
-sg13_hv PMOS mirror on vdd_pa, and a small PMOS switch adds an 8 uA bleed in
-the low range. Its sg13_lv cascode sits in an isolated p-well tied to its
-source, to keep its drain-to-bulk swing within the rated pair, and its gate
-is held at 0.97 vdd_driver through a long rhigh resistor with 14 fF from
-drain to gate. A 20 kohm and 0.5 pF filter to vss on the range pin keeps a
+sg13_hv PMOS mirror on vdd_pa, and a small sg13_hv PMOS switch adds an 8 uA
+bleed in the low range. Its sg13_lv cascode sits in an isolated p-well tied
+to its source, to keep its drain-to-bulk swing within the rated pair. Its
+gate is held near vdd_driver through a long rhigh resistor, with 27 fF from
+drain to gate, so it follows a quarter of the drain swing and the cascode's
+Vds stays within its rating. A 20 kohm and 0.5 pF filter to vss on the range pin keeps a
 bond-wire bounce from flipping the sg13_hv range inverter.
 
 The power-stage core (`ps_core`: the eight segments with their straps) is
@@ -50,63 +51,84 @@ no logic fault in this project.
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 7b05b02 (2026-12-24, exit 0 after 21.3 minutes, the last
-6 of them beside three bracket sweeps, pytest 89 passed, SIGNOFF OPEN for
-peakrange and SIGNOFF PASS for ps_core). That run predates the present
-passives and sweep. Its centre-tapped windings had Q = 10 on each half's own
-self-inductance (Q = 15 for the choke and 19 for the balun windings), and its
-sweep's top level, where the top-level peak rows are read, was -5 dBm
-available, past P1dB at every corner. The other peaks are read at P1dB. A
-row with two ranges or several samples gives its worst figure at each corner,
-and AM-PM, its ratio, quiescent power and HD2 are specified at tt alone. The
-stability and kick rows are described in `doc/stability.rst`, and every row
-that missed is listed in `signoff/pending`.
+clone of commit 9e6355a (2026-12-25, exit 0 after 15 minutes, pytest 105
+passed, SIGNOFF PASS for peakrange and for ps_core). The lumped choke and
+baluns have Q = 10 in the mode they work in, and the core is extracted. The
+peaks are read at P1dB, interpolated between the two sweep levels that
+bracket it. A row with two ranges or several samples gives its worst figure
+at each corner, and AM-PM, its ratio, quiescent power and HD2 are specified
+at tt alone. The stability and kick rows are described in
+`doc/stability.rst`.
 
-| Row | Limit | tt | slow | slow_cold | fast | fast_hot | State |
-|---|---|---|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | +13.11 | +10.15 | +12.58 | +14.29 | +11.75 | met |
-| Output P1dB, low range | at least +4 dBm | +7.65 | +4.67 | +7.40 | +8.81 | +6.16 | met |
-| Small-signal gain, high range | at least 14 dB | 21.75 | 19.33 | 22.80 | 22.84 | 19.88 | met |
-| PAE at P1dB, high range | at least 15 % | 24.2 | 18.6 | 26.6 | 24.4 | 17.2 | met |
-| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.362 | 1.251 | 1.322 | 1.393 | 1.318 | pending (tt, slow_cold, fast) |
-| sg13_lv peak at the top drive level, high range (printed) | | 1.398 | 1.293 | 1.384 | 1.439 | 1.355 | printed |
-| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.336 | 1.233 | 1.306 | 1.368 | 1.294 | pending (tt, fast) |
-| sg13_lv peak at the top drive level, low range (printed) | | 1.359 | 1.265 | 1.348 | 1.394 | 1.316 | printed |
-| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.08 | 1.63 | 1.85 | 2.46 | 2.13 | met |
-| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.44 | 2.07 | 2.20 | 2.72 | 2.56 | met |
-| Rollett K, high range | at least 1 | 1.055 | 1.050 | 1.050 | 1.056 | 1.035 | met |
-| Rollett K, low range | at least 1 | 1.051 | 1.046 | 1.046 | 1.052 | 1.032 | met |
-| abs(delta), high range | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
-| abs(delta), low range | at most 1 | 0.935 | 0.936 | 0.935 | 0.934 | 0.934 | met |
-| Rollett K, gnd_ant tied, both ranges | at least 1 | 1.095 | 1.088 | 1.089 | 1.042 | 1.068 | met |
-| abs(delta), gnd_ant tied, both ranges | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
-| Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.102 | 1.195 | 1.097 | 1.042 | 1.121 | met |
-| abs(delta), gnd_tx and gnd_ant tied, both ranges | at most 1 | 0.936 | 0.936 | 0.937 | 0.935 | 0.935 | met |
-| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.78 | 3.01 |  | met |
-| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.33 | 1.20 |  | met |
-| AM-PM, high range | at most 8 deg | 6.97 |  |  |  |  | met |
-| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.433 |  |  |  |  | met |
-| Quiescent power, high range | at most 25 mW | 20.52 |  |  |  |  | met |
-| Quiescent power, low range | at most 15 mW | 13.61 |  |  |  |  | met |
-| Start-up settling, worse range | at most 5 us | 0.474 | 0.552 | 0.555 | 0.379 | 0.397 | met |
-| sg13_lv rated pair, vdd_pa up, no bias | at most 1.32 V | 1.172 | 1.054 | 1.060 | 1.286 | 1.277 | met |
-| sg13_hv rated pair, vdd_pa up, no bias | at most 3.3 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 | met |
-| S11 in band, high range (stretch) | at most -10 dB | -11.4 | -9.6 | -10.9 | -13.2 | -19.3 | printed, missed at slow |
-| S11 in band, low range (stretch) | at most -10 dB | -12.7 | -10.6 | -12.1 | -15.0 | -15.7 | printed, met |
-| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -36.3 |  |  |  |  | printed, met |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.23 | -0.29 | -0.35 | -0.27 | -0.22 | met |
-| Model small-signal gain, high range | at least 14 dB | 21.54 | 19.13 | 22.53 | 22.66 | 19.75 | met |
+| Row | Limit | tt | slow | slow_cold | fast | fast_hot |
+|---|---|---|---|---|---|---|
+| Output P1dB, high range | at least +10 dBm | +14.08 | +10.55 | +13.08 | +15.44 | +13.17 |
+| Output P1dB, low range | at least +4 dBm | +8.90 | +5.28 | +8.17 | +10.21 | +7.69 |
+| Small-signal gain, high range | at least 14 dB | 21.05 | 18.56 | 21.90 | 22.13 | 18.77 |
+| PAE at P1dB, high range | at least 15 % | 26.8 | 19.5 | 27.9 | 27.6 | 20.2 |
+| sg13_lv peak rated-pair voltage at P1dB, high range | at most 1.32 V | 1.230 | 1.094 | 1.166 | 1.282 | 1.272 |
+| sg13_lv peak rated-pair voltage at P1dB, low range | at most 1.32 V | 1.221 | 1.103 | 1.161 | 1.270 | 1.249 |
+| sg13_hv peak rated-pair voltage at P1dB, high range | at most 3.3 V | 2.18 | 1.65 | 1.88 | 2.62 | 2.28 |
+| sg13_hv peak rated-pair voltage at P1dB, low range | at most 3.3 V | 2.53 | 2.10 | 2.25 | 2.84 | 2.67 |
+| Rollett K, high range | at least 1 | 1.046 | 1.043 | 1.040 | 1.047 | 1.034 |
+| Rollett K, low range | at least 1 | 1.044 | 1.041 | 1.038 | 1.045 | 1.033 |
+| Rollett K, gnd_ant tied, both ranges | at least 1 | 1.089 | 1.086 | 1.081 | 1.061 | 1.071 |
+| abs(delta), every two-port, with and without the ground ties, both ranges | at most 1 | 0.917 | 0.917 | 0.918 | 0.917 | 0.916 |
+| Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.124 | 1.213 | 1.113 | 1.060 | 1.150 |
+| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.20 | 2.30 |  |
+| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.26 | 1.48 |  |
+| AM-PM, high range | at most 8 deg | 6.79 |  |  |  |  |
+| AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.412 |  |  |  |  |
+| Quiescent power, high range | at most 25 mW | 20.58 |  |  |  |  |
+| Quiescent power, low range | at most 15 mW | 13.25 |  |  |  |  |
+| Start-up settling, worse range | at most 5 us | 0.510 | 0.593 | 0.599 | 0.413 | 0.415 |
+| sg13_lv rated pair, vdd_pa up, no bias | at most 1.32 V | 0.817 | 0.682 | 0.671 | 0.956 | 1.019 |
+| sg13_hv rated pair, vdd_pa up, no bias | at most 3.3 V | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 |
+| S11 in band, high range (stretch) | at most -10 dB | -13.8 | -10.1 | -10.7 | -15.7 | -10.8 |
+| S11 in band, low range (stretch) | at most -10 dB | -12.1 | -9.2 | -9.7 | -13.4 | -9.7 |
+| HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -35.9 |  |  |  |  |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.37 | -0.37 | -0.36 | -0.42 | -0.36 |
+| Model small-signal gain, high range | at least 14 dB | 20.82 | 18.39 | 21.64 | 21.88 | 18.62 |
 
-The sg13_lv peak at P1dB sits in the driver's cascode drain to source, and it
-still misses at tt, slow_cold and fast in the high range and at tt and fast
-in the low range. The attempts at it, and what the gate trap changed against
-the run of 90e309f, are in `doc/attempts/corners.rst` (attempts 7 to 9). The
+Every binding row is met at every corner. The stretch row for S11 in the low
+range misses at slow, slow_cold and fast_hot (-9.2 dB at slow), and S11 in
+the high range meets -10 dB by 0.05 dB at slow. The sg13_lv peak at the
+sweep's top level (-1 dBm available, 2 to 5 dB past P1dB) is printed, not
+judged: 1.332 to 1.398 V in the high range and 1.289 to 1.378 V in the low,
+mostly in the driver (its CS gate to source at slow and slow_cold, its
+cascode's drain to source at tt and fast). The
 planted faults are each caught. The range switch reversed raises pq_lo, one
 half of the interstage choke wound the other way fails model_gain_hi, and a
 missing gate contact in the drawn core fails LVS. The drawn core passes
 Magic's DRC and the kit's KLayout deck, matches its schematic in netgen, and
 keeps its drain straps at 0.124 ohm at the high corner against a 0.2 ohm
 budget for one segment (`doc/ps_core_layout.png`).
+
+### Where the PA compresses
+
+The sweep's post script splits the PA's gain change from the small-signal
+level to P1dB into five terms, each the change of a ratio of fundamental
+amplitudes, and prints the least driver CS drain at P1dB (same run):
+
+| Corner, range | Source to tx | tx to driver drains | Driver drains to gates | Gates to drains | Drains to ant | Sum | Driver CS drain, least (V) |
+|---|---|---|---|---|---|---|---|
+| tt, high | +0.85 | -3.22 | -0.16 | +1.50 | -0.00 | -1.04 | 0.131 |
+| slow, high | +0.71 | -3.43 | -0.09 | +1.81 | -0.00 | -1.00 | 0.129 |
+| slow_cold, high | +0.78 | -3.53 | -0.05 | +1.76 | -0.00 | -1.04 | 0.112 |
+| fast, high | +0.71 | -2.69 | -0.17 | +1.13 | -0.00 | -1.03 | 0.123 |
+| fast_hot, high | +0.69 | -2.90 | -0.02 | +1.20 | -0.00 | -1.02 | 0.138 |
+| tt, low | +0.87 | -3.86 | -0.12 | +2.10 | -0.00 | -1.02 | 0.107 |
+| slow, low | +0.67 | -3.89 | -0.06 | +2.25 | -0.00 | -1.04 | 0.119 |
+| slow_cold, low | +0.75 | -4.20 | -0.02 | +2.43 | -0.00 | -1.03 | 0.096 |
+| fast, low | +0.83 | -3.43 | -0.12 | +1.70 | -0.00 | -1.03 | 0.096 |
+| fast_hot, low | +0.66 | -3.29 | +0.03 | +1.59 | -0.00 | -1.02 | 0.117 |
+
+The driver still compresses first at every corner (-2.7 to -4.2 dB from tx
+to its drains), and the power stage expands (+1.1 to +2.4 dB), so the gates
+to drains term is not the largest, as the project aimed. The stage's wider CS
+gave P1dB back by needing less gate swing, not by moving the compression out
+of the driver. The budget and the attempts are in
+`doc/attempts/compression.rst`.
 
 ### Margins
 
@@ -115,40 +137,54 @@ figures, from the same run, are the worst of both ranges where a row has two.
 
 | Row | Limit | Aim | tt | slow | slow_cold | fast | fast_hot | Aim reached |
 |---|---|---|---|---|---|---|---|---|
-| Output P1dB, high range | at least +10 dBm | at least +10.5 dBm | +13.11 | +10.15 | +12.58 | +14.29 | +11.75 | no: slow |
-| Output P1dB, low range | at least +4 dBm | at least +4.5 dBm | +7.65 | +4.67 | +7.40 | +8.81 | +6.16 | yes |
-| PAE at P1dB, high range | at least 15 % | at least 16.5 % | 24.2 | 18.6 | 26.6 | 24.4 | 17.2 | yes |
-| sg13_lv peak at P1dB, both ranges | at most 1.32 V | at most 1.26 V | 1.362 | 1.251 | 1.322 | 1.393 | 1.318 | no: tt, slow_cold, fast, fast_hot |
-| sg13_lv peak at the top drive level, both ranges | (printed) | at most 1.32 V | 1.398 | 1.293 | 1.384 | 1.439 | 1.355 | no: tt, slow_cold, fast, fast_hot |
-| Rollett K, both ranges, worst two-port | above 1 | at least 1.1 | 1.051 | 1.046 | 1.046 | 1.052 | 1.032 | no: tt, slow, slow_cold, fast, fast_hot |
-| S11 in band, both ranges (stretch) | at most -10 dB | at most -10 dB | -11.4 | -9.6 | -10.9 | -13.2 | -15.7 | no: slow |
+| Output P1dB, high range | at least +10 dBm | at least +10.5 dBm | +14.08 | +10.55 | +13.08 | +15.44 | +13.17 | yes |
+| Output P1dB, low range | at least +4 dBm | at least +4.5 dBm | +8.90 | +5.28 | +8.17 | +10.21 | +7.69 | yes |
+| PAE at P1dB, high range | at least 15 % | at least 16.5 % | 26.8 | 19.5 | 27.9 | 27.6 | 20.2 | yes |
+| sg13_lv peak at P1dB, both ranges | at most 1.32 V | at most 1.26 V | 1.230 | 1.103 | 1.166 | 1.282 | 1.272 | no: fast, fast_hot |
+| sg13_lv peak at the top drive level, both ranges | (printed) | at most 1.32 V | 1.332 | 1.369 | 1.393 | 1.398 | 1.374 | no: every corner |
+| Rollett K, both ranges, differential and common-mode ports | above 1 | at least 1.1 | 1.044 | 1.041 | 1.038 | 1.045 | 1.033 | no: every corner |
+| S11 in band, both ranges (stretch) | at most -10 dB | at most -10 dB | -12.1 | -9.2 | -9.7 | -13.4 | -9.7 | no: slow, slow_cold, fast_hot |
 
-Only the low range's P1dB and PAE reach their aims at every corner. The
-sg13_lv peak misses its aim and its limit, as above. K keeps at least 1.032
-but reaches 1.1 nowhere, because the board-referenced common-mode two-port
-stays near 1.05.
+P1dB at slow reaches the +10.5 dBm aim by 0.05 dB only, and two of eight
+mismatch samples fall under it. The sg13_lv peak keeps 38 mV under its
+limit, short of the aim at fast and fast_hot. K stays near 1.04, because the
+board-referenced common-mode two-port sets it at every corner. The top
+level's peak is past P1dB by design of the sweep, and its aim is met nowhere.
+
+### Mismatch
+
+`make mc` runs the sweep at slow and fast_hot in the high range over eight
+fixed-seed mismatch samples, and the same sweep was run at fast in both
+ranges (`doc/mismatch.rst`, commit f5b2a73, the circuit of the run above).
+Every sample meets every limit: P1dB at slow +10.43 to +10.65 dBm, PAE at
+fast_hot 19.3 to 20.8 %, and the sg13_lv peak at P1dB at most 1.311 V at
+fast_hot and 1.300 V at fast. The vcas generator is not resized to 5 mV of
+sigma (design review F2).
 
 ### The extraction's bracket
 
 `signoff extract` sets `pre_layout=0` on every extracted MOS, which drops the
 kit model's overlap and fringe capacitance that Magic puts back only in part,
 and `make bracket` reruns the sweep at `pre_layout=1`, which counts Magic's
-share twice (`doc/design_review.rst`, F5). These figures come from one
-`signoff sim` over both ranges on 7b05b02 (three runs at once, beside the CI
-run above).
+share twice (`doc/design_review.rst`, F5). The `pre_layout=1` figures come
+from `make bracket` on f5b2a73 (2026-12-25, beside two single scratch runs),
+the others from the run above.
 
 | Figure | Corner, range | pre_layout=0 (sign-off) | pre_layout=1 |
 |---|---|---|---|
-| P1dB | slow, high | +10.15 dBm | +9.74 dBm |
-| P1dB | slow, low | +4.67 dBm | +4.38 dBm |
-| PAE | fast_hot, high | 17.2 % | 17.4 % |
-| P1dB | fast_hot, high | +11.75 dBm | +11.82 dBm |
-| Gain | fast_hot, high | 19.88 dB | 19.33 dB |
-| sg13_lv peak at P1dB | fast, high | 1.393 V | 1.383 V |
-| sg13_lv peak at P1dB | fast, low | 1.368 V | 1.362 V |
+| P1dB | slow, high | +10.55 dBm | +9.75 dBm |
+| P1dB | slow, low | +5.28 dBm | +4.52 dBm |
+| PAE | fast_hot, high | 20.2 % | 19.8 % |
+| P1dB | fast_hot, high | +13.17 dBm | +13.05 dBm |
+| Gain | fast_hot, high | 18.77 dB | 17.39 dB |
+| sg13_lv peak at P1dB | fast, high | 1.282 V | 1.286 V |
+| sg13_lv peak at P1dB | fast, low | 1.270 V | 1.294 V |
+| sg13_lv peak at P1dB | fast_hot, high | 1.272 V | 1.261 V |
 
-At `pre_layout=1` P1dB at slow misses +10 dBm in the high range, and the
-`tool:` row `extraction-pre-layout` in `signoff/pending` keeps this open.
+At `pre_layout=1` P1dB at slow misses +10 dBm in the high range, 0.8 dB
+under the sign-off's figure, and the `tool:` row `extraction-pre-layout` in
+`signoff/pending` keeps this open. The wider CS doubled the gap (0.41 dB on
+7b05b02), since the overlap that `pre_layout=0` drops grows with the width.
 
 ## Pins
 
@@ -185,39 +221,33 @@ gnd_tx to gnd_pa through 3 ohm (K 0.35 at fast), to gnd_ant through 0.5 pF
 (common-mode K 0.98). So gnd_tx must not share metal with gnd_pa or run
 beside gnd_ant, the pad shield under tx should stay metal over field oxide,
 and the ESD path between the grounds should be a small diode pair. These
-ties were run before the gate trap, with the choke at 3.40 nH
-(`doc/attempts/ground_tie.rst`, which also lists the ties that the PA stands).
+ties were run before the gate trap and the 102 um CS, with the choke at
+3.40 nH (`doc/attempts/ground_tie.rst`, which also lists the ties that the
+PA stands).
 
 ## Behavioural model
 
 `model/peakrange_pa_model.va` is a Verilog-A envelope model of the packaged
-PA from tx to ant, for the radio's own simulations and for records too long
-for transistors, with one parameter set for each corner and range. The
-`model` bench fits it from two block runs of the extracted design and checks
-its P1dB against the transistors' in the high range only, and `model_gain`
-gives its small-signal gain. It holds for a carrier at f0 with a slow
-envelope and from -25 to -3 dBm available, above which its supply currents
-read high, and its AM-PM reads a few degrees off the transistors'. It is an
-envelope model, not the physical model first planned. Its equations, fit and
-limits are in `doc/behavioural_model.rst`.
+PA from tx to ant, for the radio's own simulations, with one parameter set
+for each corner and range. The `model` bench fits it from two block runs of
+the extracted design and checks its P1dB against the transistors' in the
+high range. It holds for a slow envelope from -25 to -3 dBm available, and
+its AM-PM reads a few degrees off the transistors' (`doc/behavioural_model.rst`).
 
 ## Sign-off time
 
-The clean-clone run of 7b05b02 took 21.3 minutes for the whole `.ci/run`,
-18.7 of them for the peakrange rows and 1.6 for the faults. Its bench times
-were not recorded, so the table gives those of the clean-clone run of
-243f492, before the cmkick bench. The older runs are in `doc/signoff_time.rst`.
+The clean-clone run of 9e6355a took 15 minutes for the whole `.ci/run`,
+13.8 of them for the peakrange rows and 1.2 for the faults, with eight
+benches at once. Its bench times, from the run folders' file times, are
+below. The older runs are in `doc/signoff_time.rst`.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| sweep | 10 | 3.4 to 4.6 min |
-| model | 5 | 10.0 to 12.3 min |
-| model_gain | 5 | 0.7 to 1.1 min |
-| ampm | 1 | 17.9 min |
-| hd2 | 8 | 1.8 to 2.3 min |
-| stability, startup, idle, unbiased | 32 | 0.1 min or less |
-| model_gain under the choke fault | 5 | 0.6 min |
-| idle under the range-switch fault | 1 | under 0.1 min |
+| sweep | 10 | 1.8 to 2.8 min |
+| model | 5 | 6.5 to 8.7 min |
+| ampm | 1 | 9.8 min |
+| cmkick, hd2 | 4, 8 | 1.4 to 3.4 min |
+| model_gain, stability, startup, idle, unbiased | 37 | 0.8 min or less |
 
 ## Set up and run
 
@@ -229,11 +259,11 @@ were not recorded, so the table gives those of the clean-clone run of
 | `make sim RANGE=hi` (or `lo`) | runs the sweep, stability and idle benches at tt in that range, printing their figures |
 | `make corners RANGE=hi` (or `lo`) | runs the same benches and the startup bench over the five corners |
 | `make bracket` | runs the sweep at slow, fast and fast_hot on the extraction at `pre_layout=1`, one range at a time |
-| `make mc` | runs the hd2 bench at tt and the sweep at slow and fast_hot over eight fixed-seed mismatch samples (`doc/mismatch.rst`) |
+| `make mc` | runs the hd2 bench at tt and the sweep at slow and fast_hot over eight fixed-seed mismatch samples, and fails if a sweep sample finds no P1dB (`doc/mismatch.rst`) |
 | `make layout`, `make pex`, `make layout-plot` | draws the power-stage core and runs Magic's DRC (KLayout's and the LVS run in `signoff`), extracts it and runs its block bench on the extraction, and redraws `doc/ps_core_layout.png` |
 | `make model`, `make model-sweep` | compiles the behavioural model, then fits it at every corner in both ranges and records its AM-AM, AM-PM and two-tone IM3 in `doc/model_sweep.rst` (not run in CI) |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the last whole `signoff run`, making one first if there is none |
-| `make crossings` | runs every block bench at the crossings of the operating ranges (`doc/crossings.rst`, not rerun on this design) |
+| `make crossings` | runs every block bench at the crossings of the operating ranges (`doc/crossings.rst`) |
 
 `signoff sim --at range_hi=0` judges the high-range rows too, so `make sim`,
 `make corners` and `make bracket` judge each range's rows with
@@ -242,16 +272,13 @@ misses or has no figure.
 
 ## Tools
 
-| Tool | Used for |
-|---|---|
-| xschem | leaf-cell schematics, netlisted in the build with the kit's `xschemrc` |
-| ngspice 45 | every bench, one thread a run |
-| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
-| Magic | the power-stage core's layout script, its DRC and its extraction |
-| KLayout, netgen | the kit's DRC deck and LVS, run by `signoff` |
-| signoff | the project's sign-off (`signoff run signoff/peakrange.toml`, `signoff run signoff/ps_core.toml`) |
-| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | the `peakrange` measurement package and its tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models (PSP103 through OSDI), resistors, MIMs and layout generators |
+The project needs xschem (leaf-cell schematics, netlisted with the kit's
+`xschemrc`), ngspice 45 (every bench, one thread a run), OpenVAF (the
+Verilog-A model), Magic (the core's layout, DRC and extraction), KLayout and
+netgen (the kit's DRC deck and LVS), Python 3.11 with numpy, scipy,
+scikit-rf, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off (`signoff run signoff/peakrange.toml`,
+`signoff run signoff/ps_core.toml`).
 
 `signoff` is the tool that decides. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
