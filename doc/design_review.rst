@@ -832,9 +832,9 @@ review.
        V at every level in the high range at fast, a static stress that
        predates this change.
      - minor
-     - Fixed. Mbsw is an sg13_hv PMOS (20 um, L 0.45 um). In the idle
-       bench at every corner the low range's driver current moved by 0.25 %
-       or less.
+     - Fixed. Mbsw is an sg13_hv PMOS (20 um, L 0.45 um). In scratch copies
+       of the idle deck of the f92a3f5 CI run (extracted core), the low
+       range's driver current moved by 0.25 % or less at every corner.
      - ``peak_lv_hi`` at fast and fast_hot, ``pq_lo``, in the clean-clone
        run of the README
    * - J9

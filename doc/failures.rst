@@ -807,3 +807,22 @@ Fix
    Runs on a changed cell start after ``make netlists`` has ended.
 Run
    The ampm check of f5b2a73.
+
+Two block-bench sweeps stopped short of their 1 dB points
+---------------------------------------------------------
+
+Symptom
+   In ``make crossings`` on ee5447c the driver bench's chain sweep and the
+   power-stage bench's low-range sweep never reached 1 dB of compression at
+   any column, so 17 figures were not printed and ten cells failed on their
+   flags.
+Cause
+   With the 102 um CS the stage expands by 1.3 to 3.5 dB before it
+   compresses, and the levels (0.24 V and 3.4 V at the top) were set for the
+   68 um stage.
+Fix
+   Levels up to 0.48 V in the driver bench and 5.8 V in the low range of the
+   power-stage bench, the earlier levels kept. No cell fails in the run of
+   0f90b60 (schematic cells).
+Run
+   ``make crossings`` on ee5447c and on 0f90b60.

@@ -717,7 +717,7 @@ The sg13_lv rows are met at every corner since the power stage's CS grew to
 102 um (attempt 2 of ``doc/attempts/compression.rst``), because the stage now
 reaches its output with less gate swing and the driver's current fell by
 13 %. The same split as above, from the sweep raw files of the clean-clone CI
-run of f92a3f5 at fast_hot, segment 4 of the n side in the high range and
+run of f92a3f5 at fast_hot (extracted core), segment 4 of the n side in the high range and
 segment 1 in the low range, over the last 48 cycles of each level. P1dB falls
 between levels 5 and 6 in both ranges (+13.14 and +7.65 dBm).
 
