@@ -16,7 +16,7 @@ Iref vdd_driver_board iref_board 50u
 Vrange range_hi_board 0 {range_hi*vdd_driver}
 
 * small-signal level, then three levels across P1dB, whose input sits near -6 dBm at tt
-* with the 102 um CS (the mismatch samples spread it by about a dB either way).
+* with the 102 um CS (the mismatch samples spread its output P1dB over about 0.5 dB).
 * Level lengths as in the sweep: the small signal and the large step wait for vlin.
 .param first=120n second=100n hold=60n
 .csparam tstop={first+second+2*hold}

@@ -1,5 +1,15 @@
 * peakrange-pa power stage: the drawn core ps_core with its coupling, gate bias and vcas decoupling
 
+* decoupling of one cascode gate line, 10 pF behind about 30 ohm with 1.5 pF direct
+* The 30 ohm damps the bond wire resonance near 1 GHz and the cascodes' common mode near
+* 2.6 GHz, and the direct 1.5 pF holds P1dB at slow, which the series resistor alone cost.
+.subckt cascode_decap line gnd_pa
+XR line decap gnd_pa rppd w=6.67u l=0.5u m=1 b=0
+XC decap gnd_pa cap_cmim w=82u l=82u m=1
+XCd line gnd_pa cap_cmim w=31.6u l=31.6u m=1
+XWdecap decap gnd_pa cparasitic c=5f
+.ends cascode_decap
+
 .subckt power_stage in_p in_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa
 
 * coupling, 5 pF
@@ -24,16 +34,8 @@ XR2 vg_pa gate_n gnd_pa rppd w=0.5u l=9.5u m=1 b=0
 Xcore gate_p gate_n drain_p drain_n vcas vcas_sw gnd_pa ps_core
 
 * vcas decoupling beside the cascodes
-* 10 pF each, behind about 30 ohm, which damps the bond wire resonance near 1 GHz and
-* the cascodes' common mode near 2.6 GHz. With 10 ohm, the wider CS left the common-mode
-* K at 0.98 at fast, high range, with gnd_ant tied to vss. A direct 1.5 pF gives back
-* the 0.3 dB of P1dB at slow that 30 ohm alone cost.
-XR3 vcas vcas_decap gnd_pa rppd w=6.67u l=0.5u m=1 b=0
-XC3 vcas_decap gnd_pa cap_cmim w=82u l=82u m=1
-XC3d vcas gnd_pa cap_cmim w=31.6u l=31.6u m=1
-XC4d vcas_sw gnd_pa cap_cmim w=31.6u l=31.6u m=1
-XR4 vcas_sw vcas_sw_decap gnd_pa rppd w=6.67u l=0.5u m=1 b=0
-XC4 vcas_sw_decap gnd_pa cap_cmim w=82u l=82u m=1
+Xdecap vcas gnd_pa cascode_decap
+Xdecap_sw vcas_sw gnd_pa cascode_decap
 
 * wire loads outside the core
 XWin_p in_p gnd_pa cparasitic c=20f
@@ -43,7 +45,5 @@ XWgate_n gate_n gnd_pa cparasitic c=10f
 XWdrain_p drain_p gnd_pa cparasitic c=60f
 XWdrain_n drain_n gnd_pa cparasitic c=60f
 XWvg_pa vg_pa gnd_pa cparasitic c=20f
-XWvcas_decap vcas_decap gnd_pa cparasitic c=5f
-XWvcas_sw_decap vcas_sw_decap gnd_pa cparasitic c=5f
 XWtrap trap gnd_pa cparasitic c=10f
 .ends power_stage

@@ -12,6 +12,7 @@ bias block testbench: outputs on their real loads, start-up, supply current and 
 
 .include bias.spice
 .include ps_core.spice
+.include power_stage.spice
 
 .param pa_level={vdd_pa} driver_level={vdd_driver} iref_level=50u switch_load=1
 .option method=gear reltol=1e-4 noinit
@@ -47,18 +48,14 @@ xcas1 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas2 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas3 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas4 cas_node vcas cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
-xrdec vcas dec 0 rppd w=6.67u l=0.5u b=0 m=1
-xcdec dec 0 cap_cmim w=82u l=82u m=1
-xcdirect vcas 0 cap_cmim w=31.6u l=31.6u m=1
+xdecap vcas 0 cascode_decap
 rswitch vcas vcas_sw {range_hi*switch_load > 0.5 ? 1k : 1e12}
 rswitch_leak vcas 0 {switch_load > 0.5 ? 750k : 1e12}
 xcas5 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas6 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas7 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
 xcas8 cas_node vcas_sw cas_node 0 sg13_hv_nmos w=512u l=0.45u ng=64 m=1
-xrdec_sw vcas_sw dec_sw 0 rppd w=6.67u l=0.5u b=0 m=1
-xcdec_sw dec_sw 0 cap_cmim w=82u l=82u m=1
-xcdirect_sw vcas_sw 0 cap_cmim w=31.6u l=31.6u m=1
+xdecap_sw vcas_sw 0 cascode_decap
 
 * one power-stage side at the drain trough on a copy of vcas
 * Its gate ramps after the outputs have settled, to find the CS drain at 43 mA with the bias's own vcas.

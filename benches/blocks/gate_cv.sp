@@ -13,6 +13,7 @@
 .include ps_core.spice
 .include linearizer.spice
 .include bias.spice
+.include power_stage.spice
 
 * vcas from the bias cell, on its own supplies
 Vbias_pa bias_pa 0 {vdd_pa}
@@ -21,8 +22,7 @@ Iref bias_driver iref 50u
 xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas bias_vlin 0 bias
 
 * the power stage's vcas decap, which holds vcas at 2.4 GHz
-xrdec vcas vcas_decap 0 rppd w=20u l=0.5u b=0 m=1
-xcdec vcas_decap 0 cap_cmim w=82u l=82u m=1
+xdecap vcas 0 cascode_decap
 
 * one side, four segments, drains held at the supply
 Vgate gate 0 dc 0.3 ac 1

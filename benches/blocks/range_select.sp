@@ -11,6 +11,7 @@ range_select block testbench: range switching, open pin and driver-off state
 
 .include range_select.spice
 .include bias.spice
+.include power_stage.spice
 
 .option method=gear reltol=1e-4
 
@@ -28,15 +29,11 @@ xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 bias
 
 * four cascode gates and the power-stage decap on vcas
 cgate_vcas vcas 0 2p
-xrdec_vcas vcas dec_vcas 0 rppd w=6.67u l=0.5u m=1 b=0
-xcdec_vcas dec_vcas 0 cap_cmim w=82u l=82u m=1
-xcdirect_vcas vcas 0 cap_cmim w=31.6u l=31.6u m=1
+xdecap_vcas vcas 0 cascode_decap
 
 * four cascode gates and the power-stage decap on vcas_sw
 cgate vcas_sw 0 2p
-xrdec vcas_sw dec 0 rppd w=6.67u l=0.5u m=1 b=0
-xcdec dec 0 cap_cmim w=82u l=82u m=1
-xcdirect vcas_sw 0 cap_cmim w=31.6u l=31.6u m=1
+xdecap vcas_sw 0 cascode_decap
 
 * range_hi steps low, high at 2 us, low at 5 us and is released at 8 us
 * The source goes high after the release, so an open pin reads low only through the cell's pull-down.
