@@ -244,6 +244,12 @@ Later clean-clone runs
      - 13.8
      - 1.2
      -
+   * - b914a43
+     - vcas decaps as one subcircuit
+     - 14
+     - 13.0
+     - 1.0
+     -
 
 The runs of 04b1b03 and 8b6707c gave the same figures as that of 243f492. In
 the run of 90e309f the ampm bench still set the wall time (17.1 minutes, from
@@ -252,8 +258,8 @@ the stability runs 0.6 to 0.7, the sweeps 3.0 to 3.9 and the model runs 10.0
 to 12.7. The last 6 minutes of the run of 7b05b02 shared the machine with
 three bracket sweeps, and its times for each bench were not recorded.
 
-The runs of f92a3f5 and 9e6355a had the machine to themselves. Their whole
-times are whole minutes, as the CI wrapper recorded them. The ampm bench
-(9.2 and 9.8 minutes) and the five model runs (6.5 to 8.7 minutes in
-9e6355a) set the wall time, and the README gives the bench times of
-9e6355a.
+The runs of f92a3f5, 9e6355a and b914a43 had the machine to themselves.
+Their whole times are whole minutes, as the CI wrapper recorded them. The
+ampm bench (9.0 to 9.8 minutes) and the five model runs (6.1 to 8.7
+minutes) set the wall time, and the README gives the bench times of
+b914a43.

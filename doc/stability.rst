@@ -62,7 +62,7 @@ Each splitter reaches its port through a 1 F block. Without it the port's
 measurement (``doc/failures.rst``).
 
 The least K of the board-referenced two-port falls at the 10 GHz edge, 1.033
-to 1.047 over the corners and ranges in the clean-clone CI run of 9e6355a,
+to 1.047 over the corners and ranges in the clean-clone CI runs of 9e6355a and b914a43,
 where its forward and reverse transmissions agree within 0.3 dB through the
 shared gnd_pa wires. Against gnd_pa the least
 common-mode K is 1.8 or more.

@@ -51,8 +51,11 @@ no logic fault in this project.
 ## Results
 
 Every figure below comes from `HOME=$(mktemp -d) bash .ci/run` in a fresh
-clone of commit 9e6355a (2026-12-25, exit 0 after 15 minutes, pytest 105
-passed, SIGNOFF PASS for peakrange and for ps_core). The lumped choke and
+clone of commit b914a43 (2026-12-25, exit 0 after 14 minutes, pytest 105
+passed, SIGNOFF PASS for peakrange and for ps_core). The run of 9e6355a, the
+same circuit before its vcas decaps became one subcircuit, printed the same
+figures to the digits shown, except the common-mode kick's (within 0.3 % and
+0.2 ns) and the model's P1dB error at fast_hot (0.02 dB). The lumped choke and
 baluns have Q = 10 in the mode they work in, and the core is extracted. The
 peaks are read at P1dB, interpolated between the two sweep levels that
 bracket it. A row with two ranges or several samples gives its worst figure
@@ -75,8 +78,8 @@ at tt alone. The stability and kick rows are described in
 | Rollett K, gnd_ant tied, both ranges | at least 1 | 1.089 | 1.086 | 1.081 | 1.061 | 1.071 |
 | abs(delta), every two-port, with and without the ground ties, both ranges | at most 1 | 0.917 | 0.917 | 0.918 | 0.917 | 0.916 |
 | Rollett K, gnd_tx and gnd_ant tied, both ranges | at least 1 | 1.124 | 1.213 | 1.113 | 1.060 | 1.150 |
-| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.20 | 2.30 |  |
-| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.26 | 1.48 |  |
+| Common-mode kick, ring time, both ranges | at most 10 ns |  |  | 2.19 | 2.48 |  |
+| Common-mode kick, ring left after 10 ns, both ranges | at most 2 % |  |  | 1.54 | 1.50 |  |
 | AM-PM, high range | at most 8 deg | 6.79 |  |  |  |  |
 | AM-PM ratio to the circuit without linearizer | at most 0.5 | 0.412 |  |  |  |  |
 | Quiescent power, high range | at most 25 mW | 20.58 |  |  |  |  |
@@ -87,7 +90,7 @@ at tt alone. The stability and kick rows are described in
 | S11 in band, high range (stretch) | at most -10 dB | -13.8 | -10.1 | -10.7 | -15.7 | -10.8 |
 | S11 in band, low range (stretch) | at most -10 dB | -12.1 | -9.2 | -9.7 | -13.4 | -9.7 |
 | HD2 at P1dB, worst of 8 mismatch samples (stretch) | at most -30 dBc | -35.9 |  |  |  |  |
-| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.37 | -0.37 | -0.36 | -0.42 | -0.36 |
+| Model P1dB less transistor P1dB, high range | within 0.5 dB | -0.37 | -0.37 | -0.36 | -0.42 | -0.38 |
 | Model small-signal gain, high range | at least 14 dB | 20.82 | 18.39 | 21.64 | 21.88 | 18.62 |
 
 Every binding row is met at every corner. The stretch row for S11 in the low
@@ -236,17 +239,17 @@ its AM-PM reads a few degrees off the transistors' (`doc/behavioural_model.rst`)
 
 ## Sign-off time
 
-The clean-clone run of 9e6355a took 15 minutes for the whole `.ci/run`,
-13.8 of them for the peakrange rows and 1.2 for the faults, with eight
+The clean-clone run of b914a43 took 14 minutes for the whole `.ci/run`,
+13.0 of them for the peakrange rows and 1.0 for the faults, with eight
 benches at once. Its bench times, from the run folders' file times, are
 below. The older runs are in `doc/signoff_time.rst`.
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| sweep | 10 | 1.8 to 2.8 min |
-| model | 5 | 6.5 to 8.7 min |
-| ampm | 1 | 9.8 min |
-| cmkick, hd2 | 4, 8 | 1.4 to 3.4 min |
+| sweep | 10 | 1.9 to 2.7 min |
+| model | 5 | 6.1 to 8.3 min |
+| ampm | 1 | 9.0 min |
+| cmkick, hd2 | 4, 8 | 1.3 to 3.2 min |
 | model_gain, stability, startup, idle, unbiased | 37 | 0.8 min or less |
 
 ## Set up and run
