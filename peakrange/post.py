@@ -218,13 +218,42 @@ def hd2(folder):
     return 0
 
 
+SETTLE_SPAN = 40e-9
+SETTLE_DB = 0.05
+SETTLE_DEG = 0.15
+
+
 def ampm(folder):
+    """AM-PM of both circuits from the small-signal level up to P1dB.
+
+    The deck's first level only shows that the second, the reference of phase and gain, is
+    small signal. Every level must have settled over its last SETTLE_SPAN.
+    """
     vectors = raw.read(folder / "ampm.raw")["Transient Analysis"]
+    time = vector(vectors, "time")
     results = {}
     for suffix, name in (("", "linearizer"), ("_ref", "reference")):
-        _, table = levels(vectors, suffix, TRACE_CYCLES)
+        spans, table = levels(vectors, suffix, TRACE_CYCLES)
         say(f"{name} circuit")
         print_table(table)
+        source, output = vector(vectors, "source"), vector(vectors, f"ant_board{suffix}")
+        worst = (0.0, 0.0)
+        for start, stop, _ in spans:
+            _, end = settled_window(stop, TRACE_CYCLES)
+            if end - SETTLE_SPAN - TRACE_CYCLES / CARRIER < start:
+                raise rf.NotSettled(f"the level from {start * 1e9:.0f} ns is too short to show settling")
+            change = rf.drift(time, output, source, CARRIER, end, TRACE_CYCLES, SETTLE_SPAN)
+            if abs(change[0]) > SETTLE_DB or abs(change[1]) > SETTLE_DEG:
+                raise rf.NotSettled(f"{name}: the level ending at {stop * 1e9:.0f} ns moved {change[0]:+.4f} dB and "
+                                    f"{change[1]:+.3f} deg over its last {SETTLE_SPAN * 1e9:.0f} ns")
+            worst = tuple(max(abs(a), abs(b)) for a, b in zip(worst, change))
+        say(f"{name}: levels settled within {worst[0]:.4f} dB and {worst[1]:.3f} deg over their last "
+            f"{SETTLE_SPAN * 1e9:.0f} ns")
+        gain = rf.dbm(table["output_w"]) - rf.dbm(table["available_w"])
+        gain_change, phase_change = rf.small_signal(gain, table["phase_deg"])
+        say(f"{name}: from the first level to the second the gain moved {gain_change:+.4f} dB "
+            f"and the phase {phase_change:+.3f} deg")
+        table = {key: value[1:] for key, value in table.items()}
         value, index, fraction = compression(table)
         results[name] = rf.ampm(table["phase_deg"], index, fraction)
         emit(f"p1db_{name}_dbm", value)

@@ -75,6 +75,34 @@ def settled_harmonic(time, signal, frequency, stop, cycles, tolerance=0.005):
     return last
 
 
+def drift(time, signal, reference, frequency, stop, cycles, span):
+    """Change of a signal's fundamental against a reference's, in dB and degrees, between the
+    window of `cycles` ending at stop and the one ending `span` seconds earlier."""
+    changes = []
+    for end in (stop - span, stop):
+        start = end - cycles / frequency
+        ratio = harmonic(time, signal, frequency, start, cycles) / harmonic(time, reference, frequency, start, cycles)
+        if not np.isfinite(ratio) or ratio == 0:
+            raise MeasurementError("no signal at the carrier")
+        changes.append(ratio)
+    change = changes[1] / changes[0]
+    return float(20 * np.log10(abs(change))), float(np.degrees(np.angle(change)))
+
+
+def small_signal(gain_db, phase_deg, gain_tolerance=0.05, phase_tolerance=0.5):
+    """Check that the second level is small signal: its gain and phase match the first level's."""
+    gain = np.asarray(gain_db, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    if gain.size < 2 or phase.size != gain.size or not np.all(np.isfinite(gain[:2])) or not np.all(np.isfinite(phase[:2])):
+        raise MeasurementError("two finite levels are needed to show small signal")
+    gain_change = gain[1] - gain[0]
+    phase_change = (phase[1] - phase[0] + 180.0) % 360.0 - 180.0
+    if abs(gain_change) > gain_tolerance or abs(phase_change) > phase_tolerance:
+        raise MeasurementError(f"the second level is not small signal: gain moved {gain_change:+.3f} dB "
+                               f"and phase {phase_change:+.2f} deg from the first")
+    return float(gain_change), float(phase_change)
+
+
 def p1db(input_dbm, output_dbm):
     """Output P1dB, the index of the first level past it, and its place between the two.
 

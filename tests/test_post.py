@@ -82,3 +82,38 @@ def test_missing_kick_gives_no_figure(tmp_path, capsys):
     generate.kick_raws(tmp_path, kicks=(10e-9, 40e-9))
     assert post.main(["cmkick", str(tmp_path)]) == 1
     assert "cm_ring_ns" not in figures(capsys.readouterr().out)
+
+
+# AM-PM from the small-signal level
+
+def test_ampm_reads_from_the_second_level(tmp_path, capsys):
+    generate.ampm_raws(tmp_path)
+    assert post.ampm(tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    # Rapp curve: P1dB falls between -6 and -3 dBm, where the phase runs 1 to 0 degrees,
+    # so the excursion from the -40 dBm level is the 6 degrees at -15 dBm
+    assert values["ampm_deg"] == pytest.approx(6.0, abs=0.05)
+    assert values["ampm_ref_deg"] == pytest.approx(12.0, abs=0.1)
+    assert values["ampm_ratio"] == pytest.approx(0.5, abs=0.01)
+    assert values["tank_linearizer_ghz"] == pytest.approx(2.45, abs=0.01)
+    assert values["tank_reference_ghz"] == pytest.approx(2.60, abs=0.01)
+
+
+def test_ampm_refuses_a_first_level_that_is_not_small_signal(tmp_path, capsys):
+    generate.ampm_raws(tmp_path, reference_scale=8.0)
+    assert post.main(["ampm", str(tmp_path)]) == 1
+    assert "not small signal" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("level", [2, 5])
+def test_ampm_refuses_a_level_that_has_not_settled(tmp_path, capsys, level):
+    generate.ampm_raws(tmp_path, drift_level=level)
+    assert post.main(["ampm", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "moved" in out and "ampm_deg" not in figures(out)
+
+
+def test_ampm_refuses_a_short_level(tmp_path, capsys):
+    generate.ampm_raws(tmp_path, hold=45e-9)
+    assert post.main(["ampm", str(tmp_path)]) == 1
+    assert "too short" in capsys.readouterr().out

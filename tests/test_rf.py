@@ -165,9 +165,9 @@ def test_ampm_interpolates_at_p1db():
 
 
 def bowed_phase(level_dbm):
-    """Phase that rises 8 degrees to a peak at -19.5 dBm, falls back, then drops past compression."""
+    """Phase that rises 8 degrees to a peak at -15.5 dBm, near the PA's own, falls back, then drops past compression."""
     level_dbm = np.asarray(level_dbm, dtype=float)
-    return 8.0 * np.exp(-((level_dbm + 19.5) / 2.5) ** 2) - 6.0 * np.clip(level_dbm + 10.0, 0, None)
+    return 8.0 * np.exp(-((level_dbm + 15.5) / 2.5) ** 2) - 6.0 * np.clip(level_dbm + 10.0, 0, None)
 
 
 def deck_levels(name):
@@ -179,10 +179,10 @@ def deck_levels(name):
 
 
 def test_ampm_trace_catches_bow_between_coarse_levels():
-    coarse = np.array([-25.0, -14, -11, -8, -5, -2])
+    coarse = np.array([-25.0, -11, -9, -7, -5, -3])
     fine = deck_levels("ampm.sp")
-    assert np.all(np.diff(fine) <= 1.0 + 1e-9)
-    assert fine[0] <= -25 and fine[-1] >= -5
+    assert np.all(np.diff(fine[fine >= -18]) <= 1.0 + 1e-9)
+    assert fine[1] <= -40 and fine[-1] >= -5
     p1db_input = -8.0
     true_excursion = 8.0 + 12.0
     for levels in (coarse, fine):
@@ -193,6 +193,56 @@ def test_ampm_trace_catches_bow_between_coarse_levels():
             assert value < true_excursion - 6.0
         else:
             assert value == pytest.approx(true_excursion, abs=0.5)
+
+
+# settling and small signal of a stepped drive
+
+def phasor_record(gain_db, phase_deg, frequency=2.4e9, stop=60e-9):
+    time = np.arange(0, stop, 1 / (frequency * 64))
+    source = np.cos(2 * np.pi * frequency * time)
+    gain = 10 ** (np.interp(time, [0, stop], gain_db) / 20)
+    phase = np.radians(np.interp(time, [0, stop], phase_deg))
+    return time, gain * np.cos(2 * np.pi * frequency * time + phase), source
+
+
+def test_drift_of_a_ramping_output():
+    time, output, source = phasor_record([0.0, 0.6], [10.0, 13.0])
+    decibels, degrees = rf.drift(time, output, source, 2.4e9, 59e-9, 24, 40e-9)
+    assert decibels == pytest.approx(0.4, abs=0.02)
+    assert degrees == pytest.approx(2.0, abs=0.1)
+    time, output, source = phasor_record([0.6, 0.0], [13.0, 10.0])
+    decibels, degrees = rf.drift(time, output, source, 2.4e9, 59e-9, 24, 40e-9)
+    assert decibels == pytest.approx(-0.4, abs=0.02)
+    assert degrees == pytest.approx(-2.0, abs=0.1)
+
+
+def test_drift_of_a_steady_output_and_a_short_record():
+    time, output, source = phasor_record([3.0, 3.0], [-40.0, -40.0])
+    decibels, degrees = rf.drift(time, output, source, 2.4e9, 59e-9, 24, 40e-9)
+    assert abs(decibels) < 1e-6 and abs(degrees) < 1e-4
+    with pytest.raises(rf.TruncatedRecord):
+        rf.drift(time, output, source, 2.4e9, 59e-9, 24, 55e-9)
+    with pytest.raises(rf.MeasurementError):
+        rf.drift(time, output, np.zeros_like(source), 2.4e9, 59e-9, 24, 40e-9)
+
+
+def test_small_signal_level():
+    assert rf.small_signal([20.25, 20.26, 20.5], [-68.5, -68.2, -65.0]) == pytest.approx((0.01, 0.3))
+    assert rf.small_signal([20.0, 20.0], [179.8, -179.9]) == pytest.approx((0.0, 0.3))
+
+
+@pytest.mark.parametrize("gain, phase", [([20.2, 20.3], [0.0, 0.1]), ([20.3, 20.2], [0.1, 0.0]),
+                                         ([20.0, 20.0], [0.0, 0.8]), ([20.0, 20.0], [0.8, 0.0])])
+def test_expanded_second_level_is_not_small_signal(gain, phase):
+    with pytest.raises(rf.MeasurementError):
+        rf.small_signal(gain, phase)
+
+
+def test_small_signal_needs_two_finite_levels():
+    with pytest.raises(rf.MeasurementError):
+        rf.small_signal([20.0], [0.0])
+    with pytest.raises(rf.MeasurementError):
+        rf.small_signal([20.0, np.nan], [0.0, 0.0])
 
 
 def test_two_port_refuses_mismatched_sweep():

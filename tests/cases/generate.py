@@ -167,6 +167,57 @@ def sweep_raw(folder, weights, drop=(), hold=45e-9, edge=2e-9, points=64):
     return amplitude
 
 
+AMPM_DBM = (-50.0, -40.0, -20.0, -15.0, -10.0, -6.0, -3.0)
+AMPM_PHASE = (0.1, 0.0, 4.0, 6.0, 3.0, 1.0, 0.0)
+
+
+def ampm_raws(folder, hold=70e-9, edge=2e-9, points=64, reference_scale=2.0, drift_level=None, drift_deg=0.5):
+    """The ampm bench's records: both circuits on one Rapp curve (gain 20 dB, saturation 14 dBm),
+    with phases AMPM_PHASE and reference_scale x AMPM_PHASE at the levels AMPM_DBM. At drift_level
+    the linearizer circuit's phase ramps by drift_deg over the level's last 45 ns."""
+    frequency = 2.4e9
+    levels = np.array(AMPM_DBM)
+    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (levels / 10))
+    corners = [0.0]
+    for index in range(len(levels)):
+        corners += [corners[-1] + edge, corners[-1] + edge + hold]
+    stop = corners[-1]
+    time = np.arange(int(round(stop * frequency * points)) + 1) / (frequency * points)
+
+    def envelope(per_level):
+        return np.interp(time, corners, np.concatenate([[0.0], np.repeat(per_level, 2)]))
+
+    output = np.sqrt(2 * 50 * 1e-3 * 10 ** (rapp_output_dbm(levels) / 10))
+    omega = 2 * np.pi * frequency * time
+    vectors = {"v(envelope)": envelope(amplitude), "v(source)": envelope(amplitude) * np.sin(omega)}
+    for suffix, scale in (("", 1.0), ("_ref", reference_scale)):
+        phase = np.radians(envelope(scale * np.array(AMPM_PHASE)))
+        if drift_level is not None and not suffix:
+            end = corners[2 * drift_level + 2]
+            phase = phase + np.radians(drift_deg) * np.clip((time - (end - 45e-9)) / 45e-9, 0, 1) * (time <= end)
+        vectors[f"v(tx_board{suffix})"] = 0.5 * vectors["v(source)"]
+        vectors[f"v(ant_board{suffix})"] = envelope(output) * np.sin(omega + phase)
+        for name, value in (("v(vdd_pa_board)", 1.8), ("v(vdd_driver_board)", 1.2), ("v(range_hi_board)", 1.2),
+                            ("i(vpa)", -0.02), ("i(vdrv)", -0.005), ("i(vrange)", 0.0)):
+            vectors[name.replace(")", f"{suffix})")] = np.full_like(time, value)
+    names = ["time"] + list(vectors)
+    write_raw(folder / "ampm.raw", names, [time] + [vectors[name] for name in names[1:]])
+
+    # interstage resonances at 2.45 and 2.60 GHz
+    sweep = np.linspace(1e9, 5e9, 401)
+    tanks = [1 / (1 + 1j * 4 * (sweep / centre - centre / sweep)) for centre in (2.45e9, 2.60e9)]
+    names = ["frequency", "gate_diff", "gate_diff_ref"]
+    header = ("Title: test tanks\nDate: none\nPlotname: AC Analysis\nFlags: complex\n"
+              f"No. Variables: 3\nNo. Points: {len(sweep)}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage'}\n"
+                        for index, name in enumerate(names)) + "Binary:\n")
+    values = np.column_stack([sweep.astype(complex)] + tanks)
+    body = np.empty((len(sweep), 6))
+    body[:, 0::2], body[:, 1::2] = values.real, values.imag
+    with open(folder / "tank.raw", "wb") as handle:
+        handle.write(header.encode("ascii") + body.astype("<f8").tobytes())
+
+
 if __name__ == "__main__":
     compressive_curve()
 
