@@ -87,10 +87,10 @@ C {sg13g2_pr/cap_cmim.sym} 450 1000 0 0 {name=Ccas w=36u l=36u model=cap_cmim m=
 C {lab_pin.sym} 450 970 0 1 {name=l85 lab=vcas}
 C {lab_pin.sym} 450 1030 0 1 {name=l86 lab=vss}
 T {1.9 pF} 470 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=26.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 1300 0 0 {name=Roff w=0.5u l=30.77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 1270 0 1 {name=l87 lab=vlin}
 C {lab_pin.sym} -600 1330 0 1 {name=l88 lab=lin_mid}
-T {14 k sets the 0.22 V offset} -580 1290 0 0 0.25 0.25 {}
+T {16 k sets the 0.26 V offset} -580 1290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1300 0 0 {name=Mlr l=0.26u w=2.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1270 0 1 {name=l89 lab=lin_mid}
 C {lab_pin.sym} -420 1300 0 0 {name=l90 lab=lin_mid}

@@ -826,3 +826,22 @@ Fix
    0f90b60 (schematic cells).
 Run
    ``make crossings`` on ee5447c and on 0f90b60.
+
+AM-PM read inside the class-AB expansion
+----------------------------------------
+
+Symptom
+   The ampm bench gave 6.79 degrees at tt, but read from -40 dBm the same
+   circuit gave 10.35 degrees and a ratio of 0.508, both over their limits.
+Cause
+   The bench's first level, -25 dBm, was already 0.25 dB and about 3 degrees
+   into the power stage's expansion, so a third of the phase rise sat in the
+   reference. Its 40 ns levels had not settled, and it ran on the extracted
+   core, where the row is given on the schematic.
+Fix
+   The bench reads from -40 dBm, checked against -50 dBm, holds every level
+   until it has settled to 0.05 dB and 0.15 degrees over 40 ns, and runs on
+   the schematic core. The linearizer was then resized for the stage's own
+   phase (``doc/attempts/ampm_small_signal.rst``).
+Run
+   ``signoff sim signoff/peakrange.toml ampm --corner tt`` on 66477c0.

@@ -363,16 +363,17 @@ def plot_ampm(run, out):
         traces = {}
         for suffix, name in (("", "with linearizer"), ("_ref", "without linearizer")):
             _, table = post.levels(vectors, suffix, post.TRACE_CYCLES)
-            phase = np.degrees(np.unwrap(np.radians(table["phase_deg"])))
-            traces[name] = (rf.dbm(table["available_w"]), phase - phase[0])
+            # the first level only checks that the second, the reference, is small signal
+            phase = np.degrees(np.unwrap(np.radians(table["phase_deg"][1:])))
+            traces[name] = (rf.dbm(table["available_w"][1:]), phase - phase[0])
     except (OSError, raw.RawError, rf.MeasurementError, KeyError):
         return None
     figure, axis = figure_axes()
     for (name, (pavail, phase)), color in zip(traces.items(), ("C0", "C3")):
-        axis.plot(pavail, phase, color=color, marker="o", markersize=3, label=f"{name}, extracted")
+        axis.plot(pavail, phase, color=color, marker="o", markersize=3, label=f"{name}, schematic")
     axis.set_xlabel("available input power (dBm)")
     axis.set_ylabel("output phase change (deg)")
-    axis.set_title("AM-PM, high range, tt, extracted", fontsize=10)
+    axis.set_title("AM-PM, high range, tt, schematic", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, out / "ampm.png")
@@ -672,8 +673,8 @@ def write_rst(out, record, corners, rows, figures, plots, models):
                                  if models.get(TYPICAL) == "run" else
                                  "The model was not run at tt, so there is no model curve.")),
         "ampm.png": ("AM-PM with and without the linearizer",
-                     "Output phase change from the lowest level against available input power, high range, "
-                     "tt, with the linearizer and with its instances removed (ampm.raw, extracted core)."),
+                     "Output phase change from the -40 dBm level against available input power, high range, "
+                     "tt, with the linearizer and with its instances removed (ampm.raw, schematic core)."),
         "stability.png": ("Rollett K and delta against frequency",
                           "Rollett K and abs(delta) from 0.1 to 10 GHz with the package, the worst of the "
                           "differential two-port and the two common-mode two-ports at each frequency "

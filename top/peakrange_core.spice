@@ -18,9 +18,8 @@ XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
 .subckt peakrange_amp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
 + gate_p gate_n vlin
 Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss driver
-* The choke tunes the gates to 2.45 GHz with the linearizer and the gate trap. A larger
-* lhalf lowers AM-PM but costs P1dB at slow (about 0.2 dB at 2.45 nH).
-Xchoke out_p out_n vdd_driver interstage_choke lhalf=2.3n k=0.5
+* The choke tunes the gates to 2.44 GHz with the linearizer and the gate trap.
+Xchoke out_p out_n vdd_driver interstage_choke lhalf=2.17n k=0.5
 Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
 Xbias iref vdd_driver vdd_pa range_pin vg_driver vg_pa vcas vlin vss bias
 Xrange range_pin vcas vcas_sw vdd_driver vdd_pa vss range_select

@@ -45,7 +45,7 @@ rsp src_p in_p 50
 rsn src_n in_n 50
 
 * interstage choke of the PA, tap on vdd_driver, and the core's wire loads on the drains
-xchoke out_p out_n vdd interstage_choke lhalf=2.3n k=0.5
+xchoke out_p out_n vdd interstage_choke lhalf=2.17n k=0.5
 xwout_p out_p 0 cparasitic c=40f
 xwout_n out_n 0 cparasitic c=40f
 

@@ -14,10 +14,10 @@
 .param freq=2.4e9
 
 * interstage choke
-* The PA's interstage_choke with its half at 2.54 nH, which puts in_tank_ghz at 2.40 at
+* The PA's interstage_choke with its half at 2.45 nH, which puts in_tank_ghz at 2.40 at
 * tt against the stage's input alone (linearizer, gate trap and the 400 ohm source). In
-* the PA the driver's output also loads the choke, so 2.30 nH tunes it there.
-.param lhalf=2.54n kchoke=0.5
+* the PA the driver's output also loads the choke, so 2.17 nH tunes it there.
+.param lhalf=2.45n kchoke=0.5
 .csparam lhalf={lhalf}
 .csparam kchoke={kchoke}
 * output tuning, Q = 20
