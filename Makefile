@@ -14,7 +14,7 @@ RANGE_HI := $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RA
 CORNERS := tt slow slow_cold fast fast_hot
 comma := ,
 
-.PHONY: all venv netlists model model-sweep sim corners crossings mc bracket test pytest signoff datasheet clean
+.PHONY: all venv netlists model model-sweep sim corners crossings crossings-1v98 mc bracket test pytest signoff datasheet clean
 
 all: netlists build/benches/rated.json build/benches/schematic_top.spice build/layout/ps_core.gds build/extracted/ps_core_merged.spice \
 	build/model/peakrange_pa_model.osdi
@@ -80,6 +80,17 @@ corners: all
 # block benches at the crossings of the specification's ranges, run once outside CI
 crossings: netlists venv
 	PDK=ihp-sg13g2 $(PYTHON) benches/blocks/crossings.py
+
+# the crossings of vdd_pa 1.98 V with vdd_driver 1.08 V, which signoff/peakrange_1v98.toml leaves out
+# Each range's rating rows are judged alone, and a row that misses or has no figure fails.
+CROSSINGS_1V98 := ss_1v98_1v08_cold ss_1v98_1v08_hot tt_1v98_1v08_cold tt_1v98_1v08_hot ff_1v98_1v08_cold ff_1v98_1v08_hot
+crossings-1v98: all
+	status=0; for range in 0 1; do \
+		signoff sim benches/crossings_1v98.toml sweep --corner $(subst $(eval) ,$(comma),$(CROSSINGS_1V98)) \
+			--at range_hi=$$range -j $(SIGNOFF_JOBS) --out build/crossings_1v98_$$range || true; \
+		$(PYTHON) -m peakrange.range_rows benches/crossings_1v98.toml build/crossings_1v98_$$range/spec/values.csv \
+			--range-hi $$range --bench sweep $(CROSSINGS_1V98:%=--corner %) || status=1; \
+	done; exit $$status
 
 # the sweep at the two corners whose rows are tightest, over eight mismatch samples
 # Rows that miss are read in doc/mismatch.rst, and a sample without a P1dB fails here.

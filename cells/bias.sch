@@ -13,6 +13,7 @@ C {opin.sym} -900 -400 0 0 {name=p6 lab=vg_pa}
 C {opin.sym} -900 -360 0 0 {name=p7 lab=vcas}
 C {opin.sym} -900 -320 0 0 {name=p8 lab=vlin}
 C {iopin.sym} -900 -280 0 0 {name=p9 lab=vss}
+C {opin.sym} -900 -240 0 0 {name=p10 lab=vcg}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -100 0 0 {name=Mref l=0.26u w=6.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -620 -100 0 0 {name=l2 lab=iref}
@@ -266,3 +267,34 @@ C {lab_pin.sym} 840 1580 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 920 1550 0 0 {name=Cw_level model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 920 1520 0 1 {name=l207 lab=level}
 C {lab_pin.sym} 920 1580 0 1 {name=l208 lab=vss}
+T {driver cascode gate} 2560 1230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1300 0 0 {name=Mcg l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1270 0 1 {name=lcg1 lab=vdd_pa}
+C {lab_pin.sym} 2580 1300 0 0 {name=lcg2 lab=pr_gate}
+C {lab_pin.sym} 2620 1330 0 1 {name=lcg3 lab=vcg}
+C {lab_pin.sym} 2620 1300 0 1 {name=lcg4 lab=vdd_pa}
+T {1.25 x Mpr, 31 uA} 2660 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1450 0 0 {name=Mc1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1420 0 1 {name=lcg5 lab=vcg}
+C {lab_pin.sym} 2580 1450 0 0 {name=lcg6 lab=vcg}
+C {lab_pin.sym} 2620 1480 0 1 {name=lcg7 lab=cg_mid}
+C {lab_pin.sym} 2620 1450 0 1 {name=lcg8 lab=cg_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1600 0 0 {name=Mc2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1570 0 1 {name=lcg9 lab=cg_mid}
+C {lab_pin.sym} 2580 1600 0 0 {name=lcg10 lab=cg_mid}
+C {lab_pin.sym} 2620 1630 0 1 {name=lcg11 lab=vss}
+C {lab_pin.sym} 2620 1600 0 1 {name=lcg12 lab=vss}
+T {driver cascode replicas at its 2.6 mA in 80u, bulk on source like it} 2660 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/isolbox.sym} 2900 1450 0 0 {name=D_cg model=isolbox l=4u w=4u spiceprefix=X}
+C {lab_pin.sym} 2900 1390 0 0 {name=lcg13 lab=cg_mid}
+C {lab_pin.sym} 2900 1450 0 0 {name=lcg14 lab=vdd_driver}
+C {lab_pin.sym} 2900 1510 0 0 {name=lcg15 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3100 1450 0 0 {name=Ccg w=10u l=10u model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 1420 0 1 {name=lcg16 lab=vcg}
+C {lab_pin.sym} 3100 1480 0 1 {name=lcg17 lab=vss}
+T {150 fF} 3120 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 1450 0 0 {name=Cw_vcg model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 1420 0 1 {name=lcg18 lab=vcg}
+C {lab_pin.sym} 3200 1480 0 1 {name=lcg19 lab=vss}
+T {vcg = Vgs(Mc1) + Vgs(Mc2). The driver takes its cascode gate halfway between its drain and vcg, at vdd_driver / 2 + Vgs,} 2560 1680 0 0 0.25 0.25 {}
+T {so the cascode's source idles at vdd_driver / 2 at any threshold and its drain's peak at 1.98 V is split between it and the CS.} 2560 1705 0 0 0.25 0.25 {}

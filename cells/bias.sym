@@ -40,5 +40,8 @@ T {vlin} 55 54 0 1 0.2 0.2 {}
 L 7 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
 T {vss} -55 74 0 0 0.2 0.2 {}
+L 7 60 90 80 90 {}
+B 5 77.5 87.5 82.5 92.5 {name=vcg dir=out}
+T {vcg} 55 84 0 1 0.2 0.2 {}
 T {@symname} 0 -120 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 105 0 0 0.25 0.25 {hcenter=true}

@@ -11,13 +11,14 @@ C {opin.sym} -900 -480 0 0 {name=p4 lab=out_n}
 C {ipin.sym} -900 -440 0 0 {name=p5 lab=vg_driver}
 C {iopin.sym} -900 -400 0 0 {name=p6 lab=vdd_driver}
 C {iopin.sym} -900 -360 0 0 {name=p7 lab=vss}
+C {ipin.sym} -900 -320 0 0 {name=p8 lab=vcg}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -300 0 0 {name=M2_p l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l8 lab=out_p}
 C {lab_pin.sym} -220 -300 2 0 {name=l9 lab=c_p}
 C {lab_pin.sym} -180 -270 0 0 {name=l10 lab=s_p}
 C {lab_pin.sym} -180 -300 0 0 {name=l11 lab=s_p}
-T {80u/40f: Vgs 0.7 V at 3 mA,
-keeps CS Vds near 0.4 V} -160 -350 0 0 0.3 0.3 {}
+T {80u/40f: Vgs 0.63 to 0.72 V at 2.6 mA,
+the density of its replica} -160 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M1_p l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 0 {name=l14 lab=s_p}
 C {lab_pin.sym} -220 -100 2 0 {name=l15 lab=g_p}
@@ -41,14 +42,14 @@ C {sg13g2_pr/cap_cmim.sym} -350 150 0 0 {name=Cf_p model=cap_cmim w=20u l=20u m=
 C {lab_pin.sym} -350 120 0 0 {name=l32 lab=f_p}
 C {lab_pin.sym} -350 180 0 0 {name=l33 lab=g_p}
 T {0.6 pF: DC block only} -330 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=R1_p w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -450 0 0 {name=R1_p w=0.5u l=37.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -480 0 0 {name=l36 lab=out_p}
 C {lab_pin.sym} 0 -420 0 0 {name=l37 lab=c_p}
-C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=R2_p w=0.5u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -330 0 0 {name=R2_p w=0.5u l=37.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -360 0 0 {name=l39 lab=c_p}
-C {lab_pin.sym} 0 -300 0 0 {name=l40 lab=vss}
-T {10 k / 1.6 M: gate DC at 0.98 vdd_driver under drive,
-so the CS keeps headroom as the gate follows the drain down} 20 -480 0 0 0.3 0.3 {}
+C {lab_pin.sym} 0 -300 0 0 {name=l40 lab=vcg}
+T {100 k each from the drain and from vcg, two Vgs of the bias cell's replica:
+gate DC at vdd_driver / 2 + Vgs, so the CS drain idles at vdd_driver / 2 at any threshold} 20 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -330 0 0 {name=Cb_p model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -360 0 0 {name=l43 lab=c_p}
 C {lab_pin.sym} 100 -300 0 0 {name=l44 lab=vss}
@@ -77,8 +78,8 @@ C {lab_pin.sym} 1020 -330 0 0 {name=l65 lab=out_n}
 C {lab_pin.sym} 980 -300 2 0 {name=l66 lab=c_n}
 C {lab_pin.sym} 1020 -270 0 0 {name=l67 lab=s_n}
 C {lab_pin.sym} 1020 -300 0 0 {name=l68 lab=s_n}
-T {80u/40f: Vgs 0.7 V at 3 mA,
-keeps CS Vds near 0.4 V} 1040 -350 0 0 0.3 0.3 {}
+T {80u/40f: Vgs 0.63 to 0.72 V at 2.6 mA,
+the density of its replica} 1040 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M1_n l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l71 lab=s_n}
 C {lab_pin.sym} 980 -100 2 0 {name=l72 lab=g_n}
@@ -102,14 +103,14 @@ C {sg13g2_pr/cap_cmim.sym} 850 150 0 0 {name=Cf_n model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 850 120 0 0 {name=l89 lab=f_n}
 C {lab_pin.sym} 850 180 0 0 {name=l90 lab=g_n}
 T {0.6 pF: DC block only} 870 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R1_n w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -450 0 0 {name=R1_n w=0.5u l=37.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 0 {name=l93 lab=out_n}
 C {lab_pin.sym} 1200 -420 0 0 {name=l94 lab=c_n}
-C {sg13g2_pr/rhigh.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=600u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 -330 0 0 {name=R2_n w=0.5u l=37.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -360 0 0 {name=l96 lab=c_n}
-C {lab_pin.sym} 1200 -300 0 0 {name=l97 lab=vss}
-T {10 k / 1.6 M: gate DC at 0.98 vdd_driver under drive,
-so the CS keeps headroom as the gate follows the drain down} 1220 -480 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1200 -300 0 0 {name=l97 lab=vcg}
+T {100 k each from the drain and from vcg, two Vgs of the bias cell's replica:
+gate DC at vdd_driver / 2 + Vgs, so the CS drain idles at vdd_driver / 2 at any threshold} 1220 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -330 0 0 {name=Cb_n model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -360 0 0 {name=l100 lab=c_n}
 C {lab_pin.sym} 1300 -300 0 0 {name=l101 lab=vss}
@@ -169,10 +170,10 @@ so its gate can follow the drain above vdd_driver} 1420 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -330 0 0 {name=Cc_p model=cap_cmim w=4.2u l=4.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -360 0 0 {name=lc1_p lab=out_p}
 C {lab_pin.sym} 300 -300 0 0 {name=lc2_p lab=c_p}
-T {27 fF: with Cgd the gate follows a quarter of the drain, which keeps
-the cascode's Vds under 1.32 V at fast. More clips the CS at slow} 320 -400 0 0 0.3 0.3 {}
+T {27 fF: with Cgd the gate follows a quarter of the drain, which splits
+the drain's peak between the cascode and the CS} 320 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=Cc_n model=cap_cmim w=4.2u l=4.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -360 0 0 {name=lc1_n lab=out_n}
 C {lab_pin.sym} 1500 -300 0 0 {name=lc2_n lab=c_n}
-T {27 fF: with Cgd the gate follows a quarter of the drain, which keeps
-the cascode's Vds under 1.32 V at fast. More clips the CS at slow} 1520 -400 0 0 0.3 0.3 {}
+T {27 fF: with Cgd the gate follows a quarter of the drain, which splits
+the drain's peak between the cascode and the CS} 1520 -400 0 0 0.3 0.3 {}

@@ -29,5 +29,8 @@ T {vdd_driver} -60 80 0 0 0.2 0.2 {}
 B 5 37.5 117.5 42.5 122.5 {name=vss dir=inout}
 L 4 40 100 40 120 {}
 T {vss} 20 80 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=vcg dir=in}
+L 4 -140 60 -120 60 {}
+T {vcg} -115 54 0 0 0.2 0.2 {}
 T {@name} -120 -120 0 0 0.25 0.25 {}
 T {driver} -30 -10 0 0 0.3 0.3 {}

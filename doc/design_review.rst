@@ -851,3 +851,32 @@ review.
        10, with 1.5 pF direct on each node (``doc/failures.rst``). This fix
        was not put to the reviewer.
      - ``k_tie`` and ``k_tie_tx`` in the clean-clone run of the README
+
+Findings after sign-off
+-----------------------
+
+These were found after the whole sign-off had passed, and were not put to a
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - Read from -40 dBm with settled levels on the schematic, AM-PM at tt was
+       10.35 degrees, ratio 0.508.
+     - serious
+     - Linearizer at 140 um with a 0.26 V vlin offset, choke 2.12 nH.
+     - ``ampm_hi``, ``ampm_ratio``
+   * - K2
+     - At 1.98 V with ss or tt transistors at -20 C, sg13_lv pairs reached
+       1.406 V at P1dB.
+     - serious
+     - Driver cascode gate at vdd_driver / 2 + Vgs. The power-stage CS
+       gate-source at ss, -20 C stays near 1.36 to 1.40 V, pending.
+     - ``signoff/peakrange_1v98.toml``

@@ -845,3 +845,57 @@ Fix
    phase (``doc/attempts/ampm_small_signal.rst``).
 Run
    ``signoff sim signoff/peakrange.toml ampm --corner tt`` on 66477c0.
+
+sg13_lv over its rating at 1.98 V with slow and typical transistors
+--------------------------------------------------------------------
+
+Symptom
+   At vdd_pa 1.98 V, vdd_driver 1.32 V and -20 C the driver cascode's drain
+   to source reached 1.406 V (ss) and 1.348 V (tt) at P1dB. The sign-off
+   corners, which run 1.98 V only with fast transistors, gave 1.28 V.
+Cause
+   The cascode's gate sat at 0.98 vdd_driver, so its idle Vds was its Vgs,
+   which is 0.10 V higher with ss transistors at -20 C than at fast. With the
+   cascode mended, the power-stage CS gate-source at ss came next, at 1.391 V
+   in the low range, from a gate swing of 0.88 V at P1dB.
+Fix
+   The cascode gate sits at vdd_driver / 2 plus the Vgs of a replica
+   (``doc/attempts/rating_1v98.rst``). The CS gate-source at ss and -20 C
+   still reaches 1.36 V (high range) and 1.40 V (low range) and is on the
+   pending list. ``signoff/peakrange_1v98.toml`` holds the rows at ss and
+   tt at both temperatures.
+Run
+   ``signoff run signoff/peakrange_1v98.toml`` on ef90f62.
+
+S11 at fast_hot lost by the larger linearizer
+---------------------------------------------
+
+Symptom
+   With the 140 um linearizer and the choke at 2.17 nH, S11 at fast_hot rose
+   to -9.7 dB in the high range (from -10.8) and -8.9 dB in the low range.
+Cause
+   The input match sees the interstage through the driver's RC feedback,
+   and at fast_hot the larger PMOS pulled the interstage's tuning further
+   under the carrier.
+Fix
+   The choke is 2.12 nH. The high range meets -10 dB at every corner
+   again, and the low range misses only at fast_hot.
+Run
+   ``signoff sim signoff/peakrange.toml stability`` at all five corners on
+   copies of the design with the choke at 2.12 and 2.22 nH and with the input
+   match's capacitors 15 % up and down.
+
+A whole run left the ampm bench without a figure
+------------------------------------------------
+
+Symptom
+   In the whole sign-off of attempt 2 of ``doc/attempts/rating_1v98.rst``
+   the ampm deck stopped at 702 ns with "timestep too small" on
+   ``iref_board``.
+Cause
+   Not found. The same cells without the replica's isolated p-well had run
+   through, and the cells that landed run through with it.
+Fix
+   None. Attempt 2 was left out for its stability margin.
+Run
+   ``signoff run signoff/peakrange.toml`` in the working tree on 826708a.

@@ -24,6 +24,7 @@ from . import post, raw, rf
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "peakrange.toml"
+RATINGS_CONFIG = ROOT / "signoff" / "peakrange_1v98.toml"
 README = ROOT / "README.md"
 LAYOUT_PNG = ROOT / "doc" / "ps_core_layout.png"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -608,7 +609,24 @@ def figure_block(name, alt, caption):
     return [f".. figure:: {name}", f"   :alt: {alt}", "", f"   {caption}", ""]
 
 
-def write_rst(out, record, corners, rows, figures, plots, models):
+def ratings_block(ratings):
+    """The rating rows at vdd_pa 1.98 V with slow and typical transistors, from their own run."""
+    if ratings is None:
+        return ["The rating rows at vdd_pa 1.98 V with slow and typical transistors were not run "
+                "(``signoff run signoff/peakrange_1v98.toml``).", ""]
+    record, corners, rows, figures = ratings
+    names = [corner["name"] for corner in corners]
+    statuses = statuses_of(record["report"]) if record["report"] is not None else None
+    text = ["The sign-off corners reach vdd_pa 1.98 V only with fast transistors. The same rows at 1.98 V",
+            "and vdd_driver 1.32 V with slow and typical transistors, at -20 and 85 C, come from their own",
+            f"run ``{record['folder']}`` ({record['verdict']}, {record['date']}):", ""]
+    widths = [34, 12] + [9] * len(names) + [11]
+    for range_hi in (1, 0):
+        text += list_table(build_table(rows, figures, names, range_hi, statuses), widths)
+    return text
+
+
+def write_rst(out, record, corners, rows, figures, plots, models, ratings=None):
     names = [corner["name"] for corner in corners]
     statuses = statuses_of(record["report"]) if record["report"] is not None else None
     model_rows = {row.name for row in rows if row.figure.split(".")[0] == MODEL_BENCH}
@@ -630,9 +648,14 @@ def write_rst(out, record, corners, rows, figures, plots, models):
         "down. With range_hi low, half of the segments are switched off, for a lower output power and a",
         "lower quiescent power.",
         "",
-        "The power-stage core (ps_core) is drawn, and every transistor figure here comes from its",
-        "extraction, with the other cells as schematics with estimated wire loads. The choke and both",
-        "baluns are lumped models with Q = 10, and every pin sees a bond wire and a pad.",
+        "The power-stage core (ps_core) is drawn, and every transistor figure here but AM-PM comes from",
+        "its extraction, with the other cells as schematics with estimated wire loads. AM-PM is specified",
+        "on the schematic and comes from ps_core's schematic. The whole-PA benches merge the",
+        "extraction's parallel fingers into one multi-finger device each, as the schematic draws them.",
+        "The kit's models give that device less gate capacitance than separate fingers, so the",
+        "extraction simulated finger by finger shows lower gain and a worse S11, and misses the stretch",
+        "S11 row in both ranges at slow, slow_cold and fast_hot. The choke and both baluns are lumped",
+        "models with Q = 10, and every pin sees a bond wire and a pad.",
         "",
     ]
 
@@ -649,6 +672,7 @@ def write_rst(out, record, corners, rows, figures, plots, models):
     text += ["The rows check the largest gate-source, gate-drain, gate-bulk and drain-source voltage of every",
              "device against these ratings, at P1dB and with vdd_pa up while the bias is absent.", ""]
     text += list_table(rating_lines(rows))
+    text += ratings_block(ratings)
 
     text += heading("Performance", "-")
     text += [f"Every figure comes from the sign-off run ``{record['folder']}`` (see Run). A cell gives the",
@@ -754,7 +778,14 @@ def generate(run, out):
         if name not in plots:
             (out / name).unlink(missing_ok=True)
 
-    write_rst(out, record, corners, rows, figures, plots, models)
+    ratings = None
+    ratings_run = run.parent / "peakrange_1v98"
+    if (ratings_run / "spec" / "values.csv").exists():
+        ratings_corners, ratings_rows = load_configuration(RATINGS_CONFIG)
+        ratings_figures = read_values(ratings_run / "spec" / "values.csv")
+        index_figures(ratings_rows, ratings_figures, [corner["name"] for corner in ratings_corners])
+        ratings = (run_record(ratings_run, []), ratings_corners, ratings_rows, ratings_figures)
+    write_rst(out, record, corners, rows, figures, plots, models, ratings)
     return [path for path in written if path.exists()]
 
 

@@ -8,7 +8,7 @@
 * centre-tapped interstage choke
 * Halves coupled as in a symmetric spiral, so each drain sees lhalf*(1+k) differentially,
 * and the series resistors give that Q = 10.
-.subckt interstage_choke out_p out_n tap lhalf=2.17n k=0.5
+.subckt interstage_choke out_p out_n tap lhalf=2.12n k=0.5
 Lp out_p wp {lhalf}
 Rp wp tap {2*3.14159265*2.44e9*lhalf*(1+k)/10}
 Ln tap wn {lhalf}

@@ -17,11 +17,11 @@ XRdrv_damp drv_damp vss vss rsil w=4u l=4u b=0 m=1
 * this level gives the AM-PM reference circuit without a second copy of the wiring.
 .subckt peakrange_amp in_p in_n drain_p drain_n vdd_pa vdd_driver iref range_hi gnd_pa vss
 + gate_p gate_n vlin
-Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss driver
-* The choke tunes the gates to 2.44 GHz with the linearizer and the gate trap.
-Xchoke out_p out_n vdd_driver interstage_choke lhalf=2.17n k=0.5
+Xdriver in_p in_n out_p out_n vg_driver vdd_driver vss vcg_driver driver
+* The choke tunes the gates to 2.46 GHz with the linearizer and the gate trap.
+Xchoke out_p out_n vdd_driver interstage_choke lhalf=2.12n k=0.5
 Xstage out_p out_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
-Xbias iref vdd_driver vdd_pa range_pin vg_driver vg_pa vcas vlin vss bias
+Xbias iref vdd_driver vdd_pa range_pin vg_driver vg_pa vcas vlin vss vcg_driver bias
 Xrange range_pin vcas vcas_sw vdd_driver vdd_pa vss range_select
 
 * range pin filter
@@ -37,6 +37,7 @@ Xsupply vdd_pa vdd_driver gnd_pa vss supply_decoupling
 XWout_p out_p vss cparasitic c=40f
 XWout_n out_n vss cparasitic c=40f
 XWvg_driver vg_driver vss cparasitic c=20f
+XWvcg_driver vcg_driver vss cparasitic c=20f
 XWvg_pa vg_pa vss cparasitic c=20f
 XWvcas vcas vss cparasitic c=30f
 XWvcas_sw vcas_sw vss cparasitic c=30f

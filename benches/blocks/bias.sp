@@ -23,7 +23,7 @@ vdrv vdd_driver 0 pwl(0 0 100n {driver_level})
 vrange range_hi 0 pwl(0 0 100n {range_hi*driver_level})
 iref vdd_driver iref pwl(0 0 100n {iref_level})
 
-xdut iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin 0 bias
+xdut iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin 0 vcg bias
 
 * driver CS pair at Vds 0.38 V, with the driver's own 1 pF on vg_driver
 vdrain_p drain_p 0 0.38

@@ -33,10 +33,10 @@ vrange range_pin 0 dc {range_hi*vdd_driver} pwl(0 {range_hi*vdd_driver*(1-ramp)}
 iref bias_drv iref dc 50u pwl(0 {50u*(1-ramp)} 100n 50u)
 
 * bias cell and range switch
-xbias iref bias_drv bias_pa range_pin vg_driver vg_pa vcas vlin 0 bias
+xbias iref bias_drv bias_pa range_pin vg_driver vg_pa vcas vlin 0 vcg bias
 xrange range_pin vcas vcas_sw bias_drv bias_pa 0 range_select
 
-xdut in_p in_n out_p out_n vg_driver vdd 0 driver
+xdut in_p in_n out_p out_n vg_driver vdd 0 vcg driver
 
 * 50 ohm differential source
 vsp src_p 0 dc 0 sin(0 {amp} {fc}) ac 1
@@ -45,7 +45,7 @@ rsp src_p in_p 50
 rsn src_n in_n 50
 
 * interstage choke of the PA, tap on vdd_driver, and the core's wire loads on the drains
-xchoke out_p out_n vdd interstage_choke lhalf=2.17n k=0.5
+xchoke out_p out_n vdd interstage_choke lhalf=2.12n k=0.5
 xwout_p out_p 0 cparasitic c=40f
 xwout_n out_n 0 cparasitic c=40f
 

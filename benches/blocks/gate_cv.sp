@@ -19,7 +19,7 @@
 Vbias_pa bias_pa 0 {vdd_pa}
 Vbias_driver bias_driver 0 {vdd_driver}
 Iref bias_driver iref 50u
-xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas bias_vlin 0 bias
+xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas bias_vlin 0 vcg bias
 
 * the power stage's vcas decap, which holds vcas at 2.4 GHz
 xdecap vcas 0 cascode_decap

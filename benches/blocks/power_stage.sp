@@ -16,7 +16,7 @@
 * interstage choke
 * The PA's interstage_choke with its half at 2.45 nH, which puts in_tank_ghz at 2.40 at
 * tt against the stage's input alone (linearizer, gate trap and the 400 ohm source). In
-* the PA the driver's output also loads the choke, so 2.17 nH tunes it there.
+* the PA the driver's output also loads the choke, so 2.12 nH tunes it there.
 .param lhalf=2.45n kchoke=0.5
 .csparam lhalf={lhalf}
 .csparam kchoke={kchoke}
@@ -37,7 +37,7 @@ Vbias_driver bias_driver 0 {vdd_driver}
 Vrange range_pin 0 {range_hi*vdd_driver}
 Iref bias_driver iref 50u
 * vlin from the bias cell, as in the core
-xbias iref bias_driver bias_pa range_pin vg_driver vg_pa vcas vlin 0 bias
+xbias iref bias_driver bias_pa range_pin vg_driver vg_pa vcas vlin 0 vcg bias
 xrange range_pin vcas vcas_sw bias_driver bias_pa 0 range_select
 Vdd vdd 0 {vdd_pa}
 

@@ -8,7 +8,7 @@
 Vbias_pa bias_pa 0 {vdd}
 Vbias_driver bias_driver 0 {vdd_driver}
 Iref bias_driver iref 50u
-xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 bias
+xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 vcg bias
 
 * the n side is held off with its drain at the supply
 Vgate gate_p 0 0.6

@@ -25,7 +25,7 @@ vdrv vdd_driver 0 dc {vdd_driver} pwl(0 {vdd_driver} 11u {vdd_driver} 11.1u 0)
 vbias_pa bias_pa 0 dc {vdd_pa}
 vbias_driver bias_driver 0 dc {vdd_driver} pwl(0 {vdd_driver} 11u {vdd_driver} 11.1u 0)
 iref bias_driver iref dc 50u pwl(0 50u 11u 50u 11.1u 0)
-xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 bias
+xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa vcas vlin 0 vcg bias
 
 * four cascode gates and the power-stage decap on vcas
 cgate_vcas vcas 0 2p

@@ -17,7 +17,7 @@
 Vbias_pa bias_pa 0 {vdd_pa}
 Vbias_driver bias_driver 0 {vdd_driver}
 Iref bias_driver iref 50u
-xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa cas vlin 0 bias
+xbias iref bias_driver bias_pa bias_driver vg_driver vg_pa cas vlin 0 vcg bias
 
 * one side, four segments
 Vgate gate 0 0.6

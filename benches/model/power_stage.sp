@@ -33,7 +33,7 @@ Iac_ant 0 ant_board dc 0 ac 0
 
 Xstage in_p in_n gate_p gate_n drain_p drain_n vg_pa vcas vcas_sw gnd_pa power_stage
 Xlinearizer gate_p gate_n vlin linearizer
-Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss bias
+Xbias iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin vss vcg bias
 Xrange range_hi vcas vcas_sw vdd_driver vdd_pa vss range_select
 Xsupply vdd_pa vdd_driver gnd_pa vss supply_decoupling
 Xoutput drain_p drain_n vdd_pa ant gnd_ant output_balun

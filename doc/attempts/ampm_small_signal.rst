@@ -83,4 +83,7 @@ offset at 16 kohm makes the tank's phase fall from -26 dBm on, level with the
 stage's rise. It lands, with the bias cell's offset at 16 kohm (0.26 V) and
 the choke at 2.17 nH, which tunes the gates to 2.44 GHz. It costs 0.13 dB of
 P1dB at slow in the high range and 0.2 dB in the low range. The stage's own
-phase rise is unchanged.
+phase rise is unchanged. S11 at fast_hot rose from -10.8 to -9.7 dB in the
+high range, so the choke went to 2.12 nH with the driver's new cascode bias
+(``doc/attempts/rating_1v98.rst``), where the ampm bench gives 7.00 degrees
+and a ratio of 0.370 with the gates at 2.46 GHz.
