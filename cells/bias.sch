@@ -33,7 +33,7 @@ C {lab_pin.sym} 720 70 0 1 {name=l29 lab=vg_driver}
 C {lab_pin.sym} 680 100 0 0 {name=l30 lab=vg_driver}
 C {lab_pin.sym} 720 130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l32 lab=vss}
-T {driver replica: 75 uA gives 2.6 mA in 48u at 0.38 V} 760 80 0 0 0.25 0.25 {}
+T {driver replica: 75 uA gives 2.9 mA in 48u at tt, its drain at vdd_driver / 2} 760 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cdrv w=26u l=26u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 1 {name=l33 lab=vg_driver}
 C {lab_pin.sym} 1000 130 0 1 {name=l34 lab=vss}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 2020 570 0 1 {name=l167 lab=bleed}
 C {lab_pin.sym} 1980 600 0 0 {name=l168 lab=iref}
 C {lab_pin.sym} 2020 630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l170 lab=vss}
-T {8 uA off Mdrep: 2.3 mA in the low range} 2060 580 0 0 0.25 0.25 {}
+T {8 uA off Mdrep: 2.6 mA a side in the low range} 2060 580 0 0 0.25 0.25 {}
 T {vg_driver is fed from vdd_pa. At vdd_driver 1.08 V a PMOS diode leaves no room for the cascode under Mu.} 1300 365 0 0 0.25 0.25 {}
 T {vcas} 1300 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 850 0 0 {name=Mrf l=1u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 2620 1570 0 1 {name=lcg9 lab=cg_mid}
 C {lab_pin.sym} 2580 1600 0 0 {name=lcg10 lab=cg_mid}
 C {lab_pin.sym} 2620 1630 0 1 {name=lcg11 lab=vss}
 C {lab_pin.sym} 2620 1600 0 1 {name=lcg12 lab=vss}
-T {driver cascode replicas at its 2.6 mA in 80u, bulk on source like it} 2660 1520 0 0 0.25 0.25 {}
+T {driver cascode replicas at its 2.9 mA in 80u, bulk on source like it} 2660 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/isolbox.sym} 2900 1450 0 0 {name=D_cg model=isolbox l=4u w=4u spiceprefix=X}
 C {lab_pin.sym} 2900 1390 0 0 {name=lcg13 lab=cg_mid}
 C {lab_pin.sym} 2900 1450 0 0 {name=lcg14 lab=vdd_driver}

@@ -17,7 +17,7 @@ C {lab_pin.sym} -180 -330 0 0 {name=l8 lab=out_p}
 C {lab_pin.sym} -220 -300 2 0 {name=l9 lab=c_p}
 C {lab_pin.sym} -180 -270 0 0 {name=l10 lab=s_p}
 C {lab_pin.sym} -180 -300 0 0 {name=l11 lab=s_p}
-T {80u/40f: Vgs 0.63 to 0.72 V at 2.6 mA,
+T {80u/40f: Vgs 0.58 to 0.73 V over the corners,
 the density of its replica} -160 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=M1_p l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 0 {name=l14 lab=s_p}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -220 -100 2 0 {name=l15 lab=g_p}
 C {lab_pin.sym} -180 -70 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} -180 -100 0 0 {name=l17 lab=vss}
 T {48u/48f: 1 um fingers like the replica,
-3.0 mA at Vds 0.38 V (40u gives 2.55)} -160 -130 0 0 0.3 0.3 {}
+about 2.9 mA at tt with its drain at vdd_driver / 2} -160 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -500 -100 0 0 {name=Cin_p model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} -500 -130 0 0 {name=l20 lab=in_p}
 C {lab_pin.sym} -500 -70 0 0 {name=l21 lab=g_p}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 -330 0 0 {name=l65 lab=out_n}
 C {lab_pin.sym} 980 -300 2 0 {name=l66 lab=c_n}
 C {lab_pin.sym} 1020 -270 0 0 {name=l67 lab=s_n}
 C {lab_pin.sym} 1020 -300 0 0 {name=l68 lab=s_n}
-T {80u/40f: Vgs 0.63 to 0.72 V at 2.6 mA,
+T {80u/40f: Vgs 0.58 to 0.73 V over the corners,
 the density of its replica} 1040 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M1_n l=0.13u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l71 lab=s_n}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 980 -100 2 0 {name=l72 lab=g_n}
 C {lab_pin.sym} 1020 -70 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1020 -100 0 0 {name=l74 lab=vss}
 T {48u/48f: 1 um fingers like the replica,
-3.0 mA at Vds 0.38 V (40u gives 2.55)} 1040 -130 0 0 0.3 0.3 {}
+about 2.9 mA at tt with its drain at vdd_driver / 2} 1040 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=Cin_n model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l77 lab=in_n}
 C {lab_pin.sym} 700 -70 0 0 {name=l78 lab=g_n}

@@ -719,10 +719,10 @@ inductor 10 % high and low, fast high range and fast_hot low range at
        a high inductor is never run.
      - moderate
      - Run, open. A scratch sweep and stability run at fast_hot with
-       ``cap_wcs`` and ``ltrap`` of 2.01 nH on f5b2a73 keeps K at 1.025 or
-       more, but the larger coupling raises the gain and P1dB (+13.63 dBm)
-       and the CS gate to drain at P1dB reaches 1.374 V in the high range
-       (1.305 V low). That crossing is not a sign-off corner.
+       ``cap_wcs`` and ``ltrap`` of 2.01 nH on 4b040bc keeps K at 1.021 or
+       more, but the larger coupling raises the gain and P1dB (+13.53 dBm)
+       and the CS gate to drain at P1dB reaches 1.359 V in the high range
+       (1.283 V low). That crossing is not a sign-off corner.
      - ``review-H5`` in ``signoff/pending``
    * - H6
      - The trap adds no resonance below the band. It moves the gates'

@@ -25,9 +25,9 @@ iref vdd_driver iref pwl(0 0 100n {iref_level})
 
 xdut iref vdd_driver vdd_pa range_hi vg_driver vg_pa vcas vlin 0 vcg bias
 
-* driver CS pair at Vds 0.38 V, with the driver's own 1 pF on vg_driver
-vdrain_p drain_p 0 0.38
-vdrain_n drain_n 0 0.38
+* driver CS pair with its drains at vdd_driver / 2, with the driver's own 1 pF on vg_driver
+vdrain_p drain_p 0 {driver_level/2}
+vdrain_n drain_n 0 {driver_level/2}
 xrb_p vg_driver gd_p 0 rppd w=0.5u l=10u b=0 m=1
 xrb_n vg_driver gd_n 0 rppd w=0.5u l=10u b=0 m=1
 xm1_p drain_p gd_p 0 0 sg13_lv_nmos w=48u l=0.13u ng=48 m=1
@@ -38,8 +38,14 @@ xcvg vg_driver 0 cap_cmim w=26u l=26u m=1
 vdrain_pa drain_pa 0 0.9
 xrg vg_pa gate 0 rppd w=0.5u l=9.5u b=0 m=1
 xcs drain_pa gate 0 0 sg13_lv_nmos w=102u l=0.26u ng=24 m=1
-xlin_p vlin gate vlin vlin sg13_lv_pmos w=28u l=0.5u ng=14 m=1
-xlin_n vlin gate vlin vlin sg13_lv_pmos w=28u l=0.5u ng=14 m=1
+xlin_p vlin gate vlin vlin sg13_lv_pmos w=140u l=0.5u ng=70 m=1
+xlin_n vlin gate vlin vlin sg13_lv_pmos w=140u l=0.5u ng=70 m=1
+
+* the driver cascode gates' dividers on vcg, each 100 k to its drain at vdd_driver
+xrc_p vdd_driver cg_p 0 rhigh w=0.5u l=37.5u b=0 m=1
+xrv_p cg_p vcg 0 rhigh w=0.5u l=37.5u b=0 m=1
+xrc_n vdd_driver cg_n 0 rhigh w=0.5u l=37.5u b=0 m=1
+xrv_n cg_n vcg 0 rhigh w=0.5u l=37.5u b=0 m=1
 
 * cascode gates: four on vcas with the power stage's decap, four more behind the range switch
 * The cascode channels sit on a fixed 0.7 V node, so the gates show their full capacitance.

@@ -102,8 +102,7 @@ gate peaks. Without the trap it takes 46 mV off the positive one but adds
 trap left enough of it for 1.275 V in the low range with 1.212 V at
 fast_hot, but the whole sign-off run of those cells (with attempt 2) failed
 ampm_ratio at 0.674 (the circuit without the linearizer fell to 9.62
-degrees), cm_late at 2.003 % at fast in the high range, and put S11 at
-fast_hot at -8.21 dB in the low range. It was left out.
+degrees) and cm_late at 2.003 % at fast in the high range. It was left out.
 
 Attempt 1 lands, with the choke at 2.12 nH (``s5``), which brings S11 at
 fast_hot back under -10 dB in the high range. The driver cascode now keeps
