@@ -189,7 +189,7 @@ measured again from its raw files.
    * - C5
      - AM-PM read at six levels can miss the top of the phase's bow.
      - moderate
-     - The ampm bench steps the drive in 1 dB from -25 to -3 dBm.
+     - The ampm bench steps the drive in 1 dB from -17 to -3 dBm.
      - ampm_hi and ampm_ratio, and
        ``test_ampm_trace_catches_bow_between_coarse_levels``, which reads the
        deck's own levels.
@@ -519,14 +519,14 @@ Review of the drawn and modelled design
        14.80 to 16.00 % at fast_hot, one miss each.
      - serious
      - Covered, not resized. With the 102 um CS and the driver cascode's
-       new gate coupling, every one of eight samples meets every limit at
-       slow and fast_hot (P1dB +10.43 dBm or more at slow, PAE 19.3 % or
-       more and the sg13_lv peak 1.311 V or less at fast_hot) and at fast
-       (peak 1.300 V or less). The generator still has 16 to 20 mV of vcas
+       gate set from a replica, every one of eight samples meets every limit
+       at slow and fast_hot (P1dB +11.32 dBm or more at slow, PAE 18.5 % or
+       more and the sg13_lv peak 1.272 V or less at fast_hot) and at fast
+       (peak 1.282 V or less). The generator still has 16 to 20 mV of vcas
        sigma. Mref's own mismatch sets a floor near 11 mV while Mu mirrors
        it, so a 5 mV generator needs the chain's current from a device of
        its own.
-     - the sweep line of ``make mc`` and the sweep at fast on f5b2a73
+     - the sweep line of ``make mc`` and the sweep at fast on 61d1619
        (``doc/mismatch.rst``)
    * - F3
      - With gnd_ant tied, K falls under 1 once gnd_tx sees more than about
@@ -564,12 +564,12 @@ Review of the drawn and modelled design
      - serious
      - Run, and open as a ``tool:`` row. ``make bracket`` reruns the sweep at
        slow, fast and fast_hot in both ranges on the same extraction at
-       ``pre_layout=1``. On f5b2a73 P1dB at slow falls from +10.55 to
-       +9.75 dBm in the high range, under its limit, and from +5.26 to
-       +4.52 dBm in the low range. The 102 um CS doubled the drop of
-       7b05b02 (0.41 dB), because the overlap that ``pre_layout=0`` leaves
-       out grew with the width. Every other row the bracket reads is met.
-     - ``make bracket`` on f5b2a73 (README), and ``extraction-pre-layout``
+       ``pre_layout=1``. On 61d1619 P1dB at slow falls from +11.50 to
+       +10.97 dBm in the high range and from +6.26 to +5.86 dBm in the low
+       range, and every row the bracket reads is met. On f5b2a73, before
+       the driver cascode's gate was set from a replica, the high range
+       fell to +9.75 dBm, under its limit.
+     - ``make bracket`` on 61d1619 (README), and ``extraction-pre-layout``
        in ``signoff/pending``
 
 
@@ -855,8 +855,9 @@ review.
 Findings after sign-off
 -----------------------
 
-These were found after the whole sign-off had passed, and were not put to a
-reviewer.
+These were found after a whole sign-off had passed. K2's fix was read by a
+reviewer who had no part in it, together with a variant that was then left
+out.
 
 .. list-table::
    :header-rows: 1
@@ -868,15 +869,21 @@ reviewer.
      - Fix, or reason for none
      - Covered by
    * - K1
-     - Read from -40 dBm with settled levels on the schematic, AM-PM at tt was
-       10.35 degrees, ratio 0.508.
+     - AM-PM read from -40 dBm, settled, on the schematic: 10.35 degrees,
+       ratio 0.508 at tt.
      - serious
-     - Linearizer at 140 um with a 0.26 V vlin offset, choke 2.12 nH.
+     - Linearizer 140 um, vlin offset 0.26 V, choke 2.12 nH.
      - ``ampm_hi``, ``ampm_ratio``
    * - K2
-     - At 1.98 V with ss or tt transistors at -20 C, sg13_lv pairs reached
-       1.406 V at P1dB.
+     - At 1.98 V, ss or tt, -20 C: sg13_lv pairs reach 1.406 V at P1dB.
      - serious
-     - Driver cascode gate at vdd_driver / 2 + Vgs. The power-stage CS
-       gate-source at ss, -20 C stays near 1.36 to 1.40 V, pending.
+     - Driver cascode gate at vdd_driver / 2 + Vgs. The CS gate-source at
+       ss stays over 1.32 V, pending.
      - ``signoff/peakrange_1v98.toml``
+   * - K3
+     - The documents called the core simulated from its extraction; the
+       benches merge its fingers, which the models give less Cgg.
+     - moderate
+     - None to the circuit. README and datasheet say so; finger by finger
+       the stretch S11 row misses.
+     - the finger-by-finger stability run (``doc/failures.rst``)

@@ -899,3 +899,36 @@ Fix
    None. Attempt 2 was left out for its stability margin.
 Run
    ``signoff run signoff/peakrange.toml`` in the working tree on 826708a.
+
+Figures that rested on merged fingers without saying so
+-------------------------------------------------------
+
+Symptom
+   The README and the datasheet said that every whole-PA bench simulates
+   the core from its extraction. Simulated as Magic writes it, one device a
+   finger, the extraction gives 0.6 to 1.1 dB less small-signal gain at
+   2.44 GHz than the netlist the benches read, and in-band S11 of -11.6,
+   -9.1, -9.8, -12.3 and -8.6 dB in the high range and -10.8, -8.7, -9.2,
+   -11.3 and -8.1 dB in the low range (tt, slow, slow_cold, fast,
+   fast_hot), where the merged fingers give -10.5 dB (high) and -9.6 dB
+   (low) at worst. K stays at 1.024 or more.
+Cause
+   ``peakrange.fingers`` merges each transistor's parallel fingers into one
+   device with ng the finger count, as the schematic draws it, and the
+   kit's models give that device less gate capacitance than the same
+   fingers apart, which moves the gates' tuning and the input match.
+Fix
+   None to the circuit. The README and the datasheet say that the benches
+   merge the fingers and that, finger by finger, the stretch S11 row misses
+   in both ranges at slow, slow_cold and fast_hot.
+Run
+   ``signoff sim signoff/peakrange.toml stability -D core_extraction=ps_core
+   --corner tt,slow,slow_cold,fast,fast_hot --at range_hi=0,1 -j 2`` on
+   61d1619, against the stability runs of the clean-clone CI run of the
+   same commit. The run at fast in the high range was stopped by its
+   30 minute time-out in the operating point of its last tie case (gnd_tx
+   to vss through 100 ohm), so its S11 and untied K were read from its raw
+   files with the post script's own ``band_s11`` and ``worst_two_ports``,
+   and its tie cases give no K. The gain is abs(S21) at 2.44 GHz of the
+   band sweeps of both runs.
+

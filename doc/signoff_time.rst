@@ -250,6 +250,13 @@ Later clean-clone runs
      - 13.0
      - 1.0
      -
+   * - 61d1619
+     - ampm bench on the schematic core from -40 dBm with settled levels,
+       peakrange_1v98 configuration (5.1 minutes)
+     - 45
+     - 36.8
+     - 2.1
+     -
 
 The runs of 04b1b03 and 8b6707c gave the same figures as that of 243f492. In
 the run of 90e309f the ampm bench still set the wall time (17.1 minutes, from
@@ -261,5 +268,32 @@ three bracket sweeps, and its times for each bench were not recorded.
 The runs of f92a3f5, 9e6355a and b914a43 had the machine to themselves.
 Their whole times are whole minutes, as the CI wrapper recorded them. The
 ampm bench (9.0 to 9.8 minutes) and the five model runs (6.1 to 8.7
-minutes) set the wall time, and the README gives the bench times of
-b914a43.
+minutes) set the wall time. The bench times of b914a43, from its run
+folders' file times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run
+   * - sweep
+     - 10
+     - 1.9 to 2.7 min
+   * - model
+     - 5
+     - 6.1 to 8.3 min
+   * - ampm
+     - 1
+     - 9.0 min
+   * - cmkick, hd2
+     - 4, 8
+     - 1.3 to 3.2 min
+   * - model_gain, stability, startup, idle, unbiased
+     - 37
+     - 0.8 min or less
+
+The run of 61d1619 also had the machine to itself. Its ampm bench, now
+holding every level until it has settled and starting from -50 dBm, ran for
+31.5 of its 36 minutes and set the wall time, so its time-out is now 60
+minutes. The README gives its bench times.

@@ -61,11 +61,11 @@ Each splitter reaches its port through a 1 F block. Without it the port's
 50 ohm held the gate pair near 0 V at DC, and the stage was off during the
 measurement (``doc/failures.rst``).
 
-The least K of the board-referenced two-port falls at the 10 GHz edge, 1.033
-to 1.047 over the corners and ranges in the clean-clone CI runs of 9e6355a and b914a43,
-where its forward and reverse transmissions agree within 0.3 dB through the
-shared gnd_pa wires. Against gnd_pa the least
-common-mode K is 1.8 or more.
+The least K of the board-referenced two-port falls at the 10 GHz edge, 1.027
+to 1.042 over the corners and ranges in the clean-clone CI run of 61d1619.
+In the runs of 9e6355a and b914a43 (1.033 to 1.047) its forward and reverse
+transmissions agreed there within 0.3 dB through the shared gnd_pa wires.
+Against gnd_pa the least common-mode K is 1.77 or more.
 
 Tie cases
 ---------
