@@ -855,9 +855,7 @@ review.
 Findings after sign-off
 -----------------------
 
-These were found after a whole sign-off had passed. K2's fix was read by a
-reviewer who had no part in it, together with a variant that was then left
-out.
+These were found after a whole sign-off had passed.
 
 .. list-table::
    :header-rows: 1

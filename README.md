@@ -120,10 +120,11 @@ The sg13_lv rows fail in both ranges with ss transistors at -20 C, where the
 power-stage CS gate-source reaches 1.357 V (high range) and 1.396 V (low
 range) at P1dB. Both are on the pending list, with three attempts in
 `doc/attempts/rating_1v98.rst`, so not every binding row is met. Every
-other binding row is met at every corner and crossing that was run. `make
-crossings-1v98` on 61d1619 runs the same rows with vdd_driver at 1.08 V (ss,
-tt and ff transistors, -20 and 85 C) and meets them all, with the sg13_lv
-peak at 1.227 V (high range) and 1.242 V (low range) at ss and -20 C.
+other binding row is met at the five sign-off corners and at the other three
+crossings above. `make crossings-1v98` on 61d1619 runs the same rows with
+vdd_driver at 1.08 V (ss, tt and ff transistors, -20 and 85 C) and meets
+them all, with the sg13_lv peak at 1.227 V (high range) and 1.242 V (low
+range) at ss and -20 C.
 
 With the extraction's fingers merged, S11 meets its stretch row in the high
 range at every corner (by 0.53 dB at fast_hot), and in the low range at every
@@ -131,7 +132,7 @@ corner but fast_hot (-9.6 dB). Simulated finger by finger, the extraction
 gives 0.6 to 1.1 dB less small-signal gain at 2.44 GHz and S11 up to -8.1 dB
 (fast_hot, low range; `doc/failures.rst`).
 
-The sg13_lv peak at the sweep's top level (-1 dBm available, 2 to 5 dB past
+The sg13_lv peak at the sweep's top level (-1 dBm available, 2 to 6 dB past
 P1dB) is printed, not judged: 1.283 to 1.376 V in the high range and 1.239
 to 1.361 V in the low, mostly in the driver (its CS gate to source at tt,
 slow and slow_cold, its cascode's drain to source at fast), and in the
